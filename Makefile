@@ -1,0 +1,42 @@
+PYTHON ?= build/venv/bin/python
+PYTHON3 ?= python3
+export PDK := ihp-sg13g2
+
+.PHONY: all venv netlists schematics rf synth cosim typical test check clean
+
+all: venv netlists synth cosim
+
+venv: build/venv/installed
+build/venv/installed: requirements.txt
+	$(PYTHON3) -m venv build/venv
+	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
+	touch $@
+
+# the cascade at typical: trim search, eight states, per-cell match
+typical: all
+	signoff sim signoff/riblattice.toml sparam supply --corner tt --samples 0
+
+# generated sources, committed; rerun after a change of design/lattice_sizes.json
+schematics:
+	cd design && ../$(PYTHON) write_schematics.py && ../$(PYTHON) rail_filter.py
+rf:
+	$(PYTHON) design/write_rf.py
+
+include xschem/xschem.mk
+include synth/synth.mk
+
+$(SEQ_GATES): | build/venv/installed
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# every configuration in signoff/, whole, then the open items
+check: test
+	@status=0; for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue;; esac; \
+	  signoff run $$config || status=1; \
+	done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build/xschem build/synth build/cosim build/signoff

@@ -1,0 +1,127 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers given only the
+specification and the plan. Each finding below was shown with a failing case,
+and the plan was changed to fix it. No limit of the specification was eased.
+The last column names the test or run that covers the finding now, or the part
+of the macro that will cover it once it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR1
+     - high
+     - Switch junction capacitance to vss (about 0.2 fF/um a terminal) was
+       absorbed nowhere, so lattice45 in state B held about 190 fF on each
+       port node and the cascade reached only -5.5 to -7 dB of return loss.
+     - Port-node capacitance is absorbed into 100 ohm low-pass sections by the
+       series lines Lp and Li (L = 50^2 x C_p a side). Mid-node capacitance is
+       solved into the arm values.
+     - ``sparam`` prints each cell's Sdd11 and Sdd22 (rows ``cell45_sdd11`` to
+       ``cell180_sdd22``) beside the cascade's. The sizing sweep keeps
+       junction areas in (``design/size_cells.py``).
+   * - DR2
+     - high
+     - Sizing switches by Ron <= X/10 breaks the match, while Ron = X/5 moves
+       the phase 1 to 1.3 deg over supply at slow_hot, since Ron changes about
+       40% over 1.08-1.32 V.
+     - Widths come from a sweep against two budgets a cell: Sdd11 and Sdd22 at
+       -20 dB or better, phase change over supply at 0.3 deg or less.
+     - ``supply`` at every corner. The width sweep is kept in
+       ``design/sweeps/``.
+   * - DR3
+     - medium
+     - Three cells at -16 dB each give -11.2 to -9.7 dB on the cascade, not
+       -12 dB.
+     - Each cell is held to -20 dB with junctions at every corner.
+     - Project rows ``cell45_sdd11`` to ``cell180_sdd22`` at every corner.
+   * - DR4
+     - high
+     - The typical optimum sat between trim codes, leaving about 1 deg that no
+       code removes, and a common 10% MIM shift barely moved the optimum of a
+       near-even split, so the search returned the default codes.
+     - The typical optimum sits on code 2 (lattice180 symmetric at code 2) and
+       the unit is sized from the spread of each bit's optimum, at most
+       1.5 deg a code.
+     - ``sparam`` prints each bit's step at each code and the chosen codes at
+       every corner. The model bench with three seeds at the slow and fast
+       corners is not built yet (pending ``model``).
+   * - DR5
+     - medium
+     - The even split is the flattest for ideal elements, and an uneven split
+       shrinks the reactances and doubles the switch widths of DR1.
+     - The split is chosen by a sweep with every parasitic in place, for
+       flatness and equal loss of the two states, and kept.
+     - Split sweep at tt in ``design/sweeps/``, reading the step at 9, 10 and
+       11 GHz.
+   * - DR6
+     - medium
+     - lattice180 built from off-switch capacitance alone needs 550-800 um
+       switches, with 60-90 fF on every node and 2 pF more gate on the rail.
+     - cap_cmim arm capacitors in every cell.
+     - Schematics of all three cells; per-cell match rows at every corner.
+   * - DR7
+     - high
+     - With the clock running the sequencer draws about 47 uA, a clock stopped
+       one edge after a change leaves a bit in BREAK, and d_cosim draws no
+       supply current.
+     - clk may stop only while delayed is low. A clock gate lowers the clocked
+       idle current. The idle bench runs the synthesised sequencer as kit
+       standard cells.
+     - ``idle`` prints ``supply_ua`` (clock stopped) and
+       ``supply_clocked_ua``. The logic bench case that stops the clock right
+       after a change is not built yet (pending ``logic_bench``).
+   * - DR8
+     - medium
+     - At slow_cold rhigh is 1.25 times higher and colder, so R_g C_g grows to
+       2.2 ns and the phase settles about 9 ns after make, after delayed fell
+       with SETTLE = 2.
+     - SETTLE = 3, R_g C_g at most 1.0 ns at tt, and a project row
+       ``flag_margin`` of at least 0 ns at every corner.
+     - ``settle`` at every corner prints ``flag_margin_ns``.
+   * - DR9
+     - medium
+     - Words changing every 8 ns sag vdd_drv by 26%.
+     - Word changes at least 40 ns apart; R_f C_g <= 2 ns, C_f >= 20 C_g,
+       R_f C_f >= 40 ns.
+     - ``settle`` holds a burst of nine changes 40 ns apart at every corner.
+   * - DR10
+     - low
+     - A reset released 1 ns before an edge let that edge make while the old
+       gate was still at 0.62 V; power-up without reset could hold both
+       enables high.
+     - Reset release through two flops and one full clock of BREAK after it.
+       The unused state code decodes as BREAK.
+     - ``tests/test_sequencer.py`` (short reset pulse, forced illegal state).
+       The self-checking logic bench is not built yet (pending
+       ``logic_bench``).
+   * - DR11
+     - medium
+     - The planted fault "trim bank across L_s" cannot fail
+       ``trim_lowers_error``, since the search then gains more.
+     - The model-visible circuit fault aims at each bit's signed trim slope.
+     - Not built yet (pending ``fault_trim_bank``).
+   * - DR12
+     - low
+     - The settle transient takes 4 to 8 minutes a corner, over the 3 minutes
+       planned.
+     - 4 to 8 minutes a corner on parallel workers, only the needed nodes
+       saved.
+     - CI's ``signoff run`` time, recorded in the README.
+   * - DR13
+     - medium
+     - The phase-error bench searched new trim codes at every corner
+       temperature, while a die is trimmed once in production. Codes one step
+       off at the other temperature can add 2.8 deg rms in use.
+     - ``sparam`` picks the codes once for each process corner and mismatch
+       sample at 27 C and 1.2 V, and holds them at the corner's temperature
+       and supply.
+     - ``sparam`` at slow_hot, slow_cold and fast_cold prints the codes found
+       at 27 C and 1.2 V and the phase error at the corner.

@@ -1,0 +1,89 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from the
+schematic unless stated.
+
+Per-cell match of lattice45 and lattice90
+-----------------------------------------
+
+*Failed.* With every switch in place, lattice45 and lattice90 alone reached
+-15 to -19 dB of differential return loss at tt, against the -20 dB that the
+cascade budget gives each cell.
+
+*Cause.* The junction capacitance of the switches sits on the arm mid nodes,
+and a closed switch hands that capacitance to a port node. The series mid node
+joins the port in one state and the cross mid node in the other, so the port
+load changes with the state and no single line L_c absorbs both. Wider
+switches add junction area, narrower ones raise the phase change over supply.
+
+*Fix tried.* A balancing cap_cmim at the cross mid node (``cbal``) was added
+to the solved values, and the switch widths were swept at 0.8, 1.0 and 1.25
+times the first cut (``design/sweeps/``). The row is still open and listed in
+``signoff/pending`` with its best figure.
+
+Phase change over supply of lattice45
+-------------------------------------
+
+*Failed.* At slow_hot lattice45 alone moved 0.59 deg in state A and 0.54 deg
+in state B over 1.08-1.32 V, twice its 0.3 deg budget, and the cascade
+reached 0.93 deg against the 1 deg limit.
+
+*Cause.* L_s and C_s of a 45 degree cell are about 20 ohm each, so a switch
+Ron of 5 ohm is a quarter of the element it carries, and Ron moves about 40%
+over the supply range.
+
+*Fix.* L_s of lattice45 and lattice90 is no longer switched. It stays in the
+series arm in both states, C_s is solved to cancel it in state B, and the
+series arm of state B carries no switch. The width freed goes to S2.
+
+Trim step smaller than planned, default code off the optimum
+------------------------------------------------------------
+
+*Failed.* The first trim units, sized from the ideal step sensitivity, gave
+0.55 deg a code in lattice45 and lattice90, and on the cascade the typical
+optimum of lattice45 fell between codes 0 and 1, not on code 2.
+
+*Cause.* The off trim leg keeps its capacitance in series with the switch's
+Coff, and the neighbouring cells and lines load each cell differently on the
+cascade than alone.
+
+*Fix.* ``design/center_trim.py`` measures each bit's step at every code on the
+whole cascade at tt, as the production trim does, then moves C_s until code 2
+gives the ideal step and scales the unit to its planned step a code.
+
+Idle bench time-out
+-------------------
+
+*Failed.* The first idle deck, with two copies of the macro and the sequencer
+for the clock-stopped and clock-running cases, had not finished after
+10 minutes.
+
+*Cause.* About 1,300 PSP transistors stepped at every clock edge over 600 ns.
+
+*Fix.* One copy. The clock runs 20 cycles after reset and stops, the clocked
+current is averaged over eight whole cycles and the idle current over 140 ns
+after the clock has stopped.
+
+Settle transient run time
+-------------------------
+
+*Failed.* With ``method=gear reltol=1e-4`` the settle transient took 4.5
+minutes for 60 ns, so the 402 ns run would have taken half an hour a corner.
+
+*Cause.* Gear with a tight relative tolerance cut the step to about 1.2 ps.
+
+*Fix.* ngspice's default trapezoidal method and tolerance, with the step held
+at 5 ps, which the demodulation needs (20 points a carrier period).
+
+Rail filter at the passive corners
+----------------------------------
+
+*Failed.* The first filter met its three rules at typical only. At bcs C_f fell
+to 46.5 pF (under 20 C_g) and R_f C_f to 33.5 ns, and at wcs R_f C_g rose to
+2.18 ns.
+
+*Cause.* rppd and cap_cmim move about 10% each at the passive corners.
+
+*Fix.* ``design/rail_filter.py`` holds each rule at its worst passive corner:
+R_f = 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF).

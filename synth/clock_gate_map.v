@@ -1,0 +1,13 @@
+module riblattice_clock_gate (
+    input  clk,
+    input  enable,
+    output gated_clk
+);
+
+    sg13g2_lgcp_1 gate_cell (
+        .CLK (clk),
+        .GATE(enable),
+        .GCLK(gated_clk)
+    );
+
+endmodule
