@@ -90,9 +90,14 @@ def read_sparameters(path, points):
     """(frequency, s[nf, 4, 4]) from a wrdata file of SPORTS."""
     if not path.exists():
         raise BenchError(f"{path} was not written")
-    table = np.loadtxt(path, ndmin=2)
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: {error}") from error
     if table.shape != (points, 3 * len(SPORTS)):
         raise BenchError(f"{path} holds {table.shape}, not {points} rows of {len(SPORTS)} complex values")
+    if not np.all(np.isfinite(table)):
+        raise BenchError(f"{path} holds a value that is not finite")
     frequency = table[:, 0]
     values = table[:, 1::3] + 1j * table[:, 2::3]
     return frequency, values.reshape(points, 4, 4)

@@ -25,8 +25,9 @@ of the macro that will cover it once it is built.
        series lines Lp and Li (L = 50^2 x C_p a side). Mid-node capacitance is
        solved into the arm values.
      - ``sparam`` prints each cell's Sdd11 and Sdd22 (rows ``cell45_sdd11`` to
-       ``cell180_sdd22``) beside the cascade's. The sizing sweep keeps
-       junction areas in (``design/size_cells.py``).
+       ``cell180_sdd22``) beside the cascade's. ``design/junction_check.py``
+       runs lattice45 with and without junction areas
+       (``design/sweeps/junctions.json``).
    * - DR2
      - high
      - Sizing switches by Ron <= X/10 breaks the match, while Ron = X/5 moves
@@ -50,9 +51,10 @@ of the macro that will cover it once it is built.
      - The typical optimum sits on code 2 (lattice180 symmetric at code 2) and
        the unit is sized from the spread of each bit's optimum, at most
        1.5 deg a code.
-     - ``sparam`` prints each bit's step at each code and the chosen codes at
-       every corner. The model bench with three seeds at the slow and fast
-       corners is not built yet (pending ``model``).
+     - ``design/center_trim.py`` puts code 2 within 0.02 deg of the ideal step
+       on the cascade at tt. ``sparam`` prints each bit's step at each code
+       and the chosen codes at every corner. The model bench with three seeds
+       at the slow and fast corners is not built yet (pending ``model``).
    * - DR5
      - medium
      - The even split is the flattest for ideal elements, and an uneven split
@@ -114,7 +116,9 @@ of the macro that will cover it once it is built.
        planned.
      - 4 to 8 minutes a corner on parallel workers, only the needed nodes
        saved.
-     - CI's ``signoff run`` time, recorded in the README.
+     - CI's ``signoff run``: 8 minutes on 8 cores, the settle transient about
+       7 minutes a corner with 402 ns simulated and five nodes saved
+       (recorded in the README).
    * - DR13
      - medium
      - The phase-error bench searched new trim codes at every corner

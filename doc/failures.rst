@@ -33,9 +33,19 @@ reached 0.93 deg against the 1 deg limit.
 Ron of 5 ohm is a quarter of the element it carries, and Ron moves about 40%
 over the supply range.
 
-*Fix.* L_s of lattice45 and lattice90 is no longer switched. It stays in the
-series arm in both states, C_s is solved to cancel it in state B, and the
-series arm of state B carries no switch. The width freed goes to S2.
+*Fix tried first.* L_s of lattice45 and lattice90 was left unswitched, with
+C_s solved to cancel it in state B. The series arm of state B then became a
+series LC, whose reactance changes about twice as fast with frequency as a
+plain capacitor, so the all-pass condition held at 10 GHz alone. The step
+spread over 9-11 GHz grew to 2.4 deg in lattice45 and 10 deg in lattice90, and
+the match fell to -11 to -14 dB. That attempt was dropped.
+
+*Fix.* The width sweep now chooses for the supply row first
+(``design/size_cells.py``, ``choose``): the best match among the widths that
+move the cell 0.35 deg or less at tt. lattice45 and lattice90 take S1 and S2
+at 150 um, and the cascade moves 0.78 deg at slow_hot. lattice45 alone still
+moves about 0.5 deg at slow_hot, over its 0.3 deg budget, which the other two
+cells' margin covers.
 
 Trim step smaller than planned, default code off the optimum
 ------------------------------------------------------------
@@ -51,6 +61,20 @@ cascade than alone.
 *Fix.* ``design/center_trim.py`` measures each bit's step at every code on the
 whole cascade at tt, as the production trim does, then moves C_s until code 2
 gives the ideal step and scales the unit to its planned step a code.
+
+Sequencer made one clock late
+-----------------------------
+
+*Failed.* The first sequencer broke a changed bit on the edge after the one
+that captured the word, so a make came two clocks after the capture. Against
+the 20 ns settling limit that spends 4 ns of the 16 ns target on nothing.
+
+*Cause.* The break decision compared the made state with the registered word,
+one edge old.
+
+*Fix.* A bit now breaks on the capturing edge, from the sampled word, and
+makes on the next one. The bench in ``tests/cases/seq_tb.sv`` expects the
+break on the capture edge and the make one edge later.
 
 Idle bench time-out
 -------------------

@@ -21,7 +21,55 @@ so each cell sees a 100 ohm low-pass section at its ports.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic netlists (no layout is extracted yet), made by
+`signoff run signoff/riblattice.toml` on 2026-12-20 at the four corners of the specification: tt (1.2 V, 27 C),
+slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C,
+bcs). phase_error_rms_mismatch is the worst of eight fixed-seed mismatch samples at tt. The table was made from
+that run by `doc/results.py`. The run took 8 minutes on 8 cores, most of it the settle transient at about 7
+minutes a corner.
+
+| Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
+|---|---|---|---|---|---|---|
+| phase_error_rms | <= 8 deg | 0.941 | 0.665 | 0.507 | 1.74 | met |
+| phase_error_rms_mismatch | <= 8 deg | 0.977 (8 samples) |  |  |  | met |
+| insertion_loss_worst | <= 10 dB | 4.31 | 4.98 | 4.47 | 3.99 | met |
+| amplitude_error_rms | <= 1.2 dB | 0.148 | 0.156 | 0.167 | 0.143 | met |
+| s11_worst | <= -9 dB | -13.6 | -12.7 | -12.3 | -13.5 | met |
+| s22_worst | <= -9 dB | -16 | -16.5 | -15 | -15.7 | met |
+| supply_phase_shift | <= 1 deg | 0.466 | 0.776 | 0.628 | 0.314 | met |
+| settling | <= 20 ns | 9.03 | 9.58 | 9.78 | 8.74 | met |
+| static_current | <= 5 uA | 0.954 |  |  |  | met |
+| function_typical | >= 8 | 8 |  |  |  | met |
+| function | >= 8 | 8 | 8 | 8 | 8 | met |
+| model_agreement | <= 2 deg |  |  |  |  | not built, pending |
+| trim_lowers_error | >= 0.1 deg |  |  |  |  | not built, pending |
+| logic_bench | <= 0 |  |  |  |  | not built, pending |
+| logic_reset | <= 0 |  |  |  |  | not built, pending |
+| flow_violations | <= 0 |  |  |  |  | not built, pending |
+| flow_setup_slow | >= 0 ns |  |  |  |  | not built, pending |
+| flow_hold_slow | >= 0 ns |  |  |  |  | not built, pending |
+| flow_setup_fast | >= 0 ns |  |  |  |  | not built, pending |
+| flow_hold_fast | >= 0 ns |  |  |  |  | not built, pending |
+| input_p1db | >= 0 dBm | 9.2 |  |  |  | stretch, met |
+| phase_error_rms_wide | <= 10 deg | 2.87 | 1.6 | 1.97 | 4.15 | stretch, met |
+| cell45_sdd11 | <= -20 dB | -17 | -14 | -15.3 | -16.7 | missed, pending |
+| cell45_sdd22 | <= -20 dB | -18.8 | -16.7 | -17.9 | -18 | missed, pending |
+| cell90_sdd11 | <= -20 dB | -17.4 | -14.7 | -15.8 | -20.2 | missed, pending |
+| cell90_sdd22 | <= -20 dB | -18.7 | -16.6 | -17.2 | -21.5 | missed, pending |
+| cell180_sdd11 | <= -20 dB | -25.7 | -21.2 | -21.6 | -30.3 | met |
+| cell180_sdd22 | <= -20 dB | -24.8 | -23.5 | -23.3 | -23.3 | met |
+| flag_margin | >= 0 ns | 11 | 10.5 | 10.3 | 11.3 | met |
+
+The cascade meets every binding row that is built, at every corner. The per-cell return-loss rows are the
+project's own budget of -20 dB for each cell alone; lattice45 and lattice90 miss it and stay on the open list
+(`doc/failures.rst`), while the cascade keeps 3.3 dB of margin on the -9 dB limit. Input P1dB is 9.2 dBm in the
+worst state (state 4, 180 degree cell leading). The static current is 0.95 uA with the clock stopped; with the
+clock running at 250 MHz and the word settled the supply draws 25.4 uA, a project figure with no limit.
+
+![Phase error and loss of the eight states at tt](doc/states_tt.png)
+
+The plot is from the sparam bench of the same run at tt, schematic, with the trim codes found at 27 C and 1.2 V.
+
 
 ## Ports
 
@@ -56,7 +104,25 @@ each code and keeps the code nearest the ideal step. The codes are then held ove
 
 ## Design
 
-DESIGN_TABLE
+The cells are sized with junction capacitance in (the kit computes junction areas when as = 0), Coff
+absorbed into the arm values, and the lines L_c at each port. The split of each cell is uneven, as the
+specification requires, and was chosen for lattice45 and lattice90 from a sweep of two splits each, for the flattest step and equal
+state loss. lattice180 is exact by symmetry for any split. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers. Capacitances include the Coff of the switch
+across them; the drawn cap_cmim is smaller by that Coff.
+
+| Cell | Split A/B (deg) | L_s (nH) | C_s at code 2 (fF) | L_x (nH) | C_x (fF) | S1/S2/S3/S4 (um) | Trim unit (fF) | L_c (nH) |
+|---|---|---|---|---|---|---|---|---|
+| lattice45 | 20/25 | 0.281 | 851 | 5.525 | 29.6 | 150/150/30/30 | 2.0 | 0.373 |
+| lattice90 | 40/50 | 0.579 | 371 | 2.832 | 54.6 | 150/150/40/40 | 2.0 | 0.250 |
+| lattice180 | 80/100 | 1.431 | 158 | 1.431 | 157.3 | 70/70/70/70 | 2.0 | 0.112 |
+
+A line between two cells is the sum of their L_c. Each gate has its own rhigh resistor (R_g C_g under 1 ns at
+tt), each port node and trim inner node an rppd of about 20 kohm to vss. The rail filter is an rppd of 730 ohm
+and ten 70 x 70 um cap_cmim (73.6 pF), which holds R_f C_g <= 2 ns, C_f >= 20 C_g and R_f C_f >= 40 ns at the
+worst passive corner. The trim unit is the smallest cap_cmim the kit draws (about 2 fF), which gives 0.2 to
+0.5 deg a code; the spread of each bit's optimum over the corners at 27 C is under 1 deg, so a finer unit is not
+needed, and a coarser one would leave the default code at every corner.
+
 
 The sizes come from `design/size_cells.py` (split and width sweeps on each cell alone, with every parasitic in
 place, kept in `design/sweeps/`) and `design/center_trim.py` (trim centring on the whole cascade). The
@@ -94,7 +160,19 @@ trim code choice, demodulation, compression) with its tests in `tests/`.
 
 ## Not built yet
 
-OPEN_ITEMS
+The open list `signoff/pending` holds every row and part that is not met or not built, with its reason:
+
+- the real-number SystemVerilog model and its bench (model_agreement, trim_lowers_error);
+- the self-checking logic bench around the model with the production trim procedure, and the Icarus reset test
+  (logic_bench, logic_reset);
+- the stock OpenROAD flow of the sequencer (the five flow rows);
+- the drawn lattice45 with DRC, LVS, extraction and its own configuration of kind analog;
+- three of the four planted faults (model-visible circuit slip, layout slip, sequencer slip);
+- the datasheet, and the runs at the crossings of the specification's ranges outside CI;
+- the per-cell return-loss rows of lattice45 and lattice90, measured and missed.
+
+One planted fault is built: `tests/faults/port_bias_to_vdd.patch` returns the bias resistor of rf_in_p to vdd,
+and the faults check confirms that the static-current row then fails.
 
 ## Documents
 
