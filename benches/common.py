@@ -99,6 +99,8 @@ def read_sparameters(path, points):
     if not np.all(np.isfinite(table)):
         raise BenchError(f"{path} holds a value that is not finite")
     frequency = table[:, 0]
+    if not np.allclose(table[:, 0::3], frequency[:, None], rtol=1e-9, atol=0):
+        raise BenchError(f"{path}: the vectors do not share one frequency grid")
     values = table[:, 1::3] + 1j * table[:, 2::3]
     return frequency, values.reshape(points, 4, 4)
 

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import compression  # noqa: E402
+from measure import compression, spice_io  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
 
 CARRIER = 10e9
@@ -22,14 +22,7 @@ def blocks(table):
 
 
 def sweep(path):
-    if not path.exists():
-        raise MeasureError(f"{path} was not written")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if table.shape[1] != 8 or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: expected 4 time-value pairs, got {table.shape[1]} columns")
+    table = spice_io.read_pairs(path, 4)
     pin, pout = [], []
     parts = blocks(table)
     if len(parts) < 3:

@@ -8,7 +8,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
-from measure import demod  # noqa: E402
+from measure import demod, spice_io  # noqa: E402
 from measure.common import MeasureError, wrap_deg  # noqa: E402
 
 CARRIER = 10e9
@@ -21,14 +21,7 @@ TOLERANCE_DEG = 2.0
 
 
 def load(path):
-    if not path.exists():
-        raise MeasureError(f"{path} was not written")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
-    if table.shape[1] != 10 or not np.all(np.isfinite(table)):
-        raise MeasureError(f"{path}: expected 5 finite time-value pairs a row, got {table.shape[1]} columns")
+    table = spice_io.read_pairs(path, 5)
     if table[-1, 0] < END * 0.999:
         raise MeasureError(f"{path} ends at {table[-1, 0]:g} s, before {END:g} s")
     return table[:, 0], table[:, 1] - table[:, 3], table[:, 5] - table[:, 7], table[:, 9]

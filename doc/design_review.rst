@@ -78,8 +78,10 @@ of the macro that will cover it once it is built.
        idle current. The idle bench runs the synthesised sequencer as kit
        standard cells.
      - ``idle`` prints ``supply_ua`` (clock stopped) and
-       ``supply_clocked_ua``. The logic bench case that stops the clock right
-       after a change is not built yet (pending ``logic_bench``).
+       ``supply_clocked_ua``. ``tests/test_sequencer.py`` stops the clock
+       low and high right after a change and checks that the change is made
+       when it runs again. The self-checking bench around the model is not
+       built yet (pending ``logic_bench``).
    * - DR8
      - medium
      - At slow_cold rhigh is 1.25 times higher and colder, so R_g C_g grows to

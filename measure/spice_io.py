@@ -97,3 +97,22 @@ def read_values(source, names=None):
     if not values:
         raise MeasureError(f"{origin}: no numeric 'name = value' line")
     return values
+
+
+def read_pairs(path, vectors):
+    """A wrdata file of the given number of real vectors, each a (time, value) column pair, as [rows, 2 x vectors].
+
+    Unlike read_print_table, time may start again, as where several runs were appended to one file.
+    """
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} was not written")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+    if table.shape[1] != 2 * vectors:
+        raise MeasureError(f"{path}: expected {vectors} time-value pairs a row, got {table.shape[1]} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path}: holds a value that is not finite")
+    return table

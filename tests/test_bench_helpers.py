@@ -440,3 +440,15 @@ def test_tone_amplitude_rejects_offset_and_harmonic():
 def test_tone_amplitude_bad_records_raise(time, signal, message):
     with pytest.raises(MeasureError, match=message):
         tone_amplitude(time, signal, CARRIER_HZ)
+
+
+def test_read_sparameters_frequency_grids_must_agree(tmp_path):
+    path = tmp_path / "grid.txt"
+    write_sparameters(path, [9e9, 11e9], port_values(2))
+    text = path.read_text().split("\n")
+    words = text[1].split()
+    words[3] = f"{float(words[3]) * 1.01:.8e}"
+    text[1] = " ".join(words)
+    path.write_text("\n".join(text))
+    with pytest.raises(BenchError, match="frequency grid"):
+        common.read_sparameters(path, 2)

@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
+from measure import spice_io
 from measure.spice_io import read_print_table, read_values
 
 CASES = os.path.join(os.path.dirname(__file__), "cases")
@@ -79,3 +80,28 @@ def test_bad_values_raise(text, names, message):
 def test_wrong_source_type_raises():
     with pytest.raises(MeasureError):
         read_values(42)
+
+
+def test_read_pairs_keeps_appended_runs(tmp_path):
+    path = tmp_path / "appended.txt"
+    path.write_text("0 1 0 -1\n1e-9 2 1e-9 -2\n0 3 0 -3\n1e-9 4 1e-9 -4\n")
+    table = spice_io.read_pairs(path, 2)
+    assert table.shape == (4, 4)
+    assert table[2, 0] == 0.0 and table[3, 3] == -4.0
+
+
+def test_read_pairs_refuses_bad_input(tmp_path):
+    with pytest.raises(MeasureError, match="was not written"):
+        spice_io.read_pairs(tmp_path / "absent.txt", 2)
+    wrong = tmp_path / "wrong.txt"
+    wrong.write_text("0 1 0 -1 0 5\n")
+    with pytest.raises(MeasureError, match="2 time-value pairs"):
+        spice_io.read_pairs(wrong, 2)
+    missing = tmp_path / "nan.txt"
+    missing.write_text("0 1 0 nan\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        spice_io.read_pairs(missing, 2)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("0 1 0 x1\n")
+    with pytest.raises(MeasureError):
+        spice_io.read_pairs(garbled, 2)
