@@ -91,7 +91,8 @@ A phase bit at 0 closes the switches of the lagging state A (en_a high) and a bi
 state B (en_b high). The sequencer samples the word on each rising edge of clk. A bit whose target differs from
 its made state opens both of its switch pairs for one full clock (BREAK) and then makes the new state, so no
 cell ever has both pairs closed. delayed rises on the edge that captures a change and falls three clocks after
-the last make, which covers the gate time constant of the switches at the slow corner. During the BREAK of the
+the last make, which covers the gate time constant of the switches at the slow corner. A change at the pins
+settles in 9 to 10 ns: up to one clock to the capturing edge, one clock of BREAK, then the gate time constant. During the BREAK of the
 180 degree cell its bridge is balanced and passes almost nothing, so the output is dark for one clock of every
 change of that bit. rst_n forces every bit to BREAK and delayed high at once, and its release passes two flops
 before one further clock of BREAK.
@@ -104,11 +105,11 @@ each code and keeps the code nearest the ideal step. The codes are then held ove
 
 ## Design
 
-The cells are sized with junction capacitance in (the kit computes junction areas when as = 0), Coff
-absorbed into the arm values, and the lines L_c at each port. The split of each cell is uneven, as the
-specification requires, and was chosen for lattice45 and lattice90 from a sweep of two splits each, for the flattest step and equal
-state loss. lattice180 is exact by symmetry for any split. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers. Capacitances include the Coff of the switch
-across them; the drawn cap_cmim is smaller by that Coff.
+The cells are sized with junction capacitance in (the kit computes junction areas when as = 0), Coff absorbed into
+the arm values, and the lines L_c at each port. The split of each cell is uneven, as the specification requires,
+and was chosen for lattice45 and lattice90 from a sweep of two splits each, for the flattest step and equal state
+loss. lattice180 is exact by symmetry for any split. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers.
+Capacitances include the Coff of the switch across them; the drawn cap_cmim is smaller by that Coff.
 
 | Cell | Split A/B (deg) | L_s (nH) | C_s at code 2 (fF) | L_x (nH) | C_x (fF) | S1/S2/S3/S4 (um) | Trim unit (fF) | L_c (nH) |
 |---|---|---|---|---|---|---|---|---|
