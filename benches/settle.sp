@@ -3,10 +3,9 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * sequencer RTL in Icarus, behind bridges with one threshold, so that an edge never reaches it as x
-* the bridges take plain numbers, not parameters; the kit buffers below restore the corner's vdd
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/riblattice_seq_cosim.vvp"] delay=10p
-.model to_digital adc_bridge in_low=0.6 in_high=0.6 rise_delay=10p fall_delay=10p
-.model to_analog dac_bridge out_low=0 out_high=1.2 out_undef=0.6 t_rise=50p t_fall=50p
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p
+.model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=50p t_fall=50p
 
 * clock and word with 50 ps edges; each word changes 0.1 ns after a clock edge, 40 ns apart
 * words: 0, 1, 3, 2, 6, 7, 5, 4, 0, 7

@@ -118,7 +118,7 @@ of the macro that will cover it once it is built.
        planned.
      - 4 to 8 minutes a corner on parallel workers, only the needed nodes
        saved.
-     - CI's ``signoff run``: 8 minutes on 8 cores, the settle transient about
+     - CI's ``signoff run``: 8 to 10 minutes on 8 cores, the settle transient about
        7 minutes a corner with 402 ns simulated and five nodes saved
        (recorded in the README).
    * - DR13

@@ -25,7 +25,7 @@ Every figure below is from the schematic netlists (no layout is extracted yet), 
 `signoff run signoff/riblattice.toml` on 2026-12-20 at the four corners of the specification: tt (1.2 V, 27 C),
 slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C,
 bcs). phase_error_rms_mismatch is the worst of eight fixed-seed mismatch samples at tt. The table was made from
-that run by `doc/results.py`. The run took 8 minutes on 8 cores, most of it the settle transient at about 7
+that run by `doc/results.py`. The run took 10 minutes on 8 cores, most of it the settle transient at about 7
 minutes a corner.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
@@ -37,7 +37,7 @@ minutes a corner.
 | s11_worst | <= -9 dB | -13.6 | -12.7 | -12.3 | -13.5 | met |
 | s22_worst | <= -9 dB | -16 | -16.5 | -15 | -15.7 | met |
 | supply_phase_shift | <= 1 deg | 0.466 | 0.776 | 0.628 | 0.314 | met |
-| settling | <= 20 ns | 9.03 | 9.58 | 9.78 | 8.74 | met |
+| settling | <= 20 ns | 9.03 | 9.59 | 9.79 | 8.74 | met |
 | static_current | <= 5 uA | 0.954 |  |  |  | met |
 | function_typical | >= 8 | 8 |  |  |  | met |
 | function | >= 8 | 8 | 8 | 8 | 8 | met |
