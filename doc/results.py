@@ -62,7 +62,7 @@ def main(folder):
             cells.append(f"{worst:.3g}" + f" ({len(found)} samples)" * (len(found) > 1))
         every = [value for found in measured.values() for value in found]
         if not every:
-            status = "not built, pending"
+            status = "not built, pending" if row["name"] in pending else "not measured"
         elif row.get("stretch"):
             status = "stretch, " + ("met" if all(within(row, value) for value in every) else "missed")
         elif all(within(row, value) for value in every):
