@@ -2,7 +2,7 @@ PYTHON ?= build/venv/bin/python
 PYTHON3 ?= python3
 export PDK := ihp-sg13g2
 
-.PHONY: all venv netlists schematics rf synth cosim typical test check clean
+.PHONY: all venv netlists synth cosim typical test check clean
 
 all: venv netlists synth cosim
 
@@ -16,14 +16,9 @@ build/venv/installed: requirements.txt
 typical: all
 	signoff sim signoff/riblattice.toml sparam supply --corner tt --samples 0
 
-# generated sources, committed; rerun after a change of design/lattice_sizes.json
-schematics:
-	cd design && ../$(PYTHON) write_schematics.py && ../$(PYTHON) rail_filter.py
-rf:
-	$(PYTHON) design/write_rf.py
-
 include xschem/xschem.mk
 include synth/synth.mk
+include design/crossings.mk
 
 $(SEQ_GATES): | build/venv/installed
 

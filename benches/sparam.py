@@ -2,9 +2,9 @@
 
 The trim codes are chosen once for the die, as in production, at 27 C and 1.2 V on the corner's process and
 mismatch sample. They are then held while the states are measured at the corner's own temperature and supply.
+The same procedure run at the corner's own temperature and supply gives the trim gain rows.
 """
 
-import json
 import pathlib
 import sys
 
@@ -24,37 +24,35 @@ BAND = (9e9, 11e9)
 CELLS = ("lattice45", "lattice90", "lattice180")
 
 
-def trim_search(where, folder):
-    """Each bit toggled from word 0 at each code; the code nearest its ideal step."""
-    lines = [common.cascade_deck(where, "sparam trim search"), ".control", f"option temp={PRODUCTION['temp']:g}",
-             f"alter vvdd dc={PRODUCTION['vdd']:g}"]
-    volts = PRODUCTION["vdd"]
-    runs = [("w0", 0, (2, 2, 2))]
+def trim_search(where, folder, name, temp, volts):
+    """Each bit toggled from word 0 at each code, at one temperature and supply; the code nearest its ideal step."""
+    lines = [common.cascade_deck(where, f"sparam trim search {name}"), ".control", f"option temp={temp:g}",
+             f"alter vvdd dc={volts:g}"]
+    runs = [(f"{name}_w0", 0, (2, 2, 2))]
     for bit in range(3):
         for code in trim.CODES:
             codes = [2, 2, 2]
             codes[bit] = code
-            runs.append((f"b{bit}c{code}", 1 << bit, tuple(codes)))
-    for name, word, codes in runs:
+            runs.append((f"{name}_b{bit}c{code}", 1 << bit, tuple(codes)))
+    for run, word, codes in runs:
         lines += common.word_lines(word, codes, volts)
-        lines += common.sp_lines(name, 1, TRIM_HZ, TRIM_HZ)
+        lines += common.sp_lines(run, 1, TRIM_HZ, TRIM_HZ)
     lines.append(".endc")
-    common.run(folder, "trim", "\n".join(lines))
+    common.run(folder, name, "\n".join(lines))
 
-    transmission = {name: common.sdd21(common.read_sparameters(folder / f"{name}.txt", 1)[1])
-                    for name, _, _ in runs}
+    transmission = {run: common.sdd21(common.read_sparameters(folder / f"{run}.txt", 1)[1]) for run, _, _ in runs}
     chosen, steps = [], {}
     for bit, cell in enumerate(CELLS):
-        by_code = {code: float(trim.phase_step(transmission["w0"], transmission[f"b{bit}c{code}"])[0])
+        by_code = {code: float(trim.phase_step(transmission[f"{name}_w0"], transmission[f"{name}_b{bit}c{code}"])[0])
                    for code in trim.CODES}
         steps[cell] = by_code
         chosen.append(trim.best_code(by_code, common.STEPS[cell]))
     return tuple(chosen), steps
 
 
-def states(where, folder, name, codes):
+def states(where, folder, name, codes, grid=WIDE):
     """Touchstone files of the eight states at the corner's temperature and supply."""
-    start, stop, points = WIDE
+    start, stop, points = grid
     lines = [common.cascade_deck(where, f"sparam states {name}"), ".control"]
     for word in range(8):
         lines += common.word_lines(word, codes, where["vdd"])
@@ -71,64 +69,52 @@ def states(where, folder, name, codes):
     return sparams.read_states(paths)
 
 
-def cell_deck(where, cell, size_lc):
-    """One cell with its four arm inductors and its own L_c at each port, in both states at code 2."""
-    lines = [f"* sparam {cell} alone", f".include {where['header']}", f".include {where['netlist']}",
-             "vvdd vdd 0 {vdd}"]
-    for copy, (en_a, en_b) in enumerate((("vdd", "0"), ("0", "vdd"))):
-        base = 4 * copy
-        for number, node in enumerate(("inp", "inn", "outp", "outn"), start=1):
-            port = base + number
-            lines.append(f"vp{port} p{port} 0 dc 0 ac 1 portnum {port} z0 50")
-            lines.append(f"xlc{port} p{port} {node}{copy} riblattice_inductor l={size_lc['lc']}")
-        lines += [
-            f"xls{copy}p inp{copy} msp{copy} riblattice_inductor l={size_lc['ls']}",
-            f"xls{copy}n inn{copy} msn{copy} riblattice_inductor l={size_lc['ls']}",
-            f"xlx{copy}p inp{copy} mxp{copy} riblattice_inductor l={size_lc['lx']}",
-            f"xlx{copy}n inn{copy} mxn{copy} riblattice_inductor l={size_lc['lx']}",
-            f"va{copy} ea{copy} 0 {{{en_a}}}", f"vb{copy} eb{copy} 0 {{{en_b}}}",
-            f"x{copy} inp{copy} inn{copy} outp{copy} outn{copy} msp{copy} msn{copy} mxp{copy} mxn{copy} "
-            f"ea{copy} eb{copy} 0 vdd vdd 0 {cell}",
-        ]
-    return "\n".join(lines)
-
-
-def cell_match(where, folder, cell, values):
-    """Worst Sdd11 and Sdd22 of one cell, both states, 9-11 GHz."""
+def cell_alone(where, folder, cell):
+    """One cell with its arm inductors and port lines: worst Sdd11 and Sdd22 of state A and state B at code 2
+    over 9-11 GHz, and its 10 GHz step at each trim code."""
     start, stop, points = 9e9, 11e9, 21
-    ports = [f"S_{a}_{b}" for copy in range(2) for a in range(4 * copy + 1, 4 * copy + 5)
-             for b in range(4 * copy + 1, 4 * copy + 5)]
-    lines = [cell_deck(where, cell, values), ".control", f"sp lin {points} {start:g} {stop:g} 0",
-             f"wrdata {cell}_a.txt {' '.join(ports[:16])}", f"wrdata {cell}_b.txt {' '.join(ports[16:])}", ".endc"]
+    level = f"cell{cell.removeprefix('lattice')}"
+    volts = where["vdd"]
+    lines = [f"* sparam {cell} alone", f".include {where['header']}", f".include {where['netlist']}",
+             f".include {common.ROOT}/spice/{level}.spice", "vvdd vdd 0 {vdd}",
+             *[f"vp{n} p{n} 0 dc 0 ac 1 portnum {n} z0 50" for n in range(1, 5)],
+             "va en_a 0 0", "vb en_b 0 0", "vt0 trim0 0 0", "vt1 trim1 0 0",
+             f"x1 p1 p2 p3 p4 en_a en_b trim0 trim1 vdd 0 {level}", ".control"]
+    runs = [("a", "A", 2)] + [(f"b{code}", "B", code) for code in trim.CODES]
+    for run, state, code in runs:
+        lines += [f"alter va dc={volts if state == 'A' else 0:g}", f"alter vb dc={volts if state == 'B' else 0:g}",
+                  f"alter vt0 dc={volts if code & 1 else 0:g}", f"alter vt1 dc={volts if code & 2 else 0:g}",
+                  *common.sp_lines(f"{cell}_{run}", points, start, stop)]
+    lines.append(".endc")
     common.run(folder, cell, "\n".join(lines))
-    worst = {}
-    for copy in "ab":
-        frequency, s = common.read_sparameters(folder / f"{cell}_{copy}.txt", points)
-        mixed = sparams.mixed_mode(s)
-        for name in ("sdd11", "sdd22"):
-            worst[name] = max(worst.get(name, -999.0), float(np.max(20 * np.log10(np.abs(mixed[name])))))
-    return worst
+
+    found = {}
+    for run, _, _ in runs:
+        frequency, s = common.read_sparameters(folder / f"{cell}_{run}.txt", points)
+        found[run] = sparams.mixed_mode(s)
+    at_trim = int(np.argmin(np.abs(frequency - TRIM_HZ)))
+    worst = {name: max(float(np.max(20 * np.log10(np.abs(found[run][name])))) for run in ("a", "b2"))
+             for name in ("sdd11", "sdd22")}
+    steps = {code: float(trim.phase_step(found["a"]["sdd21"][at_trim], found[f"b{code}"]["sdd21"][at_trim]))
+             for code in trim.CODES}
+    return worst, steps
 
 
-def inductors():
-    """Arm inductances and port line L_c of each cell, from the sizing table."""
-    path = common.ROOT / "design/lattice_sizes.json"
-    sizes = json.loads(path.read_text())
-    missing = [cell for cell in CELLS if cell not in sizes]
-    if missing:
-        raise common.BenchError(f"{path} has no sizes for {', '.join(missing)}")
-    return {cell: {key: f"{sizes[cell][key]:.4e}" for key in ("ls", "lx", "lc")} for cell in CELLS}
+def rms_at_trim(frequency, by_state):
+    return sparams.phase_rms(sparams.mode_by_state(by_state, "sdd21"), frequency, TRIM_HZ, TRIM_HZ).value
 
 
 def main():
     where = common.conditions()
     folder = where["folder"]
-    codes, steps = trim_search(where, folder)
-    for cell, code in zip(CELLS, codes):
-        print(f"{cell}: steps by code at 10 GHz, 27 C, 1.2 V: " + ", ".join(f"{c}: {s:.2f}" for c, s in steps[cell].items())
-              + f"; chosen code {code}")
+    held, steps_held = trim_search(where, folder, "trim27", PRODUCTION["temp"], PRODUCTION["vdd"])
+    own, steps_own = trim_search(where, folder, "trimown", where["temp"], where["vdd"])
+    for label, codes, steps in (("27 C, 1.2 V", held, steps_held), ("the corner's own conditions", own, steps_own)):
+        for cell, code in zip(CELLS, codes):
+            print(f"{cell}: steps by code at 10 GHz, {label}: "
+                  + ", ".join(f"{c}: {s:.3f}" for c, s in steps[cell].items()) + f"; chosen code {code}")
 
-    frequency, trimmed = states(where, folder, "trim", codes)
+    frequency, trimmed = states(where, folder, "trim", held)
     _, plain = states(where, folder, "plain", (2, 2, 2))
     sdd21 = sparams.mode_by_state(trimmed, "sdd21")
     sdd21_plain = sparams.mode_by_state(plain, "sdd21")
@@ -141,13 +127,31 @@ def main():
         "s11_worst_db": sparams.return_worst(sparams.mode_by_state(trimmed, "sdd11"), frequency, *BAND).value,
         "s22_worst_db": sparams.return_worst(sparams.mode_by_state(trimmed, "sdd22"), frequency, *BAND).value,
     }
-    for bit, code in enumerate(codes):
+    for bit, code in enumerate(held):
         figures[f"trim_code_{bit}"] = code
     figures["seed"] = int(where["seed"] or 0)
 
-    for cell, values in inductors().items():
-        for name, value in cell_match(where, folder, cell, values).items():
-            figures[f"cell{cell.removeprefix('lattice')}_{name}_db"] = value
+    # trim bank: binary steps, and what the procedure gains at 10 GHz
+    figures["trim_departure_units"] = max(trim.step_departure(steps[cell])
+                                          for steps in (steps_held, steps_own) for cell in CELLS)
+    for cell in CELLS:
+        figures[f"trim_unit_{cell.removeprefix('lattice')}_deg"] = trim.unit_deg(steps_own[cell])
+    rms_plain = rms_at_trim(frequency, plain)
+    rms_held = rms_at_trim(frequency, trimmed)
+    rms_own = rms_at_trim(*states(where, folder, "own", own, (TRIM_HZ, TRIM_HZ, 1)))
+    for bit, code in enumerate(own):
+        figures[f"trim_code_own_{bit}"] = code
+    figures["trim_rms_default_deg"] = rms_plain
+    figures["trim_gain_deg"] = rms_plain - rms_own
+    figures["trim_gain_held_deg"] = rms_plain - rms_held
+
+    for cell in CELLS:
+        short = cell.removeprefix("lattice")
+        worst, steps = cell_alone(where, folder, cell)
+        for name, value in worst.items():
+            figures[f"cell{short}_{name}_db"] = value
+        for code, step in steps.items():
+            figures[f"cell{short}_step_code{code}_deg"] = step
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

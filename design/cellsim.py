@@ -17,9 +17,10 @@ CORNERS = {
     "slow_cold": ("ss", "wcs", "wcs", -40, 1.08),
     "fast_cold": ("ff", "bcs", "bcs", -40, 1.32),
 }
+# as signoff's own .spiceinit: without psp103_nqs.osdi a run of several cell copies takes minutes
 SPICEINIT = "\n".join([
-    "set num_threads=1", "set ng_nomodcheck",
-    f"osdi {MODELS}/osdi/psp103.osdi", f"osdi {MODELS}/osdi/r3_cmc.osdi", ""])
+    "set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10",
+    *[f"osdi {MODELS}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")], ""])
 
 
 def header(corner, vdd=None):

@@ -1,97 +1,192 @@
-"""Puts each cell's typical step on trim code 2 and sets the trim unit, on the whole cascade at 10 GHz, tt.
+"""Prints the C_s of each lattice cell that puts its typical step on trim code 2, from the cascade at 10 GHz, tt.
 
-Each pass measures every bit's step at codes 0 to 3 from word 0, as the production trim does, and the step's
-sensitivity to C_s, then moves C_s so that code 2 gives the ideal step and scales the unit to its planned
-degrees a code. Updates
-design/lattice_sizes.json. Run from the repository root after size_cells.py.
+The cascade is the netlists that `make netlists` builds from the committed schematics with
+spice/riblattice_rf.spice. C_s is changed only in copies in a temporary folder. Run from the repository root
+after `make netlists`.
 """
 
-import json
 import pathlib
+import re
 import subprocess
+import sys
 import tempfile
 
 import numpy as np
 
 import cellsim
-import lattice_cell
-import write_rf
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+NETLISTS = ROOT / "build/xschem"
+RF = ROOT / "spice/riblattice_rf.spice"
 CELLS = ("lattice45", "lattice90", "lattice180")
-# near a third of each bit's spread over the corners at 27 C, 1.2 V; lattice180 spreads far less than
-# the smallest cap_cmim moves it, so its unit is the smallest that the kit draws
-DEG_PER_CODE = {"lattice45": 0.2, "lattice90": 0.3, "lattice180": 0.0}
-UNIT_MIN = 2.0e-15
-PASSES = 4
+TARGET = {"lattice45": 45.0, "lattice90": 90.0, "lattice180": 180.0}
+NUDGE = 1.01
+PASSES = 3
+CLOSE_DEG = 0.01
+
+# cap_cmim at cap_typ, w and l in m
+MIM_AREA = 1.5e-3
+MIM_EDGE = 40e-12
+
+SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
+          "a": 1e-18}
+NUMBER = re.compile(r"([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
+ARM_CAP = re.compile(r"XCS[pn]\Z", re.IGNORECASE)
 
 
-def cascade_steps(sizes):
-    """{cell: [step at code 0..3]} in degrees at 10 GHz, tt, 1.2 V."""
+def number(text):
+    found = NUMBER.fullmatch(text)
+    if not found:
+        raise ValueError(f"not a SPICE number: {text!r}")
+    value, suffix = found.groups()
+    return float(value) * SUFFIX[suffix.lower()] if suffix else float(value)
+
+
+def capacitance(width, length):
+    return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
+
+
+def arm_caps(text):
+    """{line index: (w, l, m)} of XCSp and XCSn, the drawn C_s of both halves."""
+    found = {}
+    for index, line in enumerate(text.splitlines()):
+        words = line.split()
+        if not words or not ARM_CAP.match(words[0]):
+            continue
+        params = dict(word.split("=", 1) for word in words if "=" in word)
+        if "cap_cmim" not in words or "w" not in params or "l" not in params:
+            raise ValueError(f"{words[0]} is not a cap_cmim with w and l: {line}")
+        found[index] = (number(params["w"]), number(params["l"]), number(params.get("m", "1")))
+    if len(found) != 2:
+        raise ValueError(f"expected XCSp and XCSn, found {len(found)} arm capacitors")
+    return found
+
+
+def drawn_cs(text):
+    """Capacitance of one half's C_s as drawn; both halves must be equal."""
+    values = [multiplier * capacitance(width, length) for width, length, multiplier in arm_caps(text).values()]
+    if not np.isclose(values[0], values[1], rtol=1e-9, atol=0):
+        raise ValueError(f"C_s differs between the halves: {values[0]:.4g} F and {values[1]:.4g} F")
+    return values[0]
+
+
+def scaled(width, length, multiplier, farads):
+    """w and l scaled together so that the cap_cmim gives farads."""
+    area = MIM_AREA * width * length * multiplier
+    edge = MIM_EDGE * 2 * (width + length) * multiplier
+    factor = (-edge + np.sqrt(edge ** 2 + 4 * area * farads)) / (2 * area)
+    return width * factor, length * factor
+
+
+def with_cs(text, farads):
+    """The netlist with both C_s redrawn to farads each."""
+    lines = text.splitlines()
+    for index, (width, length, multiplier) in arm_caps(text).items():
+        new_width, new_length = scaled(width, length, multiplier, farads)
+        line = re.sub(r"\bw=\S+", f"w={new_width:.6g}", lines[index], flags=re.IGNORECASE)
+        lines[index] = re.sub(r"\bl=\S+", f"l={new_length:.6g}", line, flags=re.IGNORECASE)
+    return "\n".join(lines) + "\n"
+
+
+def side(text):
+    width, length, multiplier = next(iter(arm_caps(text).values()))
+    shape = f"{width * 1e6:.2f} um" if np.isclose(width, length, rtol=1e-6, atol=0) else f"{width * 1e6:.2f} x {length * 1e6:.2f} um"
+    return shape + (f" m={multiplier:g}" if multiplier != 1 else "")
+
+
+def read_netlists():
+    netlists = {}
+    for cell in (*CELLS, "rail_filter"):
+        path = NETLISTS / f"{cell}.subckt.spice"
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: run make netlists first")
+        # the subcircuit files end the deck, which an included file must not
+        netlists[cell] = "\n".join(line for line in path.read_text().splitlines() if line.strip().lower() != ".end")
+    if not RF.exists():
+        raise SystemExit(f"{RF} is missing")
+    return netlists
+
+
+def cascade_steps(netlists):
+    """{cell: [step at code 0..3]} in degrees at 10 GHz, tt, 1.2 V, each from word 0 at code 2."""
     runs = [("w0", 0, (2, 2, 2))] + [(f"b{bit}c{code}", 1 << bit, tuple(code if k == bit else 2 for k in range(3)))
                                       for bit in range(3) for code in range(4)]
-    with tempfile.TemporaryDirectory(prefix="center") as folder:
+    pins = ("ea0", "ea1", "ea2", "eb0", "eb1", "eb2", "t0", "t1", "t2", "t3", "t4", "t5")
+    with tempfile.TemporaryDirectory(prefix="center_trim") as folder:
         folder = pathlib.Path(folder)
         (folder / ".spiceinit").write_text(cellsim.SPICEINIT)
-        (folder / "rf.spice").write_text(write_rf.text(sizes))
+        for cell, text in netlists.items():
+            (folder / f"{cell}.spice").write_text(text + "\n")
         lines = ["* trim centring", cellsim.header("tt"),
-                 *[lattice_cell.subckt(cell, sizes[cell]) for cell in CELLS],
-                 (ROOT / "build/xschem/rail_filter.subckt.spice").read_text().replace("\n.end\n", "\n"),
-                 ".include rf.spice",
+                 *[f".include {folder / cell}.spice" for cell in netlists],
+                 f".include {RF}",
                  *[f"vp{n} p{n} 0 dc 0 ac 1 portnum {n} z0 50" for n in range(1, 5)],
-                 "xdut p1 p2 p3 p4 ea0 ea1 ea2 eb0 eb1 eb2 t0 t1 t2 t3 t4 t5 vdd 0 riblattice_rf",
+                 f"xdut p1 p2 p3 p4 {' '.join(pins)} vdd 0 riblattice_rf",
                  "vvdd vdd 0 1.2",
-                 *[f"v{pin} {pin} 0 0" for pin in ("ea0", "ea1", "ea2", "eb0", "eb1", "eb2", "t0", "t1", "t2", "t3", "t4", "t5")],
+                 *[f"v{pin} {pin} 0 0" for pin in pins],
                  ".control"]
         for name, word, codes in runs:
             for bit in range(3):
                 high = word >> bit & 1
                 lines += [f"alter vea{bit} dc={0 if high else 1.2}", f"alter veb{bit} dc={1.2 if high else 0}"]
             for bit, code in enumerate(codes):
-                lines += [f"alter vt{2 * bit} dc={1.2 if code & 1 else 0}", f"alter vt{2 * bit + 1} dc={1.2 if code & 2 else 0}"]
+                lines += [f"alter vt{2 * bit} dc={1.2 if code & 1 else 0}",
+                          f"alter vt{2 * bit + 1} dc={1.2 if code & 2 else 0}"]
             lines += ["sp lin 1 10e9 10e9 0", f"wrdata {name}.txt S_3_1 S_3_2 S_4_1 S_4_2"]
         lines += [".endc", ".end", ""]
         (folder / "center.sp").write_text("\n".join(lines))
         done = subprocess.run(["ngspice", "-b", "center.sp"], cwd=folder, capture_output=True, text=True)
         if done.returncode or "rror" in done.stdout:
-            raise RuntimeError(done.stdout[-3000:])
+            raise RuntimeError(f"ngspice failed on the cascade:\n{done.stdout[-3000:]}{done.stderr[-2000:]}")
         found = {}
         for name, _, _ in runs:
             row = np.loadtxt(folder / f"{name}.txt")
+            if row.shape != (12,):
+                raise RuntimeError(f"{name}.txt holds {row.size} values, not four complex ones at one frequency")
             s = row[1::3] + 1j * row[2::3]
             found[name] = 0.5 * (s[0] - s[1] - s[2] + s[3])
-    steps = {}
-    for bit, cell in enumerate(CELLS):
-        steps[cell] = [float(np.degrees(np.angle(found[f"b{bit}c{code}"] / found["w0"]))) for code in range(4)]
-    return steps
+    # steps are kept near their ideal value, so lattice180 reads 179.9 and 180.1 rather than -180.1
+    return {cell: [TARGET[cell] + wrapped(float(np.degrees(np.angle(found[f"b{bit}c{code}"] / found["w0"])))
+                                          - TARGET[cell]) for code in range(4)]
+            for bit, cell in enumerate(CELLS)}
+
+
+def wrapped(degrees):
+    return (degrees + 180) % 360 - 180
 
 
 def main():
-    path = ROOT / "design/lattice_sizes.json"
-    sizes = json.loads(path.read_text())
-    for number in range(PASSES):
-        steps = cascade_steps(sizes)
-        # the step's sensitivity to C_s, from a second run with every C_s 1% larger
-        nudged = {cell: dict(sizes[cell], cs=sizes[cell]["cs"] * 1.01) for cell in CELLS}
-        moved = cascade_steps(nudged)
+    built = read_netlists()
+    drawn = {cell: drawn_cs(built[cell]) for cell in CELLS}
+    trial = dict(drawn)
+    first = None
+    for attempt in range(1, PASSES + 1):
+        netlists = dict(built, **{cell: with_cs(built[cell], trial[cell]) for cell in CELLS})
+        steps = cascade_steps(netlists)
+        first = first or steps
+        nudged = cascade_steps(dict(netlists, **{cell: with_cs(built[cell], trial[cell] * NUDGE) for cell in CELLS}))
+        errors = {}
         for cell in CELLS:
-            size, target = sizes[cell], sizes[cell]["step"]
-            by_code = np.unwrap(np.radians(steps[cell]))
-            slope = float(np.degrees(by_code[0] - by_code[3]) / 3)
-            widest = float(np.degrees(np.max(-np.diff(by_code))))
-            error = float((np.degrees(by_code[2]) - target + 180) % 360 - 180)
-            per_farad = float((moved[cell][2] - steps[cell][2] + 180) % 360 - 180) / (0.01 * size["cs"])
-            print(f"pass {number}: {cell} steps {np.round(steps[cell], 2).tolist()}, {slope:.3f} deg a code, "
-                  f"widest {widest:.3f}, code 2 off by {error:+.3f} deg")
-            size["cs"] -= error / per_farad
-            # the step per code is widest at the low codes, where C_s is least
-            size["unit"] = max(UNIT_MIN, size["unit"] * DEG_PER_CODE[cell] / widest)
-            size["wt0"] = max(1.0, round(0.45 * size["unit"] * 1e15, 1))
-            size["wt1"] = 2 * size["wt0"]
-    path.write_text(json.dumps(sizes, indent=1) + "\n")
-    for cell, values in cascade_steps(sizes).items():
-        print(f"final: {cell} steps {np.round(values, 2).tolist()}")
+            errors[cell] = wrapped(steps[cell][2] - TARGET[cell])
+            per_farad = wrapped(nudged[cell][2] - steps[cell][2]) / ((NUDGE - 1) * trial[cell])
+            codes = " ".join(f"{value:7.2f}" for value in steps[cell])
+            print(f"pass {attempt}  {cell:<10} C_s {trial[cell] * 1e15:7.2f} fF  steps at codes 0-3 {codes} deg  "
+                  f"code 2 off by {errors[cell]:+.3f} deg  {per_farad * 1e-15:+.4f} deg/fF")
+            trial[cell] -= errors[cell] / per_farad
+        if max(abs(value) for value in errors.values()) < CLOSE_DEG:
+            break
+
+    final = cascade_steps(dict(built, **{cell: with_cs(built[cell], trial[cell]) for cell in CELLS}))
+    print()
+    print("drawn C_s of each half that puts the typical step on code 2 (cascade at 10 GHz, tt, 1.2 V)")
+    print(f"{'cell':<11} {'now fF':>8} {'now cap_cmim':>14} {'step deg':>9} {'code 2 fF':>10} {'cap_cmim':>14} {'step deg':>9}")
+    for cell in CELLS:
+        print(f"{cell:<11} {drawn[cell] * 1e15:8.2f} {side(built[cell]):>14} {first[cell][2]:9.3f} "
+              f"{trial[cell] * 1e15:10.2f} {side(with_cs(built[cell], trial[cell])):>14} {final[cell][2]:9.3f}")
 
 
 if __name__ == "__main__":
-    main()
+    try:
+        main()
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"center_trim: {error}")

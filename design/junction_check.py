@@ -1,6 +1,7 @@
 """lattice45 alone at tt with and without switch junction areas: the port-node load that the lines absorb.
 
-Writes design/sweeps/junctions.json. Run from the repository root after size_cells.py and center_trim.py.
+Takes lattice45 from the last sizing record (design/sweeps/sizes.json), prints the match and step of both
+cases and keeps them in design/sweeps/junctions.json. Run from the repository root.
 """
 
 import json
@@ -22,7 +23,7 @@ def without_junctions(text):
 
 
 def main():
-    size = json.loads((HERE / "lattice_sizes.json").read_text())["lattice45"]
+    size = json.loads((HERE / "sweeps" / "sizes.json").read_text())["lattice45"]
     record = {}
     plain = lattice_cell.subckt
     for name, change in (("with_junctions", None), ("without_junctions", without_junctions)):

@@ -1,18 +1,19 @@
-"""Device list of one switched-arm lattice cell, shared by the sizing sweep and the schematic generator."""
+"""Netlist of one switched-arm lattice cell for a size table, used by the sizing runs in place of the schematic."""
 
 import math
 
-PORTS = [
-    ("inp", "inout"), ("inn", "inout"), ("outp", "inout"), ("outn", "inout"),
-    ("msp", "inout"), ("msn", "inout"), ("mxp", "inout"), ("mxn", "inout"),
-    ("en_a", "in"), ("en_b", "in"), ("trim0", "in"), ("trim1", "in"),
-    ("vdd_drv", "inout"), ("vss", "inout"),
-]
+PORTS = ("inp", "inn", "outp", "outn", "msp", "msn", "mxp", "mxn",
+         "en_a", "en_b", "trim0", "trim1", "vdd_drv", "vss")
 
 CMIM_DENSITY = 1.5e-15  # F/um2, typical
 CMIM_SIDE_MIN = 1.14  # um
 SWITCH_L = "0.13u"
 FINGER_UM = 5.0
+TRIM_BIAS_L = 4.0  # um of rhigh
+TRIM_GATE_L = 20.0  # um of rhigh
+
+# trim legs of one half: the 2-unit leg is two copies of the 1-unit one
+TRIM_LEGS = (("0", "trim0_d"), ("1a", "trim1_d"), ("1b", "trim1_d"))
 
 
 def cmim_side(farads):
@@ -28,44 +29,32 @@ def um(value):
     return f"{value:.3f}u".replace(".000u", "u")
 
 
-def device(name, kind, pins, params, note=""):
-    return {"name": name, "kind": kind, "pins": pins, "params": params, "note": note}
+def nmos(name, drain, gate, source, width_um, fingers_count=None, body="vss", model="sg13_lv_nmos"):
+    count = fingers(width_um) if fingers_count is None else fingers_count
+    return f"X{name} {drain} {gate} {source} {body} {model} w={um(width_um)} l={SWITCH_L} ng={count} m=1"
 
 
-def switch(name, drain, gate, source, width_um, note):
-    return device(name, "nmos", {"d": drain, "g": gate, "s": source, "b": "vss"},
-                  {"w": um(width_um), "l": SWITCH_L, "ng": str(fingers(width_um))}, note)
-
-
-def cmim(name, top, bottom, farads, note):
+def cmim(name, top, bottom, farads):
     side = um(round(cmim_side(farads), 2))
-    return device(name, "cmim", {"c0": top, "c1": bottom}, {"w": side, "l": side}, note)
+    return f"X{name} {top} {bottom} cap_cmim w={side} l={side} m=1"
 
 
-def rhigh(name, plus, minus, length_um, note):
-    return device(name, "rhigh", {"P": plus, "M": minus}, {"w": "0.5u", "l": um(length_um), "b": "0"}, note)
+def resistor(model, name, plus, minus, length_um):
+    return f"X{name} {plus} {minus} vss {model} w=0.5u l={um(length_um)} m=1 b=0"
 
 
-def rppd(name, plus, minus, length_um, note):
-    return device(name, "rppd", {"P": plus, "M": minus}, {"w": "0.5u", "l": um(length_um), "b": "0"}, note)
+def cpara(name, node, farads):
+    return f"X{name} {node} vss cparasitic C={farads * 1e15:g}f"
 
 
-def cpara(name, node, farads, note):
-    return device(name, "cpara", {"c0": node, "c1": "vss"}, {"c": f"{farads * 1e15:g}f"}, note)
-
-
-def inverter(prefix, node_in, node_out, wn_um, wp_um, note):
-    return [
-        device(f"{prefix}N", "nmos", {"d": node_out, "g": node_in, "s": "vss", "b": "vss"},
-               {"w": um(wn_um), "l": SWITCH_L, "ng": "1"}, note),
-        device(f"{prefix}P", "pmos", {"d": node_out, "g": node_in, "s": "vdd_drv", "b": "vdd_drv"},
-               {"w": um(wp_um), "l": SWITCH_L, "ng": "1"}, ""),
-    ]
+def inverter(prefix, node_in, node_out, wn_um, wp_um):
+    return [nmos(f"{prefix}N", node_out, node_in, "vss", wn_um, 1),
+            nmos(f"{prefix}P", node_out, node_in, "vdd_drv", wp_um, 1, "vdd_drv", "sg13_lv_pmos")]
 
 
 def devices(size):
-    """The cell's devices for a size table (see design/lattice_sizes.json)."""
-    found = []
+    """Netlist lines of the cell for a size table (design/sweeps/sizes.json holds the last one)."""
+    lines = []
     coff = size["coff_f_per_um"]
 
     # arm switches: s1 across L_s, s2 across C_s, s3 across L_x, s4 across C_x
@@ -74,77 +63,50 @@ def devices(size):
         "n": {"in": "inn", "ms": "msn", "mx": "mxn", "series_out": "outn", "cross_out": "outp"},
     }
     for side, node in arms.items():
-        found.append(switch(f"S1{side}", node["in"], f"g1{side}", node["ms"], size["w1"],
-                            "shorts L_s in state B; Ron in series with C_s sets its loss"))
-        found.append(switch(f"S2{side}", node["ms"], f"g2{side}", node["series_out"], size["w2"],
-                            "shorts C_s in state A; Ron in series with L_s"))
-        found.append(switch(f"S3{side}", node["in"], f"g3{side}", node["mx"], size["w3"],
-                            "shorts L_x in state A; Ron small against the C_x reactance"))
-        found.append(switch(f"S4{side}", node["mx"], f"g4{side}", node["cross_out"], size["w4"],
-                            "shorts C_x in state B; Coff under C_x, which absorbs it"))
+        lines += [
+            nmos(f"S1{side}", node["in"], f"g1{side}", node["ms"], size["w1"]),
+            nmos(f"S2{side}", node["ms"], f"g2{side}", node["series_out"], size["w2"]),
+            nmos(f"S3{side}", node["in"], f"g3{side}", node["mx"], size["w3"]),
+            nmos(f"S4{side}", node["mx"], f"g4{side}", node["cross_out"], size["w4"]),
+        ]
 
-        found.append(cmim(f"CS{side}", node["ms"], node["series_out"], size["cs"] - coff * size["w2"],
-                          "C_s less the Coff of S2, typical optimum at trim code 2"))
-        found.append(cmim(f"CX{side}", node["mx"], node["cross_out"], size["cx"] - coff * size["w4"],
-                          "C_x less the Coff of S4"))
+        # arm capacitors are drawn less the Coff of the switch across them
+        lines.append(cmim(f"CS{side}", node["ms"], node["series_out"], size["cs"] - coff * size["w2"]))
+        lines.append(cmim(f"CX{side}", node["mx"], node["cross_out"], size["cx"] - coff * size["w4"]))
         if size.get("cbal", 0) > 0:
-            found.append(cmim(f"CB{side}", node["mx"], "vss", size["cbal"],
-                              "evens the cross mid node with the series one, so the port load is the same in both states"))
+            lines.append(cmim(f"CB{side}", node["mx"], "vss", size["cbal"]))
 
-        # trim half across C_s: a 1-unit and a 2-unit cap, each switched to the output
-        for bit, units in ((0, 1), (1, 2)):
-            inner = f"t{bit}{side}"
-            found.append(cmim(f"CT{bit}{side}", node["ms"], inner, units * size["unit"],
-                              f"{units} trim unit{'s' * (units > 1)} of one half"))
-            found.append(switch(f"ST{bit}{side}", inner, f"gt{bit}{side}", node["series_out"], size[f"wt{bit}"],
-                                "Ron well under the unit's reactance"))
-            found.append(rppd(f"RT{bit}{side}", inner, "vss", size["rbias_l"], "DC bias of the inner node"))
+        # trim half across C_s
+        for leg, driver in TRIM_LEGS:
+            inner, gate = f"t{leg}{side}", f"gt{leg}{side}"
+            lines += [
+                cmim(f"CT{leg}{side}", node["ms"], inner, size["unit"]),
+                nmos(f"ST{leg}{side}", inner, gate, node["series_out"], size["wt0"]),
+                resistor("rhigh", f"RT{leg}{side}", inner, "vss", TRIM_BIAS_L),
+                resistor("rhigh", f"RG{gate[1:]}", driver, gate, TRIM_GATE_L),
+            ]
 
-    # gate resistors, one per switch gate
-    drives = {"en_a_d": ["g2p", "g2n", "g3p", "g3n"], "en_b_d": ["g1p", "g1n", "g4p", "g4n"],
-              "trim0_d": ["gt0p", "gt0n"], "trim1_d": ["gt1p", "gt1n"]}
+    # arm gate resistors
+    drives = {"en_a_d": ["g2p", "g2n", "g3p", "g3n"], "en_b_d": ["g1p", "g1n", "g4p", "g4n"]}
     for driver, gates in drives.items():
         for gate in gates:
-            found.append(rhigh(f"RG{gate[1:]}", driver, gate, size["rg_l"],
-                               "R_g C_g under 1 ns at typical; isolates the gate at RF"))
+            lines.append(resistor("rhigh", f"RG{gate[1:]}", driver, gate, size["rg_l"]))
 
     # two-inverter buffers on vdd_drv
     for signal in ("en_a", "en_b", "trim0", "trim1"):
-        found += inverter(f"B{signal.upper().replace('_', '')}1", signal, f"{signal}_b", 0.5, 1.0,
-                          "minimum input load on the sequencer")
-        found += inverter(f"B{signal.upper().replace('_', '')}2", f"{signal}_b", f"{signal}_d", size["wbuf_n"], size["wbuf_p"],
-                          "edge well under R_g C_g")
+        tag = signal.upper().replace("_", "")
+        lines += inverter(f"B{tag}1", signal, f"{signal}_b", 0.5, 1.0)
+        lines += inverter(f"B{tag}2", f"{signal}_b", f"{signal}_d", size["wbuf_n"], size["wbuf_p"])
 
     # bias and estimated wire loads
     for port in ("inp", "inn", "outp", "outn"):
-        found.append(rppd(f"RB{port}", port, "vss", size["rbias_l"], "DC path to vss, >= 10 kohm"))
-        found.append(cpara(f"CW{port}", port, size["wire_port"], "estimated wire to the pin"))
+        lines.append(resistor("rppd", f"RB{port}", port, "vss", size["rbias_l"]))
+        lines.append(cpara(f"CW{port}", port, size["wire_port"]))
     for node in ("msp", "msn", "mxp", "mxn"):
-        found.append(cpara(f"CW{node}", node, size["wire_mid"], "estimated wire to the inductor pin"))
-    return found
-
-
-SPICE_MODELS = {"nmos": "sg13_lv_nmos", "pmos": "sg13_lv_pmos", "cmim": "cap_cmim", "cpara": "cparasitic",
-                "rhigh": "rhigh", "rppd": "rppd"}
-PIN_ORDER = {"nmos": "dgsb", "pmos": "dgsb", "cmim": ["c0", "c1"], "cpara": ["c0", "c1"], "rhigh": ["P", "M"], "rppd": ["P", "M"]}
-
-
-def spice_line(dev):
-    """The netlist line that the kit's xschem symbol writes for a device."""
-    kind, pins, params = dev["kind"], dev["pins"], dev["params"]
-    nodes = [pins[pin] for pin in PIN_ORDER[kind]]
-    if kind in ("rhigh", "rppd"):
-        nodes.append("vss")
-        return f"X{dev['name']} {' '.join(nodes)} {kind} w={params['w']} l={params['l']} m=1 b={params['b']}"
-    if kind == "cpara":
-        return f"X{dev['name']} {' '.join(nodes)} cparasitic C={params['c']}"
-    if kind == "cmim":
-        return f"X{dev['name']} {' '.join(nodes)} cap_cmim w={params['w']} l={params['l']} m=1"
-    return f"X{dev['name']} {' '.join(nodes)} {SPICE_MODELS[kind]} w={params['w']} l={params['l']} ng={params['ng']} m=1"
+        lines.append(cpara(f"CW{node}", node, size["wire_mid"]))
+    return lines
 
 
 def subckt(cell, size):
-    lines = [f".subckt {cell} " + " ".join(name for name, _ in PORTS)]
-    lines += [spice_line(dev) for dev in devices(size)]
-    lines.append(f".ends {cell}")
+    lines = [f".subckt {cell} " + " ".join(PORTS), *devices(size), f".ends {cell}"]
     return "\n".join(lines) + "\n"

@@ -1,10 +1,4 @@
 import math
-from pathlib import Path
-
-from schematic import Device, write_schematic
-
-CELL = "rail_filter"
-PORTS = [("vdd", "in"), ("vdd_drv", "out"), ("vss", "inout")]
 
 # requirements
 GATE_CAP = 2.5e-12
@@ -26,11 +20,6 @@ MIM_FRINGE = 40e-12
 
 RESISTOR_WIDTH = 2e-6
 MIM_SIDE = 70e-6
-WIRE_LOAD = "100f"
-
-
-def micro(value):
-    return f"{value * 1e6:g}e-6"
 
 
 def rppd_resistance(width, length):
@@ -52,43 +41,40 @@ def size():
     least = max(DROOP_RATIO * GATE_CAP / CAP_SPREAD[0],
                 MIN_FILTER_TIME / (resistance * RES_SPREAD[0] * CAP_SPREAD[0]))
     count = math.ceil(least / unit)
-    capacitance = count * unit
-
-    checks = {
-        "C_f >= 20 C_g": capacitance * CAP_SPREAD[0] >= DROOP_RATIO * GATE_CAP,
-        "R_f C_g <= 2 ns": resistance * RES_SPREAD[1] * GATE_CAP <= MAX_SAG_TIME,
-        "R_f C_f >= 40 ns": resistance * RES_SPREAD[0] * capacitance * CAP_SPREAD[0] >= MIN_FILTER_TIME,
-    }
-    failed = [name for name, met in checks.items() if not met]
-    if failed:
-        raise SystemExit(f"{CELL}: sizing misses {', '.join(failed)}")
-    return length, resistance, unit, count, capacitance
+    return length, resistance, unit, count, count * unit
 
 
-def devices():
+def rules(resistance, capacitance):
+    """(rule, worst passive corner, value, limit, met) of each filter rule."""
+    sag = resistance * RES_SPREAD[1] * GATE_CAP
+    droop = capacitance * CAP_SPREAD[0]
+    filtering = resistance * RES_SPREAD[0] * capacitance * CAP_SPREAD[0]
+    return [
+        ("R_f C_g <= 2 ns", "rppd wcs", f"{sag * 1e9:.2f} ns", f"{MAX_SAG_TIME * 1e9:g} ns", sag <= MAX_SAG_TIME),
+        ("C_f >= 20 C_g", "cap_cmim bcs", f"{droop * 1e12:.1f} pF", f"{DROOP_RATIO * GATE_CAP * 1e12:g} pF",
+         droop >= DROOP_RATIO * GATE_CAP),
+        ("R_f C_f >= 40 ns", "rppd and cap_cmim bcs", f"{filtering * 1e9:.1f} ns", f"{MIN_FILTER_TIME * 1e9:g} ns",
+         filtering >= MIN_FILTER_TIME),
+    ]
+
+
+def main():
     length, resistance, unit, count, capacitance = size()
-    sag = resistance * GATE_CAP * 1e9
-    corner = resistance * capacitance * 1e9
-
-    parts = [Device(
-        "R1", "rppd", {"P": "vdd", "M": "vdd_drv"},
-        {"w": micro(RESISTOR_WIDTH), "l": micro(length), "b": "0"},
-        f"R_f = {resistance:.0f} ohm at 260 ohm/sq; at the worst passive corner "
-        f"R_f C_g = {sag * RES_SPREAD[1]:.2f} ns <= 2 ns and R_f C_f = {corner * RES_SPREAD[0] * CAP_SPREAD[0]:.1f} ns >= 40 ns")]
-
-    for index in range(1, count + 1):
-        parts.append(Device(
-            f"C{index}", "cmim", {"c0": "vdd_drv", "c1": "vss"},
-            {"w": micro(MIM_SIDE), "l": micro(MIM_SIDE)},
-            f"C_f = {count} x {unit * 1e12:.2f} pF = {capacitance * 1e12:.1f} pF, "
-            f"{capacitance * CAP_SPREAD[0] * 1e12:.1f} pF at bcs >= 20 C_g = {DROOP_RATIO * GATE_CAP * 1e12:.0f} pF"))
-
-    parts.append(Device(
-        f"C{count + 1}", "cpara", {"c0": "vdd_drv", "c1": "vss"}, {"c": WIRE_LOAD},
-        "vdd_drv route to the three cells, about 1 mm at 0.1 fF/um"))
-    return parts
+    print(f"R_f = {resistance:.1f} ohm typical: rppd w = {RESISTOR_WIDTH * 1e6:g} um, l = {length * 1e6:.2f} um, "
+          f"the longest on a 10 nm grid at or under {TARGET_RESISTANCE:g} ohm, the most that R_f C_g <= 2 ns allows")
+    print(f"C_f = {capacitance * 1e12:.2f} pF typical: {count} cap_cmim of {MIM_SIDE * 1e6:g} x {MIM_SIDE * 1e6:g} um "
+          f"at {unit * 1e12:.3f} pF, the fewest that meet C_f >= 20 C_g and R_f C_f >= 40 ns")
+    print(f"C_g = {GATE_CAP * 1e12:g} pF of buffer and switch gates on vdd_drv")
+    print()
+    print(f"{'rule':<18} {'worst corner':<22} {'value':>9} {'limit':>8}  verdict")
+    failed = []
+    for rule, corner, value, limit, met in rules(resistance, capacitance):
+        print(f"{rule:<18} {corner:<22} {value:>9} {limit:>8}  {'met' if met else 'missed'}")
+        if not met:
+            failed.append(rule)
+    if failed:
+        raise SystemExit(f"rail_filter: sizing misses {', '.join(failed)}")
 
 
 if __name__ == "__main__":
-    path = Path(__file__).resolve().parent.parent / "xschem" / f"{CELL}.sch"
-    write_schematic(path, CELL, PORTS, devices())
+    main()

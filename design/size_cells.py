@@ -1,6 +1,7 @@
 """Sizing of the three lattice cells at typical: split sweep, width sweep, trim unit from the corner spread.
 
-Writes design/lattice_sizes.json and the sweep records under design/sweeps/. Run from the repository root:
+Prints the chosen sizes and keeps the sweeps and the chosen table under design/sweeps/ as the record of the
+run. A new size reaches the design through the schematics. Run from the repository root:
 build/venv/bin/python design/size_cells.py [CELL ...]
 """
 
@@ -12,6 +13,7 @@ from concurrent.futures import ProcessPoolExecutor
 
 import numpy as np
 
+import lattice_cell
 import optimize
 
 HERE = pathlib.Path(__file__).resolve().parent
@@ -40,7 +42,6 @@ def trim_unit(plan, size):
 def with_trim(size, unit):
     size = dict(size, unit=unit)
     size["wt0"] = max(1.0, round(0.45 * unit * 1e15, 1))
-    size["wt1"] = 2 * size["wt0"]
     return size
 
 
@@ -95,7 +96,7 @@ def main(chosen):
         record[cell]["chosen"] = choose(record[cell]["width_sweep"])
         (HERE / "sweeps").mkdir(exist_ok=True)
         (HERE / "sweeps" / f"{cell}.json").write_text(json.dumps(record[cell], indent=1, default=float))
-    write_sizes(record)
+    report(record)
 
 
 def choose(options):
@@ -108,12 +109,31 @@ def choose(options):
     return min(options, key=lambda one: one["supply_shift_deg"])
 
 
-def write_sizes(record):
-    sizes = json.loads((HERE / "lattice_sizes.json").read_text()) if (HERE / "lattice_sizes.json").exists() else {}
+def report(record):
+    path = HERE / "sweeps" / "sizes.json"
+    sizes = json.loads(path.read_text()) if path.exists() else {}
     for cell, found in record.items():
         best = found["chosen"]
         sizes[cell] = dict(best["size"], lc=best["lc"], split=best["split"], step=CELLS[cell]["step"])
-    (HERE / "lattice_sizes.json").write_text(json.dumps(sizes, indent=1, default=float) + "\n")
+    path.write_text(json.dumps(sizes, indent=1, default=float) + "\n")
+    print(table({cell: sizes[cell] for cell in record}))
+
+
+def table(sizes):
+    """Arm values include Coff; the cap_cmim sides are drawn less it."""
+    rows = [f"{'cell':<11} {'split':>7} {'L_s nH':>7} {'L_x nH':>7} {'L_c nH':>7} {'C_s fF':>7} {'C_x fF':>7} "
+            f"{'CS um':>6} {'CX um':>6} {'CB um':>6} {'S1/S2/S3/S4 um':>15} {'unit fF':>7} {'CT um':>6} {'ST um':>5}"]
+    for cell, size in sizes.items():
+        coff = size["coff_f_per_um"]
+        drawn_cs = lattice_cell.cmim_side(size["cs"] - coff * size["w2"])
+        drawn_cx = lattice_cell.cmim_side(size["cx"] - coff * size["w4"])
+        balance = f"{lattice_cell.cmim_side(size['cbal']):6.2f}" if size.get("cbal", 0) > 0 else f"{'-':>6}"
+        widths = "/".join(f"{size[key]:g}" for key in ("w1", "w2", "w3", "w4"))
+        rows.append(f"{cell:<11} {'/'.join(f'{part:g}' for part in size['split']):>7} {size['ls'] * 1e9:7.3f} "
+                    f"{size['lx'] * 1e9:7.3f} {size['lc'] * 1e9:7.3f} {size['cs'] * 1e15:7.1f} {size['cx'] * 1e15:7.1f} "
+                    f"{drawn_cs:6.2f} {drawn_cx:6.2f} {balance} {widths:>15} {size['unit'] * 1e15:7.2f} "
+                    f"{lattice_cell.cmim_side(size['unit']):6.2f} {size['wt0']:5g}")
+    return "\n".join(rows)
 
 
 if __name__ == "__main__":
@@ -124,6 +144,6 @@ if __name__ == "__main__":
         for cell, found in kept.items():
             found["chosen"] = choose(found["width_sweep"])
             (HERE / "sweeps" / f"{cell}.json").write_text(json.dumps(found, indent=1, default=float))
-        write_sizes(kept)
+        report(kept)
     else:
         main(sys.argv[1:] or list(CELLS))

@@ -45,3 +45,25 @@ def best_code(step_by_code, ideal_deg):
     least = min(errors.values())
     tied = [code for code in CODES if errors[code] <= least + TIE_DEG]
     return DEFAULT_CODE if DEFAULT_CODE in tied else min(tied)
+
+
+def unit_deg(step_by_code):
+    """Mean step per code from code 0 to code 3, signed: negative when a higher code lowers the step."""
+    steps = _steps(step_by_code)
+    return float(wrap_deg(steps[-1] - steps[0])) / (len(CODES) - 1)
+
+
+def step_departure(step_by_code):
+    """Worst departure of one code step from the mean unit, in units."""
+    steps = _steps(step_by_code)
+    unit = float(wrap_deg(steps[-1] - steps[0])) / (len(CODES) - 1)
+    if abs(unit) < TIE_DEG:
+        raise MeasureError("step_departure: the codes do not move the step")
+    moves = wrap_deg(np.diff(steps))
+    return float(np.max(np.abs(moves / unit - 1.0)))
+
+
+def _steps(step_by_code):
+    if not isinstance(step_by_code, dict) or set(step_by_code) != set(CODES):
+        raise MeasureError(f"expected a mapping of codes {CODES} to steps, got {step_by_code!r}")
+    return np.array([finite_number(step_by_code[code], f"step of code {code}") for code in CODES])

@@ -1,0 +1,54 @@
+CROSSINGS_CONFIG = design/crossings.toml
+CROSSINGS_DIR = build/crossings
+CROSSINGS = slow_cold_high fast_hot_low slow_bcs fast_wcs
+
+# two lanes side by side, at most two simulations at once
+# signoff keeps one run folder for each bench, so a bench stays in one lane to avoid two runs sharing it
+CROSSINGS_LANE_1 = $(foreach corner,$(CROSSINGS),sparam:$(corner)) $(foreach corner,$(CROSSINGS),supply:$(corner))
+CROSSINGS_LANE_2 = settle:fast_hot_low $(foreach corner,$(CROSSINGS),idle:$(corner))
+CROSSINGS_RUNS = $(CROSSINGS_LANE_1) $(CROSSINGS_LANE_2)
+
+# the next run of a bench empties its folder, so its tables and logs are copied right after each run
+define crossings_lane
+for run in $(1); do \
+  bench=$${run%%:*}; corner=$${run#*:}; kept=$(CROSSINGS_DIR)/$$bench.$$corner; \
+  folder=build/signoff/crossings.sim.$$bench/spec; \
+  mkdir -p $$kept; touch $$kept/started; \
+  echo "crossings: $$bench at $$corner"; \
+  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner > $$kept/sim.log 2>&1; \
+  echo $$? > $$kept/exit; \
+  for file in $$folder/values.csv $$folder/table.md $$folder/$$bench/$$corner/*.log; do \
+    if [ -f $$file ] && [ $$file -nt $$kept/started ]; then cp $$file $$kept/; fi; \
+  done; \
+done
+endef
+
+# design state: date, commit, changed paths and a hash of the tracked changes, before and after
+define crossings_state
+{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse HEAD; git diff HEAD | git hash-object --stdin; git status --porcelain; }
+endef
+
+.PHONY: crossings
+crossings: all
+	@rm -rf $(CROSSINGS_DIR)
+	@mkdir -p $(CROSSINGS_DIR)
+	@$(crossings_state) > $(CROSSINGS_DIR)/state
+	@for run in $(CROSSINGS_RUNS); do echo "$${run%%:*} $${run#*:}"; done > $(CROSSINGS_DIR)/runs
+	@( $(call crossings_lane,$(CROSSINGS_LANE_1)) ) & ( $(call crossings_lane,$(CROSSINGS_LANE_2)) ); wait
+	@$(crossings_state) > $(CROSSINGS_DIR)/state.end
+
+# signoff sim exits 1 on a missed row too, so a run counts as failed only when it printed no figures,
+# left a row unjudged, or exited otherwise
+	@failed=0; for run in $(CROSSINGS_RUNS); do \
+	  bench=$${run%%:*}; corner=$${run#*:}; log=$(CROSSINGS_DIR)/$$bench.$$corner/sim.log; \
+	  status=$$(cat $(CROSSINGS_DIR)/$$bench.$$corner/exit 2>/dev/null || echo none); \
+	  missed=$$(grep -Ec '^row [^,]+, missed ' $$log 2>/dev/null); \
+	  unjudged=$$(grep '^row ' $$log 2>/dev/null | grep -Evc '^row [^,]+, (met|missed) '); \
+	  if grep -Eq "^$$bench $$corner: \w+=" $$log 2>/dev/null && [ "$$unjudged" = 0 ] \
+	      && { [ "$$status" = 0 ] || { [ "$$status" = 1 ] && [ "$$missed" != 0 ]; }; }; then \
+	    grep -E '^row [^,]+, missed ' $$log | sed "s/^row /crossings: $$bench at $$corner missed /"; \
+	  else \
+	    echo "crossings: $$bench at $$corner failed (exit $$status), see $$log" >&2; failed=1; \
+	  fi; \
+	done; \
+	exit $$failed

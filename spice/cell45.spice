@@ -1,0 +1,19 @@
+* cell45: lattice45 with its four arm inductors and its own port line L_c at each port
+
+.subckt cell45 inp inn outp outn en_a en_b trim0 trim1 vdd_drv vss
+
+* port lines, 50^2 x C_p of the cell's port nodes
+xlcip inp ip riblattice_inductor l=0.3734n
+xlcin inn in riblattice_inductor l=0.3734n
+xlcop op outp riblattice_inductor l=0.3734n
+xlcon on outn riblattice_inductor l=0.3734n
+
+* arms: L_s from 20 deg lagging, L_x = C_s x R0^2 for 25 deg leading
+xlsp ip msp riblattice_inductor l=0.2806n
+xlsn in msn riblattice_inductor l=0.2806n
+xlxp ip mxp riblattice_inductor l=5.5248n
+xlxn in mxn riblattice_inductor l=5.5248n
+
+x1 ip in op on msp msn mxp mxn en_a en_b trim0 trim1 vdd_drv vss lattice45
+
+.ends cell45
