@@ -14,7 +14,10 @@ build/venv/installed: requirements.txt
 
 # the cascade at typical: trim search, eight states, per-cell match
 typical: all
-	signoff sim signoff/riblattice.toml sparam supply --corner tt --samples 0
+	rm -f build/signoff/riblattice.sim.sparam+supply/spec/values.csv
+	-signoff sim signoff/riblattice.toml sparam supply --corner tt --samples 0
+	$(PYTHON) benches/measured.py signoff/riblattice.toml build/signoff/riblattice.sim.sparam+supply/spec/values.csv \
+	  signoff/pending sparam supply --corner tt --samples 0
 
 include xschem/xschem.mk
 include synth/synth.mk
