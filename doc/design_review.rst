@@ -131,3 +131,39 @@ of the macro that will cover it once it is built.
        and supply.
      - ``sparam`` at slow_hot, slow_cold and fast_cold prints the codes found
        at 27 C and 1.2 V and the phase error at the corner.
+   * - DR14
+     - high
+     - The lattice45 bank was not binary. At tt its 10 GHz step was 45.32,
+       45.05, 45.00 and 44.74 deg at codes 0 to 3, so codes 1 and 2 lay
+       0.05 deg apart. A 2 fF leg across the 851 fF C_s moves the step by at
+       most 0.05 deg, so most of each leg's effect came from parts that were
+       equal in both legs and landed on the port node when the switch closed.
+     - The 2-unit leg is two copies of the unit leg, so every part doubles.
+       The leg's parts were swept on lattice45 alone first: a unit leg with
+       no capacitor still moved the step by 0.36 deg, and about 1 fF on a
+       port node moves it by 0.09 deg against 0.024 deg per fF across C_s.
+       The trim gate now has a 20 um rhigh, which floats it at RF, and the
+       inner node a 4 um rhigh in place of the 40 um rppd. The unit was then
+       sized from the spread (about 52 fF in lattice45 and 12 fF in
+       lattice90, the smallest cap_cmim in lattice180).
+     - Project row ``trim_binary`` on ``sparam``: the worst code step departs
+       at most 0.5 unit from the bit's mean step, at 27 C and 1.2 V and at the
+       corner's own conditions, every corner (0.12 unit at each of the four
+       corners, schematic). The fault's model row is not built yet (pending
+       ``fault_trim_bank``).
+   * - DR15
+     - high
+     - With the codes chosen at 27 C and held, the 10 GHz error at fast_cold
+       fell only from 0.449 to 0.380 deg, and lattice90 at fast_cold sat at
+       90.46 deg at code 2 with code 3 reaching only 90.14 deg.
+     - ``sparam`` also runs the procedure at the corner's own temperature and
+       supply and prints its gain beside the gain of the held 27 C codes.
+       Each bank's unit and code-2 centre were set from the cascade's steps
+       at every corner's own conditions. lattice90 drifts up at fast_cold and
+       down at slow_cold, so a half unit to spare at the top end at
+       fast_cold and a gain at fast_cold cannot both hold: the centre was
+       chosen for the gain, and code 3 reaches 0.19 deg below the ideal at
+       fast_cold, 0.3 unit inside the end rather than 0.5.
+     - Project row ``trim_gain_own`` on ``sparam`` at slow_hot, slow_cold and
+       fast_cold (at least 0.1 deg). The model bench with three seeds is not
+       built yet (pending ``trim_lowers_error``).

@@ -111,3 +111,42 @@ to 46.5 pF (under 20 C_g) and R_f C_f to 33.5 ns, and at wcs R_f C_g rose to
 
 *Fix.* ``design/rail_filter.py`` holds each rule at its worst passive corner:
 R_f = 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF).
+
+Trim codes not binary
+---------------------
+
+*Failed.* The lattice45 bank stepped 0.27, 0.05 and 0.26 deg from code 0 to
+code 3 at tt, so two codes gave the same phase, and lattice90 and lattice180
+showed the same pattern.
+
+*Cause.* Each leg's effect was mostly a parasitic. When a trim switch closed,
+its channel capacitance (to a gate held at AC ground by a 2 kohm rhigh) and
+the plate capacitance of the 40 um rppd on the inner node landed on the output
+port node. About 1 fF there moves the step by 0.09 deg, four times what 1 fF
+across C_s does. The two legs carried the same resistor and similar switches,
+so their parasitic effects were nearly equal while their capacitors were not.
+
+*Fix.* The 2-unit leg is now two copies of the unit leg, so every part
+doubles. The trim gate resistor is a 20 um rhigh, which floats the gate at RF,
+and the inner node is biased by a 4 um rhigh. The unit was enlarged until its
+designed effect set the step (about 52 fF in lattice45). Every code step is
+now within 0.12 unit of the bit's mean step at all four corners.
+
+Trim range and trim gain at fast_cold
+-------------------------------------
+
+*Failed.* With lattice90 centred so that its range reached the ideal step with
+half a unit to spare at every corner, the production procedure run at
+fast_cold's own conditions kept the default codes, and the 10 GHz error gained
+nothing there (row ``trim_gain_own``).
+
+*Cause.* lattice90's step at code 2 is 0.54 deg higher at fast_cold than at
+tt and 0.43 deg lower at slow_cold. A code away from 2 is chosen at fast_cold
+only when the error at code 2 exceeds half a unit, and then code 3 can lie no
+more than half a unit below the ideal.
+
+*Fix.* The lattice90 unit was set to about 12 fF (0.65 deg a code) and its
+code-2 step at tt to 0.1 deg below the ideal. The procedure then moves
+lattice90 at slow_cold and fast_cold and gains 0.18 and 0.19 deg there. The
+spare at the top end at fast_cold is 0.3 unit, which is recorded in
+``doc/design_review.rst`` (DR15).
