@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 
 .PHONY: all venv netlists synth cosim typical test check clean
 
-all: venv netlists synth cosim
+all: venv netlists synth cosim build/layout/lattice45.gds
 
 venv: build/venv/installed
 build/venv/installed: requirements.txt
@@ -21,6 +21,7 @@ typical: all
 
 include xschem/xschem.mk
 include synth/synth.mk
+include layout/layout.mk
 include design/crossings.mk
 
 $(SEQ_GATES): | build/venv/installed
@@ -37,4 +38,4 @@ check: test
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
-	rm -rf build/xschem build/synth build/cosim build/signoff
+	rm -rf build/xschem build/synth build/cosim build/signoff build/layout build/crossings

@@ -62,20 +62,22 @@ N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=21.826e-6 l=21.826e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=21.42e-6 l=21.42e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
 C {lab_pin.sym} 1980 60 0 0 {name=p32 sig_type=std_logic lab=outp}
-T {C_s less the Coff of S2, typical optimum at
-trim code 2} 1920 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {C_s less the Coff of S2, the two units of
+code 2 and the drawn msp-outp coupling;
+typical optimum at trim code 2} 1920 90 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=2.495e-6 l=2.495e-6 m=1 spiceprefix=X}
 N 2400 -30 2400 -60 {lab=mxp}
 C {lab_pin.sym} 2400 -60 0 0 {name=p33 sig_type=std_logic lab=mxp}
 N 2400 30 2400 60 {lab=outn}
 C {lab_pin.sym} 2400 60 0 0 {name=p34 sig_type=std_logic lab=outn}
-T {C_x less the Coff of S4} 2340 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=CBp model=cap_cmim w=4.170e-6 l=4.170e-6 m=1 spiceprefix=X}
+T {C_x less the Coff of S4 and the drawn
+mxp-outn coupling} 2340 90 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=CBp model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
 N 300 310 300 280 {lab=mxp}
 C {lab_pin.sym} 300 280 0 0 {name=p35 sig_type=std_logic lab=mxp}
 N 300 370 300 400 {lab=vss}
@@ -127,20 +129,22 @@ N 2000 680 2090 680 {lab=vss}
 C {lab_pin.sym} 2090 680 0 1 {name=p68 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=21.826e-6 l=21.826e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=21.42e-6 l=21.42e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=msn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=msn}
 N 2400 710 2400 740 {lab=outn}
 C {lab_pin.sym} 2400 740 0 0 {name=p70 sig_type=std_logic lab=outn}
-T {C_s less the Coff of S2, typical optimum at
-trim code 2} 2340 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=4e-6 l=4e-6 m=1 spiceprefix=X}
+T {C_s less the Coff of S2, the two units of
+code 2 and the drawn msp-outp coupling;
+typical optimum at trim code 2} 2340 770 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=2.495e-6 l=2.495e-6 m=1 spiceprefix=X}
 N 300 990 300 960 {lab=mxn}
 C {lab_pin.sym} 300 960 0 0 {name=p71 sig_type=std_logic lab=mxn}
 N 300 1050 300 1080 {lab=outp}
 C {lab_pin.sym} 300 1080 0 0 {name=p72 sig_type=std_logic lab=outp}
-T {C_x less the Coff of S4} 240 1110 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 720 1020 0 0 {name=CBn model=cap_cmim w=4.170e-6 l=4.170e-6 m=1 spiceprefix=X}
+T {C_x less the Coff of S4 and the drawn
+mxp-outn coupling} 240 1110 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 720 1020 0 0 {name=CBn model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
 N 720 990 720 960 {lab=mxn}
 C {lab_pin.sym} 720 960 0 0 {name=p73 sig_type=std_logic lab=mxn}
 N 720 1050 720 1080 {lab=vss}
@@ -380,14 +384,14 @@ C {lab_pin.sym} 300 3340 0 0 {name=p191 sig_type=std_logic lab=outn}
 N 300 3430 300 3460 {lab=vss}
 C {lab_pin.sym} 300 3460 0 0 {name=p192 sig_type=std_logic lab=vss}
 T {DC path to vss, >= 10 kohm} 240 3490 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=5.900e-6 l=5.900e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
 N 300 3710 300 3680 {lab=msp}
 C {lab_pin.sym} 300 3680 0 0 {name=p901 sig_type=std_logic lab=msp}
 N 300 3770 300 3800 {lab=t0p}
 C {lab_pin.sym} 300 3800 0 0 {name=p902 sig_type=std_logic lab=t0p}
-T {one trim unit, about 52 fF: C_s is large here,
-so a unit this size moves the step about 0.55 deg} 240 3830 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 3740 0 0 {name=ST0p model=sg13_lv_nmos w=12u l=0.13u ng=3 m=1 spiceprefix=X}
+T {one trim unit, about 62 fF: C_s is large here,
+so a unit this size moves the step about 0.75 deg} 240 3830 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 3740 0 0 {name=ST0p model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 3710 740 3680 {lab=t0p}
 C {lab_pin.sym} 740 3680 0 1 {name=p903 sig_type=std_logic lab=t0p}
 N 700 3740 670 3740 {lab=gt0p}
@@ -396,8 +400,8 @@ N 740 3770 740 3800 {lab=outp}
 C {lab_pin.sym} 740 3800 0 1 {name=p905 sig_type=std_logic lab=outp}
 N 740 3740 830 3740 {lab=vss}
 C {lab_pin.sym} 830 3740 0 1 {name=p906 sig_type=std_logic lab=vss}
-T {Ron of 4 um fingers well under the
-300 ohm reactance of the unit} 660 3830 0 0 0.25 0.25 {layer=8}
+T {Ron of 4.7 um fingers well under the
+260 ohm reactance of the unit} 660 3830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rhigh.sym} 1140 3740 0 0 {name=RT0p model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 3710 1140 3680 {lab=t0p}
 C {lab_pin.sym} 1140 3680 0 0 {name=p907 sig_type=std_logic lab=t0p}
@@ -412,14 +416,14 @@ N 1560 3770 1560 3800 {lab=gt0p}
 C {lab_pin.sym} 1560 3800 0 0 {name=p910 sig_type=std_logic lab=gt0p}
 T {floats the trim gate at RF, so its channel
 capacitance does not load the port node} 1500 3830 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=5.900e-6 l=5.900e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
 N 300 4050 300 4020 {lab=msp}
 C {lab_pin.sym} 300 4020 0 0 {name=p911 sig_type=std_logic lab=msp}
 N 300 4110 300 4140 {lab=t1ap}
 C {lab_pin.sym} 300 4140 0 0 {name=p912 sig_type=std_logic lab=t1ap}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 240 4170 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 4080 0 0 {name=ST1ap model=sg13_lv_nmos w=12u l=0.13u ng=3 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 4080 0 0 {name=ST1ap model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 4050 740 4020 {lab=t1ap}
 C {lab_pin.sym} 740 4020 0 1 {name=p913 sig_type=std_logic lab=t1ap}
 N 700 4080 670 4080 {lab=gt1ap}
@@ -444,14 +448,14 @@ N 1560 4110 1560 4140 {lab=gt1ap}
 C {lab_pin.sym} 1560 4140 0 0 {name=p920 sig_type=std_logic lab=gt1ap}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4170 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=5.900e-6 l=5.900e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
 N 300 4390 300 4360 {lab=msp}
 C {lab_pin.sym} 300 4360 0 0 {name=p921 sig_type=std_logic lab=msp}
 N 300 4450 300 4480 {lab=t1bp}
 C {lab_pin.sym} 300 4480 0 0 {name=p922 sig_type=std_logic lab=t1bp}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 240 4510 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 4420 0 0 {name=ST1bp model=sg13_lv_nmos w=12u l=0.13u ng=3 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 4420 0 0 {name=ST1bp model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 4390 740 4360 {lab=t1bp}
 C {lab_pin.sym} 740 4360 0 1 {name=p923 sig_type=std_logic lab=t1bp}
 N 700 4420 670 4420 {lab=gt1bp}
@@ -476,14 +480,14 @@ N 1560 4450 1560 4480 {lab=gt1bp}
 C {lab_pin.sym} 1560 4480 0 0 {name=p930 sig_type=std_logic lab=gt1bp}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4510 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=5.900e-6 l=5.900e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
 N 300 4730 300 4700 {lab=msn}
 C {lab_pin.sym} 300 4700 0 0 {name=p931 sig_type=std_logic lab=msn}
 N 300 4790 300 4820 {lab=t0n}
 C {lab_pin.sym} 300 4820 0 0 {name=p932 sig_type=std_logic lab=t0n}
-T {one trim unit, about 52 fF: C_s is large here,
-so a unit this size moves the step about 0.55 deg} 240 4850 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 4760 0 0 {name=ST0n model=sg13_lv_nmos w=12u l=0.13u ng=3 m=1 spiceprefix=X}
+T {one trim unit, about 62 fF: C_s is large here,
+so a unit this size moves the step about 0.75 deg} 240 4850 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 4760 0 0 {name=ST0n model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 4730 740 4700 {lab=t0n}
 C {lab_pin.sym} 740 4700 0 1 {name=p933 sig_type=std_logic lab=t0n}
 N 700 4760 670 4760 {lab=gt0n}
@@ -492,8 +496,8 @@ N 740 4790 740 4820 {lab=outn}
 C {lab_pin.sym} 740 4820 0 1 {name=p935 sig_type=std_logic lab=outn}
 N 740 4760 830 4760 {lab=vss}
 C {lab_pin.sym} 830 4760 0 1 {name=p936 sig_type=std_logic lab=vss}
-T {Ron of 4 um fingers well under the
-300 ohm reactance of the unit} 660 4850 0 0 0.25 0.25 {layer=8}
+T {Ron of 4.7 um fingers well under the
+260 ohm reactance of the unit} 660 4850 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rhigh.sym} 1140 4760 0 0 {name=RT0n model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 4730 1140 4700 {lab=t0n}
 C {lab_pin.sym} 1140 4700 0 0 {name=p937 sig_type=std_logic lab=t0n}
@@ -508,14 +512,14 @@ N 1560 4790 1560 4820 {lab=gt0n}
 C {lab_pin.sym} 1560 4820 0 0 {name=p940 sig_type=std_logic lab=gt0n}
 T {floats the trim gate at RF, so its channel
 capacitance does not load the port node} 1500 4850 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=5.900e-6 l=5.900e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
 N 300 5070 300 5040 {lab=msn}
 C {lab_pin.sym} 300 5040 0 0 {name=p941 sig_type=std_logic lab=msn}
 N 300 5130 300 5160 {lab=t1an}
 C {lab_pin.sym} 300 5160 0 0 {name=p942 sig_type=std_logic lab=t1an}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 240 5190 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 5100 0 0 {name=ST1an model=sg13_lv_nmos w=12u l=0.13u ng=3 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 5100 0 0 {name=ST1an model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 5070 740 5040 {lab=t1an}
 C {lab_pin.sym} 740 5040 0 1 {name=p943 sig_type=std_logic lab=t1an}
 N 700 5100 670 5100 {lab=gt1an}
@@ -540,14 +544,14 @@ N 1560 5130 1560 5160 {lab=gt1an}
 C {lab_pin.sym} 1560 5160 0 0 {name=p950 sig_type=std_logic lab=gt1an}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 5190 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=5.900e-6 l=5.900e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
 N 300 5410 300 5380 {lab=msn}
 C {lab_pin.sym} 300 5380 0 0 {name=p951 sig_type=std_logic lab=msn}
 N 300 5470 300 5500 {lab=t1bn}
 C {lab_pin.sym} 300 5500 0 0 {name=p952 sig_type=std_logic lab=t1bn}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 240 5530 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 720 5440 0 0 {name=ST1bn model=sg13_lv_nmos w=12u l=0.13u ng=3 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 5440 0 0 {name=ST1bn model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 5410 740 5380 {lab=t1bn}
 C {lab_pin.sym} 740 5380 0 1 {name=p953 sig_type=std_logic lab=t1bn}
 N 700 5440 670 5440 {lab=gt1bn}

@@ -1,0 +1,381 @@
+# device sizes (um)
+array set size {
+    series_w 150   series_nf 30
+    cross_w 30     cross_nf 6
+    trim_w 14      trim_nf 3
+    cs 21.42
+    cx 2.495
+    cb 3.65
+    ct 6.4
+    res_w 0.5
+    gate_l 0.8
+    trim_gate_l 20
+    trim_bias_l 4
+    port_bias_l 40
+    inv1_n 0.5     inv1_p 1
+    inv2_n 2       inv2_p 4
+}
+
+# driver buses (metal4, centre heights) and the buffer row of each control pin
+array set bus {en_a_d 1.5 en_b_d 0.5 trim0_d -0.5 trim1_d -1.5}
+array set row {en_a 17.25 en_b 5.75 trim0 -5.75 trim1 -17.25}
+
+# the 0.51 um finger pitch and the ring (0.74), gate strip (0.22) and resistor head (0.24)
+# offsets below are those of the kit's generators at l = 0.13 um
+set pitch 0.51
+set strap 2.4
+set band 4.0
+set buffer_right 7.0
+
+units microns
+drc off
+cellname rename (UNNAMED) lattice45
+set mirror 1
+
+proc snap {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    global mirror
+    set y1 [expr {$mirror * $y1}]
+    set y2 [expr {$mirror * $y2}]
+    box [snap [expr {min($x1, $x2)}]]um [snap [expr {min($y1, $y2)}]]um \
+        [snap [expr {max($x1, $x2)}]]um [snap [expr {max($y1, $y2)}]]um
+    paint $layer
+}
+
+proc stack {from to x1 y1 x2 y2} {
+    for {set m $from} {$m <= $to} {incr m} {
+        rect m$m $x1 $y1 $x2 $y2
+    }
+    for {set m $from} {$m < $to} {incr m} {
+        set inset [lindex {0 0.06 0.06 0.06 0.06 0.35 0.25} $m]
+        rect via$m [expr {$x1 + $inset}] [expr {$y1 + $inset}] [expr {$x2 - $inset}] [expr {$y2 - $inset}]
+    }
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# one generated device with its origin at (x, y)
+proc device {type x y orient args} {
+    global mirror
+    box 0um 0um 0um 0um
+    magic::gencell sg13g2::$type new_device {*}$args
+    set cell [instance list celldef new_device]
+    select cell new_device
+    delete
+    if {$orient eq "0" && $mirror < 0} {
+        set orient v
+    }
+    getcell $cell $orient child 0 0 parent [snap $x]um [snap [expr {$mirror * $y}]]um
+}
+
+# switch: drains strapped above, sources below, the upper or lower gate strip led out to
+# the left over the ring side that has no contacts, and the substrate ring tied to the
+# rail at x = rail; returns the strip height
+proc arm_switch {x y w nf gate_below top_drain top_source rail} {
+    global pitch strap
+    set finger [expr {double($w) / $nf}]
+    device sg13_lv_nmos $x $y 0 w $finger l 0.13 nf $nf guard 1 glc 0 full_metal 0 \
+        topc 1 botc 1 conn_gates 1 viagate 0 viadrn -50 viasrc +50
+    set span [expr {$nf * $pitch / 2.0}]
+    set ring [expr {$finger / 2.0 + 0.74}]
+    set inner [expr {$ring + 0.4}]
+    set outer [expr {$inner + $strap}]
+    for {set k 0} {$k <= $nf} {incr k} {
+        set column [expr {$x - $span + $k * $pitch}]
+        if {$k % 2 == 0} {
+            rect m2 [expr {$column - 0.1}] $y [expr {$column + 0.1}] [expr {$y + $inner + 0.2}]
+        } else {
+            rect m2 [expr {$column - 0.1}] [expr {$y - $inner - 0.2}] [expr {$column + 0.1}] $y
+        }
+    }
+    set half [expr {max($span + 0.4, 1.2)}]
+    stack 2 $top_drain [expr {$x - $half}] [expr {$y + $inner}] [expr {$x + $half}] [expr {$y + $outer}]
+    stack 2 $top_source [expr {$x - $half}] [expr {$y - $outer}] [expr {$x + $half}] [expr {$y - $inner}]
+    rect m1 [expr {$x + $span + 0.43}] [expr {$y - 0.5}] $rail [expr {$y + 0.5}]
+    set gate [expr {$finger / 2.0 + 0.22}]
+    return [expr {$gate_below ? $y - $gate : $y + $gate}]
+}
+
+# rhigh from the gate strip at (x_gate, y_gate) to a resistor at x, its body running
+# down (dir -1) or up (dir 1); returns the height of the far terminal
+proc gate_res {x_gate y_gate x l dir} {
+    global size
+    rect m1 $x_gate [expr {$y_gate - 0.08}] $x [expr {$y_gate + 0.08}]
+    rect m1 [expr {$x - 0.25}] [expr {$y_gate - 0.25}] [expr {$x + 0.25}] [expr {$y_gate + 0.25}]
+    device rhigh $x [expr {$y_gate + $dir * ($l / 2.0 + 0.24)}] 0 w $size(res_w) l $l bar 0 guard 0 vias 0
+    set far [expr {$y_gate + $dir * ($l + 0.48)}]
+    terminal $x $far
+    return $far
+}
+
+# metal1 to metal2 on a resistor head
+proc terminal {x y} {
+    stack 1 2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+}
+
+# metal2 from a resistor terminal to its driver bus
+proc branch {x y net} {
+    global mirror bus
+    set level [expr {$mirror * $bus($net)}]
+    rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+    stack 2 4 [expr {$x - 0.25}] [expr {$level - 0.25}] [expr {$x + 0.25}] [expr {$level + 0.25}]
+}
+
+proc rail {x top} {
+    global band
+    rect m1 [expr {$x - 0.25}] [expr {$band - 0.6}] [expr {$x + 0.25}] $top
+}
+
+proc cap {x y side} {
+    device cap_cmim $x $y 0 w $side l $side
+}
+
+# rows of the arm: outp bus, crossout strap, lower and upper switch centres
+set outp_bus [list $band [expr {$band + 3}]]
+set low_strap [expr {$band + 5}]
+set finger [expr {double($size(series_w)) / $size(series_nf)}]
+set ring_y [expr {$finger / 2.0 + 0.74}]
+set y_low [expr {$low_strap + $strap + 0.4 + $ring_y}]
+set y_high [expr {$y_low + 2 * ($ring_y + 0.4) + $strap}]
+set mid_strap [list [expr {$y_low + $ring_y + 0.4}] [expr {$y_low + $ring_y + 0.4 + $strap}]]
+set top_strap [list [expr {$y_high + $ring_y + 0.4}] [expr {$y_high + $ring_y + 0.4 + $strap}]]
+set trim_ring [expr {double($size(trim_w)) / $size(trim_nf) / 2.0 + 0.74}]
+set trim_strap [list [expr {$y_low + $trim_ring + 0.4}] [expr {$y_low + $trim_ring + 0.4 + $strap}]]
+set ct_bottom [expr {[lindex $trim_strap 1] + 1.2}]
+set cs_bottom [expr {$band + 4.8}]
+set inp_bus [expr {max($cs_bottom + $size(cs) + 1.6, [lindex $top_strap 1] + 1.6)}]
+set top [expr {$inp_bus + 3}]
+
+# columns of the arm
+set series_span [expr {$size(series_nf) * $pitch / 2.0}]
+set cross_span [expr {$size(cross_nf) * $pitch / 2.0}]
+set in_bias_x [expr {$buffer_right + 5.1 + $size(port_bias_l) / 2.0}]
+set rg1 [expr {$buffer_right + 5.6}]
+set rg2 [expr {$rg1 + 1.5}]
+set series_x [expr {$rg2 + 1.4 + $series_span + 0.66}]
+set series_rail [expr {$series_x + $series_span + 0.66 + 0.85}]
+set cs_x [expr {$series_rail + 1.85 + $size(cs) / 2.0}]
+set trim_span [expr {$size(trim_nf) * $pitch / 2.0}]
+set leg_left [expr {$size(ct) / 2.0 + 3.05}]
+set leg_rail [expr {max($size(ct) / 2.0 + 0.6, $trim_span + 2.66) + 0.5}]
+set legs {}
+set x [expr {max($cs_x + $size(cs) / 2.0 + 1.2, $in_bias_x + $size(port_bias_l) / 2.0 + 1.8) + $leg_left}]
+foreach name {0 1a 1b} {
+    lappend legs $name $x
+    set x [expr {$x + $leg_left + $leg_rail + 1.1}]
+}
+set rg3 [expr {[lindex $legs end] + $leg_rail + 1.3}]
+set rg4 [expr {$rg3 + 1.5}]
+set cross_x [expr {$rg4 + 1.4 + $cross_span + 0.66}]
+set cross_rail [expr {$cross_x + $cross_span + 0.66 + 0.85}]
+set cx_x [expr {$cross_rail + 1.85 + $size(cx) / 2.0}]
+set cb_x [expr {$cx_x + $size(cx) / 2.0 + $size(cb) / 2.0 + 2.7}]
+set cap_bottom [expr {$low_strap + $strap + 1.8}]
+array set crossover [list 1 $cross_x -1 [expr {$cross_x + 5.5}]]
+set width [expr {$cb_x + $size(cb) / 2.0 + 3.0}]
+set out_bias_x [expr {$width - 1.6 - $size(port_bias_l) / 2.0 - 0.24}]
+
+# one trim leg: cap on top, switch, bias resistor, gate resistor; the switch gate faces down
+proc trim_leg {x net} {
+    global size y_low trim_ring trim_strap trim_span ct_bottom outp_bus strap leg_rail
+    set gate [arm_switch $x $y_low $size(trim_w) $size(trim_nf) 1 5 6 [expr {$x + $leg_rail}]]
+    lassign $trim_strap strap_low strap_high
+    cap $x [expr {$ct_bottom + $size(ct) / 2.0}] $size(ct)
+    rect m5 [expr {$x - 1.2}] $strap_high [expr {$x + 1.2}] [expr {$ct_bottom - 0.5}]
+    set source_bottom [expr {$y_low - $trim_ring - 0.4 - $strap}]
+    rect m6 [expr {$x - 1.2}] [lindex $outp_bus 1] [expr {$x + 1.2}] [expr {$source_bottom + 0.5}]
+
+    # bias from the drain strap down to the substrate tie
+    set rx [expr {$x + $trim_span + 2.06}]
+    set head [expr {$y_low + $size(trim_bias_l) + 0.48}]
+    set middle [expr {($strap_low + $strap_high) / 2.0}]
+    device rhigh $rx [expr {$y_low + $size(trim_bias_l) / 2.0 + 0.24}] 0 w $size(res_w) l $size(trim_bias_l) bar 0 guard 0 vias 0
+    terminal $rx $head
+    rect m2 [expr {$x + 1.0}] [expr {$middle - 0.2}] [expr {$rx + 0.2}] [expr {$middle + 0.2}]
+    rect m2 [expr {$rx - 0.2}] $middle [expr {$rx + 0.2}] $head
+    rail [expr {$x + $leg_rail}] [expr {$y_low + 1}]
+
+    # gate resistor up the left side, its driver branch back down beside it
+    set rg [expr {$x - $size(ct) / 2.0 - 1.4}]
+    set far [gate_res [expr {$x - 0.7}] $gate $rg $size(trim_gate_l) 1]
+    rect m2 [expr {$rg - 1.15}] [expr {$far - 0.15}] $rg [expr {$far + 0.15}]
+    branch [expr {$rg - 1.0}] $far $net
+}
+
+# one half; mirror -1 draws the n half
+proc half {} {
+    global size mirror band strap outp_bus low_strap y_low y_high mid_strap top_strap top inp_bus
+    global in_bias_x rg1 rg2 series_x series_rail cs_x cs_bottom legs rg3 rg4 cross_x cross_rail
+    global cx_x cb_x cap_bottom crossover width out_bias_x series_span cross_span ct_bottom
+
+    # series column: S1 over S2
+    set g1 [arm_switch $series_x $y_high $size(series_w) $size(series_nf) 0 6 6 $series_rail]
+    set g2 [arm_switch $series_x $y_low $size(series_w) $size(series_nf) 0 6 6 $series_rail]
+    rail $series_rail [expr {$y_high + 1}]
+    branch $rg1 [gate_res [expr {$series_x - $series_span}] $g1 $rg1 $size(gate_l) -1] en_b_d
+    branch $rg2 [gate_res [expr {$series_x - $series_span}] $g2 $rg2 $size(gate_l) -1] en_a_d
+    lassign $mid_strap strap_low strap_high
+    rect m6 0 $strap_low [expr {$cs_x - $size(cs) / 2.0 + 1.0}] $strap_high
+    rect m6 [expr {$series_x - 3}] [lindex $outp_bus 0] [expr {$series_x + 3}] [expr {$low_strap + 0.5}]
+    rect m6 [expr {$series_x - 3}] [expr {[lindex $top_strap 1] - 0.5}] [expr {$series_x + 3}] [expr {$top - 0.4}]
+    rect via6 [expr {$series_x - 2.75}] [expr {$inp_bus + 0.25}] [expr {$series_x + 2.75}] [expr {$top - 0.65}]
+
+    # series cap, its bottom plate dropped onto the outp bus
+    cap $cs_x [expr {$cs_bottom + $size(cs) / 2.0}] $size(cs)
+    set plate [expr {$size(cs) / 2.0 + 0.6}]
+    rect m5 [expr {$cs_x - $plate}] [expr {[lindex $outp_bus 0] + 0.3}] [expr {$cs_x + $plate}] [expr {$cs_bottom - 0.3}]
+    rect via5 [expr {$cs_x - $plate + 0.35}] [expr {[lindex $outp_bus 0] + 0.4}] \
+        [expr {$cs_x + $plate - 0.35}] [expr {[lindex $outp_bus 1] - 0.4}]
+
+    # trim legs, their top plates bridged to the series cap on metal6
+    set previous [expr {$cs_x + $size(cs) / 2.0 - 0.2}]
+    foreach {name x} $legs {
+        trim_leg $x [expr {$name eq "0" ? "trim0_d" : "trim1_d"}]
+        set reach [expr {max(0.9, $size(ct) / 2.0 - 0.7)}]
+        rect m6 [expr {$previous - 0.5}] [expr {$ct_bottom + $size(ct) / 2.0 - $reach}] \
+            [expr {$x - $size(ct) / 2.0 + 0.7}] [expr {$ct_bottom + $size(ct) / 2.0 + $reach}]
+        set previous [expr {$x + $size(ct) / 2.0 - 0.2}]
+    }
+
+    # cross column: S3 over S4, crossout strap under the cross cap
+    set g3 [arm_switch $cross_x $y_high $size(cross_w) $size(cross_nf) 0 6 6 $cross_rail]
+    set g4 [arm_switch $cross_x $y_low $size(cross_w) $size(cross_nf) 0 6 6 $cross_rail]
+    rail $cross_rail [expr {$y_high + 1}]
+    branch $rg3 [gate_res [expr {$cross_x - $cross_span}] $g3 $rg3 $size(gate_l) -1] en_a_d
+    branch $rg4 [gate_res [expr {$cross_x - $cross_span}] $g4 $rg4 $size(gate_l) -1] en_b_d
+    rect m6 [expr {$cross_x - 3}] [expr {[lindex $top_strap 1] - 0.5}] [expr {$cross_x + 3}] [expr {$top - 0.4}]
+    rect via6 [expr {$cross_x - 2.75}] [expr {$inp_bus + 0.25}] [expr {$cross_x + 2.75}] [expr {$top - 0.65}]
+    rect m6 [expr {$cross_x - 2}] $strap_low $width $strap_high
+    set cx_plate [expr {$size(cx) / 2.0 + 0.6}]
+    rect m6 [expr {$cross_x - 2}] $low_strap [expr {$cx_x + $cx_plate}] [expr {$low_strap + $strap}]
+
+    # cross and base caps hang from the mx strap
+    cap $cx_x [expr {$cap_bottom + $size(cx) / 2.0}] $size(cx)
+    rect m6 [expr {$cx_x - $size(cx) / 2.0 + 0.2}] [expr {$cap_bottom + $size(cx) - 1}] \
+        [expr {$cx_x + $size(cx) / 2.0 - 0.2}] $strap_low
+    rect m5 [expr {$cx_x - $cx_plate}] $low_strap [expr {$cx_x + $cx_plate}] [expr {$cap_bottom - 0.5}]
+    rect via5 [expr {$cx_x - $cx_plate + 0.35}] [expr {$low_strap + 0.35}] [expr {$cx_x + $cx_plate - 0.35}] [expr {$low_strap + $strap - 0.35}]
+    cap $cb_x [expr {$cap_bottom + $size(cb) / 2.0}] $size(cb)
+    rect m6 [expr {$cb_x - $size(cb) / 2.0 + 0.2}] [expr {$cap_bottom + $size(cb) - 1}] \
+        [expr {$cb_x + $size(cb) / 2.0 - 0.2}] $strap_low
+    rect m5 [expr {$cb_x - 1}] [expr {$low_strap + 0.4}] [expr {$cb_x + 1}] [expr {$cap_bottom - 0.5}]
+    stack 1 5 [expr {$cb_x - 1}] [expr {$low_strap + 0.4}] [expr {$cb_x + 1}] [expr {$low_strap + 2.2}]
+    rail $cb_x [expr {$low_strap + 1}]
+
+    # the cross arm leaves on metal7 for the other half's out bus
+    set x $crossover($mirror)
+    rect m7 [expr {$x - 1.5}] [expr {-[lindex $outp_bus 1]}] [expr {$x + 1.5}] [expr {$low_strap + $strap}]
+    rect via6 [expr {$x - 1.1}] [expr {$low_strap + 0.1}] [expr {$x + 1.1}] [expr {$low_strap + $strap - 0.1}]
+    rect via6 [expr {$x - 1.1}] [expr {-[lindex $outp_bus 1] + 0.4}] [expr {$x + 1.1}] [expr {-[lindex $outp_bus 0] - 0.4}]
+
+    # in bus, out bus, vss bus
+    rect m7 0 $inp_bus [expr {$cross_x + 3}] $top
+    rect m6 [expr {$series_x - 3}] [lindex $outp_bus 0] $width [lindex $outp_bus 1]
+    rect m1 6.2 [expr {$band - 0.6}] $width [expr {$band + 0.2}]
+
+    # port bias: rppd under the in bus and beside the out bus
+    device rppd $in_bias_x [expr {$top - 1.5}] 90 w $size(res_w) l $size(port_bias_l) bar 0 guard 0 vias 0
+    set end [expr {$size(port_bias_l) / 2.0 + 0.24}]
+    rail [expr {$in_bias_x - $end}] [expr {$top - 1.5}]
+    stack 1 7 [expr {$in_bias_x + $end - 1.2}] [expr {$inp_bus + 0.3}] [expr {$in_bias_x + $end + 1.2}] [expr {$top - 0.3}]
+    set y [expr {$band - 1.25}]
+    device rppd $out_bias_x $y 90 w $size(res_w) l $size(port_bias_l) bar 0 guard 0 vias 0
+    rect m1 [expr {$out_bias_x - $end - 0.2}] $y [expr {$out_bias_x - $end + 0.2}] [expr {$band - 0.4}]
+    set x [expr {$out_bias_x + $end}]
+    terminal $x $y
+    rect m2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$band + 1.0}]
+    stack 2 6 [expr {$x - 0.9}] [expr {$band + 0.1}] [expr {$x + 0.9}] [expr {$band + 1.5}]
+
+    # pins on the core edge
+    pin [expr {$mirror > 0 ? "inp" : "inn"}] m7 0 $inp_bus 2 $top
+    pin [expr {$mirror > 0 ? "msp" : "msn"}] m6 0 $strap_low 2 $strap_high
+    pin [expr {$mirror > 0 ? "mxp" : "mxn"}] m6 [expr {$width - 2}] $strap_low $width $strap_high
+    pin [expr {$mirror > 0 ? "outp" : "outn"}] m6 [expr {$width - 2}] [lindex $outp_bus 0] $width [lindex $outp_bus 1]
+}
+
+# one buffer row: inverter 2 at x = 2.5, inverter 1 at x = 4.5
+proc buffer {name y} {
+    global size bus buffer_right
+    set net ${name}_d
+    set x2 2.5
+    set x1 4.5
+    foreach {x wn wp} [list $x1 $size(inv1_n) $size(inv1_p) $x2 $size(inv2_n) $size(inv2_p)] {
+        set yn [expr {$y - 3.5 + $wn / 2.0 + 0.095}]
+        set yp [expr {$y + 4.5 - $wp / 2.0 - 0.095}]
+        device sg13_lv_nmos $x $yn 0 w $wn l 0.13 nf 1 guard 0 topc 1 botc 0 viagate 0 viasrc 0
+        device sg13_lv_pmos $x $yp 0 w $wp l 0.13 nf 1 guard 0 topc 0 botc 1 viagate 0 viasrc 0
+        rect m1 [expr {$x - 0.13}] [expr {$yn + $wn / 2.0 + 0.05}] [expr {$x + 0.13}] [expr {$yp - $wp / 2.0 - 0.05}]
+        rect m2 [expr {$x - 0.355}] $yn [expr {$x - 0.155}] $yp
+        rect m1 [expr {$x + 0.155}] [expr {$y - 4.1}] [expr {$x + 0.355}] $yn
+        rect m1 [expr {$x + 0.155}] $yp [expr {$x + 0.355}] [expr {$y + 5.1}]
+    }
+
+    # inverter 1 drives inverter 2
+    set middle [expr {$y - 0.5}]
+    rect m1 $x2 [expr {$middle - 0.15}] [expr {$x2 + 0.75}] [expr {$middle + 0.15}]
+    rect via1 [expr {$x2 + 0.45}] [expr {$middle - 0.15}] [expr {$x2 + 0.75}] [expr {$middle + 0.15}]
+    rect m2 [expr {$x2 + 0.45}] [expr {$middle - 0.15}] [expr {$x1 - 0.155}] [expr {$middle + 0.15}]
+
+    # input pin on metal4
+    set input [expr {$y + 1.5}]
+    rect m1 $x1 [expr {$input - 0.15}] [expr {$x1 + 0.8}] [expr {$input + 0.15}]
+    stack 1 4 [expr {$x1 + 0.4}] [expr {$input - 0.2}] [expr {$x1 + 0.8}] [expr {$input + 0.2}]
+    rect m4 0 [expr {$input - 0.2}] [expr {$x1 + 0.8}] [expr {$input + 0.2}]
+    pin $name m4 0 [expr {$input - 0.2}] 0.6 [expr {$input + 0.2}]
+
+    # output down to its driver bus
+    stack 2 4 [expr {$x2 - 0.455}] [expr {$middle - 0.2}] [expr {$x2 - 0.055}] [expr {$middle + 0.2}]
+    set jog [expr {$buffer_right + (abs($bus($net)) > 1 ? 2.5 : 1.0)}]
+    rect m4 [expr {$x2 - 0.455}] [expr {$middle - 0.2}] [expr {$jog + 0.2}] [expr {$middle + 0.2}]
+    rect m4 [expr {$jog - 0.2}] $middle [expr {$jog + 0.2}] $bus($net)
+
+    # taps: vss below, vdd_drv above in the n well
+    rect psd 1.2 [expr {$y - 4.5}] 6.8 [expr {$y - 4.0}]
+    rect psc 1.3 [expr {$y - 4.4}] 6.7 [expr {$y - 4.1}]
+    rect m1 1.2 [expr {$y - 4.5}] 6.8 [expr {$y - 4.0}]
+    rect nwell 0 [expr {$y + 0.3}] 5.9 [expr {$y + 5.8}]
+    rect nsd 0.3 [expr {$y + 5.0}] 5.6 [expr {$y + 5.5}]
+    rect nsc 0.4 [expr {$y + 5.1}] 5.5 [expr {$y + 5.4}]
+    rect m1 0.3 [expr {$y + 5.0}] 5.6 [expr {$y + 5.5}]
+    rect via1 0.4 [expr {$y + 5.1}] 0.8 [expr {$y + 5.4}]
+}
+
+# a Tcl error must stop the build, so the drawing runs under catch
+if {[catch {
+    # buffers, their supply trunks and the driver buses
+    foreach name {en_a en_b trim0 trim1} {
+        buffer $name $row($name)
+    }
+    set low [expr {$row(trim1) - 4.5}]
+    set high [expr {$row(en_a) + 5.5}]
+    rect m2 0.3 $low 0.9 $high
+    pin vdd_drv m2 0.3 [expr {$high - 1}] 0.9 $high
+    rect m1 6.2 $low 6.8 [expr {$row(en_a) - 4.0}]
+    foreach net [array names bus] {
+        set jog [expr {$buffer_right + (abs($bus($net)) > 1 ? 2.5 : 1.0)}]
+        rect m4 [expr {$jog - 0.2}] [expr {$bus($net) - 0.25}] [expr {$rg4 + 0.25}] [expr {$bus($net) + 0.25}]
+    }
+
+    foreach mirror {1 -1} {
+        half
+    }
+    set mirror 1
+    rect m1 [expr {$width - 1}] [expr {-$band - 0.2}] [expr {$width - 0.4}] [expr {$band + 0.2}]
+    pin vss m1 [expr {$width - 1}] -1 [expr {$width - 0.4}] 1
+
+    # Magic's hierarchical GDS output grows ThickGateOx and nBuLay over the buffer taps,
+    # which sit in the top cell beside the generated transistors, so it is turned off
+    cif *hier write disable
+    gds write lattice45_magic.gds
+} message]} {
+    puts stderr "lattice45: $message"
+    exit 1
+}
+quit -noprompt
