@@ -150,3 +150,43 @@ code-2 step at tt to 0.1 deg below the ideal. The procedure then moves
 lattice90 at slow_cold and fast_cold and gains 0.18 and 0.19 deg there. The
 spare at the top end at fast_cold is 0.3 unit, which is recorded in
 ``doc/design_review.rst`` (DR15).
+
+Match of the extracted lattice45
+--------------------------------
+
+*Failed.* With lattice45 extracted and its schematic sizes unchanged, the cell
+alone fell to -9.8 dB of Sdd11 at tt in state A, and the cascade to -11.1 dB
+(the schematic gave -13.9 dB).
+
+*Cause.* The drawn cell adds about 30 fF between inp and msp across S1, 33 fF
+between msp and outp across C_s, 7 fF between each cross mid node and its
+output, and 23 to 44 fF from the port nodes to vss, most of it on the output
+side. The arm values no longer held the lattice relations, and state A saw a
+lattice impedance well under 100 ohm.
+
+*Fix.* C_x and the balancing capacitor were cut, and L_s, L_x and the output
+port line of lattice45 were solved again on the extracted cell (a coordinate
+search on the worst Sdd11 and Sdd22 of both states and the 10 GHz step, run
+outside the repository). L_s went from 0.28 to 0.46 nH, L_x from 5.52 to
+5.93 nH and the output line from 0.37 to 0.53 nH. The extracted cell alone
+reaches -16.7 dB at tt and the cascade -19.2 dB, -15.7 dB at slow_hot. The
+step over 9 to 11 GHz also became flatter (1.2 deg of spread against 2.6).
+
+Layout script faults
+--------------------
+
+*Failed.* The first cuts of ``layout/lattice45.tcl`` drew broken devices or
+failed DRC and LVS.
+
+*Cause and fix.* A Tcl procedure named ``switch`` replaced Tcl's own command
+and broke the kit's generators while Magic went on, so the script now runs
+under ``catch`` and exits non-zero on any Tcl error. Integer division in Tcl
+shifted a pMOS into its well tap, so every division is in floating point.
+Magic's hierarchical GDS output put ThickGateOx and nBuLay over the buffer
+well taps (about 20 DRC errors) and is turned off. Gate contacts on one side
+left the tie ring too close to the gate ends (pSD.j), so both sides are
+contacted. The generators' small Metal2 pads broke the minimum area rule and
+are replaced by vias drawn in the script. Two driver buses crossed each
+other's jogs and shorted en_a_d to en_b_d in LVS, so each bus starts at its own
+jog. Full-height Metal2 on the switch columns gave 52 fF between inp and msp,
+and half-height vias bring it to 30 fF.

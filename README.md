@@ -98,39 +98,66 @@ change of that bit. rst_n forces every bit to BREAK and delayed high at once, an
 before one further clock of BREAK.
 
 Each cell's trim bank is split into two equal halves across C_s of both series arms, so the lattice stays
-balanced. A half holds a 1-unit and a 2-unit cap_cmim, each switched by an nfet. The bank is shorted in state A,
-so it moves only the leading phase. The typical optimum of each cell sits on the default code 2. The
-production procedure sets each bit in turn from word 0 at 27 C and 1.2 V, measures its phase step at 10 GHz at
-each code and keeps the code nearest the ideal step. The codes are then held over temperature and supply.
+balanced. A half holds a unit leg and a 2-unit leg, which is two copies of the unit leg, so every part of it
+doubles and each code step is one unit. A leg is a cap_cmim in series with an nfet to the output port node; its
+inner node is biased to vss by a short rhigh, and the nfet's gate sits behind a 20 um rhigh that floats it at RF.
+The bank is shorted in state A, so it moves only the leading phase. A higher code gives a smaller step. The
+typical optimum of each cell sits on the default code 2.
+
+The production procedure sets each bit in turn from word 0, measures its phase step at 10 GHz at each code and
+keeps the code nearest the ideal step. In production it runs at 27 C and 1.2 V, and the codes are then held over
+temperature and supply. The trim pins are static inputs, so a system may also run the procedure at its own
+temperature and supply, or store a code set per temperature band.
 
 ## Design
 
 The cells are sized with junction capacitance in (the kit computes junction areas when as = 0), Coff absorbed into
-the arm values, and the lines L_c at each port. The split of each cell is uneven, as the specification requires,
-and was chosen for lattice45 and lattice90 from a sweep of two splits each, for the flattest step and equal state
-loss. lattice180 is exact by symmetry for any split. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers.
-Capacitances include the Coff of the switch across them; the drawn cap_cmim is smaller by that Coff.
+the arm values, and the lines L_c at each port. The split of each cell is uneven, as the specification requires.
+lattice180 is exact by symmetry for any split. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers.
+Capacitances include the Coff of the switch across them, so the drawn cap_cmim is smaller by that Coff.
 
-| Cell | Split A/B (deg) | L_s (nH) | C_s at code 2 (fF) | L_x (nH) | C_x (fF) | S1/S2/S3/S4 (um) | Trim unit (fF) | L_c (nH) |
+| Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (fF) | deg a code (tt) | L_c in/out (nH) |
 |---|---|---|---|---|---|---|---|---|
-| lattice45 | 20/25 | 0.281 | 851 | 5.525 | 29.6 | 150/150/30/30 | 2.0 | 0.373 |
-| lattice90 | 40/50 | 0.579 | 371 | 2.832 | 54.6 | 150/150/40/40 | 2.0 | 0.250 |
-| lattice180 | 80/100 | 1.431 | 158 | 1.431 | 157.3 | 70/70/70/70 | 2.0 | 0.112 |
+| lattice45 | 0.460 | 21.42 | 5.925 | 2.50 | 150/150/30/30 | 62 | 0.73 | 0.373/0.533 |
+| lattice90 | 0.579 | 14.64 | 2.832 | 5.60 | 150/150/40/40 | 12 | 0.64 | 0.250/0.250 |
+| lattice180 | 1.431 | 9.68 | 1.431 | 9.81 | 70/70/70/70 | 2 | 0.33 | 0.112/0.112 |
 
-A line between two cells is the sum of their L_c. Each gate has its own rhigh resistor (R_g C_g under 1 ns at
-tt), each port node and trim inner node an rppd of about 20 kohm to vss. The rail filter is an rppd of 730 ohm
-and ten 70 x 70 um cap_cmim (73.6 pF), which holds R_f C_g <= 2 ns, C_f >= 20 C_g and R_f C_f >= 40 ns at the
-worst passive corner. The trim unit is the smallest cap_cmim the kit draws (about 2 fF), which gives 0.2 to
-0.5 deg a code; the spread of each bit's optimum over the corners at 27 C is under 1 deg, so a finer unit is not
-needed, and a coarser one would leave the default code at every corner.
+lattice90 splits 40/50 deg and lattice180 80/100 deg. lattice45 was sized 20/25 deg on the schematic, then its L_s,
+L_x, C_x and output line were solved again on the extracted cell, whose coupling across S1 and C_s and heavier output
+node had moved state A to -11 dB (`doc/failures.rst`). A line between two cells is the sum of their L_c. Each enable
+gate has its own rhigh resistor (R_g C_g under 1 ns at tt), and each port node an rppd of about 20 kohm to vss. The
+rail filter is an rppd of 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF), which holds R_f C_g <= 2 ns,
+C_f >= 20 C_g and R_f C_f >= 40 ns at the worst passive corner.
 
+The trim unit of each cell is set by the spread of its 10 GHz step at code 2 over the corners' own temperature and
+supply: the bank's three units must reach the ideal step at every corner with about half a unit to spare, and the
+default code 2 must stay the typical optimum. lattice45 and lattice90 drift up at fast_cold and down at the slow
+corners by 1.2 to 1.4 deg in all, so their units are 0.6 to 0.8 deg. lattice180 is exact by symmetry, so it takes the
+smallest cap_cmim. A trim capacitor of 62 fF looks large beside a 2 fF unit of a usual bank, but lattice45's C_s is
+about 690 fF, and a capacitance across it moves the step by only about 0.012 deg per fF.
 
-The sizes come from `design/size_cells.py` (split and width sweeps on each cell alone, with every parasitic in
-place, kept in `design/sweeps/`) and `design/center_trim.py` (trim centring on the whole cascade). The
-schematics `xschem/lattice*.sch` and `spice/riblattice_rf.spice` are generated from `design/lattice_sizes.json`
-by `design/write_schematics.py` and `design/write_rf.py`; `xschem/rail_filter.sch` by `design/rail_filter.py`.
-The spiral inductors are lumped, outside the core, with a series resistance that gives Q = 15 at 10 GHz and an
-estimated 3 fF between the leads (`spice/inductor.lib`), since the kit has no inductor model.
+The schematics in `xschem/` and the SPICE levels in `spice/` are the sources, edited by hand: each lattice cell's
+four arm inductors and port lines sit in one level (`spice/cell45.spice`, `cell90.spice`, `cell180.spice`), which
+`spice/riblattice_rf.spice` and the per-cell runs of the sparam bench both use. The scripts in `design/` print
+values and keep their sweep records in `design/sweeps/`: `size_cells.py` (split and width sweeps on each cell
+alone), `center_trim.py` (the C_s that puts each cell's typical step on code 2 on the cascade), `rail_filter.py`
+and `junction_check.py`. The spiral inductors are lumped, outside the core, with a series resistance that gives
+Q = 15 at 10 GHz and an estimated 3 fF between the leads (`spice/inductor.lib`), since the kit has no inductor
+model.
+
+## Layout
+
+lattice45 is drawn by `layout/lattice45.tcl` with the kit's Magic device generators, and `make` builds
+`build/layout/lattice45.gds` from it. The p and n halves are mirrored about the cell's axis, the two cross-overs
+of the cross arms are drawn alike on TopMetal2, switch fingers share diffusion, and the RF nets run on TopMetal1
+and TopMetal2. The eight RF nodes are pins on the core edge, where the inductors outside the core attach, and each
+switch sits in a substrate-tie ring. The cell is 8091 um2. `signoff run signoff/lattice45.toml` holds it to zero
+DRC errors in the kit's KLayout deck, an LVS match, and the row lattice45_function on the capacitance-only
+extraction (step error 0.14 deg at tt, 1.17 deg at slow_hot, 0.66 deg at slow_cold and 0.51 deg at fast_cold,
+against 11.25 deg). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
+schematics.
+
+![lattice45 as drawn](doc/lattice45_layout.png)
 
 ## Using it
 
@@ -143,18 +170,23 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the Python environment, the netlists and the sequencer views, then runs the cascade at tt: trim search, the eight states from 8 to 12 GHz, each cell's match, and the supply bench |
+| `make typical` | builds the Python environment, the netlists, the lattice45 layout and the sequencer views, then runs the sparam and supply benches at tt; signoff prints each row as met or missed, and `benches/measured.py` names the rows on the open list and fails if a bench gave no figure |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make check`, which runs the pytest suite and `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make crossings` | runs sparam, supply and idle at the four crossings of the specification's ranges, and settle at fast_hot_low, outside CI (`doc/crossings.rst`) |
+
+`signoff sim` judges every row at the corner that it is asked for, so `make typical` also prints trim_gain_own at
+tt, where that row is not held; `signoff run` holds it at slow_hot, slow_cold and fast_cold only.
 
 ## Benches
 
 | Bench | Kind | Prints |
 |---|---|---|
-| sparam | `benches/sparam.py`: production trim at 27 C and 1.2 V on the corner's process and mismatch sample, then a 4-port .sp of the eight states at the corner, mixed-mode in scikit-rf | phase_rms_trim_deg, phase_rms_untrim_deg and seed, phase_rms_trim_wide_deg, il_worst_db, amp_rms_db, s11_worst_db, s22_worst_db, the trim codes, each cell's Sdd11 and Sdd22 |
+| sparam | `benches/sparam.py`: production trim at 27 C and 1.2 V on the corner's process and mismatch sample, then a 4-port .sp of the eight states at the corner, mixed-mode in scikit-rf; the same procedure again at the corner's own temperature and supply; each cell alone with its port lines | phase_rms_trim_deg, phase_rms_untrim_deg and seed, phase_rms_trim_wide_deg, il_worst_db, amp_rms_db, s11_worst_db, s22_worst_db, the trim codes of both procedures, trim_departure_units, trim_gain_deg, trim_gain_held_deg, each bit's unit, each cell's Sdd11, Sdd22 and step at each code |
 | supply | `benches/supply.py`: .sp of the eight states at 1.08 and 1.32 V, default codes | phase_shift_deg |
 | settle | `benches/settle.sp`: transient of the whole circuit with the sequencer RTL in d_cosim, 10 GHz carrier, the word 0, 1, 3, 2, 6, 7, 5, 4, 0, 7 changed every 40 ns; `benches/settle_post.py` demodulates | settle_ns, states_half_lsb, states_quarter_lsb, flag_margin_ns |
 | idle | `benches/idle.sp`: transient with the synthesised sequencer as kit standard cells, word held, clock running then stopped | supply_ua, supply_clocked_ua |
 | p1db | `benches/p1db.sp`: stepped 10 GHz power in every state; `benches/p1db_post.py` | ip1db_dbm of the worst state |
+| cell45 | `benches/cell45.sp`, in `signoff/lattice45.toml`: lattice45 with its arm inductors and port lines in both states at code 2 | step_error_deg at 10 GHz |
 
 The measurement code is the `measure` package (mixed-mode conversion, phase and amplitude error, worst picks,
 trim code choice, demodulation, compression) with its tests in `tests/`.
@@ -167,19 +199,21 @@ The open list `signoff/pending` holds every row and part that is not met or not 
 - the self-checking logic bench around the model with the production trim procedure, and the Icarus reset test
   (logic_bench, logic_reset);
 - the stock OpenROAD flow of the sequencer (the five flow rows);
-- the drawn lattice45 with DRC, LVS, extraction and its own configuration of kind analog;
-- three of the four planted faults (model-visible circuit slip, layout slip, sequencer slip);
-- the datasheet, and the runs at the crossings of the specification's ranges outside CI;
+- two of the four planted faults (the model-visible circuit slip and the sequencer slip);
+- the datasheet;
 - the per-cell return-loss rows of lattice45 and lattice90, measured and missed.
 
-One planted fault is built: `tests/faults/port_bias_to_vdd.patch` returns the bias resistor of rf_in_p to vdd,
-and the faults check confirms that the static-current row then fails.
+Two planted faults are built. `tests/faults/port_bias_to_vdd.patch` returns the bias resistor of rf_in_p to vdd,
+and the faults check of `signoff/riblattice.toml` confirms that the static-current row then fails.
+`tests/faults/gate_res_other_enable.patch` lands the gate resistors of S3p and S3n on the en_b driver in the
+layout script, and the faults check of `signoff/lattice45.toml` confirms that LVS then fails.
 
 ## Documents
 
 - `doc/design_review.rst`: the review findings on the plan and the test or run that covers each.
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/sequencer.rst`: the sequencer's states, reset and co-simulation interface.
+- `doc/crossings.rst`: the runs at the crossings of the specification's ranges.
 
 References are cited by title: *A Novel Symmetric Lattice-Based Wideband-Wide Phase Range Digital Phase Shifter
 Design* (thesis), sections 5.2.2 to 5.4 for the arm equations with Coff absorbed and the uneven split; D.-W. Kang
