@@ -144,12 +144,12 @@ of the macro that will cover it once it is built.
        port node moves it by 0.09 deg against 0.024 deg per fF across C_s.
        The trim gate now has a 20 um rhigh, which floats it at RF, and the
        inner node a 4 um rhigh in place of the 40 um rppd. The unit was then
-       sized from the spread (about 52 fF in lattice45 and 12 fF in
+       sized from the spread (about 62 fF in lattice45 and 12 fF in
        lattice90, the smallest cap_cmim in lattice180).
      - Project row ``trim_binary`` on ``sparam``: the worst code step departs
        at most 0.5 unit from the bit's mean step, at 27 C and 1.2 V and at the
-       corner's own conditions, every corner (0.12 unit at each of the four
-       corners, schematic). The fault's model row is not built yet (pending
+       corner's own conditions, every corner (0.13 unit at most over the four
+       corners, with lattice45 extracted). The fault's model row is not built yet (pending
        ``fault_trim_bank``).
    * - DR15
      - high
@@ -162,8 +162,10 @@ of the macro that will cover it once it is built.
        at every corner's own conditions. lattice90 drifts up at fast_cold and
        down at slow_cold, so a half unit to spare at the top end at
        fast_cold and a gain at fast_cold cannot both hold: the centre was
-       chosen for the gain, and code 3 reaches 0.19 deg below the ideal at
-       fast_cold, 0.3 unit inside the end rather than 0.5.
+       chosen for the gain, and code 3 reaches 0.18 deg below the ideal at
+       fast_cold, 0.27 unit inside the end rather than 0.5. The extracted
+       lattice45 keeps 0.55 unit at the bottom end at slow_hot and 0.48 unit
+       at the top end at fast_cold.
      - Project row ``trim_gain_own`` on ``sparam`` at slow_hot, slow_cold and
-       fast_cold (at least 0.1 deg). The model bench with three seeds is not
-       built yet (pending ``trim_lowers_error``).
+       fast_cold (at least 0.1 deg): 1.06, 0.76 and 0.29 deg. The model bench
+       with three seeds is not built yet (pending ``trim_lowers_error``).

@@ -129,8 +129,8 @@ so their parasitic effects were nearly equal while their capacitors were not.
 *Fix.* The 2-unit leg is now two copies of the unit leg, so every part
 doubles. The trim gate resistor is a 20 um rhigh, which floats the gate at RF,
 and the inner node is biased by a 4 um rhigh. The unit was enlarged until its
-designed effect set the step (about 52 fF in lattice45). Every code step is
-now within 0.12 unit of the bit's mean step at all four corners.
+designed effect set the step (about 62 fF in lattice45 once drawn). Every
+code step is now within 0.13 unit of the bit's mean step at all four corners.
 
 Trim range and trim gain at fast_cold
 -------------------------------------
@@ -145,11 +145,11 @@ tt and 0.43 deg lower at slow_cold. A code away from 2 is chosen at fast_cold
 only when the error at code 2 exceeds half a unit, and then code 3 can lie no
 more than half a unit below the ideal.
 
-*Fix.* The lattice90 unit was set to about 12 fF (0.65 deg a code) and its
-code-2 step at tt to 0.1 deg below the ideal. The procedure then moves
-lattice90 at slow_cold and fast_cold and gains 0.18 and 0.19 deg there. The
-spare at the top end at fast_cold is 0.3 unit, which is recorded in
-``doc/design_review.rst`` (DR15).
+*Fix.* The lattice90 unit was set to about 12 fF (0.64 deg a code) and its
+code-2 step at tt to 0.14 deg below the ideal. The procedure then moves
+lattice90 at slow_cold and fast_cold, and the whole cascade gains 0.76 and
+0.29 deg there (lattice45 extracted). The spare at the top end at fast_cold is
+0.27 unit, which is recorded in ``doc/design_review.rst`` (DR15).
 
 Match of the extracted lattice45
 --------------------------------

@@ -38,7 +38,7 @@ def main(folder, target):
     bottom.set_ylabel("Sdd21 (dB)")
     bottom.set_xlabel("frequency (GHz)")
     bottom.legend(ncol=4, fontsize=7)
-    figure.suptitle(f"riblattice, schematic, {folder.name}, trimmed codes", fontsize=10)
+    figure.suptitle(f"riblattice, lattice45 extracted, other cells schematic, {folder.name}, trimmed codes", fontsize=10)
     figure.tight_layout()
     figure.savefig(target, dpi=80)
 

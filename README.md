@@ -21,24 +21,26 @@ so each cell sees a 100 ohm low-pass section at its ports.
 
 ## Results
 
-Every figure below is from the schematic netlists (no layout is extracted yet), made by
-`signoff run signoff/riblattice.toml` on 2026-12-20 at the four corners of the specification: tt (1.2 V, 27 C),
-slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C,
-bcs). phase_error_rms_mismatch is the worst of eight fixed-seed mismatch samples at tt. The table was made from
-that run by `doc/results.py`. The run took 10 minutes on 8 cores, most of it the settle transient at about 7
-minutes a corner.
+Every figure below is from `signoff run signoff/riblattice.toml` on 2026-12-20, on commit f3c06d9 (later commits change
+documents only), with lattice45 extracted from its layout
+(capacitance only) and lattice90, lattice180, the rail filter and the sequencer's kit cells as schematics. signoff
+labels such a mixed run "schematic". The corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss,
+1.08 V, 85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs).
+phase_error_rms_mismatch is the worst of eight fixed-seed mismatch samples at tt. The table was made from that run
+by `doc/results.py`. The run took 23 minutes on 8 cores, most of it the settle transient at about 18 minutes a
+corner with the extracted lattice45.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| phase_error_rms | <= 8 deg | 0.941 | 0.665 | 0.507 | 1.74 | met |
-| phase_error_rms_mismatch | <= 8 deg | 0.977 (8 samples) |  |  |  | met |
-| insertion_loss_worst | <= 10 dB | 4.31 | 4.98 | 4.47 | 3.99 | met |
-| amplitude_error_rms | <= 1.2 dB | 0.148 | 0.156 | 0.167 | 0.143 | met |
-| s11_worst | <= -9 dB | -13.6 | -12.7 | -12.3 | -13.5 | met |
-| s22_worst | <= -9 dB | -16 | -16.5 | -15 | -15.7 | met |
-| supply_phase_shift | <= 1 deg | 0.466 | 0.776 | 0.628 | 0.314 | met |
-| settling | <= 20 ns | 9.03 | 9.59 | 9.79 | 8.74 | met |
-| static_current | <= 5 uA | 0.954 |  |  |  | met |
+| phase_error_rms | <= 8 deg | 0.842 | 0.801 | 0.875 | 1.4 | met |
+| phase_error_rms_mismatch | <= 8 deg | 0.921 (8 samples) |  |  |  | met |
+| insertion_loss_worst | <= 10 dB | 4.31 | 4.93 | 4.36 | 4.05 | met |
+| amplitude_error_rms | <= 1.2 dB | 0.136 | 0.144 | 0.14 | 0.133 | met |
+| s11_worst | <= -9 dB | -19.2 | -15.7 | -17 | -21.3 | met |
+| s22_worst | <= -9 dB | -19.2 | -20.6 | -19.3 | -17.7 | met |
+| supply_phase_shift | <= 1 deg | 0.371 | 0.59 | 0.484 | 0.253 | met |
+| settling | <= 20 ns | 9.17 | 9.8 | 10 | 8.8 | met |
+| static_current | <= 5 uA | 0.998 |  |  |  | met |
 | function_typical | >= 8 | 8 |  |  |  | met |
 | function | >= 8 | 8 | 8 | 8 | 8 | met |
 | model_agreement | <= 2 deg |  |  |  |  | not built, pending |
@@ -50,26 +52,30 @@ minutes a corner.
 | flow_hold_slow | >= 0 ns |  |  |  |  | not built, pending |
 | flow_setup_fast | >= 0 ns |  |  |  |  | not built, pending |
 | flow_hold_fast | >= 0 ns |  |  |  |  | not built, pending |
-| input_p1db | >= 0 dBm | 9.2 |  |  |  | stretch, met |
-| phase_error_rms_wide | <= 10 deg | 2.87 | 1.6 | 1.97 | 4.15 | stretch, met |
-| cell45_sdd11 | <= -20 dB | -17 | -14 | -15.3 | -16.7 | missed, pending |
-| cell45_sdd22 | <= -20 dB | -18.8 | -16.7 | -17.9 | -18 | missed, pending |
-| cell90_sdd11 | <= -20 dB | -17.4 | -14.7 | -15.8 | -20.2 | missed, pending |
-| cell90_sdd22 | <= -20 dB | -18.7 | -16.6 | -17.2 | -21.5 | missed, pending |
-| cell180_sdd11 | <= -20 dB | -25.7 | -21.2 | -21.6 | -30.3 | met |
-| cell180_sdd22 | <= -20 dB | -24.8 | -23.5 | -23.3 | -23.3 | met |
-| flag_margin | >= 0 ns | 11 | 10.5 | 10.3 | 11.3 | met |
+| input_p1db | >= 0 dBm | 8.49 |  |  |  | stretch, met |
+| phase_error_rms_wide | <= 10 deg | 2.82 | 2.34 | 2.57 | 3.7 | stretch, met |
+| cell45_sdd11 | <= -20 dB | -16.7 | -14 | -15.5 | -20.2 | missed, pending |
+| cell45_sdd22 | <= -20 dB | -16.6 | -14.8 | -16.4 | -18.2 | missed, pending |
+| cell90_sdd11 | <= -20 dB | -17.3 | -14.6 | -15.6 | -20.1 | missed, pending |
+| cell90_sdd22 | <= -20 dB | -18.5 | -16.4 | -17 | -21.5 | missed, pending |
+| cell180_sdd11 | <= -20 dB | -25.4 | -21 | -21.4 | -30.3 | met |
+| cell180_sdd22 | <= -20 dB | -25.5 | -24 | -23.7 | -23.8 | met |
+| flag_margin | >= 0 ns | 10.9 | 10.3 | 10 | 11.2 | met |
+| trim_binary | <= 0.5 unit | 0.125 | 0.124 | 0.124 | 0.126 | met |
+| trim_gain_own | >= 0.1 deg |  | 1.06 | 0.762 | 0.291 | met |
 
-The cascade meets every binding row that is built, at every corner. The per-cell return-loss rows are the
-project's own budget of -20 dB for each cell alone; lattice45 and lattice90 miss it and stay on the open list
-(`doc/failures.rst`), while the cascade keeps 3.3 dB of margin on the -9 dB limit. Input P1dB is 9.2 dBm in the
-worst state (state 4, 180 degree cell leading). The static current is 0.95 uA with the clock stopped; with the
-clock running at 250 MHz and the word settled the supply draws 25.4 uA, a project figure with no limit.
+The cascade meets every binding row that is built, at every corner, with 6.7 dB of margin on the -9 dB match limit
+(S11 at slow_hot). The per-cell return-loss rows are the project's own budget of -20 dB for each cell alone;
+lattice45 and lattice90 miss it and stay on the open list (`doc/failures.rst`). trim_binary and trim_gain_own are
+project rows on the trim bank: each code step is one unit within 0.13 unit, and the production procedure run at the
+corner's own temperature and supply lowers the 10 GHz rms phase error by 1.06, 0.76 and 0.29 deg at slow_hot,
+slow_cold and fast_cold. With the codes chosen at 27 C and 1.2 V and held, the gains are 0.75, 0.76 and 0.29 deg.
+Input P1dB is 8.5 dBm in the worst state (state 5). The static current is 1.0 uA with the clock stopped; with the
+clock running at 250 MHz and the word settled the supply draws 26.0 uA, a project figure with no limit.
 
 ![Phase error and loss of the eight states at tt](doc/states_tt.png)
 
-The plot is from the sparam bench of the same run at tt, schematic, with the trim codes found at 27 C and 1.2 V.
-
+The plot is from the sparam bench of the same run at tt, with the trim codes found at 27 C and 1.2 V.
 
 ## Ports
 
