@@ -3,23 +3,29 @@ CROSSINGS_DIR = build/crossings
 CROSSINGS = slow_cold_high fast_hot_low slow_bcs fast_wcs
 
 # two lanes side by side, at most two simulations at once
-# signoff keeps one run folder for each bench, so a bench stays in one lane to avoid two runs sharing it
+# signoff keeps one run folder for each bench, so a bench stays in one lane to avoid two runs sharing it.
+# Each run is the nominal one on one core (--samples 0 -j 1), since signoff otherwise runs the mismatch
+# samples of the tt-only row as well, all in parallel.
 CROSSINGS_LANE_1 = $(foreach corner,$(CROSSINGS),sparam:$(corner)) $(foreach corner,$(CROSSINGS),supply:$(corner))
 CROSSINGS_LANE_2 = settle:fast_hot_low $(foreach corner,$(CROSSINGS),idle:$(corner))
 CROSSINGS_RUNS = $(CROSSINGS_LANE_1) $(CROSSINGS_LANE_2)
 
-# the next run of a bench empties its folder, so its tables and logs are copied right after each run
+# the next run of a bench empties its folder, so its tables, logs and the first line of each netlist
+# (schematic or extracted) are kept right after each run
 define crossings_lane
 for run in $(1); do \
   bench=$${run%%:*}; corner=$${run#*:}; kept=$(CROSSINGS_DIR)/$$bench.$$corner; \
   folder=build/signoff/crossings.sim.$$bench/spec; \
   mkdir -p $$kept; touch $$kept/started; \
   echo "crossings: $$bench at $$corner"; \
-  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner > $$kept/sim.log 2>&1; \
+  signoff sim $(CROSSINGS_CONFIG) $$bench --corner $$corner --samples 0 -j 1 > $$kept/sim.log 2>&1; \
   echo $$? > $$kept/exit; \
   for file in $$folder/values.csv $$folder/table.md $$folder/$$bench/$$corner/*.log; do \
     if [ -f $$file ] && [ $$file -nt $$kept/started ]; then cp $$file $$kept/; fi; \
   done; \
+  for file in $$folder/../netlists/*.spice; do \
+    if [ -f $$file ] && [ $$file -nt $$kept/started ]; then echo "$${file##*/} $$(head -n 1 $$file)"; fi; \
+  done > $$kept/netlists; \
 done
 endef
 
@@ -46,7 +52,7 @@ crossings: all
 	  unjudged=$$(grep '^row ' $$log 2>/dev/null | grep -Evc '^row [^,]+, (met|missed) '); \
 	  if grep -Eq "^$$bench $$corner: \w+=" $$log 2>/dev/null && [ "$$unjudged" = 0 ] \
 	      && { [ "$$status" = 0 ] || { [ "$$status" = 1 ] && [ "$$missed" != 0 ]; }; }; then \
-	    grep -E '^row [^,]+, missed ' $$log | sed "s/^row /crossings: $$bench at $$corner missed /"; \
+	    grep -E '^row [^,]+, missed ' $$log | sed "s/^/crossings: $$bench at $$corner: /"; \
 	  else \
 	    echo "crossings: $$bench at $$corner failed (exit $$status), see $$log" >&2; failed=1; \
 	  fi; \

@@ -166,7 +166,7 @@ def shown(text):
     return text if re.fullmatch(r"-?\d+", text) else f"{float(text):.4g}"
 
 
-def status_of(row, verdicts, crossings, pending):
+def status_of(row, verdicts, crossings, pending, failed):
     """signoff's verdicts over the crossings in a few words, with what the row's own entry adds.
 
     signoff's own words on the netlist ("on the schematic") are left out, since it says so with lattice45
@@ -183,6 +183,8 @@ def status_of(row, verdicts, crossings, pending):
         words.append(f"held at {', '.join(row['corners'])} only")
     if row["name"] in pending:
         words.append("pending")
+    if failed:
+        words.append("not measured at " + ", ".join(failed))
     return ", ".join(words)
 
 
@@ -190,6 +192,7 @@ def bench_lines(runs, rows, pending, crossings):
     """Table lines of one bench: a figure with no row, or one line for each row that judges the figure."""
     bench = runs[0]["bench"]
     by_crossing = {run["crossing"]: run for run in runs}
+    failed = [crossing for crossing in crossings if "failure" in by_crossing.get(crossing, {})]
     names = list(dict.fromkeys(name for run in runs for name, _ in run.get("figures", []))) or [""]
     lines = []
     for name in names:
@@ -218,7 +221,7 @@ def bench_lines(runs, rows, pending, crossings):
                 continue
             least, where = min(margins)
             lines.append([bench, name, row["name"], limit(row), *cells, f"{least:.3g} ({where})",
-                          status_of(row, verdicts, [crossing for _, crossing in verdicts], pending)])
+                          status_of(row, verdicts, [crossing for _, crossing in verdicts], pending, failed)])
     return lines
 
 
