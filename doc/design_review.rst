@@ -51,10 +51,12 @@ of the macro that will cover it once it is built.
      - The typical optimum sits on code 2 (lattice180 symmetric at code 2) and
        the unit is sized from the spread of each bit's optimum, at most
        1.5 deg a code.
-     - ``design/center_trim.py`` puts code 2 within 0.02 deg of the ideal step
-       on the cascade at tt. ``sparam`` prints each bit's step at each code
-       and the chosen codes at every corner. The model bench with three seeds
-       at the slow and fast corners is not built yet (pending ``model``).
+     - ``sparam`` prints each bit's step at each code and the chosen codes
+       at every corner. At tt code 2 is every bit's optimum on the cascade
+       with lattice45 extracted (44.77, 89.86 and 179.98 deg), and so it is
+       over the eight mismatch samples. The units are 0.73, 0.64 and
+       0.33 deg a code (DR14, DR15). The model bench with three seeds at the
+       slow and fast corners is not built yet (pending ``model``).
    * - DR5
      - medium
      - The even split is the flattest for ideal elements, and an uneven split
