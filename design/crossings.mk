@@ -43,18 +43,12 @@ crossings: all
 	@( $(call crossings_lane,$(CROSSINGS_LANE_1)) ) & ( $(call crossings_lane,$(CROSSINGS_LANE_2)) ); wait
 	@$(crossings_state) > $(CROSSINGS_DIR)/state.end
 
-# signoff sim exits 1 on a missed row too, so a run counts as failed only when it printed no figures,
-# left a row unjudged, or exited otherwise
+# signoff sim exits 1 on a missed row too, so a run counts as failed when a row of its bench got no value
 	@failed=0; for run in $(CROSSINGS_RUNS); do \
-	  bench=$${run%%:*}; corner=$${run#*:}; log=$(CROSSINGS_DIR)/$$bench.$$corner/sim.log; \
-	  status=$$(cat $(CROSSINGS_DIR)/$$bench.$$corner/exit 2>/dev/null || echo none); \
-	  missed=$$(grep -Ec '^row [^,]+, missed ' $$log 2>/dev/null); \
-	  unjudged=$$(grep '^row ' $$log 2>/dev/null | grep -Evc '^row [^,]+, (met|missed) '); \
-	  if grep -Eq "^$$bench $$corner: \w+=" $$log 2>/dev/null && [ "$$unjudged" = 0 ] \
-	      && { [ "$$status" = 0 ] || { [ "$$status" = 1 ] && [ "$$missed" != 0 ]; }; }; then \
-	    grep -E '^row [^,]+, missed ' $$log | sed "s/^/crossings: $$bench at $$corner: /"; \
-	  else \
-	    echo "crossings: $$bench at $$corner failed (exit $$status), see $$log" >&2; failed=1; \
-	  fi; \
+	  bench=$${run%%:*}; corner=$${run#*:}; kept=$(CROSSINGS_DIR)/$$bench.$$corner; \
+	  grep -E '^row [^,]+, missed ' $$kept/sim.log 2>/dev/null | sed "s/^/crossings: $$bench at $$corner: /"; \
+	  $(PYTHON) benches/measured.py $(CROSSINGS_CONFIG) $$kept/values.csv signoff/pending $$bench --samples 0 \
+	    > $$kept/measured.log 2>&1 \
+	    || { echo "crossings: $$bench at $$corner failed, see $$kept/sim.log and $$kept/measured.log" >&2; failed=1; }; \
 	done; \
 	exit $$failed

@@ -51,9 +51,10 @@ after the runs (``state`` and ``state.end``). signoff's verdicts read "on the sc
 lattice45 runs extracted, so the table leaves that phrase out and the netlists are named from the
 run folders instead.
 
-signoff sim exits 1 when a row is missed, so a run counts as failed only when it printed no figures,
-left a row unjudged or exited with another status. The target goes on past a failure, names every
-failed run at the end and then exits non-zero. Missed rows are printed but do not fail the target.
+signoff sim exits 1 when a row is missed, so a run counts as failed when a row of its bench got no
+value in its ``values.csv`` (``benches/measured.py``, as ``make typical`` uses it). The target goes on
+past a failure, names every failed run at the end and then exits non-zero. Missed rows are printed
+but do not fail the target.
 
 The results below are printed by ``doc/crossings.py`` from ``build/crossings``::
 
