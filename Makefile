@@ -12,17 +12,22 @@ build/venv/installed: requirements.txt
 	$(PYTHON) -m pip install -q --disable-pip-version-check --no-cache-dir -r requirements.txt
 	touch $@
 
-# the cascade at typical: trim search, eight states, per-cell match
+# the cascade at typical: trim search, eight states, per-cell match, the model and the logic bench
+TYPICAL = sparam supply model logic
+TYPICAL_RUN = build/signoff/riblattice.sim.$(subst $(space),+,$(TYPICAL))
+space := $(subst ,, )
+
 typical: all
-	rm -f build/signoff/riblattice.sim.sparam+supply/spec/values.csv
-	-signoff sim signoff/riblattice.toml sparam supply --corner tt --samples 0
-	$(PYTHON) benches/measured.py signoff/riblattice.toml build/signoff/riblattice.sim.sparam+supply/spec/values.csv \
-	  signoff/pending sparam supply --corner tt --samples 0
+	rm -f $(TYPICAL_RUN)/spec/values.csv
+	-signoff sim signoff/riblattice.toml $(TYPICAL) --corner tt --samples 0
+	$(PYTHON) benches/measured.py signoff/riblattice.toml $(TYPICAL_RUN)/spec/values.csv \
+	  signoff/pending $(TYPICAL) --corner tt --samples 0
 
 include xschem/xschem.mk
 include synth/synth.mk
 include layout/layout.mk
 include design/crossings.mk
+include flow/flow.mk
 
 $(SEQ_GATES): | build/venv/installed
 
@@ -38,4 +43,4 @@ check: test
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 clean:
-	rm -rf build/xschem build/synth build/cosim build/signoff build/layout build/crossings
+	rm -rf build/xschem build/synth build/cosim build/signoff build/layout build/crossings build/flow

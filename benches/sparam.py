@@ -25,14 +25,18 @@ CELLS = ("lattice45", "lattice90", "lattice180")
 
 
 def trim_search(where, folder, name, temp, volts):
-    """Each bit toggled from word 0 at each code, at one temperature and supply; the code nearest its ideal step."""
+    """Each bit toggled from word 0 at each code, at one temperature and supply; the code nearest its ideal step.
+    Word 0 is taken at the same codes, since a static trim pin holds both words."""
     lines = [common.cascade_deck(where, f"sparam trim search {name}"), ".control", f"option temp={temp:g}",
              f"alter vvdd dc={volts:g}"]
-    runs = [(f"{name}_w0", 0, (2, 2, 2))]
+    runs = []
     for bit in range(3):
         for code in trim.CODES:
             codes = [2, 2, 2]
             codes[bit] = code
+            reference = f"{name}_w0_" + "".join(map(str, codes))
+            if reference not in [run for run, _, _ in runs]:
+                runs.append((reference, 0, tuple(codes)))
             runs.append((f"{name}_b{bit}c{code}", 1 << bit, tuple(codes)))
     for run, word, codes in runs:
         lines += common.word_lines(word, codes, volts)
@@ -43,8 +47,12 @@ def trim_search(where, folder, name, temp, volts):
     transmission = {run: common.sdd21(common.read_sparameters(folder / f"{run}.txt", 1)[1]) for run, _, _ in runs}
     chosen, steps = [], {}
     for bit, cell in enumerate(CELLS):
-        by_code = {code: float(trim.phase_step(transmission[f"{name}_w0"], transmission[f"{name}_b{bit}c{code}"])[0])
-                   for code in trim.CODES}
+        by_code = {}
+        for code in trim.CODES:
+            codes = [2, 2, 2]
+            codes[bit] = code
+            reference = transmission[f"{name}_w0_" + "".join(map(str, codes))]
+            by_code[code] = float(trim.phase_step(reference, transmission[f"{name}_b{bit}c{code}"])[0])
         steps[cell] = by_code
         chosen.append(trim.best_code(by_code, common.STEPS[cell]))
     return tuple(chosen), steps
@@ -71,7 +79,7 @@ def states(where, folder, name, codes, grid=WIDE):
 
 def cell_alone(where, folder, cell):
     """One cell with its arm inductors and port lines: worst Sdd11 and Sdd22 of state A and state B at code 2
-    over 9-11 GHz, and its 10 GHz step at each trim code."""
+    over 9-11 GHz, and its 10 GHz step at each trim code, both states at that code."""
     start, stop, points = 9e9, 11e9, 21
     level = f"cell{cell.removeprefix('lattice')}"
     volts = where["vdd"]
@@ -80,7 +88,7 @@ def cell_alone(where, folder, cell):
              *[f"vp{n} p{n} 0 dc 0 ac 1 portnum {n} z0 50" for n in range(1, 5)],
              "va en_a 0 0", "vb en_b 0 0", "vt0 trim0 0 0", "vt1 trim1 0 0",
              f"x1 p1 p2 p3 p4 en_a en_b trim0 trim1 vdd 0 {level}", ".control"]
-    runs = [("a", "A", 2)] + [(f"b{code}", "B", code) for code in trim.CODES]
+    runs = [(f"{state.lower()}{code}", state, code) for state in "AB" for code in trim.CODES]
     for run, state, code in runs:
         lines += [f"alter va dc={volts if state == 'A' else 0:g}", f"alter vb dc={volts if state == 'B' else 0:g}",
                   f"alter vt0 dc={volts if code & 1 else 0:g}", f"alter vt1 dc={volts if code & 2 else 0:g}",
@@ -93,9 +101,9 @@ def cell_alone(where, folder, cell):
         frequency, s = common.read_sparameters(folder / f"{cell}_{run}.txt", points)
         found[run] = sparams.mixed_mode(s)
     at_trim = int(np.argmin(np.abs(frequency - TRIM_HZ)))
-    worst = {name: max(float(np.max(20 * np.log10(np.abs(found[run][name])))) for run in ("a", "b2"))
+    worst = {name: max(float(np.max(20 * np.log10(np.abs(found[run][name])))) for run in ("a2", "b2"))
              for name in ("sdd11", "sdd22")}
-    steps = {code: float(trim.phase_step(found["a"]["sdd21"][at_trim], found[f"b{code}"]["sdd21"][at_trim]))
+    steps = {code: float(trim.phase_step(found[f"a{code}"]["sdd21"][at_trim], found[f"b{code}"]["sdd21"][at_trim]))
              for code in trim.CODES}
     return worst, steps
 

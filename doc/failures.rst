@@ -73,7 +73,7 @@ the 20 ns settling limit that spends 4 ns of the 16 ns target on nothing.
 one edge old.
 
 *Fix.* A bit now breaks on the capturing edge, from the sampled word, and
-makes on the next one. The bench in ``tests/cases/seq_tb.sv`` expects the
+makes on the next one. The testbench ``benches/logic_tb.sv`` expects the
 break on the capture edge and the make one edge later.
 
 Idle bench time-out
@@ -190,3 +190,24 @@ are replaced by vias drawn in the script. Two driver buses crossed each
 other's jogs and shorted en_a_d to en_b_d in LVS, so each bus starts at its own
 jog. Full-height Metal2 on the switch columns gave 52 fF between inp and msp,
 and half-height vias bring it to 30 fF.
+
+Trim steps taken against word 0 at the default codes
+----------------------------------------------------
+
+*Failed.* The production procedure measured word 0 once at codes 2, 2, 2 and
+each bit's word at every code. On the extracted lattice45 this gave a unit of
+0.73 deg a code at tt, while the model bench, which takes both words at the
+same code as a static trim pin does, gave 0.61 deg.
+
+*Cause.* The trim legs of the drawn cell load its port nodes slightly even
+with the bank shorted, so state A moves about 0.12 deg a code. The first
+procedure put that movement into the reference and chose codes for a step
+that the part never shows.
+
+*Fix.* The procedure in ``benches/trim_procedure.svh`` and the trim search of
+the sparam bench measure word 0 again at every code. The units are now 0.61,
+0.64 and 0.33 deg a code at tt. lattice45's bottom end at slow_hot reaches
+45.16 deg at code 0, so 0.26 unit remains there in place of 0.55, and at
+fast_cold the procedure at the corner's own conditions picks code 3 for
+lattice45, which lowers that bit's error but gains 0.21 deg on the eight
+states against 0.29 deg before.

@@ -1,6 +1,8 @@
-"""Prints the README's results table from a signoff run: every row, its limit, the worst figure at each corner.
+"""Prints the results tables from a signoff run of signoff/riblattice.toml.
 
-Usage, from the repository root: build/venv/bin/python doc/results.py build/signoff/riblattice
+Usage, from the repository root: build/venv/bin/python doc/results.py build/signoff/riblattice [--datasheet]
+The plain form prints the README's table (every row, its limit, the worst figure at each corner); --datasheet
+prints the datasheet's table of the worst, typical and best figures over the corners with their source.
 """
 
 import csv
@@ -10,6 +12,12 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
+SOURCES = {
+    "model": "model, tables from the transistors",
+    "logic": "RTL in Icarus",
+    "flow": "routed netlist (stock flow)",
+}
+CASCADE = "transistors, lattice45 extracted"
 
 
 def rows():
@@ -39,12 +47,35 @@ def within(row, value):
     return margin(row, value) >= 0
 
 
-def main(folder):
+def read_values(folder):
     values = {}
     with open(folder / "spec" / "values.csv", newline="") as stream:
         for entry in csv.DictReader(stream):
             corner = entry["where"].split()[0]
             values.setdefault(entry["row"], {}).setdefault(corner, []).append(float(entry["value"]))
+    return values
+
+
+def datasheet(folder):
+    """Min, typical (tt, nominal seed) and max of each row of the specification over the corners and samples."""
+    values = read_values(folder)
+    locked = tomllib.loads((ROOT / "signoff/riblattice.limits.toml").read_text()).get("spec", [])
+    print("| Parameter | Limit | Min | Typ | Max | Corners | Source |")
+    print("|---|---|---|---|---|---|---|")
+    for row in locked:
+        measured = values.get(row["name"], {})
+        every = [value for found in measured.values() for value in found]
+        if not every:
+            continue
+        typical = measured.get("tt") if "samples" not in row else None
+        source = SOURCES.get(row["figure"].split(".")[0], CASCADE)
+        cells = [f"{min(every):.3g}", "" if not typical else f"{typical[0]:.3g}", f"{max(every):.3g}"]
+        print(f"| {row.get('about', row['name'])} | {limit(row)} | " + " | ".join(cells)
+              + f" | {', '.join(corner for corner in CORNERS if corner in measured)} | {source} |")
+
+
+def main(folder):
+    values = read_values(folder)
     pending = {line.split()[0].rsplit(":", 1)[-1] for line in (ROOT / "signoff/pending").read_text().split("\n")
                if line.startswith("riblattice:spec:")}
 
@@ -73,4 +104,7 @@ def main(folder):
 
 
 if __name__ == "__main__":
-    main(pathlib.Path(sys.argv[1]))
+    if sys.argv[2:] == ["--datasheet"]:
+        datasheet(pathlib.Path(sys.argv[1]))
+    else:
+        main(pathlib.Path(sys.argv[1]))

@@ -165,12 +165,21 @@ the settle counter) are mapped onto reset flops with inverters.
 Verification
 ------------
 
-``tests/test_sequencer.py`` runs the testbench ``tests/cases/seq_tb.sv`` in
-Icarus Verilog. The testbench applies a power-up reset, every bit both ways, a
-change of the whole word, a second change one clock into a sequence, a bit
-that returns while in BREAK, clock stops at both levels with a word change,
-a reset while the clock is stopped, a 2 ns reset pulse released 1 ns before an
-edge and a forced unused code. It checks the following on every run.
+The self-checking testbench ``benches/logic_tb.sv`` runs the sequencer in
+Icarus Verilog with the real-number model ``riblattice_model`` on its enables.
+The ``logic`` bench (``benches/logic.py``) makes the model's tables at tt from
+the transistor cells and prints ``failures`` and ``unknown_outputs``. The
+model's gate time constant is set to 1.5 ns, that of the slow, cold corner, so
+the phase check below has the least margin.
+
+The testbench applies a power-up reset, all 64 changes from one word to
+another 40 ns apart, 80 random changes 1 to 12 clocks apart, changes during
+BREAK, a bit that returns while in BREAK, clock stops at both levels right
+after ``delayed`` falls with a word change while stopped, resets in the middle
+of a sequence, short reset pulses released 100 ps either side of an edge and
+the unused code forced on one bit and on all bits. It then runs the production
+trim procedure (``benches/trim_procedure.svh``) on the model. It checks the
+following on every run and fails a check that never ran.
 
 ============= ==================================================================
 Check         Fails when
@@ -180,32 +189,49 @@ both_high     a bit has both enables high
 break_time    a bit is made less than one clock period after it entered BREAK
 release       a bit is made on any edge other than the third after release
 reset_async   10 ps into reset an enable is high or ``delayed`` is low
-delayed_fall  ``delayed`` falls other than 3 edges after the last make
-delayed_high  ``delayed`` is low while the enables differ from the word
 delayed_rise  ``delayed`` is low after the edge that captures a new word
+delayed_high  ``delayed`` is low while the enables differ from the word
+delayed_fall  ``delayed`` falls other than 3 edges after the last make, or
+              moves between edges
+settled_phase ``delayed`` is low while the model's phase is more than 2 deg
+              from the settled phase of the word
 make_target   a bit makes a side other than its target
 sequence      a break, make or flag edge differs from the expected edge
 gate_idle     the gated clock runs while idle or stays off for a change
 clock_stop    an output moves while the clock is stopped
 final_state   the settled enables differ from the word
+trim          the procedure's codes are not legal or not held on the pins, or
+              the trimmed 10 GHz rms phase error exceeds the untrimmed one
 ============= ==================================================================
 
-The same test file applies each fault in the table below to a copy of the RTL
-and requires the named check to fail.
+``benches/reset_tb.sv`` holds ``clk`` at 0, 1, x, z or running and ``phase``
+at known, x, z or mixed values through reset in 60 rounds, and counts every
+output that is x or z from 10 ps into reset until 80 ns after release.
 
-========================== ======================================== ============
-Fault                      Change                                   Check
-========================== ======================================== ============
-make on the breaking edge  a made bit moves straight to its target  break_time
+``tests/test_logic.py`` applies each fault in the table below to a copy of the
+RTL and requires the named checks to fail, on a small table of ideal cells in
+``tests/cases/logic_tables.tab``. The planted fault of the sign-off,
+``tests/faults/make_on_breaking_edge.patch``, makes a bit on the edge that
+breaks it, and the ``logic_bench`` row catches it.
+
+========================== ======================================== ==============================
+Fault                      Change                                   Checks
+========================== ======================================== ==============================
 both enables high          decode without the unused-code guard     both_high
-break shorter than a clock state logic released by ``rst_n``        break_time
+break shorter than a clock state logic released by ``rst_n``        break_time, release
 one synchroniser flop      ``run`` taken from the first flop        release
 delayed falls early        settle count ends one edge early         delayed_fall
-delayed rises late         capture edge ignored by ``delayed``      delayed_rise
+delayed rises late         capture edge ignored by ``delayed``      delayed_rise, delayed_high
+delayed follows the pins   ``delayed`` ORed with the input compare  delayed_rise
+pending ignored            settle count never reloaded              settled_phase, delayed_fall
+made side swapped          a bit makes the side opposite its target make_target, final_state
+change restarts every bit  a change breaks the bits it leaves alone sequence
 synchronous reset          state registers reset on the clock       reset_async
 delayed without reset      no reset value for ``delayed``           unknown
 clock never gated          gate enable tied high                    gate_idle
-========================== ======================================== ============
+gate latch open high       clock gate latch transparent on high     clock_stop
+trim step reversed         the procedure's step taken backwards     trim
+========================== ======================================== ==============================
 
 ``tests/test_cosim.py`` runs ``tests/cases/cosim_smoke.sp`` in ngspice with
 the wrapper in ``d_cosim`` and checks that ``en_b0`` rises one clock after
@@ -213,6 +239,21 @@ the wrapper in ``d_cosim`` and checks that ``en_b0`` rises one clock after
 the capture edge and falls three edges after the make, and that the reset
 release and the settled outputs are as above.
 
-``tests/test_sequencer.py`` also runs ``make -f synth/synth.mk synth`` and
-checks the gate netlist for its port order, for kit cells only and for the
-pin count of every instance. The tests do not simulate the gate netlist.
+``tests/test_sequencer.py`` runs ``make -f synth/synth.mk synth`` and checks
+the gate netlist for its port order, for kit cells only and for the pin count
+of every instance. The gate netlist is simulated by the ``idle`` bench.
+
+Flow
+----
+
+``benches/flow.py`` runs the PDK's stock OpenROAD flow (``flow/config.mk``,
+platform ihp-sg13g2) on the sequencer at 250 MHz, with the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) libraries and a 5% derate on cells and nets
+(``flow/constraint.sdc``). Synthesis reads ``synth/clock_gate_map.v`` in place
+of the latch model, so the gate is ``sg13g2_lgcp_1``. Inputs and outputs are
+budgeted at 40% of the period from the mean clock arrival. The flow repairs
+timing once the clock tree is built (``flow/post_cts.tcl``), and
+``flow/corner_slack.tcl`` reports the worst slack of each corner alone. The
+bench prints the routing DRC, antenna, slew, capacitance and fanout
+violations as one count, and the setup and hold slack at each corner.
+``make flow`` runs it in ``build/flow``.

@@ -1,22 +1,13 @@
 import importlib.util
 import os
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "tests" / "cases" / "seq_tb.sv"
-SEQUENCER = ROOT / "rtl" / "riblattice_seq.sv"
-CLOCK_GATE = ROOT / "rtl" / "riblattice_clock_gate.sv"
 GATES = ROOT / "build" / "synth" / "riblattice_seq_gates.spice"
 
-CATEGORIES = [
-    "unknown", "both_high", "break_time", "release", "reset_async", "delayed_fall",
-    "delayed_high", "delayed_rise", "make_target", "sequence", "gate_idle", "clock_stop",
-    "final_state",
-]
 PORTS = [
     "clk", "rst_n", "phase0", "phase1", "phase2", "en_a0", "en_a1", "en_a2",
     "en_b0", "en_b1", "en_b2", "delayed", "vdd", "vss",
@@ -32,95 +23,6 @@ def load_converter():
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-def run_bench(sequencer, workdir):
-    binary = workdir / "seq_tb.vvp"
-    subprocess.run(
-        ["iverilog", "-g2012", "-Wall", "-Wno-timescale", "-s", "seq_tb", "-o", str(binary),
-         str(BENCH), str(sequencer), str(CLOCK_GATE)],
-        check=True,
-    )
-    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True)
-    output = run.stdout + run.stderr
-    checks = re.search(r"^CHECKS (.*)$", output, re.MULTILINE)
-    failures = re.search(r"^FAILURES (\d+)$", output, re.MULTILINE)
-    if run.returncode != 0 or not checks or not failures:
-        raise RuntimeError(f"testbench did not finish:\n{output[-3000:]}")
-    counts = {name: int(value) for name, value in re.findall(r"(\w+)=(\d+)", checks.group(1))}
-    failed = re.findall(r"^FAIL (\w+) ", output, re.MULTILINE)
-    if len(failed) != int(failures.group(1)):
-        raise RuntimeError(f"failure count and FAIL lines disagree:\n{output[-3000:]}")
-    return counts, failed, output
-
-
-def test_rtl_passes_bench(tmp_path):
-    counts, failed, output = run_bench(SEQUENCER, tmp_path)
-    assert failed == [], output
-    assert sorted(counts) == sorted(CATEGORIES)
-    unexercised = [name for name in CATEGORIES if counts[name] == 0]
-    assert unexercised == []
-
-
-# each fault must be caught by the check named beside it
-FAULTS = {
-    "make_on_breaking_edge": (
-        "if (run && !made_a[i] && !made_b[i]) begin",
-        "if (run) begin",
-        "break_time",
-    ),
-    "both_enables_high": (
-        "assign en_a = made_a & ~made_b;\n    assign en_b = made_b & ~made_a;",
-        "assign en_a = made_a;\n    assign en_b = made_b;",
-        "both_high",
-    ),
-    "break_shorter_than_clock": (
-        "assign run = sync[1];",
-        "assign run = rst_n;",
-        "break_time",
-    ),
-    "one_synchroniser_flop": (
-        "assign run = sync[1];",
-        "assign run = sync[0];",
-        "release",
-    ),
-    "delayed_falls_early": (
-        "(next_count != 0)",
-        "(next_count > 1)",
-        "delayed_fall",
-    ),
-    "delayed_rises_late": (
-        "delayed      <= change | pending",
-        "delayed      <= pending",
-        "delayed_rise",
-    ),
-    "synchronous_reset": (
-        "always_ff @(posedge gated_clk or negedge rst_n)",
-        "always_ff @(posedge gated_clk)",
-        "reset_async",
-    ),
-    "delayed_without_reset": (
-        "            delayed      <= 1'b1;\n",
-        "",
-        "unknown",
-    ),
-    "clock_never_gated": (
-        "assign gate_enable = delayed | change | pending;",
-        "assign gate_enable = 1'b1;",
-        "gate_idle",
-    ),
-}
-
-
-@pytest.mark.parametrize("fault", sorted(FAULTS))
-def test_bench_catches_fault(fault, tmp_path):
-    original, replacement, category = FAULTS[fault]
-    source = SEQUENCER.read_text()
-    assert source.count(original) == 1, f"fault {fault} no longer applies to the RTL"
-    faulty = tmp_path / "riblattice_seq.sv"
-    faulty.write_text(source.replace(original, replacement))
-    _, failed, output = run_bench(faulty, tmp_path)
-    assert category in failed, output
 
 
 def read_subckt(path):

@@ -1,0 +1,7 @@
+# port budgets move to the built tree before timing repair
+set ::clock_tree_built 1
+source $::env(RIBLATTICE_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -1,0 +1,150 @@
+"""Figures of the model bench: its Icarus output read strictly, rms phase error, per-state phase and trim slope."""
+
+import numpy as np
+
+from measure import sparams, trim
+from measure.common import MeasureError, by_state, finite_array, wrap_deg
+
+TRIM_HZ = 10e9
+BITS = 3
+WORDS = tuple(range(8))
+IDEAL_DEG = (45.0, 90.0, 180.0)
+
+
+def _fields(line, number, count):
+    fields = line.split()
+    if len(fields) != count:
+        raise MeasureError(f"model output line {number}: expected {count} fields, got {len(fields)}: {line!r}")
+    return fields
+
+
+def _integer(text, number, low, high):
+    try:
+        value = int(text)
+    except ValueError as error:
+        raise MeasureError(f"model output line {number}: {text!r} is not an integer") from error
+    if not low <= value <= high:
+        raise MeasureError(f"model output line {number}: {value} is outside {low}..{high}")
+    return value
+
+
+def _real(text, number):
+    try:
+        value = float(text)
+    except ValueError as error:
+        raise MeasureError(f"model output line {number}: {text!r} is not a number") from error
+    if not np.isfinite(value):
+        raise MeasureError(f"model output line {number}: {text!r} is not finite")
+    return value
+
+
+def _put(table, key, value, number, what):
+    if key in table:
+        raise MeasureError(f"model output line {number}: {what} {key} is given twice")
+    table[key] = value
+
+
+def parse(text, given=None):
+    """Read model_tb's output. Lines that start with another word (simulator notes) are passed over. given is the
+    code set passed as +codes, whose eight words must then be present as set "given".
+
+    Returns {"steps": {(bit, code): deg}, "codes": (c45, c90, c180), "pin_steps": {(bit, code): deg},
+    "cascade": {label: {"codes": (c45, c90, c180), "s21": {word: complex}, "s11": ..., "s22": ...}}}."""
+    if not isinstance(text, str):
+        raise MeasureError("model output: expected text")
+    steps, pin_steps, chosen, cascade = {}, {}, {}, {}
+    done = False
+    for number, line in enumerate(text.splitlines(), start=1):
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0]
+        if keyword == "trim_step":
+            fields = _fields(line, number, 4)
+            key = (_integer(fields[1], number, 0, BITS - 1), _integer(fields[2], number, 0, 3))
+            _put(steps, key, _real(fields[3], number), number, "trim step")
+        elif keyword == "pin_step":
+            fields = _fields(line, number, 4)
+            key = (_integer(fields[1], number, 0, BITS - 1), _integer(fields[2], number, 0, 3))
+            _put(pin_steps, key, _real(fields[3], number), number, "pin step")
+        elif keyword == "trim_code":
+            fields = _fields(line, number, 3)
+            _put(chosen, _integer(fields[1], number, 0, BITS - 1), _integer(fields[2], number, 0, 3), number,
+                 "trim code of bit")
+        elif keyword == "cascade":
+            fields = _fields(line, number, 12)
+            label = fields[1]
+            codes = tuple(_integer(field, number, 0, 3) for field in fields[2:5])
+            word = _integer(fields[5], number, 0, 7)
+            values = [_real(field, number) for field in fields[6:]]
+            entry = cascade.setdefault(label, {"codes": codes, "s21": {}, "s11": {}, "s22": {}})
+            if entry["codes"] != codes:
+                raise MeasureError(f"model output line {number}: set {label} changes its codes")
+            for name, (re, im) in zip(("s21", "s11", "s22"), zip(values[0::2], values[1::2])):
+                _put(entry[name], word, complex(re, im), number, f"{label} word")
+        elif keyword == "model_tb":
+            if len(words) != 2 or words[1] != "done":
+                raise MeasureError(f"model output line {number}: unreadable {line!r}")
+            done = True
+
+    if not done:
+        raise MeasureError("model output: no 'model_tb done' line, so the bench stopped early")
+    wanted = {(bit, code) for bit in range(BITS) for code in trim.CODES}
+    for name, table in (("trim_step", steps), ("pin_step", pin_steps)):
+        if set(table) != wanted:
+            raise MeasureError(f"model output: {name} lines missing for {sorted(wanted - set(table))}")
+    if set(chosen) != set(range(BITS)):
+        raise MeasureError(f"model output: trim_code lines for bits {sorted(chosen)}, expected 0 to {BITS - 1}")
+    for label, entry in cascade.items():
+        if set(entry["s21"]) != set(WORDS):
+            raise MeasureError(f"model output: set {label} holds words {sorted(entry['s21'])}, expected 0 to 7")
+    for label in ("default", "trim") + (("given",) if given is not None else ()):
+        if label not in cascade:
+            raise MeasureError(f"model output: no cascade lines of set {label}")
+    if given is not None and cascade["given"]["codes"] != tuple(given):
+        raise MeasureError(f"model output: set given is at codes {cascade['given']['codes']}, not {tuple(given)}")
+    codes = tuple(chosen[bit] for bit in range(BITS))
+    if cascade["trim"]["codes"] != codes:
+        raise MeasureError(f"model output: set trim is at codes {cascade['trim']['codes']}, "
+                           f"the procedure chose {codes}")
+    return {"steps": steps, "codes": codes, "pin_steps": pin_steps, "cascade": cascade}
+
+
+def rms_deg(s21_by_word):
+    """rms phase error of states 1 to 7 against k x 45 deg, one frequency."""
+    values = by_state(s21_by_word, "s21", WORDS)
+    return sparams.phase_rms({word: np.array([value]) for word, value in zip(WORDS, values)},
+                             np.array([TRIM_HZ]), TRIM_HZ, TRIM_HZ).value
+
+
+def state_phases(s21_by_word):
+    """Phase of each word relative to word 0, degrees."""
+    values = finite_array(by_state(s21_by_word, "s21", WORDS), "s21", ndim=1, dtype=complex)
+    if np.any(values == 0):
+        raise MeasureError("s21: a word passes nothing")
+    return wrap_deg(np.degrees(np.angle(values * np.conj(values[0]))))
+
+
+def state_difference_deg(model_by_word, transistor_by_word):
+    """Largest |model - transistor| over the words, of each word's phase relative to word 0."""
+    difference = wrap_deg(state_phases(model_by_word) - state_phases(transistor_by_word))
+    return float(np.max(np.abs(difference)))
+
+
+def slope_deg(step_by_code, ideal_deg):
+    """Least-squares slope of the step against code, deg per code. The step is taken as its error from the ideal,
+    so a 180 degree step that wraps between codes does not break the fit."""
+    if not isinstance(step_by_code, dict) or set(step_by_code) != set(trim.CODES):
+        raise MeasureError(f"slope: expected a mapping of codes {trim.CODES} to steps, got {step_by_code!r}")
+    codes = np.array(trim.CODES, dtype=float)
+    errors = trim.step_error([step_by_code[code] for code in trim.CODES], ideal_deg)
+    return float(np.polyfit(codes, errors, 1)[0])
+
+
+def slopes_deg(pin_steps):
+    """Each bit's slope from {(bit, code): step}."""
+    return [slope_deg({code: pin_steps[(bit, code)] for code in trim.CODES}, IDEAL_DEG[bit]) for bit in range(BITS)]
+
+
+def agreement_deg(model_rms, transistor_rms):
+    return abs(float(model_rms) - float(transistor_rms))

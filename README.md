@@ -107,11 +107,12 @@ Each cell's trim bank is split into two equal halves across C_s of both series a
 balanced. A half holds a unit leg and a 2-unit leg, which is two copies of the unit leg, so every part of it
 doubles and each code step is one unit. A leg is a cap_cmim in series with an nfet to the output port node; its
 inner node is biased to vss by a short rhigh, and the nfet's gate sits behind a 20 um rhigh that floats it at RF.
-The bank is shorted in state A, so it moves only the leading phase. A higher code gives a smaller step. The
+The bank is shorted in state A, so it moves mainly the leading phase (the drawn lattice45's legs also move state A
+by about 0.12 deg a code). A higher code gives a smaller step. The
 typical optimum of each cell sits on the default code 2.
 
-The production procedure sets each bit in turn from word 0, measures its phase step at 10 GHz at each code and
-keeps the code nearest the ideal step. In production it runs at 27 C and 1.2 V, and the codes are then held over
+The production procedure sets each bit in turn from word 0, measures its phase step at 10 GHz at each code, with
+word 0 taken at the same code, and keeps the code nearest the ideal step. In production it runs at 27 C and 1.2 V, and the codes are then held over
 temperature and supply. The trim pins are static inputs, so a system may also run the procedure at its own
 temperature and supply, or store a code set per temperature band.
 
@@ -167,8 +168,8 @@ schematics.
 
 ## Using it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, xschem, Icarus Verilog, Yosys
-and Python 3 with venv. It also needs `signoff`, the sign-off command installed on this machine, which simulates
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, xschem, Magic, KLayout, Icarus
+Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME` and Python 3 with venv. It also needs `signoff`, the sign-off command installed on this machine, which simulates
 the benches at every corner and judges each figure against the specification. Only a run whose last line reads
 SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the open list in `signoff/pending`.
 
@@ -176,7 +177,8 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the Python environment, the netlists, the lattice45 layout and the sequencer views, then runs the sparam and supply benches at tt; signoff prints each row as met or missed, and `benches/measured.py` names the rows on the open list and fails if a bench gave no figure |
+| `make typical` | builds the Python environment, the netlists, the lattice45 layout and the sequencer views, then runs the sparam, supply, model and logic benches at tt; signoff prints each row as met or missed, and `benches/measured.py` names the rows on the open list and fails if a bench gave no figure |
+| `make flow` | runs the sequencer through the stock OpenROAD flow in `build/flow` |
 | `bash .ci/run` | what CI runs: installs what is missing, then `make check`, which runs the pytest suite and `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make crossings` | runs sparam, supply and idle at the four crossings of the specification's ranges, and settle at fast_hot_low, outside CI (`doc/crossings.rst`) |
 
@@ -192,27 +194,33 @@ tt, where that row is not held; `signoff run` holds it at slow_hot, slow_cold an
 | settle | `benches/settle.sp`: transient of the whole circuit with the sequencer RTL in d_cosim, 10 GHz carrier, the word 0, 1, 3, 2, 6, 7, 5, 4, 0, 7 changed every 40 ns; `benches/settle_post.py` demodulates | settle_ns, states_half_lsb, states_quarter_lsb, flag_margin_ns |
 | idle | `benches/idle.sp`: transient with the synthesised sequencer as kit standard cells, word held, clock running then stopped | supply_ua, supply_clocked_ua |
 | p1db | `benches/p1db.sp`: stepped 10 GHz power in every state; `benches/p1db_post.py` | ip1db_dbm of the worst state |
+| model | `benches/model.py`: tables of each cell in state A, state B and BREAK at every code (`benches/tables.py`), made at the corner's own temperature and supply and at 27 C and 1.2 V; `benches/model_tb.sv` runs the trim procedure and the real-number model in Icarus on both; the transistor cascade at 10 GHz at the codes chosen on the corner's own tables | agreement_deg, trim_gain_deg, trim_gain_held_deg, state_diff_deg, each bit's trim_slope, the codes, the model's and the transistors' rms |
+| logic | `benches/logic.py`: tables at tt, then the self-checking testbench `benches/logic_tb.sv` around the sequencer and the model, and the reset test `benches/reset_tb.sv`, in Icarus | failures, unknown_outputs |
+| flow | `benches/flow.py`: the stock OpenROAD flow on the sequencer, `flow/config.mk` | violations, setup and hold slack at the slow and fast corners |
 | cell45 | `benches/cell45.sp`, in `signoff/lattice45.toml`: lattice45 with its arm inductors and port lines in both states at code 2 | step_error_deg at 10 GHz |
 
 The measurement code is the `measure` package (mixed-mode conversion, phase and amplitude error, worst picks,
 trim code choice, demodulation, compression) with its tests in `tests/`.
 
-## Not built yet
+## Planted faults and open items
 
-The open list `signoff/pending` holds every row and part that is not met or not built, with its reason:
+Four planted faults are [[fault]] entries of the sign-off, each a patch applied to a copy of the project:
 
-- the real-number SystemVerilog model and its bench (model_agreement, trim_lowers_error);
-- the self-checking logic bench around the model with the production trim procedure, and the Icarus reset test
-  (logic_bench, logic_reset);
-- the stock OpenROAD flow of the sequencer (the five flow rows);
-- two of the four planted faults (the model-visible circuit slip and the sequencer slip);
-- the datasheet;
-- the per-cell return-loss rows of lattice45 and lattice90, measured and missed.
+| Fault | Patch | Caught by |
+|---|---|---|
+| the bias resistor of rf_in_p returned to vdd | `tests/faults/port_bias_to_vdd.patch` | static_current |
+| the trim bank of lattice90 across L_s in place of C_s | `tests/faults/trim_bank_across_ls.patch` (schematic) | trim_slope_90, whose sign flips |
+| the gate resistors of S3p and S3n on the en_b driver | `tests/faults/gate_res_other_enable.patch` (layout script) | LVS of `signoff/lattice45.toml` |
+| a sequencer that makes on the breaking edge | `tests/faults/make_on_breaking_edge.patch` | logic_bench |
 
-Two planted faults are built. `tests/faults/port_bias_to_vdd.patch` returns the bias resistor of rf_in_p to vdd,
-and the faults check of `signoff/riblattice.toml` confirms that the static-current row then fails.
-`tests/faults/gate_res_other_enable.patch` lands the gate resistors of S3p and S3n on the en_b driver in the
-layout script, and the faults check of `signoff/lattice45.toml` confirms that LVS then fails.
+The trim bank fault is placed in lattice90, whose 12 fF unit dominates the parts of its legs that stay when the
+bank moves. With the bank across L_s it loads the series arm in state A and is shorted in state B, so a higher
+code gives a larger step. trim_lowers_error alone could not catch it, since the procedure then still finds a
+better code.
+
+The open list `signoff/pending` holds every row that is measured and missed, with its best figure and reason: the
+per-cell return-loss rows of lattice45 and lattice90, which are the project's own budget and not the
+specification's, and the rows missed at the crossings of the specification's ranges (`doc/crossings.rst`).
 
 ## Documents
 
@@ -220,6 +228,7 @@ layout script, and the faults check of `signoff/lattice45.toml` confirms that LV
 - `doc/failures.rst`: design failures met, with cause and fix.
 - `doc/sequencer.rst`: the sequencer's states, reset and co-simulation interface.
 - `doc/crossings.rst`: the runs at the crossings of the specification's ranges.
+- `doc/datasheet.md`: the datasheet, with the model's use and the limits of the models.
 
 References are cited by title: *A Novel Symmetric Lattice-Based Wideband-Wide Phase Range Digital Phase Shifter
 Design* (thesis), sections 5.2.2 to 5.4 for the arm equations with Coff absorbed and the uneven split; D.-W. Kang
