@@ -105,9 +105,12 @@ def run_flow(work):
 
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"FLOW_HOME={flow_home}",
                f"WORK_HOME={work}", f"NUM_CORES={CORES}"]
+    # a parallel make above this one must not reach the flow, whose steps run in order
+    environment = {name: value for name, value in os.environ.items()
+                   if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "MAKEOVERRIDES")}
     log = work / "make.log"
     with log.open("w") as stream:
-        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=ROOT)
+        result = subprocess.run(command, stdout=stream, stderr=subprocess.STDOUT, cwd=ROOT, env=environment)
     if result.returncode:
         tail = log.read_text().splitlines()[-30:]
         raise FlowError("the flow stopped with exit code {}:\n{}".format(result.returncode, "\n".join(tail)))

@@ -6,7 +6,8 @@ CROSSINGS = slow_cold_high fast_hot_low slow_bcs fast_wcs
 # signoff keeps one run folder for each bench, so a bench stays in one lane to avoid two runs sharing it.
 # Each run is the nominal one on one core (--samples 0 -j 1), since signoff otherwise runs the mismatch
 # samples of the tt-only row as well, all in parallel.
-CROSSINGS_LANE_1 = $(foreach corner,$(CROSSINGS),sparam:$(corner)) $(foreach corner,$(CROSSINGS),supply:$(corner))
+CROSSINGS_LANE_1 = $(foreach corner,$(CROSSINGS),sparam:$(corner)) $(foreach corner,$(CROSSINGS),supply:$(corner)) \
+  $(foreach corner,$(CROSSINGS),model:$(corner))
 CROSSINGS_LANE_2 = settle:fast_hot_low $(foreach corner,$(CROSSINGS),idle:$(corner))
 CROSSINGS_RUNS = $(CROSSINGS_LANE_1) $(CROSSINGS_LANE_2)
 

@@ -4,8 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers given only the
 specification and the plan. Each finding below was shown with a failing case,
 and the plan was changed to fix it. No limit of the specification was eased.
-The last column names the test or run that covers the finding now, or the part
-of the macro that will cover it once it is built.
+The last column names the test or run that covers the finding.
 
 .. list-table::
    :header-rows: 1
@@ -54,9 +53,11 @@ of the macro that will cover it once it is built.
      - ``sparam`` prints each bit's step at each code and the chosen codes
        at every corner. At tt code 2 is every bit's optimum on the cascade
        with lattice45 extracted (44.77, 89.86 and 179.98 deg), and so it is
-       over the eight mismatch samples. The units are 0.73, 0.64 and
-       0.33 deg a code (DR14, DR15). The model bench with three seeds at the
-       slow and fast corners is not built yet (pending ``model``).
+       over the eight mismatch samples. The units are 0.61, 0.64 and
+       0.33 deg a code as the bank moves both words (DR14, DR15). The model
+       bench at slow_hot, slow_cold and fast_cold with three seeds prints each
+       bit's code and ``trim_gain_deg`` (row ``trim_lowers_error``, at least
+       0.20 deg over the samples).
    * - DR5
      - medium
      - The even split is the flattest for ideal elements, and an uneven split
@@ -82,8 +83,9 @@ of the macro that will cover it once it is built.
      - ``idle`` prints ``supply_ua`` (clock stopped) and
        ``supply_clocked_ua``. ``tests/test_sequencer.py`` stops the clock
        low and high right after a change and checks that the change is made
-       when it runs again. The self-checking bench around the model is not
-       built yet (pending ``logic_bench``).
+       when it runs again. The ``logic`` bench stops the clock right after
+       ``delayed`` falls with a word change while stopped (check
+       ``clock_stop``, row ``logic_bench``).
    * - DR8
      - medium
      - At slow_cold rhigh is 1.25 times higher and colder, so R_g C_g grows to
@@ -105,24 +107,30 @@ of the macro that will cover it once it is built.
        enables high.
      - Reset release through two flops and one full clock of BREAK after it.
        The unused state code decodes as BREAK.
-     - ``tests/test_sequencer.py`` (short reset pulse, forced illegal state).
-       The self-checking logic bench is not built yet (pending
-       ``logic_bench``).
+     - ``logic`` bench (row ``logic_bench``): short reset pulses released
+       100 ps either side of an edge, resets in the middle of a sequence and
+       the unused code forced on one bit and on all bits; the reset test in
+       Icarus (row ``logic_reset``).
    * - DR11
      - medium
      - The planted fault "trim bank across L_s" cannot fail
        ``trim_lowers_error``, since the search then gains more.
      - The model-visible circuit fault aims at each bit's signed trim slope.
-     - Not built yet (pending ``fault_trim_bank``).
+     - Planted fault ``trim_bank_across_ls`` moves the lattice90 bank across
+       L_s in the schematic. The project row ``trim_slope_90`` on the model
+       bench (between -0.95 and -0.35 deg a code, -0.59 to -0.66 on the clean
+       design) then fails at every corner, the slope having turned positive
+       (+0.55 deg a code at slow_hot).
    * - DR12
      - low
      - The settle transient takes 4 to 8 minutes a corner, over the 3 minutes
        planned.
      - 4 to 8 minutes a corner on parallel workers, only the needed nodes
        saved.
-     - CI's ``signoff run``: 8 to 10 minutes on 8 cores, the settle transient about
-       7 minutes a corner with 402 ns simulated and five nodes saved
-       (recorded in the README).
+     - CI's ``signoff run``: the settle transient takes about 18 minutes a
+       corner with the extracted lattice45 (402 ns simulated, five nodes
+       saved), and the whole CI run about 27 minutes on 8 cores (recorded in
+       the README).
    * - DR13
      - medium
      - The phase-error bench searched new trim codes at every corner
@@ -151,8 +159,9 @@ of the macro that will cover it once it is built.
      - Project row ``trim_binary`` on ``sparam``: the worst code step departs
        at most 0.5 unit from the bit's mean step, at 27 C and 1.2 V and at the
        corner's own conditions, every corner (0.13 unit at most over the four
-       corners, with lattice45 extracted). The fault's model row is not built yet (pending
-       ``fault_trim_bank``).
+       corners, with lattice45 extracted). The fault of DR11 is planted in
+       lattice90, whose 12 fF unit dominates the parts of its legs, and is
+       caught by the sign of the trim slope.
    * - DR15
      - high
      - With the codes chosen at 27 C and held, the 10 GHz error at fast_cold
@@ -169,5 +178,7 @@ of the macro that will cover it once it is built.
        lattice45 keeps 0.55 unit at the bottom end at slow_hot and 0.48 unit
        at the top end at fast_cold.
      - Project row ``trim_gain_own`` on ``sparam`` at slow_hot, slow_cold and
-       fast_cold (at least 0.1 deg): 1.06, 0.76 and 0.29 deg. The model bench
-       with three seeds is not built yet (pending ``trim_lowers_error``).
+       fast_cold (at least 0.1 deg): 1.06, 0.76 and 0.21 deg. Row
+       ``trim_lowers_error`` on the model bench, the procedure run on the
+       model's tables made at the corner's own conditions, three samples at
+       each corner: at least 0.97, 0.73 and 0.20 deg.

@@ -211,3 +211,17 @@ the sparam bench measure word 0 again at every code. The units are now 0.61,
 fast_cold the procedure at the corner's own conditions picks code 3 for
 lattice45, which lowers that bit's error but gains 0.21 deg on the eight
 states against 0.29 deg before.
+
+Flow bench under a parallel make
+--------------------------------
+
+*Failed.* The ``flow`` bench gave no figures in the first CI run. The stock
+flow stopped at once with "No rule to make target 2_1_floorplan.sdc".
+
+*Cause.* CI runs ``make -j4 check``, and the flags of that make (the job
+count and its job server) reached the flow's own make through signoff and the
+bench. The flow's rules are not safe for parallel jobs.
+
+*Fix.* ``benches/flow.py`` starts the flow without the caller's make flags,
+and a test checks that they are dropped. The flow sets its own parallelism
+through ``NUM_CORES``.

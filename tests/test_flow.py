@@ -146,3 +146,17 @@ def test_failed_or_empty_flow_fails(monkeypatch, tmp_path, capsys, recipe, messa
     captured = capsys.readouterr()
     assert captured.out == ""
     assert message in captured.err
+
+
+def test_flow_runs_without_the_caller_make_flags(monkeypatch, tmp_path):
+    stand_in = tmp_path / "orfs"
+    stand_in.mkdir()
+    (stand_in / "Makefile").write_text('all:\n\t@echo "flags [$$MAKEFLAGS] level [$$MAKELEVEL]"\n')
+    monkeypatch.setenv("FLOW_HOME", str(stand_in))
+    monkeypatch.setenv("MAKEFLAGS", "-j4 --jobserver-auth=fifo:/nowhere")
+    monkeypatch.setenv("MAKELEVEL", "3")
+    work = tmp_path / "run"
+    flow.run_flow(work)
+    log = (work / "make.log").read_text()
+    assert "-j4" not in log and "jobserver" not in log
+    assert "level [1]" in log

@@ -83,12 +83,53 @@ The production procedure sets each bit in turn from word 0. For each code it mea
 10 GHz, then keeps the code whose step is nearest the ideal (45, 90 or 180 deg). A tie goes to code 2, then to the
 lower code. In production the procedure runs at 27 C and 1.2 V and the codes are held over temperature and supply.
 Because the trim pins are static, a system may also run it at its own temperature and supply or store a code set
-per temperature band. Each code moves the step by about 0.73, 0.64 and 0.33 deg at tt for lattice45, lattice90 and
+per temperature band. Each code moves the step by about 0.61, 0.64 and 0.33 deg at tt for lattice45, lattice90 and
 lattice180.
 
 ## Electrical characteristics
 
-RESULTS
+The figures below are from `signoff run signoff/riblattice.toml` in CI on 2026-12-21, on commit 4b48e19, at the
+corners of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and
+fast_cold (ff, 1.32 V, -40 C), with the passives at wcs at the slow corners and bcs at the fast one. Typ is tt at the
+nominal seed. "Transistors, lattice45 extracted" means the transistor cascade with lattice45 from its
+capacitance-only extraction and lattice90, lattice180, the rail filter and the sequencer's cells as schematics. Rows
+of mismatch samples (eight at tt, three at each corner of trim_lowers_error) give no typical value.
+
+| Parameter | Limit | Min | Typ | Max | Corners | Source |
+|---|---|---|---|---|---|---|
+| rms phase error of the seven non-reference states after trim, worst frequency in 9-11 GHz | <= 8 deg | 0.801 | 0.842 | 1.4 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+| as phase_error_rms, over mismatch samples | <= 8 deg | 0.831 |  | 0.921 | tt | transistors, lattice45 extracted |
+| largest insertion loss of any of the eight states, 9-11 GHz | <= 10 dB | 4.05 | 4.31 | 4.93 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+| rms of the eight states' gain about their mean, worst frequency in 9-11 GHz | <= 1.2 dB | 0.133 | 0.136 | 0.144 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+| differential input return, worst state and frequency in 9-11 GHz | <= -9 dB | -21.3 | -19.2 | -15.7 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+| differential output return, worst state and frequency in 9-11 GHz | <= -9 dB | -20.6 | -19.2 | -17.7 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+| largest phase change of any state, 9-11 GHz, as the driver supply moves over 1.08-1.32 V | <= 1 deg | 0.253 | 0.371 | 0.59 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+| time from a word change at the pins until the output phase at 10 GHz stays within 2 deg of its final value, worst transition | <= 20 ns | 8.8 | 9.17 | 10 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+| mean driver-supply current with the word and trim held and the clock stopped, from a transient | <= 5 uA | 0.998 | 0.998 | 0.998 | tt | transistors, lattice45 extracted |
+| states whose transient phase at 10 GHz, at the default trim code, lies within 11.25 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt | transistors, lattice45 extracted |
+| states whose transient phase at 10 GHz, at the default trim code, lies within 22.5 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+| model cascade rms phase error at 10 GHz against the transistor cascade's, same corner and trim codes | <= 2 deg | 0.000917 | 0.00469 | 0.0127 | tt, slow_hot, slow_cold, fast_cold | model, tables from the transistors |
+| untrimmed minus trimmed rms phase error at 10 GHz, from the trim procedure of the self-checking bench, same seed | >= 0.1 deg | 0.2 |  | 1.03 | slow_hot, slow_cold, fast_cold | model, tables from the transistors |
+| failed checks of the self-checking bench around the model | <= 0 | 0 | 0 | 0 | tt | RTL in Icarus |
+| outputs that are unknown after reset | <= 0 | 0 | 0 | 0 | tt | RTL in Icarus |
+| input 1 dB compression point, worst state, 10 GHz, from a transistor transient | >= 0 dBm | 8.49 | 8.49 | 8.49 | tt | transistors, lattice45 extracted |
+| rms phase error after trim, worst frequency in 8-12 GHz | <= 10 deg | 2.34 | 2.82 | 3.7 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+
+Further figures of the same run, with no limit in the specification:
+
+| Parameter | Min | Typ | Max | Unit | Source |
+|---|---|---|---|---|---|
+| supply current, clock running at 250 MHz, word settled | | 26.0 | | uA | transistors, sequencer as kit cells |
+| time from the phase settling to `delayed` falling | 10.0 | 10.9 | 11.2 | ns | transistors, lattice45 extracted |
+| step change per trim code, lattice45 | -0.64 | -0.61 | -0.57 | deg | model, tables from the transistors |
+| step change per trim code, lattice90 | -0.66 | -0.64 | -0.59 | deg | model, tables from the transistors |
+| step change per trim code, lattice180 | -0.33 | -0.33 | -0.32 | deg | model, tables from the transistors |
+| 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.28 | | 0.77 | deg | model, tables from the transistors |
+| largest single-state phase difference, model against transistors, 10 GHz | 0.016 | 0.019 | 0.019 | deg | model and transistors |
+| sequencer setup slack, slow / fast corner, 5% derate | 0.72 / 1.60 | | | ns | routed netlist (stock flow) |
+| sequencer hold slack, slow / fast corner, 5% derate | 0.18 / 0.07 | | | ns | routed netlist (stock flow) |
+| lattice45 core area | | 8091 | | um2 | layout |
+
 
 ## Plots
 
@@ -102,18 +143,48 @@ RESULTS
 
 ![lattice45 as drawn](lattice45_layout.png)
 
-PLOTRUN
+Every plot is made by `doc/plots.py` from the same run (commit 4b48e19): the eight states, the match and the
+settling transient at tt, and each bit's step against its code at the corner's own temperature and supply at every
+corner, all on the transistor cascade with lattice45 extracted. The layout plot is made by `doc/layout.py` from
+`build/layout/lattice45.gds`.
 
 ## Model
 
 `rtl/riblattice_model.sv` is a real-number SystemVerilog model of the RF path for system simulation. It takes
-the enables, the three trim codes and a frequency, and gives the complex Sdd21, Sdd11 and Sdd22 of the cascade.
-It cascades each cell's differential two-port S-parameters through transfer matrices. The tables are made by
-`benches/tables.py` from ngspice runs of each cell with its arm inductors and port lines (`spice/cell45.spice` and
-the like) in state A, state B and BREAK at each code, and are read at time 0 from the file named by `+tables=`.
-Each cell moves to its new state's table with the gate time constant `GATE_TAU_NS`.
+the enables, the three trim codes and a frequency, and gives the complex Sdd21, Sdd11 and Sdd22 of the cascade
+(100 ohm differential). Each cell's two-port is interpolated linearly in frequency from its table, and the three
+cells are joined by the two-port cascade formula, which is the transfer-matrix product written without the
+division by S21. That form is used because a lattice180 between its states passes through S21 = 0.
 
-MODEL
+| Port | Direction | Function |
+|---|---|---|
+| en_a[2:0], en_b[2:0] | in | the sequencer's enables; both low is BREAK, both high sets valid low |
+| trim45, trim90, trim180 | in | trim codes, 0 to 3 |
+| frequency_hz | in (real) | 9 to 11 GHz on the tables of the model bench; a frequency off the grid stops the simulation |
+| s21_re, s21_im, s11_re, s11_im, s22_re, s22_im | out (real) | the cascade's Sdd21, Sdd11 and Sdd22 |
+| valid | out | high once the tables are read, the frequency is set and no bit has both enables high |
+
+The parameter `GATE_TAU_NS` (1.0 by default) is the gate time constant: after an enable or code change each
+cell moves from its old table to its new one as 1 - exp(-t / GATE_TAU_NS), evaluated every 20 ps until it is
+within 1e-6 of the new table. The tables are read at time 0 from the file named by the plusarg `+tables=PATH`:
+
+```
+iverilog -g2012 -o bench.vvp rtl/riblattice_model.sv my_bench.sv
+vvp -n bench.vvp +tables=build/signoff/riblattice.sim.model/spec/model/slow_hot/own.tab
+```
+
+`signoff sim signoff/riblattice.toml model --corner CORNER` makes the tables of a corner (`own.tab` at the
+corner's temperature and supply, `production.tab` at 27 C and 1.2 V) with `benches/tables.py`, which runs each
+cell with its arm inductors and port lines (`spice/cell45.spice`, `cell90.spice`, `cell180.spice`) in state A,
+state B and BREAK at every code, and keeps a Touchstone file of each. The table file is a first line
+`riblattice_tables POINTS` and then one line a bit, state (0 = A, 1 = B, 2 = BREAK), code and frequency:
+`bit state code frequency_hz` and the real and imaginary parts of S11, S21, S12 and S22.
+
+In the same run the model's 10 GHz rms phase error agrees with the transistor cascade's within 0.013 deg at the
+nominal seed of every corner (limit 2 deg), and within 0.06 deg over the mismatch samples, whose cell decks draw
+their own mismatch for a seed. The model is used by the self-checking logic testbench (`benches/logic_tb.sv`) and by
+the trim procedure (`benches/trim_procedure.svh`), whose codes lower the model's error at slow_hot, slow_cold and
+fast_cold by at least 0.97, 0.73 and 0.20 deg over three samples.
 
 ## Limits of the models
 
@@ -125,7 +196,11 @@ MODEL
 - lattice90, lattice180, the rail filter and the sequencer's cells are simulated as schematics with estimated wire
   loads.
 - The real-number model holds what its tables hold at one corner, temperature and supply. It does not model
-  compression, supply ripple or the rail droop during a change.
+  compression, supply ripple or the rail droop during a change. During a change it blends a cell's old and new
+  tables with one time constant, which describes the gate's settling but not the path through the switches
+  while they move.
+- Each cell's table deck draws its own mismatch for a seed, so on a mismatch sample the model and the transistor
+  cascade are the same process corner but not the same draw.
 - ngspice has no periodic noise analysis and its devices are silent in transient, so the macro has no noise
   figure here. As a passive network its noise figure equals its loss.
 
