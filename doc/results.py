@@ -13,11 +13,11 @@ import tomllib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "slow_hot", "slow_cold", "fast_cold")
 SOURCES = {
-    "model": "model, tables from the transistors",
+    "model": "model (tables from extracted lattice45 and schematic)",
     "logic": "RTL in Icarus",
-    "flow": "routed netlist (stock flow)",
+    "flow": "routed layout (stock flow)",
 }
-CASCADE = "transistors, lattice45 extracted"
+CASCADE = "extracted lattice45 and schematic"
 
 
 def rows():

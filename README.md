@@ -113,24 +113,24 @@ A phase bit at 0 closes the switches of the lagging state A (en_a high) and a bi
 state B (en_b high). The sequencer samples the word on each rising edge of clk. A bit whose target differs from
 its made state opens both of its switch pairs for one full clock (BREAK) and then makes the new state, so no
 cell ever has both pairs closed. delayed rises on the edge that captures a change and falls three clocks after
-the last make, which covers the gate time constant of the switches at the slow corner. A change at the pins
-settles in 9 to 10 ns: up to one clock to the capturing edge, one clock of BREAK, then the gate time constant. During the BREAK of the
-180 degree cell its bridge is balanced and passes almost nothing, so the output is dark for one clock of every
-change of that bit. rst_n forces every bit to BREAK and delayed high at once, and its release passes two flops
-before one further clock of BREAK.
+the last make, which covers the gate time constant of the switches at the slow corner. A change at the pins settles
+in 9 to 10 ns: up to one clock to the capturing edge, one clock of BREAK, then the gate time constant. During the
+BREAK of the 180 degree cell its bridge is balanced and passes almost nothing, so the output is dark for one clock
+of every change of that bit. rst_n forces every bit to BREAK and delayed high at once, and its release passes two
+flops before one further clock of BREAK.
 
 Each cell's trim bank is split into two equal halves across C_s of both series arms, so the lattice stays
 balanced. A half holds a unit leg and a 2-unit leg, which is two copies of the unit leg, so every part of it
 doubles and each code step is one unit. A leg is a cap_cmim in series with an nfet to the output port node; its
 inner node is biased to vss by a short rhigh, and the nfet's gate sits behind a 20 um rhigh that floats it at RF.
 The bank is shorted in state A, so it moves mainly the leading phase (the drawn lattice45's legs also move state A
-by about 0.12 deg a code). A higher code gives a smaller step. The
-typical optimum of each cell sits on the default code 2.
+by about 0.12 deg a code). A higher code gives a smaller step. The typical optimum of each cell sits on the default
+code 2.
 
 The production procedure sets each bit in turn from word 0, measures its phase step at 10 GHz at each code, with
-word 0 taken at the same code, and keeps the code nearest the ideal step. In production it runs at 27 C and 1.2 V, and the codes are then held over
-temperature and supply. The trim pins are static inputs, so a system may also run the procedure at its own
-temperature and supply, or store a code set per temperature band.
+word 0 taken at the same code, and keeps the code nearest the ideal step. In production it runs at 27 C and 1.2 V,
+and the codes are then held over temperature and supply. The trim pins are static inputs, so a system may also run
+the procedure at its own temperature and supply, or store a code set per temperature band.
 
 ## Design
 
@@ -185,9 +185,10 @@ schematics.
 ## Using it
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, xschem, Magic, KLayout, Icarus
-Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME` and Python 3 with venv. It also needs `signoff`, the sign-off command installed on this machine, which simulates
-the benches at every corner and judges each figure against the specification. Only a run whose last line reads
-SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the open list in `signoff/pending`.
+Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME` and Python 3 with venv. It also needs `signoff`,
+the sign-off command installed on this machine, which simulates the benches at every corner and judges each figure
+against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every
+failing item is on the open list in `signoff/pending`.
 
 Two commands do all the set-up:
 
