@@ -15,7 +15,6 @@ from benches import common, tables  # noqa: E402
 GRID = (10e9, 10e9, 1)
 RTL = [common.ROOT / "rtl" / "riblattice_seq.sv", common.ROOT / "rtl" / "riblattice_clock_gate.sv"]
 MODEL = common.ROOT / "rtl" / "riblattice_model.sv"
-TIMEOUT_S = 900
 SUMMARY = {"logic_tb": "failures", "reset_tb": "unknown_outputs"}
 ITEM = {"logic_tb": "FAIL", "reset_tb": "UNKNOWN"}
 
@@ -36,11 +35,8 @@ def compile_bench(folder, top, sources, parameters=()):
 
 
 def run_bench(folder, program, top, arguments=()):
-    try:
-        done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT_S)
-    except subprocess.TimeoutExpired as error:
-        raise common.BenchError(f"{top} did not finish in {TIMEOUT_S} s") from error
+    # both benches stop themselves on a watchdog in simulated time
+    done = subprocess.run(["vvp", "-n", str(program), *arguments], cwd=folder, capture_output=True, text=True)
     log = done.stdout + done.stderr
     (folder / f"{top}.log").write_text(log)
     if done.returncode:

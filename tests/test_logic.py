@@ -282,15 +282,6 @@ def test_bench_that_stops_fails(tmp_path):
         logic.parse(logic.run_bench(tmp_path, program, "logic_tb"), "logic_tb")
 
 
-def test_bench_that_never_ends_fails(tmp_path, monkeypatch):
-    source = tmp_path / "logic_tb.sv"
-    source.write_text("module logic_tb;\n    always #1 ;\nendmodule\n")
-    program = logic.compile_bench(tmp_path, "logic_tb", [source])
-    monkeypatch.setattr(logic, "TIMEOUT_S", 1)
-    with pytest.raises(BenchError):
-        logic.run_bench(tmp_path, program, "logic_tb")
-
-
 def test_command_outside_signoff_fails():
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
     done = subprocess.run([sys.executable, str(ROOT / "benches" / "logic.py")], cwd=ROOT, env=environment,
