@@ -225,3 +225,21 @@ bench. The flow's rules are not safe for parallel jobs.
 *Fix.* ``benches/flow.py`` starts the flow without the caller's make flags,
 and a test checks that they are dropped. The flow sets its own parallelism
 through ``NUM_CORES``.
+
+Settle transient past its time-out
+----------------------------------
+
+*Failed.* In one CI run the settle transient at fast_cold had not finished
+after its 25 minutes, so settling, function and flag_margin got no value
+there. The other corners took 21 minutes and fast_cold 22 minutes in the run
+before.
+
+*Cause.* With lattice45 extracted the cascade holds about 250 transistors,
+one a finger, and 400 capacitors, and the transient takes about 92,000 steps
+of at most 4.9 ps. The model, logic and flow benches now share the machine
+with the four settle runs.
+
+*Fix.* The deck uses the KLU solver. At fast_cold, with two runs side by
+side, it took 20.1 minutes against 24.7 with the default solver, and every
+figure of the post script was the same to the last digit printed. The
+bench's time-out is 30 minutes.

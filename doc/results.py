@@ -18,6 +18,8 @@ SOURCES = {
     "flow": "routed layout (stock flow)",
 }
 CASCADE = "extracted lattice45 and schematic"
+# benches that run once, whatever the corner
+ONCE = {"logic": "none (RTL)", "flow": "the flow's own"}
 
 
 def rows():
@@ -68,10 +70,11 @@ def datasheet(folder):
         if not every:
             continue
         typical = measured.get("tt") if "samples" not in row else None
-        source = SOURCES.get(row["figure"].split(".")[0], CASCADE)
+        bench = row["figure"].split(".")[0]
+        source = SOURCES.get(bench, CASCADE)
         cells = [f"{min(every):.3g}", "" if not typical else f"{typical[0]:.3g}", f"{max(every):.3g}"]
-        print(f"| {row.get('about', row['name'])} | {limit(row)} | " + " | ".join(cells)
-              + f" | {', '.join(corner for corner in CORNERS if corner in measured)} | {source} |")
+        corners = ONCE.get(bench, ", ".join(corner for corner in CORNERS if corner in measured))
+        print(f"| {row.get('about', row['name'])} | {limit(row)} | " + " | ".join(cells) + f" | {corners} | {source} |")
 
 
 def main(folder):
