@@ -127,10 +127,10 @@ The last column names the test or run that covers the finding.
        planned.
      - 4 to 8 minutes a corner on parallel workers, only the needed nodes
        saved.
-     - CI's ``signoff run``: the settle transient takes about 18 minutes a
-       corner with the extracted lattice45 (402 ns simulated, five nodes
-       saved), and the whole CI run about 27 minutes on 8 cores (recorded in
-       the README).
+     - CI's ``signoff run``: the settle transient takes about 19 minutes a
+       corner with the extracted lattice45 on the KLU solver (402 ns
+       simulated, five nodes saved), and the whole CI run 23 minutes on
+       8 cores (recorded in the README).
    * - DR13
      - medium
      - The phase-error bench searched new trim codes at every corner

@@ -22,15 +22,16 @@ so each cell sees a 100 ohm low-pass section at its ports.
 ## Results
 
 Every figure below is from `signoff run signoff/riblattice.toml` in CI (`.ci/run` on a clean clone, 8 cores) on
-2026-12-21, on commit 4b48e19 (later commits change documents only). The cascade rows simulate lattice45 extracted
+2026-12-21, on commit 08fefcf (later commits change documents only). The cascade rows simulate lattice45 extracted
 from its layout (capacitance only) and lattice90, lattice180, the rail filter and the sequencer's kit cells as
 schematics, which signoff labels "schematic". The model rows come from the real-number model on cell tables made in
 the same run, the logic rows from the RTL in Icarus and the flow rows from the stock flow's routed netlist. The
-corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold
-(ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). phase_error_rms_mismatch is the worst of eight
+corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss,
+1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). phase_error_rms_mismatch is the worst of eight
 fixed-seed mismatch samples at tt, and trim_lowers_error the worst of three samples at each of its corners. The
-table was made from that run by `doc/results.py`. The CI run took 27 minutes, most of it the settle transient
-at about 18 minutes a corner with the extracted lattice45.
+table was made from that run by `doc/results.py`. The logic and flow rows are printed once and stand in the tt
+column; the flow's own slow and fast corners are in the row names. The CI run took 23 minutes, most of it the
+settle transient at about 19 minutes a corner with the extracted lattice45.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
@@ -49,11 +50,11 @@ at about 18 minutes a corner with the extracted lattice45.
 | trim_lowers_error | >= 0.1 deg |  | 0.965 (3 samples) | 0.733 (3 samples) | 0.2 (3 samples) | met |
 | logic_bench | <= 0 | 0 |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  | met |
-| flow_violations | <= 0 |  |  |  |  | not measured |
-| flow_setup_slow | >= 0 ns |  |  |  |  | not measured |
-| flow_hold_slow | >= 0 ns |  |  |  |  | not measured |
-| flow_setup_fast | >= 0 ns |  |  |  |  | not measured |
-| flow_hold_fast | >= 0 ns |  |  |  |  | not measured |
+| flow_violations | <= 0 | 0 |  |  |  | met |
+| flow_setup_slow | >= 0 ns | 0.721 |  |  |  | met |
+| flow_hold_slow | >= 0 ns | 0.182 |  |  |  | met |
+| flow_setup_fast | >= 0 ns | 1.6 |  |  |  | met |
+| flow_hold_fast | >= 0 ns | 0.0669 |  |  |  | met |
 | input_p1db | >= 0 dBm | 8.49 |  |  |  | stretch, met |
 | phase_error_rms_wide | <= 10 deg | 2.82 | 2.34 | 2.57 | 3.7 | stretch, met |
 | cell45_sdd11 | <= -20 dB | -16.7 | -14 | -15.5 | -20.2 | missed, pending |

@@ -88,46 +88,49 @@ lattice180.
 
 ## Electrical characteristics
 
-The figures below are from `signoff run signoff/riblattice.toml` in CI on 2026-12-21, on commit 4b48e19, at the
+The figures below are from `signoff run signoff/riblattice.toml` in CI on 2026-12-21, on commit 08fefcf, at the
 corners of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and
 fast_cold (ff, 1.32 V, -40 C), with the passives at wcs at the slow corners and bcs at the fast one. Typ is tt at the
-nominal seed. "Transistors, lattice45 extracted" means the transistor cascade with lattice45 from its
+nominal seed. "Extracted lattice45 and schematic" means the transistor cascade with lattice45 from its
 capacitance-only extraction and lattice90, lattice180, the rail filter and the sequencer's cells as schematics. Rows
 of mismatch samples (eight at tt, three at each corner of trim_lowers_error) give no typical value.
 
 | Parameter | Limit | Min | Typ | Max | Corners | Source |
 |---|---|---|---|---|---|---|
-| rms phase error of the seven non-reference states after trim, worst frequency in 9-11 GHz | <= 8 deg | 0.801 | 0.842 | 1.4 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
-| as phase_error_rms, over mismatch samples | <= 8 deg | 0.831 |  | 0.921 | tt | transistors, lattice45 extracted |
-| largest insertion loss of any of the eight states, 9-11 GHz | <= 10 dB | 4.05 | 4.31 | 4.93 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
-| rms of the eight states' gain about their mean, worst frequency in 9-11 GHz | <= 1.2 dB | 0.133 | 0.136 | 0.144 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
-| differential input return, worst state and frequency in 9-11 GHz | <= -9 dB | -21.3 | -19.2 | -15.7 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
-| differential output return, worst state and frequency in 9-11 GHz | <= -9 dB | -20.6 | -19.2 | -17.7 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
-| largest phase change of any state, 9-11 GHz, as the driver supply moves over 1.08-1.32 V | <= 1 deg | 0.253 | 0.371 | 0.59 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
-| time from a word change at the pins until the output phase at 10 GHz stays within 2 deg of its final value, worst transition | <= 20 ns | 8.8 | 9.17 | 10 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
-| mean driver-supply current with the word and trim held and the clock stopped, from a transient | <= 5 uA | 0.998 | 0.998 | 0.998 | tt | transistors, lattice45 extracted |
-| states whose transient phase at 10 GHz, at the default trim code, lies within 11.25 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt | transistors, lattice45 extracted |
-| states whose transient phase at 10 GHz, at the default trim code, lies within 22.5 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
-| model cascade rms phase error at 10 GHz against the transistor cascade's, same corner and trim codes | <= 2 deg | 0.000917 | 0.00469 | 0.0127 | tt, slow_hot, slow_cold, fast_cold | model, tables from the transistors |
-| untrimmed minus trimmed rms phase error at 10 GHz, from the trim procedure of the self-checking bench, same seed | >= 0.1 deg | 0.2 |  | 1.03 | slow_hot, slow_cold, fast_cold | model, tables from the transistors |
-| failed checks of the self-checking bench around the model | <= 0 | 0 | 0 | 0 | tt | RTL in Icarus |
-| outputs that are unknown after reset | <= 0 | 0 | 0 | 0 | tt | RTL in Icarus |
-| input 1 dB compression point, worst state, 10 GHz, from a transistor transient | >= 0 dBm | 8.49 | 8.49 | 8.49 | tt | transistors, lattice45 extracted |
-| rms phase error after trim, worst frequency in 8-12 GHz | <= 10 deg | 2.34 | 2.82 | 3.7 | tt, slow_hot, slow_cold, fast_cold | transistors, lattice45 extracted |
+| rms phase error of the seven non-reference states after trim, worst frequency in 9-11 GHz | <= 8 deg | 0.801 | 0.842 | 1.4 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| as phase_error_rms, over mismatch samples | <= 8 deg | 0.831 |  | 0.921 | tt | extracted lattice45 and schematic |
+| largest insertion loss of any of the eight states, 9-11 GHz | <= 10 dB | 4.05 | 4.31 | 4.93 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| rms of the eight states' gain about their mean, worst frequency in 9-11 GHz | <= 1.2 dB | 0.133 | 0.136 | 0.144 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| differential input return, worst state and frequency in 9-11 GHz | <= -9 dB | -21.3 | -19.2 | -15.7 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| differential output return, worst state and frequency in 9-11 GHz | <= -9 dB | -20.6 | -19.2 | -17.7 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| largest phase change of any state, 9-11 GHz, as the driver supply moves over 1.08-1.32 V | <= 1 deg | 0.253 | 0.371 | 0.59 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| time from a word change at the pins until the output phase at 10 GHz stays within 2 deg of its final value, worst transition | <= 20 ns | 8.8 | 9.17 | 10 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| mean driver-supply current with the word and trim held and the clock stopped, from a transient | <= 5 uA | 0.998 | 0.998 | 0.998 | tt | extracted lattice45 and schematic |
+| states whose transient phase at 10 GHz, at the default trim code, lies within 11.25 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt | extracted lattice45 and schematic |
+| states whose transient phase at 10 GHz, at the default trim code, lies within 22.5 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| model cascade rms phase error at 10 GHz against the transistor cascade's, same corner and trim codes | <= 2 deg | 0.000917 | 0.00469 | 0.0127 | tt, slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
+| untrimmed minus trimmed rms phase error at 10 GHz, from the trim procedure of the self-checking bench, same seed | >= 0.1 deg | 0.2 |  | 1.03 | slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
+| failed checks of the self-checking bench around the model | <= 0 | 0 | 0 | 0 | none (RTL) | RTL in Icarus |
+| outputs that are unknown after reset | <= 0 | 0 | 0 | 0 | none (RTL) | RTL in Icarus |
+| routing and DRC violations left by the stock flow | <= 0 | 0 | 0 | 0 | the flow's own | routed layout (stock flow) |
+| worst setup slack at the slow corner with a 5% derate | >= 0 ns | 0.721 | 0.721 | 0.721 | the flow's own | routed layout (stock flow) |
+| worst hold slack at the slow corner with a 5% derate | >= 0 ns | 0.182 | 0.182 | 0.182 | the flow's own | routed layout (stock flow) |
+| worst setup slack at the fast corner with a 5% derate | >= 0 ns | 1.6 | 1.6 | 1.6 | the flow's own | routed layout (stock flow) |
+| worst hold slack at the fast corner with a 5% derate | >= 0 ns | 0.0669 | 0.0669 | 0.0669 | the flow's own | routed layout (stock flow) |
+| input 1 dB compression point, worst state, 10 GHz, from a transistor transient | >= 0 dBm | 8.49 | 8.49 | 8.49 | tt | extracted lattice45 and schematic |
+| rms phase error after trim, worst frequency in 8-12 GHz | <= 10 deg | 2.34 | 2.82 | 3.7 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
 
 Further figures of the same run, with no limit in the specification:
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| supply current, clock running at 250 MHz, word settled | | 26.0 | | uA | transistors, sequencer as kit cells |
-| time from the phase settling to `delayed` falling | 10.0 | 10.9 | 11.2 | ns | transistors, lattice45 extracted |
-| step change per trim code, lattice45 | -0.64 | -0.61 | -0.57 | deg | model, tables from the transistors |
-| step change per trim code, lattice90 | -0.66 | -0.64 | -0.59 | deg | model, tables from the transistors |
-| step change per trim code, lattice180 | -0.33 | -0.33 | -0.32 | deg | model, tables from the transistors |
-| 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.28 | | 0.77 | deg | model, tables from the transistors |
-| largest single-state phase difference, model against transistors, 10 GHz | 0.016 | 0.019 | 0.019 | deg | model and transistors |
-| sequencer setup slack, slow / fast corner, 5% derate | 0.72 / 1.60 | | | ns | routed netlist (stock flow) |
-| sequencer hold slack, slow / fast corner, 5% derate | 0.18 / 0.07 | | | ns | routed netlist (stock flow) |
+| supply current, clock running at 250 MHz, word settled | | 26.0 | | uA | extracted lattice45 and schematic, sequencer as kit cells |
+| time from the phase settling to `delayed` falling | 10.0 | 10.9 | 11.2 | ns | extracted lattice45 and schematic |
+| step change per trim code, lattice45 | -0.64 | -0.61 | -0.57 | deg | model (tables from extracted lattice45 and schematic) |
+| step change per trim code, lattice90 | -0.66 | -0.64 | -0.59 | deg | model (tables from extracted lattice45 and schematic) |
+| step change per trim code, lattice180 | -0.33 | -0.33 | -0.32 | deg | model (tables from extracted lattice45 and schematic) |
+| 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.28 | | 0.77 | deg | model (tables from extracted lattice45 and schematic) |
+| largest single-state phase difference, model against transistors, 10 GHz | 0.016 | 0.019 | 0.019 | deg | model against extracted lattice45 and schematic |
 | lattice45 core area | | 8091 | | um2 | layout |
 
 
@@ -143,10 +146,10 @@ Further figures of the same run, with no limit in the specification:
 
 ![lattice45 as drawn](lattice45_layout.png)
 
-Every plot is made by `doc/plots.py` from the same run (commit 4b48e19): the eight states, the match and the
+Every plot is made by `doc/plots.py` from the same run (commit 08fefcf): the eight states, the match and the
 settling transient at tt, and each bit's step against its code at the corner's own temperature and supply at every
-corner, all on the transistor cascade with lattice45 extracted. The layout plot is made by `doc/layout.py` from
-`build/layout/lattice45.gds`.
+corner, all on the transistor cascade with lattice45 extracted and the other cells as schematics. The layout plot
+is made by `doc/layout.py` from `build/layout/lattice45.gds`.
 
 ## Model
 
