@@ -70,7 +70,7 @@ def main():
     model_trim = model.rms_deg(cascade["trim"]["s21"])
     model_held = model.rms_deg(cascade["given"]["s21"])
     transistor_trim = model.rms_deg(transistor)
-    slopes = model.slopes_deg(own["pin_steps"])
+    slopes = model.slopes_deg(own["steps"])
 
     for label, result in (("27 C, 1.2 V", production), ("the corner's own conditions", own)):
         for bit, cell in enumerate(tables.CELLS):

@@ -46,27 +46,6 @@ module model_tb #(parameter real GATE_TAU_NS = 1.0);
         end
     endtask
 
-    // each bit's step with its trim pins at one code in both words, as a static pin sets it
-    task automatic print_pin_steps();
-        logic [1:0] codes[3];
-        real reference_re, reference_im;
-        for (int bit_index = 0; bit_index < 3; bit_index++)
-            for (int code = 0; code < 4; code++) begin
-                codes[0] = 2'd2;
-                codes[1] = 2'd2;
-                codes[2] = 2'd2;
-                codes[bit_index] = 2'(code);
-                procedure.apply(3'b000, codes[0], codes[1], codes[2]);
-                procedure.wait_settled();
-                reference_re = s21_re;
-                reference_im = s21_im;
-                procedure.apply(3'(1 << bit_index), codes[0], codes[1], codes[2]);
-                procedure.wait_settled();
-                $display("pin_step %0d %0d %.6f", bit_index, code,
-                         procedure.phase_from(s21_re, s21_im, reference_re, reference_im));
-            end
-    endtask
-
     initial begin
         logic [1:0] code45, code90, code180;
         string text;
@@ -85,7 +64,6 @@ module model_tb #(parameter real GATE_TAU_NS = 1.0);
             print_words("given", 2'(given[0]), 2'(given[1]), 2'(given[2]));
         end
 
-        print_pin_steps();
         $display("model_tb done");
         $finish(0);
     end

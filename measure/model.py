@@ -48,11 +48,11 @@ def parse(text, given=None):
     """Read model_tb's output. Lines that start with another word (simulator notes) are passed over. given is the
     code set passed as +codes, whose eight words must then be present as set "given".
 
-    Returns {"steps": {(bit, code): deg}, "codes": (c45, c90, c180), "pin_steps": {(bit, code): deg},
+    Returns {"steps": {(bit, code): deg}, "codes": (c45, c90, c180),
     "cascade": {label: {"codes": (c45, c90, c180), "s21": {word: complex}, "s11": ..., "s22": ...}}}."""
     if not isinstance(text, str):
         raise MeasureError("model output: expected text")
-    steps, pin_steps, chosen, cascade = {}, {}, {}, {}
+    steps, chosen, cascade = {}, {}, {}
     done = False
     for number, line in enumerate(text.splitlines(), start=1):
         words = line.split()
@@ -63,10 +63,6 @@ def parse(text, given=None):
             fields = _fields(line, number, 4)
             key = (_integer(fields[1], number, 0, BITS - 1), _integer(fields[2], number, 0, 3))
             _put(steps, key, _real(fields[3], number), number, "trim step")
-        elif keyword == "pin_step":
-            fields = _fields(line, number, 4)
-            key = (_integer(fields[1], number, 0, BITS - 1), _integer(fields[2], number, 0, 3))
-            _put(pin_steps, key, _real(fields[3], number), number, "pin step")
         elif keyword == "trim_code":
             fields = _fields(line, number, 3)
             _put(chosen, _integer(fields[1], number, 0, BITS - 1), _integer(fields[2], number, 0, 3), number,
@@ -90,9 +86,8 @@ def parse(text, given=None):
     if not done:
         raise MeasureError("model output: no 'model_tb done' line, so the bench stopped early")
     wanted = {(bit, code) for bit in range(BITS) for code in trim.CODES}
-    for name, table in (("trim_step", steps), ("pin_step", pin_steps)):
-        if set(table) != wanted:
-            raise MeasureError(f"model output: {name} lines missing for {sorted(wanted - set(table))}")
+    if set(steps) != wanted:
+        raise MeasureError(f"model output: trim_step lines missing for {sorted(wanted - set(steps))}")
     if set(chosen) != set(range(BITS)):
         raise MeasureError(f"model output: trim_code lines for bits {sorted(chosen)}, expected 0 to {BITS - 1}")
     for label, entry in cascade.items():
@@ -107,7 +102,7 @@ def parse(text, given=None):
     if cascade["trim"]["codes"] != codes:
         raise MeasureError(f"model output: set trim is at codes {cascade['trim']['codes']}, "
                            f"the procedure chose {codes}")
-    return {"steps": steps, "codes": codes, "pin_steps": pin_steps, "cascade": cascade}
+    return {"steps": steps, "codes": codes, "cascade": cascade}
 
 
 def rms_deg(s21_by_word):
@@ -141,9 +136,9 @@ def slope_deg(step_by_code, ideal_deg):
     return float(np.polyfit(codes, errors, 1)[0])
 
 
-def slopes_deg(pin_steps):
+def slopes_deg(steps):
     """Each bit's slope from {(bit, code): step}."""
-    return [slope_deg({code: pin_steps[(bit, code)] for code in trim.CODES}, IDEAL_DEG[bit]) for bit in range(BITS)]
+    return [slope_deg({code: steps[(bit, code)] for code in trim.CODES}, IDEAL_DEG[bit]) for bit in range(BITS)]
 
 
 def agreement_deg(model_rms, transistor_rms):

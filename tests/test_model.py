@@ -405,7 +405,6 @@ def test_procedure_picks_nearest_code(model_tb, case, steps, codes):
         for code in range(4):
             pin = steps[bit][code] - cases.TRIM_A_DEG * (code - 2)
             assert trim.step_error(result["steps"][(bit, code)], pin) == pytest.approx(0.0, abs=2e-6)
-            assert trim.step_error(result["pin_steps"][(bit, code)], pin) == pytest.approx(0.0, abs=2e-6)
     assert result["cascade"]["trim"]["codes"] == codes
 
 
@@ -431,9 +430,6 @@ def model_output(**changes):
         for word in range(8):
             value = np.exp(1j * np.radians(45.0 * word))
             lines.append(f"cascade {label} {codes} {word} {value.real:.12e} {value.imag:.12e} 0 0 0 0")
-    for bit in range(3):
-        for code in range(4):
-            lines.append(f"pin_step {bit} {code} {45.0 * (1 << bit) + 0.6 * (2 - code):.6f}")
     lines.append("model_tb done")
     text = "\n".join(lines) + "\n"
     for old, new in changes.items():
@@ -451,7 +447,7 @@ def test_parse_reads_a_full_output():
 @pytest.mark.parametrize("text", [
     model_output().replace("model_tb done\n", ""),
     model_output().replace("trim_step 2 3", "trim_step 2 2"),
-    model_output().replace("pin_step 0 1 45.600000", "pin_step 0 1 45.6OO"),
+    model_output().replace("trim_step 0 1 45.500000", "trim_step 0 1 45.5OO"),
     model_output().replace("cascade trim 2 2 2 7", "cascade trim 2 2 2 6"),
     model_output().replace("trim_code 1 2", "trim_code 1"),
     model_output().replace("trim_code 0 2", "trim_code 0 1"),
