@@ -29,14 +29,14 @@ def trim_search(where, folder, name, temp, volts):
     Word 0 is taken at the same codes, since a static trim pin holds both words."""
     lines = [common.cascade_deck(where, f"sparam trim search {name}"), ".control", f"option temp={temp:g}",
              f"alter vvdd dc={volts:g}"]
-    runs = []
+    runs, reference = [], {}
     for bit in range(3):
         for code in trim.CODES:
             codes = [2, 2, 2]
             codes[bit] = code
-            reference = f"{name}_w0_" + "".join(map(str, codes))
-            if reference not in [run for run, _, _ in runs]:
-                runs.append((reference, 0, tuple(codes)))
+            reference[bit, code] = f"{name}_w0_" + "".join(map(str, codes))
+            if reference[bit, code] not in [run for run, _, _ in runs]:
+                runs.append((reference[bit, code], 0, tuple(codes)))
             runs.append((f"{name}_b{bit}c{code}", 1 << bit, tuple(codes)))
     for run, word, codes in runs:
         lines += common.word_lines(word, codes, volts)
@@ -47,12 +47,9 @@ def trim_search(where, folder, name, temp, volts):
     transmission = {run: common.sdd21(common.read_sparameters(folder / f"{run}.txt", 1)[1]) for run, _, _ in runs}
     chosen, steps = [], {}
     for bit, cell in enumerate(CELLS):
-        by_code = {}
-        for code in trim.CODES:
-            codes = [2, 2, 2]
-            codes[bit] = code
-            reference = transmission[f"{name}_w0_" + "".join(map(str, codes))]
-            by_code[code] = float(trim.phase_step(reference, transmission[f"{name}_b{bit}c{code}"])[0])
+        by_code = {code: float(trim.phase_step(transmission[reference[bit, code]],
+                                               transmission[f"{name}_b{bit}c{code}"])[0])
+                   for code in trim.CODES}
         steps[cell] = by_code
         chosen.append(trim.best_code(by_code, common.STEPS[cell]))
     return tuple(chosen), steps
