@@ -22,16 +22,17 @@ so each cell sees a 100 ohm low-pass section at its ports.
 ## Results
 
 Every figure below is from `signoff run signoff/riblattice.toml` in CI (`.ci/run` on a clean clone, 8 cores) on
-2026-12-21, on commit 08fefcf (later commits change documents only). The cascade rows simulate lattice45 extracted
-from its layout (capacitance only) and lattice90, lattice180, the rail filter and the sequencer's kit cells as
-schematics, which signoff labels "schematic". The model rows come from the real-number model on cell tables made in
-the same run, the logic rows from the RTL in Icarus and the flow rows from the stock flow's routed netlist. The
-corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold (ss,
-1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). phase_error_rms_mismatch is the worst of eight
-fixed-seed mismatch samples at tt, and trim_lowers_error the worst of three samples at each of its corners. The
-table was made from that run by `doc/results.py`. The logic and flow rows are printed once and stand in the tt
-column; the flow's own slow and fast corners are in the row names. The CI run took 23 minutes, most of it the
-settle transient at about 19 minutes a corner with the extracted lattice45.
+2026-12-21, on commit 08fefcf. Later commits change documents, and two clean-ups of the sparam and model benches
+after which both gave the same figures at tt and slow_hot and CI ran green again on 318c6ca. The cascade rows
+simulate lattice45 extracted from its layout (capacitance only) and lattice90, lattice180, the rail filter and the
+sequencer's kit cells as schematics, which signoff labels "schematic". The model rows come from the real-number
+model on cell tables made in the same run, the logic rows from the RTL in Icarus and the flow rows from the stock
+flow's routed netlist. The corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C,
+passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). phase_error_rms_mismatch
+is the worst of eight fixed-seed mismatch samples at tt, and trim_lowers_error the worst of three samples at each
+of its corners. The table was made from that run by `doc/results.py`. The logic and flow rows are printed once and
+stand in the tt column; the flow's own slow and fast corners are in the row names. The CI run took 23 minutes, most
+of it the settle transient at about 19 minutes a corner with the extracted lattice45.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
