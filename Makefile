@@ -27,6 +27,7 @@ include xschem/xschem.mk
 include synth/synth.mk
 include layout/layout.mk
 include design/crossings.mk
+include design/bands.mk
 include flow/flow.mk
 
 $(SEQ_GATES): | build/venv/installed

@@ -46,6 +46,20 @@ module model_tb #(parameter real GATE_TAU_NS = 1.0);
         end
     endtask
 
+    // every word at each frequency of the tables, for the 9-11 GHz figures
+    task automatic print_sweep(input string label, input logic [1:0] code45, code90, code180);
+        for (int next = 0; next < 8; next++) begin
+            procedure.apply(3'(next), code45, code90, code180);
+            procedure.wait_settled();
+            for (int point = 0; point < model.points; point++) begin
+                procedure.tune(model.grid_hz[point]);
+                procedure.wait_settled();
+                $display("sweep %s %0d %0d %0d %0d %.6f %.12e %.12e %.12e %.12e %.12e %.12e", label, code45, code90,
+                         code180, next, model.grid_hz[point], s21_re, s21_im, s11_re, s11_im, s22_re, s22_im);
+            end
+        end
+    endtask
+
     initial begin
         logic [1:0] code45, code90, code180;
         string text;
@@ -62,6 +76,7 @@ module model_tb #(parameter real GATE_TAU_NS = 1.0);
                 || given[2] > 3)
                 $fatal(1, "model_tb: +codes=%s is not three codes 0..3 separated by commas", text);
             print_words("given", 2'(given[0]), 2'(given[1]), 2'(given[2]));
+            print_sweep("given", 2'(given[0]), 2'(given[1]), 2'(given[2]));
         end
 
         $display("model_tb done");

@@ -51,6 +51,10 @@ module riblattice_trim_procedure #(
         frequency_hz = TRIM_HZ;
     endtask
 
+    task automatic tune(input real hertz);
+        frequency_hz = hertz;
+    endtask
+
     // settled once valid and S21 have held still for QUIET_PS, which covers the sequencer's capture and break
     task automatic wait_settled();
         real last_re, last_im;

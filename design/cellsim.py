@@ -23,13 +23,13 @@ SPICEINIT = "\n".join([
     *[f"osdi {MODELS}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")], ""])
 
 
-def header(corner, vdd=None):
+def header(corner, vdd=None, models="inductor.lib"):
     process, res, cap, temp, volts = CORNERS[corner]
     return "\n".join([
         f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/models/cornerRES.lib res_{res}",
         f".lib {MODELS}/models/cornerCAP.lib cap_{cap}",
-        f".include {ROOT}/spice/inductor.lib",
+        f".include {ROOT}/spice/{models}",
         f".temp {temp}",
         f".param vdd={volts if vdd is None else vdd}",
         ".options method=gear reltol=1e-4",

@@ -1,8 +1,8 @@
 """Prints the C_s of each lattice cell that puts its typical step on trim code 2, from the cascade at 10 GHz, tt.
 
-The cascade is the netlists that `make netlists` builds from the committed schematics with
-spice/riblattice_rf.spice. C_s is changed only in copies in a temporary folder. Run from the repository root
-after `make netlists`.
+The cascade is spice/riblattice_rf.spice on the spiral model, with lattice45 extracted (`signoff extract
+signoff/lattice45.toml lattice45`) and the other cells from the committed schematics (`make netlists`), as
+signoff simulates it. C_s is changed only in copies in a temporary folder. Run from the repository root.
 """
 
 import pathlib
@@ -17,6 +17,8 @@ import cellsim
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build/xschem"
+EXTRACTED = ROOT / "build/extracted"
+DRAWN = ("lattice45",)
 RF = ROOT / "spice/riblattice_rf.spice"
 CELLS = ("lattice45", "lattice90", "lattice180")
 TARGET = {"lattice45": 45.0, "lattice90": 90.0, "lattice180": 180.0}
@@ -31,7 +33,6 @@ MIM_EDGE = 40e-12
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
           "a": 1e-18}
 NUMBER = re.compile(r"([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[+-]?[0-9]+)?)(meg|[tgkmunpfa])?[a-z]*", re.IGNORECASE)
-ARM_CAP = re.compile(r"XCS[pn]\Z", re.IGNORECASE)
 
 
 def number(text):
@@ -46,27 +47,36 @@ def capacitance(width, length):
     return MIM_AREA * width * length + MIM_EDGE * 2 * (width + length)
 
 
-def arm_caps(text):
-    """{line index: (w, l, m)} of XCSp and XCSn, the drawn C_s of both halves."""
+# arm capacitors by the core nets that they join, p half first; names differ between schematic and extraction
+CAPS = {"cs": (("msp", "outp"), ("msn", "outn")), "cx": (("mxp", "outn"), ("mxn", "outp")),
+        "cb": (("mxp", "vss"), ("mxn", "vss"))}
+
+
+def arm_caps(text, role="cs"):
+    """{line index: (w, l, m)} of the cap_cmim of a role, exactly one in each half."""
     found = {}
-    for index, line in enumerate(text.splitlines()):
-        words = line.split()
-        if not words or not ARM_CAP.match(words[0]):
-            continue
-        params = dict(word.split("=", 1) for word in words if "=" in word)
-        if "cap_cmim" not in words or "w" not in params or "l" not in params:
-            raise ValueError(f"{words[0]} is not a cap_cmim with w and l: {line}")
-        found[index] = (number(params["w"]), number(params["l"]), number(params.get("m", "1")))
-    if len(found) != 2:
-        raise ValueError(f"expected XCSp and XCSn, found {len(found)} arm capacitors")
+    lines = text.splitlines()
+    for pair in CAPS[role]:
+        hits = []
+        for index, line in enumerate(lines):
+            words = line.split()
+            if "cap_cmim" not in words or tuple(words[1:3]) != pair:
+                continue
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            if "w" not in params or "l" not in params:
+                raise ValueError(f"{words[0]} is not a cap_cmim with w and l: {line}")
+            hits.append((index, (number(params["w"]), number(params["l"]), number(params.get("m", "1")))))
+        if len(hits) != 1:
+            raise ValueError(f"expected one cap_cmim between {pair[0]} and {pair[1]}, found {len(hits)}")
+        found.update(hits)
     return found
 
 
-def drawn_cs(text):
-    """Capacitance of one half's C_s as drawn; both halves must be equal."""
-    values = [multiplier * capacitance(width, length) for width, length, multiplier in arm_caps(text).values()]
+def drawn_cs(text, role="cs"):
+    """Capacitance of one half's arm capacitor as drawn; both halves must be equal."""
+    values = [multiplier * capacitance(width, length) for width, length, multiplier in arm_caps(text, role).values()]
     if not np.isclose(values[0], values[1], rtol=1e-9, atol=0):
-        raise ValueError(f"C_s differs between the halves: {values[0]:.4g} F and {values[1]:.4g} F")
+        raise ValueError(f"the {role} capacitors differ between the halves: {values[0]:.4g} F and {values[1]:.4g} F")
     return values[0]
 
 
@@ -78,10 +88,10 @@ def scaled(width, length, multiplier, farads):
     return width * factor, length * factor
 
 
-def with_cs(text, farads):
-    """The netlist with both C_s redrawn to farads each."""
+def with_cs(text, farads, role="cs"):
+    """The netlist with both arm capacitors of a role redrawn to farads each."""
     lines = text.splitlines()
-    for index, (width, length, multiplier) in arm_caps(text).items():
+    for index, (width, length, multiplier) in arm_caps(text, role).items():
         new_width, new_length = scaled(width, length, multiplier, farads)
         line = re.sub(r"\bw=\S+", f"w={new_width:.6g}", lines[index], flags=re.IGNORECASE)
         lines[index] = re.sub(r"\bl=\S+", f"l={new_length:.6g}", line, flags=re.IGNORECASE)
@@ -97,9 +107,9 @@ def side(text):
 def read_netlists():
     netlists = {}
     for cell in (*CELLS, "rail_filter"):
-        path = NETLISTS / f"{cell}.subckt.spice"
+        path = EXTRACTED / f"{cell}.spice" if cell in DRAWN else NETLISTS / f"{cell}.subckt.spice"
         if not path.exists():
-            raise SystemExit(f"{path} is missing: run make netlists first")
+            raise SystemExit(f"{path} is missing: run make netlists and signoff extract signoff/lattice45.toml first")
         # the subcircuit files end the deck, which an included file must not
         netlists[cell] = "\n".join(line for line in path.read_text().splitlines() if line.strip().lower() != ".end")
     if not RF.exists():
@@ -117,7 +127,7 @@ def cascade_steps(netlists):
         (folder / ".spiceinit").write_text(cellsim.SPICEINIT)
         for cell, text in netlists.items():
             (folder / f"{cell}.spice").write_text(text + "\n")
-        lines = ["* trim centring", cellsim.header("tt"),
+        lines = ["* trim centring", cellsim.header("tt", models="spiral.lib"),
                  *[f".include {folder / cell}.spice" for cell in netlists],
                  f".include {RF}",
                  *[f"vp{n} p{n} 0 dc 0 ac 1 portnum {n} z0 50" for n in range(1, 5)],

@@ -243,3 +243,63 @@ with the four settle runs.
 side, it took 20.1 minutes against 24.7 with the default solver, and every
 figure of the post script was the same to the last digit printed. The
 bench's time-out is 30 minutes.
+
+Cells on the spiral model
+-------------------------
+
+*Failed.* With the spirals on their pi model (``spice/spiral.lib``) in place
+of the lumped inductor with 3 fF between its leads, and no other change, the
+sparam bench at tt gave lattice45 a step of 40.1 deg at code 2, a cell match
+of -10.2 dB, a cascade S11 of -11.9 dB and a phase error after trim of
+5.1 deg, with every trim code at 0.
+
+*Cause.* Each spiral carries its turn-to-turn and cross-under capacitance
+across it and its oxide capacitance to the substrate at each end. lattice45's
+L_x of 5.9 nH with 17 fF across and its off switch resonated at 12.1 GHz, and
+the end capacitance of every arm spiral lands on a port node, by a different
+amount in each state.
+
+*Fix.* ``design/solve_cells.py`` solves each cell's arm spirals, port lines
+and arm capacitors again on the spiral model, with the leads and core buses
+at 1 nH/mm, and holds each arm's resonance above 17 GHz by the model's
+expressions. lattice45's L_x came down to about 4 nH on an 8 um spaced
+spiral.
+
+Runaway C_s of lattice45
+------------------------
+
+*Failed.* Solved without a bound, lattice45 reached a flat step and -18 dB of
+match with C_s at 2.6 pF and C_x at the least cap_cmim.
+
+*Cause.* With the spirals' end capacitance on the port nodes, the solver
+found its match with a series arm that is almost a short in state B. The
+trim bank acts across C_s, and at 2.6 pF a unit of 0.6 deg would need about
+220 fF a leg.
+
+*Fix.* C_s of lattice45 is bounded at 1.2 pF in the solve, which costs about
+1.5 deg of step spread over 9-11 GHz on the cell alone.
+
+Symmetry of lattice180 with its leads
+-------------------------------------
+
+*Failed.* The first solve on the spiral model gave lattice180 a step of
+178.5 deg, where the cell is exact by symmetry.
+
+*Cause.* The lead estimates were taken from lattice45's floorplan, where L_x
+reaches its mid-node pin across the core and L_s does not, so the two arms'
+total inductance differed by 0.11 nH.
+
+*Fix.* lattice180's series and cross arms are drawn alike, so both leads are
+estimated the same (0.194 nH), and the step came back to 179.86 deg.
+
+Arm resonance with a grounded gate
+----------------------------------
+
+*Failed.* The first arm resonance bench read 139 GHz for lattice90's L_s.
+
+*Cause.* It tied the off switch's gate to ground, which shorted the gate
+capacitances out of the capacitance across the arm. In the cell the gate sits
+behind its own rhigh and floats at RF.
+
+*Fix.* The bench drives the gate through the netlist's own gate resistor, and
+lattice90's L_s then reads 35 GHz. The grounded figure is printed beside it.

@@ -1,19 +1,37 @@
-* cell180: lattice180 with its four arm inductors and its own port line L_c at each port
+* cell180: lattice180 with its four arm spirals, its own port line at each port, and the inductance of its core
+* buses and spiral leads at 1 nH/mm of drawn length
 
 .subckt cell180 inp inn outp outn en_a en_b trim0 trim1 vdd_drv vss
 
 * port lines, 50^2 x C_p of the cell's port nodes
-xlcip inp ip riblattice_inductor l=0.1119n
-xlcin inn in riblattice_inductor l=0.1119n
-xlcop op outp riblattice_inductor l=0.1119n
-xlcon on outn riblattice_inductor l=0.1119n
+xlcip inp ip vss spiral n=1 w=2 s=2.1 d=63.55
+xlcin inn in vss spiral n=1 w=2 s=2.1 d=63.55
+xlcop op outp vss spiral n=1 w=2 s=2.1 d=36.62
+xlcon on outn vss spiral n=1 w=2 s=2.1 d=36.62
 
-* arms: L_s = L_x for 80 deg lagging and 100 deg leading, equal by symmetry
-xlsp ip msp riblattice_inductor l=1.4315n
-xlsn in msn riblattice_inductor l=1.4315n
-xlxp ip mxp riblattice_inductor l=1.4315n
-xlxn in mxn riblattice_inductor l=1.4315n
+* arms
+xlsp ip lsp vss spiral n=3 w=2 s=5 d=75.56
+xlsn in lsn vss spiral n=3 w=2 s=5 d=75.56
+xlxp ip lxp vss spiral n=3 w=2 s=5 d=75.56
+xlxn in lxn vss spiral n=3 w=2 s=5 d=75.56
 
-x1 ip in op on msp msn mxp mxn en_a en_b trim0 trim1 vdd_drv vss lattice180
+* spiral leads, estimated from lattice45's floorplan until the core is drawn: 40 um from each end to its
+* pin and across a 114 um core, the same for both arms since they are drawn alike
+llsp lsp msp 194p
+llsn lsn msn 194p
+llxp lxp mxp 194p
+llxn lxn mxn 194p
+
+* core buses, estimated from lattice45's floorplan
+lbip ip cip 50p
+lbin in cin 50p
+lbop op cop 50p
+lbon on con 50p
+lbsp msp cmsp 25p
+lbsn msn cmsn 25p
+lbxp mxp cmxp 30p
+lbxn mxn cmxn 30p
+
+x1 cip cin cop con cmsp cmsn cmxp cmxn en_a en_b trim0 trim1 vdd_drv vss lattice180
 
 .ends cell180

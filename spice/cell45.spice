@@ -1,19 +1,36 @@
-* cell45: lattice45 with its four arm inductors and its own port line L_c at each port
+* cell45: lattice45 with its four arm spirals, its own port line at each port, and the inductance of its core
+* buses and spiral leads at 1 nH/mm of drawn length
 
 .subckt cell45 inp inn outp outn en_a en_b trim0 trim1 vdd_drv vss
 
-* port lines, 50^2 x C_p of the cell's port nodes; the drawn cell loads its outputs more than its inputs
-xlcip inp ip riblattice_inductor l=0.3734n
-xlcin inn in riblattice_inductor l=0.3734n
-xlcop op outp riblattice_inductor l=0.5334n
-xlcon on outn riblattice_inductor l=0.5334n
+* port lines, 50^2 x C_p of the cell's port nodes
+xlcip inp ip vss spiral n=2 w=2 s=5 d=44.19
+xlcin inn in vss spiral n=2 w=2 s=5 d=44.19
+xlcop op outp vss spiral n=2 w=2 s=5 d=60.11
+xlcon on outn vss spiral n=2 w=2 s=5 d=60.11
 
-* arms and port lines solved on the extracted cell for its match and a flat step
-xlsp ip msp riblattice_inductor l=0.46n
-xlsn in msn riblattice_inductor l=0.46n
-xlxp ip mxp riblattice_inductor l=5.925n
-xlxn in mxn riblattice_inductor l=5.925n
+* arms
+xlsp ip lsp vss spiral n=2 w=2 s=5 d=52.94
+xlsn in lsn vss spiral n=2 w=2 s=5 d=52.94
+xlxp ip lxp vss spiral n=3 w=2 s=5 d=252.36
+xlxn in lxn vss spiral n=3 w=2 s=5 d=252.36
 
-x1 ip in op on msp msn mxp mxn en_a en_b trim0 trim1 vdd_drv vss lattice45
+* spiral leads: 40 um from each end to its pin; L_x crosses the 114 um core as well
+llsp lsp msp 80p
+llsn lsn msn 80p
+llxp lxp mxp 194p
+llxn lxn mxn 194p
+
+* core buses from each pin to the middle of the devices it feeds, from the drawing
+lbip ip cip 50p
+lbin in cin 50p
+lbop op cop 50p
+lbon on con 50p
+lbsp msp cmsp 25p
+lbsn msn cmsn 25p
+lbxp mxp cmxp 30p
+lbxn mxn cmxn 30p
+
+x1 cip cin cop con cmsp cmsn cmxp cmxn en_a en_b trim0 trim1 vdd_drv vss lattice45
 
 .ends cell45

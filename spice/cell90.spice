@@ -1,19 +1,37 @@
-* cell90: lattice90 with its four arm inductors and its own port line L_c at each port
+* cell90: lattice90 with its four arm spirals, its own port line at each port, and the inductance of its core
+* buses and spiral leads at 1 nH/mm of drawn length
 
 .subckt cell90 inp inn outp outn en_a en_b trim0 trim1 vdd_drv vss
 
 * port lines, 50^2 x C_p of the cell's port nodes
-xlcip inp ip riblattice_inductor l=0.2504n
-xlcin inn in riblattice_inductor l=0.2504n
-xlcop op outp riblattice_inductor l=0.2504n
-xlcon on outn riblattice_inductor l=0.2504n
+xlcip inp ip vss spiral n=2 w=2 s=2.1 d=26.38
+xlcin inn in vss spiral n=2 w=2 s=2.1 d=26.38
+xlcop op outp vss spiral n=2 w=2 s=3 d=39.27
+xlcon on outn vss spiral n=2 w=2 s=3 d=39.27
 
-* arms: L_s from 40 deg lagging, L_x = C_s x R0^2 for 50 deg leading
-xlsp ip msp riblattice_inductor l=0.5793n
-xlsn in msn riblattice_inductor l=0.5793n
-xlxp ip mxp riblattice_inductor l=2.8322n
-xlxn in mxn riblattice_inductor l=2.8322n
+* arms
+xlsp ip lsp vss spiral n=2 w=2 s=5 d=78.52
+xlsn in lsn vss spiral n=2 w=2 s=5 d=78.52
+xlxp ip lxp vss spiral n=3 w=2 s=5 d=152.39
+xlxn in lxn vss spiral n=3 w=2 s=5 d=152.39
 
-x1 ip in op on msp msn mxp mxn en_a en_b trim0 trim1 vdd_drv vss lattice90
+* spiral leads, estimated from lattice45's floorplan until the core is drawn: 40 um from each end to its
+* pin, and L_x across a 114 um core as well
+llsp lsp msp 80p
+llsn lsn msn 80p
+llxp lxp mxp 194p
+llxn lxn mxn 194p
+
+* core buses, estimated from lattice45's floorplan
+lbip ip cip 50p
+lbin in cin 50p
+lbop op cop 50p
+lbon on con 50p
+lbsp msp cmsp 25p
+lbsn msn cmsn 25p
+lbxp mxp cmxp 30p
+lbxn mxn cmxn 30p
+
+x1 cip cin cop con cmsp cmsn cmxp cmxn en_a en_b trim0 trim1 vdd_drv vss lattice90
 
 .ends cell90

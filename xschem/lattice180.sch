@@ -62,14 +62,14 @@ N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=9.680e-6 l=9.680e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=10.120e-6 l=10.120e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
 C {lab_pin.sym} 1980 60 0 0 {name=p32 sig_type=std_logic lab=outp}
 T {C_s less the Coff of S2, typical optimum at
 trim code 2} 1920 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=9.810e-6 l=9.810e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=10.250e-6 l=10.250e-6 m=1 spiceprefix=X}
 N 2400 -30 2400 -60 {lab=mxp}
 C {lab_pin.sym} 2400 -60 0 0 {name=p33 sig_type=std_logic lab=mxp}
 N 2400 30 2400 60 {lab=outn}
@@ -119,14 +119,14 @@ N 1580 680 1670 680 {lab=vss}
 C {lab_pin.sym} 1670 680 0 1 {name=p66 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 680 0 0 {name=CSn model=cap_cmim w=9.680e-6 l=9.680e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 680 0 0 {name=CSn model=cap_cmim w=10.120e-6 l=10.120e-6 m=1 spiceprefix=X}
 N 1980 650 1980 620 {lab=msn}
 C {lab_pin.sym} 1980 620 0 0 {name=p67 sig_type=std_logic lab=msn}
 N 1980 710 1980 740 {lab=outn}
 C {lab_pin.sym} 1980 740 0 0 {name=p68 sig_type=std_logic lab=outn}
 T {C_s less the Coff of S2, typical optimum at
 trim code 2} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CXn model=cap_cmim w=9.810e-6 l=9.810e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CXn model=cap_cmim w=10.250e-6 l=10.250e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=mxn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=mxn}
 N 2400 710 2400 740 {lab=outp}

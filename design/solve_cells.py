@@ -1,0 +1,288 @@
+"""Arm spirals, port lines and arm capacitors of each lattice cell, solved on the spiral model at tt.
+
+lattice90 and lattice180 are solved on their schematic netlists (`make netlists`), lattice45 on its extraction
+(`signoff extract signoff/lattice45.toml lattice45`), each in its SPICE level spice/cellNN.spice with the leads
+and buses that it holds. Values change only in copies in a temporary folder. The script prints the spiral
+geometries for spice/cellNN.spice and the arm capacitors for the schematic (and for lattice45 the layout), and
+keeps its record in design/sweeps/solve_CELL.json. The trim centre on the cascade is design/center_trim.py.
+Run from the repository root:
+build/venv/bin/python design/solve_cells.py [CELL ...]
+"""
+
+import json
+import math
+import pathlib
+import re
+import subprocess
+import sys
+import tempfile
+from concurrent.futures import ProcessPoolExecutor
+
+import numpy as np
+from scipy.optimize import least_squares
+
+import cellsim
+import center_trim
+import spiral
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+HERE = ROOT / "design"
+BAND = (9e9, 10e9, 11e9)
+CELLS = {
+    # an unbounded C_s of lattice45 went to 2.6 pF, where a trim unit of 0.6 deg would need about 220 fF
+    "lattice45": {"target": 45.0, "netlist": ROOT / "build/extracted/lattice45.spice", "cs_max": 1.2e-12},
+    "lattice90": {"target": 90.0, "netlist": ROOT / "build/xschem/lattice90.subckt.spice"},
+    "lattice180": {"target": 180.0, "netlist": ROOT / "build/xschem/lattice180.subckt.spice", "symmetric": True},
+}
+
+# spiral instances of each role, p half first
+ROLES = {"ls": ("xlsp", "xlsn"), "lx": ("xlxp", "xlxn"), "line_in": ("xlcip", "xlcin"),
+         "line_out": ("xlcop", "xlcon")}
+# arm capacitors by the core nets they join, p half first
+CAPS = {"cs": (("msp", "outp"), ("msn", "outn")), "cx": (("mxp", "outn"), ("mxn", "outp")),
+        "cb": (("mxp", "vss"), ("mxn", "vss"))}
+# the plain inductors in series with each arm spiral (its lead and the core buses of both pins), and the core
+# nets of its switch
+ARMS = {"ls": (("llsp", "lbip", "lbsp"), ("inp", "msp")), "lx": (("llxp", "lbip", "lbxp"), ("inp", "mxp"))}
+
+RESONANCE_HZ = 17.0e9
+LEAST_CAP_F = 3e-15
+LEAST_SPIRAL_H = 34e-12
+COFF_PER_UM = 0.186e-15
+SPIRAL = re.compile(r"^(x\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+spiral\s+(.*)$", re.IGNORECASE | re.MULTILINE)
+INDUCTOR = re.compile(r"^(l\w+)\s+\w+\s+\w+\s+(\S+)$", re.IGNORECASE | re.MULTILINE)
+
+
+def spirals(level):
+    """{instance: {n, w, s, d}} of a cell level's spiral lines."""
+    found = {}
+    for name, _, _, _, params in SPIRAL.findall(level):
+        values = dict(word.split("=", 1) for word in params.split())
+        if set(values) != {"n", "w", "s", "d"}:
+            raise ValueError(f"{name}: a spiral takes n, w, s and d, not {sorted(values)}")
+        found[name.lower()] = {key: float(value) for key, value in values.items()}
+    if not all(name in found for names in ROLES.values() for name in names):
+        raise ValueError(f"the level lacks a spiral of {ROLES}")
+    return found
+
+
+def inductors(level):
+    return {name.lower(): center_trim.number(value) for name, value in INDUCTOR.findall(level)}
+
+
+def with_spirals(level, geometry):
+    """The level with each role's two spirals set to geometry[role] = {n, w, s, d}."""
+    def replace(found):
+        name = found.group(1).lower()
+        for role, names in ROLES.items():
+            if name in names and role in geometry:
+                shape = geometry[role]
+                params = f"n={shape['n']:g} w={shape['w']:g} s={shape['s']:g} d={shape['d']:.2f}"
+                return f"{found.group(1)} {found.group(2)} {found.group(3)} {found.group(4)} spiral {params}"
+        return found.group(0)
+    return SPIRAL.sub(replace, level)
+
+
+def cap_lines(netlist, role):
+    """{line index: (w, l, m)} of the cap_cmim of a role in both halves; exactly one a half."""
+    found = {}
+    lines = netlist.splitlines()
+    for pair in CAPS[role]:
+        hits = []
+        for index, line in enumerate(lines):
+            words = line.split()
+            if "cap_cmim" in words and tuple(words[1:3]) == pair:
+                params = dict(word.split("=", 1) for word in words if "=" in word)
+                hits.append((index, (center_trim.number(params["w"]), center_trim.number(params["l"]),
+                                     center_trim.number(params.get("m", "1")))))
+        if len(hits) != 1:
+            raise ValueError(f"{len(hits)} cap_cmim between {pair[0]} and {pair[1]}, not one")
+        found.update(hits)
+    return found
+
+
+def drawn(netlist, role):
+    width, length, multiplier = next(iter(cap_lines(netlist, role).values()))
+    return multiplier * center_trim.capacitance(width, length)
+
+
+def with_cap(netlist, role, farads):
+    lines = netlist.splitlines()
+    for index, (width, length, multiplier) in cap_lines(netlist, role).items():
+        new_width, new_length = center_trim.scaled(width, length, multiplier, farads)
+        line = re.sub(r"\bw=\S+", f"w={new_width:.6g}", lines[index])
+        lines[index] = re.sub(r"\bl=\S+", f"l={new_length:.6g}", line)
+    return "\n".join(lines) + "\n"
+
+
+def across(netlist, nets):
+    """Switch width (um) and extracted capacitance (F) between two core nets."""
+    width, farads = 0.0, 0.0
+    for line in netlist.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[5] == "sg13_lv_nmos" and {words[1], words[3]} == set(nets):
+            params = dict(word.split("=", 1) for word in words if "=" in word)
+            width += center_trim.number(params["w"]) * 1e6
+        elif words and words[0][0] in "Cc" and len(words) == 4 and {words[1], words[2]} == set(nets):
+            farads += center_trim.number(words[3])
+    return width, farads
+
+
+def shape_for(role, henries):
+    """The spiral of least capacitance for an inductance; the arms weigh the capacitance across them more,
+    since it sets their resonance."""
+    least = spiral.values(1, spiral.W_MIN, spiral.S_MIN, spiral.d_min(1, spiral.W_MIN, spiral.S_MIN))
+    if henries <= least["l"]:
+        return {key: least[key] for key in ("n", "w", "s", "d")}
+    found = spiral.choose(henries, across_weight=3.0 if role in ARMS else 1.0)
+    return {key: found[key] for key in ("n", "w", "s", "d")}
+
+
+def resonance(shape, lead, width, coupling):
+    """Parallel resonance of an arm spiral and its leads with the off switch and the wiring across it."""
+    found = spiral.values(shape["n"], shape["w"], shape["s"], shape["d"])
+    capacitance = found["c_across"] + COFF_PER_UM * width + coupling
+    return 1 / (2 * math.pi * math.sqrt((found["l"] + lead) * capacitance))
+
+
+def evaluate(cell, level, netlist, corner="tt", code=2):
+    """Step, match and loss of the cell level in state A and state B at one trim code over the band."""
+    with tempfile.TemporaryDirectory(prefix="solve") as folder:
+        folder = pathlib.Path(folder)
+        (folder / ".spiceinit").write_text(cellsim.SPICEINIT)
+        (folder / "core.spice").write_text(netlist)
+        (folder / "level.spice").write_text(level)
+        name = f"cell{cell.removeprefix('lattice')}"
+        lines = [f"solve {cell}", cellsim.header(corner, models="spiral.lib"), ".include core.spice",
+                 ".include level.spice", "vdrv vdrv 0 {vdd}"]
+        for index, state in enumerate("AB"):
+            ports = [f"p{4 * index + n}" for n in range(1, 5)]
+            lines += [f"vp{4 * index + n} p{4 * index + n} 0 dc 0 ac 1 portnum {4 * index + n} z0 50"
+                      for n in range(1, 5)]
+            enable = ("vdrv 0" if state == "A" else "0 vdrv")
+            trim = f"{'vdrv' if code & 1 else '0'} {'vdrv' if code & 2 else '0'}"
+            lines.append(f"x{state} {' '.join(ports)} {enable} {trim} vdrv 0 {name}")
+        wanted = [f"S_{4 * index + a}_{4 * index + b}" for index in range(2) for a in range(1, 5) for b in range(1, 5)]
+        lines += [".control", f"sp lin {len(BAND)} {BAND[0]} {BAND[-1]} 0",
+                  f"wrdata s0.txt {' '.join(wanted[:16])}", f"wrdata s1.txt {' '.join(wanted[16:])}",
+                  ".endc", ".end", ""]
+        (folder / "solve.sp").write_text("\n".join(lines))
+        done = subprocess.run(["ngspice", "-b", "solve.sp"], cwd=folder, capture_output=True, text=True)
+        if done.returncode or re.search(r"(?m)^\s*(Error|ERROR)", done.stdout + done.stderr):
+            raise RuntimeError(f"ngspice failed on {cell}: {done.stdout[-2000:]}{done.stderr[-2000:]}")
+        states = {}
+        for index, state in enumerate("AB"):
+            table = np.loadtxt(folder / f"s{index}.txt").reshape(len(BAND), -1)
+            s = (table[:, 1::3] + 1j * table[:, 2::3]).reshape(len(BAND), 4, 4)
+            states[state] = {
+                "sdd21": 0.5 * (s[:, 2, 0] - s[:, 2, 1] - s[:, 3, 0] + s[:, 3, 1]),
+                "sdd11": 0.5 * (s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1]),
+                "sdd22": 0.5 * (s[:, 2, 2] - s[:, 2, 3] - s[:, 3, 2] + s[:, 3, 3]),
+            }
+    a, b = states["A"], states["B"]
+    return {
+        "step": np.degrees(np.angle(b["sdd21"] / a["sdd21"])),
+        "loss_a": -20 * np.log10(abs(a["sdd21"])), "loss_b": -20 * np.log10(abs(b["sdd21"])),
+        "match": 20 * np.log10(np.max([abs(a["sdd11"]), abs(a["sdd22"]), abs(b["sdd11"]), abs(b["sdd22"])], axis=0)),
+    }
+
+
+def solve(cell, level, netlist, evaluations=20, verbose=True):
+    plan = CELLS[cell]
+    shapes = spirals(level)
+    leads = inductors(level)
+    roles = ["ls", "lx", "line_in", "line_out"]
+    caps = ["cs"] if plan.get("symmetric") else ["cs", "cx", "cb"]
+    if plan.get("symmetric"):
+        roles = ["ls", "line_in", "line_out"]
+    offset = drawn(netlist, "cx") - drawn(netlist, "cs")
+    inductance = {role: spiral.values(**{key: shapes[ROLES[role][0]][key] for key in "nwsd"})["l"] for role in roles}
+    # variables are one plus the log of each value over its start: scipy takes its finite-difference step
+    # relative to the variable, so this gives each value a step of about 2%
+    start = np.array([inductance[role] for role in roles] + [drawn(netlist, cap) for cap in caps])
+    arms = {arm: across(netlist, nets) for arm, (_, nets) in ARMS.items()}
+
+    def unpack(x):
+        values = start * np.exp(x - 1)
+        geometry = {role: shape_for(role, henries) for role, henries in zip(roles, values)}
+        if plan.get("symmetric"):
+            geometry["lx"] = dict(geometry["ls"])
+        trial = netlist
+        for cap, farads in zip(caps, values[len(roles):]):
+            trial = with_cap(trial, cap, farads)
+        if plan.get("symmetric"):
+            trial = with_cap(trial, "cx", values[len(roles)] + offset)
+        return geometry, trial
+
+    def residuals(x):
+        geometry, trial = unpack(x)
+        got = evaluate(cell, with_spirals(level, geometry), trial)
+        step = (got["step"] - plan["target"] + 180) % 360 - 180
+        out = list(step / 0.5) + list(10 ** (got["match"] / 20) / 0.05)
+        out.append((got["loss_a"][1] - got["loss_b"][1]) / 0.3)
+        for arm, (lead, _) in ARMS.items():
+            width, coupling = arms[arm]
+            hertz = resonance(geometry[arm], sum(leads[name] for name in lead), width, coupling)
+            out.append(max(0.0, RESONANCE_HZ - hertz) / 0.2e9)
+        if verbose:
+            print(cell, " ".join(f"{role} {henries * 1e9:.3f}n" for role, henries in zip(roles, start * np.exp(x - 1))),
+                  " ".join(f"{cap} {drawn(trial, cap) * 1e15:.1f}f" for cap in caps),
+                  "step", step.round(2), "match", got["match"].round(1),
+                  "loss", got["loss_a"][1].round(2), got["loss_b"][1].round(2), flush=True)
+        return out
+
+    # the least cap_cmim and the least spiral bound the search
+    lower = 1 + np.log(np.array([LEAST_SPIRAL_H] * len(roles) + [LEAST_CAP_F] * len(caps)) / start)
+    upper = np.full(len(start), np.inf)
+    if "cs_max" in plan:
+        upper[len(roles)] = 1 + np.log(plan["cs_max"] / start[len(roles)])
+    result = least_squares(residuals, np.maximum(1.0, lower + 1e-3), bounds=(lower, upper), diff_step=0.02,
+                           max_nfev=evaluations, x_scale=0.3)
+    geometry, trial = unpack(result.x)
+    got = evaluate(cell, with_spirals(level, geometry), trial)
+    record = {
+        "cell": cell, "spirals": geometry,
+        "caps_f": {cap: drawn(trial, cap) for cap in ("cs", "cx", "cb") if cap != "cb" or not plan.get("symmetric")},
+        "caps_side_um": {cap: math.sqrt(next(iter(cap_lines(trial, cap).values()))[0]
+                                        * next(iter(cap_lines(trial, cap).values()))[1]) * 1e6
+                         for cap in ("cs", "cx", "cb") if cap != "cb" or not plan.get("symmetric")},
+        "resonance_ghz": {arm: resonance(geometry[arm], sum(leads[name] for name in lead), *arms[arm]) / 1e9
+                          for arm, (lead, _) in ARMS.items()},
+        "inductance_nh": {role: spiral.values(shape["n"], shape["w"], shape["s"], shape["d"])["l"] * 1e9
+                          for role, shape in geometry.items()},
+        "figures": {key: np.round(value, 3).tolist() for key, value in got.items()},
+    }
+    return record
+
+
+def main(chosen):
+    levels, netlists = {}, {}
+    for cell in chosen:
+        path = CELLS[cell]["netlist"]
+        if not path.exists():
+            raise SystemExit(f"{path} is missing: run make netlists, and signoff extract for lattice45")
+        netlists[cell] = "\n".join(line for line in path.read_text().splitlines() if line.strip().lower() != ".end")
+        levels[cell] = (ROOT / "spice" / f"cell{cell.removeprefix('lattice')}.spice").read_text()
+    with ProcessPoolExecutor(max_workers=3) as pool:
+        jobs = {cell: pool.submit(solve, cell, levels[cell], netlists[cell]) for cell in chosen}
+        records = {cell: job.result() for cell, job in jobs.items()}
+    (HERE / "sweeps").mkdir(exist_ok=True)
+    for cell, record in records.items():
+        (HERE / "sweeps" / f"solve_{cell}.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
+        print(f"\n{cell}")
+        for role, shape in record["spirals"].items():
+            print(f"  {role:<9} n={shape['n']:g} w={shape['w']:g} s={shape['s']:g} d={shape['d']:.2f}  "
+                  f"{record['inductance_nh'][role]:.3f} nH")
+        for cap, farads in record["caps_f"].items():
+            print(f"  {cap:<9} {farads * 1e15:.1f} fF, cap_cmim {record['caps_side_um'][cap]:.2f} um square")
+        for arm, hertz in record["resonance_ghz"].items():
+            print(f"  {arm} arm resonance {hertz:.1f} GHz")
+        figures = record["figures"]
+        print(f"  step {figures['step']} deg, match {figures['match']} dB, loss A {figures['loss_a']} B {figures['loss_b']} dB")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv[1:] or list(CELLS))
+    except (RuntimeError, ValueError) as error:
+        sys.exit(f"solve_cells: {error}")
