@@ -16,6 +16,11 @@ array set size {
     inv2_n 2       inv2_p 4
 }
 
+# share of each finger under its drain or source vias (%). At 55 the Metal1 of each S1
+# finger carries 0.33 mA at S1's 11.4 mA, under the kit's 0.36 mA. A higher share adds
+# drain-source capacitance, so S2 (9.8 mA) keeps 50, and S3 (across L_x) cannot take it.
+array set cover {S1 55 S2 50 cross 50 trim 50}
+
 # driver buses (metal4, centre heights) and the buffer row of each control pin
 array set bus {en_a_d 1.5 en_b_d 0.5 trim0_d -0.5 trim1_d -1.5}
 array set row {en_a 17.25 en_b 5.75 trim0 -5.75 trim1 -17.25}
@@ -26,6 +31,10 @@ set pitch 0.51
 set strap 2.4
 set band 4.0
 set buffer_right 7.0
+
+# vss: the stack along the axis reaches vss_half each side, a column's rail is rail_w wide
+set vss_half [expr {$band - 0.3}]
+set rail_w 2.6
 
 units microns
 drc off
@@ -75,32 +84,54 @@ proc device {type x y orient args} {
     getcell $cell $orient child 0 0 parent [snap $x]um [snap [expr {$mirror * $y}]]um
 }
 
-# switch: drains strapped above, sources below, the upper or lower gate strip led out to
-# the left over the ring side that has no contacts, and the substrate ring tied to the
-# rail at x = rail; returns the strip height
-proc arm_switch {x y w nf gate_below top_drain top_source rail} {
+# switch: drains strapped above, sources below, each through a Metal2 plate that starts
+# just past the other terminal's via columns; the upper or lower gate strip is led out to
+# the left over the ring side that has no contacts; returns the strip height
+proc arm_switch {x y w nf cover gate_below top_drain top_source} {
     global pitch strap
     set finger [expr {double($w) / $nf}]
     device sg13_lv_nmos $x $y 0 w $finger l 0.13 nf $nf guard 1 glc 0 full_metal 0 \
-        topc 1 botc 1 conn_gates 1 viagate 0 viadrn -50 viasrc +50
+        topc 1 botc 1 conn_gates 1 viagate 0 viadrn -$cover viasrc +$cover
     set span [expr {$nf * $pitch / 2.0}]
-    set ring [expr {$finger / 2.0 + 0.74}]
-    set inner [expr {$ring + 0.4}]
+    set inner [expr {$finger / 2.0 + 1.14}]
     set outer [expr {$inner + $strap}]
-    for {set k 0} {$k <= $nf} {incr k} {
-        set column [expr {$x - $span + $k * $pitch}]
-        if {$k % 2 == 0} {
-            rect m2 [expr {$column - 0.1}] $y [expr {$column + 0.1}] [expr {$y + $inner + 0.2}]
-        } else {
-            rect m2 [expr {$column - 0.1}] [expr {$y - $inner - 0.2}] [expr {$column + 0.1}] $y
-        }
-    }
+    set reach [expr {0.4 + ($cover / 100.0 - 0.5) * $finger}]
+    rect m2 [expr {$x - $span - 0.1}] [expr {$y + $reach}] [expr {$x + $span + 0.1}] [expr {$y + $inner}]
+    rect m2 [expr {$x - $span - 0.1}] [expr {$y - $inner}] [expr {$x + $span + 0.1}] [expr {$y - $reach}]
     set half [expr {max($span + 0.4, 1.2)}]
     stack 2 $top_drain [expr {$x - $half}] [expr {$y + $inner}] [expr {$x + $half}] [expr {$y + $outer}]
     stack 2 $top_source [expr {$x - $half}] [expr {$y - $outer}] [expr {$x + $half}] [expr {$y - $inner}]
-    rect m1 [expr {$x + $span + 0.43}] [expr {$y - 0.5}] $rail [expr {$y + 0.5}]
     set gate [expr {$finger / 2.0 + 0.22}]
     return [expr {$gate_below ? $y - $gate : $y + $gate}]
+}
+
+# Metal1 teeth from the top (side 1) or bottom (side -1) contact strip of a switch's ring
+# out to a tie plate; returns the plate's edge. A plate drawn onto the strip would bring
+# wide metal within 0.21 um of the gate strip inside the ring (M1.e, M1.f).
+proc teeth {x y span finger side} {
+    set edge [expr {$finger / 2.0}]
+    set left [expr {$x - $span - 0.125}]
+    set length [expr {2 * $span + 0.25}]
+    set count [expr {int($length) + 2}]
+    for {set k 0} {$k < $count} {incr k} {
+        set centre [expr {$left + $k * $length / ($count - 1)}]
+        rect m1 [expr {$centre - 0.125}] [expr {$y + $side * ($edge + 0.55)}] \
+            [expr {$centre + 0.125}] [expr {$y + $side * ($edge + 0.92)}]
+    }
+    return [expr {$y + $side * ($edge + 0.92)}]
+}
+
+# ties of a column of two switches at (x, low) and (x, high): a plate between the rings,
+# run on to x = left, and a rail down the rings' right side to the vss stack
+proc column_ties {x span finger low high left} {
+    global rail_w vss_half
+    set tie [expr {$x + $span + 0.43}]
+    set right [expr {$tie + $rail_w}]
+    set top [expr {$high + $finger / 2.0 + 0.33}]
+    rect m1 $left [teeth $x $low $span $finger 1] $right [teeth $x $high $span $finger -1]
+    rect m1 $tie [expr {$vss_half - 0.5}] $right $top
+    set half [expr {max($span + 0.4, 1.2)}]
+    stack 1 3 [expr {$x + $half + 0.6}] [expr {$vss_half - 0.5}] $right $top
 }
 
 # rhigh from the gate strip at (x_gate, y_gate) to a resistor at x, its body running
@@ -120,17 +151,13 @@ proc terminal {x y} {
     stack 1 2 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
 }
 
-# metal2 from a resistor terminal to its driver bus
+# a resistor terminal to its driver bus on metal5, over the vss stack
 proc branch {x y net} {
     global mirror bus
     set level [expr {$mirror * $bus($net)}]
-    rect m2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
-    stack 2 4 [expr {$x - 0.25}] [expr {$level - 0.25}] [expr {$x + 0.25}] [expr {$level + 0.25}]
-}
-
-proc rail {x top} {
-    global band
-    rect m1 [expr {$x - 0.25}] [expr {$band - 0.6}] [expr {$x + 0.25}] $top
+    stack 2 5 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
+    rect m5 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $level
+    stack 4 5 [expr {$x - 0.25}] [expr {$level - 0.25}] [expr {$x + 0.25}] [expr {$level + 0.25}]
 }
 
 proc cap {x y side} {
@@ -140,7 +167,7 @@ proc cap {x y side} {
 # rows of the arm: outp bus, crossout strap, lower and upper switch centres
 set outp_bus [list $band [expr {$band + 3}]]
 set low_strap [expr {$band + 5}]
-set finger [expr {double($size(series_w)) / $size(series_nf)}]
+set finger [expr {max(double($size(series_w)) / $size(series_nf), double($size(cross_w)) / $size(cross_nf))}]
 set ring_y [expr {$finger / 2.0 + 0.74}]
 set y_low [expr {$low_strap + $strap + 0.4 + $ring_y}]
 set y_high [expr {$y_low + 2 * ($ring_y + 0.4) + $strap}]
@@ -152,6 +179,7 @@ set ct_bottom [expr {[lindex $trim_strap 1] + 1.2}]
 set cs_bottom [expr {$band + 4.8}]
 set inp_bus [expr {max($cs_bottom + $size(cs) + 1.6, [lindex $top_strap 1] + 1.6)}]
 set top [expr {$inp_bus + 3}]
+set tie_top [expr {$top - 2.5}]
 
 # columns of the arm
 set series_span [expr {$size(series_nf) * $pitch / 2.0}]
@@ -159,9 +187,10 @@ set cross_span [expr {$size(cross_nf) * $pitch / 2.0}]
 set in_bias_x [expr {$buffer_right + 5.1 + $size(port_bias_l) / 2.0}]
 set rg1 [expr {$buffer_right + 5.6}]
 set rg2 [expr {$rg1 + 1.5}]
+set left_rail [expr {$rg1 - 0.55}]
 set series_x [expr {$rg2 + 1.4 + $series_span + 0.66}]
-set series_rail [expr {$series_x + $series_span + 0.66 + 0.85}]
-set cs_x [expr {$series_rail + 1.85 + $size(cs) / 2.0}]
+set series_rail [expr {$series_x + $series_span + 0.43 + $rail_w}]
+set cs_x [expr {$series_rail + 0.8 + $size(cs) / 2.0}]
 set trim_span [expr {$size(trim_nf) * $pitch / 2.0}]
 set leg_left [expr {$size(ct) / 2.0 + 3.05}]
 set leg_rail [expr {max($size(ct) / 2.0 + 0.6, $trim_span + 2.66) + 0.5}]
@@ -174,8 +203,8 @@ foreach name {0 1a 1b} {
 set rg3 [expr {[lindex $legs end] + $leg_rail + 1.3}]
 set rg4 [expr {$rg3 + 1.5}]
 set cross_x [expr {$rg4 + 1.4 + $cross_span + 0.66}]
-set cross_rail [expr {$cross_x + $cross_span + 0.66 + 0.85}]
-set cx_x [expr {$cross_rail + 1.85 + $size(cx) / 2.0}]
+set cross_rail [expr {$cross_x + $cross_span + 0.43 + $rail_w}]
+set cx_x [expr {$cross_rail + 0.8 + $size(cx) / 2.0}]
 set cb_x [expr {$cx_x + $size(cx) / 2.0 + $size(cb) / 2.0 + 2.7}]
 set cap_bottom [expr {$low_strap + $strap + 1.8}]
 array set crossover [list 1 $cross_x -1 [expr {$cross_x + 5.5}]]
@@ -184,15 +213,22 @@ set out_bias_x [expr {$width - 1.6 - $size(port_bias_l) / 2.0 - 0.24}]
 
 # one trim leg: cap on top, switch, bias resistor, gate resistor; the switch gate faces down
 proc trim_leg {x net} {
-    global size y_low trim_ring trim_strap trim_span ct_bottom outp_bus strap leg_rail
-    set gate [arm_switch $x $y_low $size(trim_w) $size(trim_nf) 1 5 6 [expr {$x + $leg_rail}]]
+    global size cover y_low trim_strap trim_span ct_bottom outp_bus strap leg_rail vss_half
+    set finger [expr {double($size(trim_w)) / $size(trim_nf)}]
+    set gate [arm_switch $x $y_low $size(trim_w) $size(trim_nf) $cover(trim) 1 5 6]
     lassign $trim_strap strap_low strap_high
     cap $x [expr {$ct_bottom + $size(ct) / 2.0}] $size(ct)
     rect m5 [expr {$x - 1.2}] $strap_high [expr {$x + 1.2}] [expr {$ct_bottom - 0.5}]
-    set source_bottom [expr {$y_low - $trim_ring - 0.4 - $strap}]
+    set source_bottom [expr {$y_low - $finger / 2.0 - 1.14 - $strap}]
     rect m6 [expr {$x - 1.2}] [lindex $outp_bus 1] [expr {$x + 1.2}] [expr {$source_bottom + 0.5}]
 
-    # bias from the drain strap down to the substrate tie
+    # ring ties: the right side over the foot of the bias resistor, the bottom down to vss
+    set right [expr {$x + $leg_rail + 0.5}]
+    set plate [teeth $x $y_low $trim_span $finger -1]
+    rect m1 [expr {$x - $trim_span - 0.25}] [expr {$vss_half - 0.5}] $right $plate
+    rect m1 [expr {$x + $trim_span + 0.43}] $plate $right [expr {$y_low + $finger / 2.0 + 0.33}]
+
+    # bias from the drain strap down to the ring tie
     set rx [expr {$x + $trim_span + 2.06}]
     set head [expr {$y_low + $size(trim_bias_l) + 0.48}]
     set middle [expr {($strap_low + $strap_high) / 2.0}]
@@ -200,7 +236,6 @@ proc trim_leg {x net} {
     terminal $rx $head
     rect m2 [expr {$x + 1.0}] [expr {$middle - 0.2}] [expr {$rx + 0.2}] [expr {$middle + 0.2}]
     rect m2 [expr {$rx - 0.2}] $middle [expr {$rx + 0.2}] $head
-    rail [expr {$x + $leg_rail}] [expr {$y_low + 1}]
 
     # gate resistor up the left side, its driver branch back down beside it
     set rg [expr {$x - $size(ct) / 2.0 - 1.4}]
@@ -211,14 +246,16 @@ proc trim_leg {x net} {
 
 # one half; mirror -1 draws the n half
 proc half {} {
-    global size mirror band strap outp_bus low_strap y_low y_high mid_strap top_strap top inp_bus
-    global in_bias_x rg1 rg2 series_x series_rail cs_x cs_bottom legs rg3 rg4 cross_x cross_rail
-    global cx_x cb_x cap_bottom crossover width out_bias_x series_span cross_span ct_bottom
+    global size cover mirror band strap outp_bus low_strap y_low y_high mid_strap top_strap top
+    global inp_bus in_bias_x rg1 rg2 series_x cs_x cs_bottom legs rg3 rg4 cross_x cx_x cb_x
+    global cap_bottom crossover width out_bias_x series_span cross_span ct_bottom vss_half
+    global left_rail tie_top
 
-    # series column: S1 over S2
-    set g1 [arm_switch $series_x $y_high $size(series_w) $size(series_nf) 0 6 6 $series_rail]
-    set g2 [arm_switch $series_x $y_low $size(series_w) $size(series_nf) 0 6 6 $series_rail]
-    rail $series_rail [expr {$y_high + 1}]
+    # series column: S1 over S2, their rings tied through to the left rail
+    set finger [expr {double($size(series_w)) / $size(series_nf)}]
+    set g1 [arm_switch $series_x $y_high $size(series_w) $size(series_nf) $cover(S1) 0 6 6]
+    set g2 [arm_switch $series_x $y_low $size(series_w) $size(series_nf) $cover(S2) 0 6 6]
+    column_ties $series_x $series_span $finger $y_low $y_high $left_rail
     branch $rg1 [gate_res [expr {$series_x - $series_span}] $g1 $rg1 $size(gate_l) -1] en_b_d
     branch $rg2 [gate_res [expr {$series_x - $series_span}] $g2 $rg2 $size(gate_l) -1] en_a_d
     lassign $mid_strap strap_low strap_high
@@ -234,20 +271,25 @@ proc half {} {
     rect via5 [expr {$cs_x - $plate + 0.35}] [expr {[lindex $outp_bus 0] + 0.4}] \
         [expr {$cs_x + $plate - 0.35}] [expr {[lindex $outp_bus 1] - 0.4}]
 
-    # trim legs, their top plates bridged to the series cap on metal6
+    # trim legs, their top plates bridged to the series cap on metal6; the first bridge
+    # abuts the series cap's plate and reaches 1.7 um down it, as a small cap's plate
+    # may end below the trim caps' middle
+    set reach [expr {max(0.9, $size(ct) / 2.0 - 0.7)}]
+    set middle [expr {$ct_bottom + $size(ct) / 2.0}]
     set previous [expr {$cs_x + $size(cs) / 2.0 - 0.2}]
+    set low [expr {min($middle - $reach, $cs_bottom + $size(cs) - 1.9)}]
     foreach {name x} $legs {
         trim_leg $x [expr {$name eq "0" ? "trim0_d" : "trim1_d"}]
-        set reach [expr {max(0.9, $size(ct) / 2.0 - 0.7)}]
-        rect m6 [expr {$previous - 0.5}] [expr {$ct_bottom + $size(ct) / 2.0 - $reach}] \
-            [expr {$x - $size(ct) / 2.0 + 0.7}] [expr {$ct_bottom + $size(ct) / 2.0 + $reach}]
-        set previous [expr {$x + $size(ct) / 2.0 - 0.2}]
+        rect m6 $previous $low [expr {$x - $size(ct) / 2.0 + 0.7}] [expr {$middle + $reach}]
+        set previous [expr {$x + $size(ct) / 2.0 - 0.7}]
+        set low [expr {$middle - $reach}]
     }
 
     # cross column: S3 over S4, crossout strap under the cross cap
-    set g3 [arm_switch $cross_x $y_high $size(cross_w) $size(cross_nf) 0 6 6 $cross_rail]
-    set g4 [arm_switch $cross_x $y_low $size(cross_w) $size(cross_nf) 0 6 6 $cross_rail]
-    rail $cross_rail [expr {$y_high + 1}]
+    set finger [expr {double($size(cross_w)) / $size(cross_nf)}]
+    set g3 [arm_switch $cross_x $y_high $size(cross_w) $size(cross_nf) $cover(cross) 0 6 6]
+    set g4 [arm_switch $cross_x $y_low $size(cross_w) $size(cross_nf) $cover(cross) 0 6 6]
+    column_ties $cross_x $cross_span $finger $y_low $y_high [expr {$cross_x - $cross_span - 0.25}]
     branch $rg3 [gate_res [expr {$cross_x - $cross_span}] $g3 $rg3 $size(gate_l) -1] en_a_d
     branch $rg4 [gate_res [expr {$cross_x - $cross_span}] $g4 $rg4 $size(gate_l) -1] en_b_d
     rect m6 [expr {$cross_x - 3}] [expr {[lindex $top_strap 1] - 0.5}] [expr {$cross_x + 3}] [expr {$top - 0.4}]
@@ -256,18 +298,22 @@ proc half {} {
     set cx_plate [expr {$size(cx) / 2.0 + 0.6}]
     rect m6 [expr {$cross_x - 2}] $low_strap [expr {$cx_x + $cx_plate}] [expr {$low_strap + $strap}]
 
-    # cross and base caps hang from the mx strap
-    cap $cx_x [expr {$cap_bottom + $size(cx) / 2.0}] $size(cx)
-    rect m6 [expr {$cx_x - $size(cx) / 2.0 + 0.2}] [expr {$cap_bottom + $size(cx) - 1}] \
-        [expr {$cx_x + $size(cx) / 2.0 - 0.2}] $strap_low
-    rect m5 [expr {$cx_x - $cx_plate}] $low_strap [expr {$cx_x + $cx_plate}] [expr {$cap_bottom - 0.5}]
+    # cross and base caps hang from the mx strap. A cap whose top would end less than
+    # 0.6 um under the strap (MIM.e) is raised to reach 0.3 um into it instead.
+    foreach name {cx cb} x [list $cx_x $cb_x] {
+        set bottom($name) $cap_bottom
+        if {$cap_bottom + $size($name) > $strap_low - 0.7} {
+            set bottom($name) [expr {max($cap_bottom, $strap_low + 0.3 - $size($name))}]
+        }
+        cap $x [expr {$bottom($name) + $size($name) / 2.0}] $size($name)
+        set riser [expr {max($size($name) / 2.0 - 0.2, 0.82)}]
+        rect m6 [expr {$x - $riser}] [expr {$bottom($name) + $size($name) - 1}] [expr {$x + $riser}] $strap_low
+    }
+    rect m5 [expr {$cx_x - $cx_plate}] $low_strap [expr {$cx_x + $cx_plate}] [expr {$bottom(cx) - 0.5}]
     rect via5 [expr {$cx_x - $cx_plate + 0.35}] [expr {$low_strap + 0.35}] [expr {$cx_x + $cx_plate - 0.35}] [expr {$low_strap + $strap - 0.35}]
-    cap $cb_x [expr {$cap_bottom + $size(cb) / 2.0}] $size(cb)
-    rect m6 [expr {$cb_x - $size(cb) / 2.0 + 0.2}] [expr {$cap_bottom + $size(cb) - 1}] \
-        [expr {$cb_x + $size(cb) / 2.0 - 0.2}] $strap_low
-    rect m5 [expr {$cb_x - 1}] [expr {$low_strap + 0.4}] [expr {$cb_x + 1}] [expr {$cap_bottom - 0.5}]
+    rect m5 [expr {$cb_x - 1}] [expr {$low_strap + 0.4}] [expr {$cb_x + 1}] [expr {$bottom(cb) - 0.5}]
     stack 1 5 [expr {$cb_x - 1}] [expr {$low_strap + 0.4}] [expr {$cb_x + 1}] [expr {$low_strap + 2.2}]
-    rail $cb_x [expr {$low_strap + 1}]
+    rect m1 [expr {$cb_x - 1}] [expr {$vss_half - 0.5}] [expr {$cb_x + 1}] [expr {$low_strap + 2.2}]
 
     # the cross arm leaves on metal7 for the other half's out bus
     set x $crossover($mirror)
@@ -275,19 +321,17 @@ proc half {} {
     rect via6 [expr {$x - 1.1}] [expr {$low_strap + 0.1}] [expr {$x + 1.1}] [expr {$low_strap + $strap - 0.1}]
     rect via6 [expr {$x - 1.1}] [expr {-[lindex $outp_bus 1] + 0.4}] [expr {$x + 1.1}] [expr {-[lindex $outp_bus 0] - 0.4}]
 
-    # in bus, out bus, vss bus
+    # in bus, out bus
     rect m7 0 $inp_bus [expr {$cross_x + 3}] $top
     rect m6 [expr {$series_x - 3}] [lindex $outp_bus 0] $width [lindex $outp_bus 1]
-    rect m1 6.2 [expr {$band - 0.6}] $width [expr {$band + 0.2}]
 
-    # port bias: rppd under the in bus and beside the out bus
+    # port bias: rppd under the in bus, and beside the out bus over the vss stack
     device rppd $in_bias_x [expr {$top - 1.5}] 90 w $size(res_w) l $size(port_bias_l) bar 0 guard 0 vias 0
     set end [expr {$size(port_bias_l) / 2.0 + 0.24}]
-    rail [expr {$in_bias_x - $end}] [expr {$top - 1.5}]
+    rect m1 [expr {$in_bias_x - $end - 0.25}] [expr {$tie_top - 0.5}] [expr {$in_bias_x - $end + 0.25}] [expr {$top - 1.5}]
     stack 1 7 [expr {$in_bias_x + $end - 1.2}] [expr {$inp_bus + 0.3}] [expr {$in_bias_x + $end + 1.2}] [expr {$top - 0.3}]
     set y [expr {$band - 1.25}]
     device rppd $out_bias_x $y 90 w $size(res_w) l $size(port_bias_l) bar 0 guard 0 vias 0
-    rect m1 [expr {$out_bias_x - $end - 0.2}] $y [expr {$out_bias_x - $end + 0.2}] [expr {$band - 0.4}]
     set x [expr {$out_bias_x + $end}]
     terminal $x $y
     rect m2 [expr {$x - 0.3}] $y [expr {$x + 0.3}] [expr {$band + 1.0}]
@@ -367,8 +411,15 @@ if {[catch {
         half
     }
     set mirror 1
-    rect m1 [expr {$width - 1}] [expr {-$band - 0.2}] [expr {$width - 0.4}] [expr {$band + 0.2}]
-    pin vss m1 [expr {$width - 1}] -1 [expr {$width - 0.4}] 1
+
+    # vss: a Metal1-3 stack along the axis and a rail beside the buffers, with a pin on
+    # Metal3 at each edge
+    stack 1 3 6.2 [expr {-$vss_half}] [expr {$width - 2.5}] $vss_half
+    stack 1 3 6.2 [expr {-$tie_top}] $left_rail $tie_top
+    stack 1 3 [expr {$width - 2.6}] -2 $width 2
+    rect m3 0 [expr {-$vss_half}] 6.3 $vss_half
+    pin vss m3 0 -2 1 2
+    pin vss m3 [expr {$width - 1}] -2 $width 2
 
     # Magic's hierarchical GDS output grows ThickGateOx and nBuLay over the buffer taps,
     # which sit in the top cell beside the generated transistors, so it is turned off
