@@ -25,18 +25,6 @@ def label_of(temp):
     return "t" + f"{temp:g}".replace("-", "m").replace(".", "p")
 
 
-# The gate time constant is set to zero because the procedure reads settled values only, which the model holds
-# exactly either way, and each Icarus run is then about ten times shorter.
-def compile_bench(folder):
-    program = folder / "model_tb.vvp"
-    done = model_bench.tool(["iverilog", "-g2012", "-I", str(common.ROOT / "benches"), "-Pmodel_tb.GATE_TAU_NS=0",
-                             "-o", str(program), *map(str, model_bench.SOURCES)], folder)
-    (folder / "iverilog.log").write_text(done.stdout + done.stderr)
-    if done.returncode or not program.exists():
-        raise common.BenchError(f"iverilog failed (exit {done.returncode}); see {folder / 'iverilog.log'}")
-    return program
-
-
 def spice_sources():
     return {path.name: path.read_bytes() for path in sorted((common.ROOT / "spice").iterdir()) if path.is_file()}
 
@@ -58,7 +46,9 @@ def main():
         tables.make(where, folder, label_of(temp), temp, VOLTS, model_bench.GRID)
     if spice_sources() != sources:
         raise common.BenchError("spice/ changed while the tables were made; run again on one design")
-    program = compile_bench(folder)
+    # the procedure reads settled values only, which the model holds exactly with no gate time constant, and
+    # each Icarus run is then about ten times shorter
+    program = model_bench.compile_bench(folder, ["-Pmodel_tb.GATE_TAU_NS=0"])
     held = model_bench.run_bench(folder, program, label_of(PRODUCTION_C))["codes"]
 
     figures = {f"held_code_{cell.removeprefix('lattice')}": code for cell, code in zip(tables.CELLS, held)}

@@ -27,10 +27,10 @@ def tool(arguments, folder):
         raise common.BenchError(f"cannot run {arguments[0]}: {error}") from error
 
 
-def compile_bench(folder):
+def compile_bench(folder, parameters=()):
     program = folder / "model_tb.vvp"
-    done = tool(["iverilog", "-g2012", "-I", str(common.ROOT / "benches"), "-o", str(program), *map(str, SOURCES)],
-                folder)
+    done = tool(["iverilog", "-g2012", "-I", str(common.ROOT / "benches"), *parameters, "-o", str(program),
+                 *map(str, SOURCES)], folder)
     (folder / "iverilog.log").write_text(done.stdout + done.stderr)
     if done.returncode or not program.exists():
         raise common.BenchError(f"iverilog failed (exit {done.returncode}); see {folder / 'iverilog.log'}")

@@ -1,10 +1,13 @@
-"""Prints the C_s of each lattice cell that puts its typical step on trim code 2, from the cascade at 10 GHz, tt.
+"""Prints the C_s of each lattice cell that puts its typical step on trim code 2, from the cascade at 10 GHz, tt,
+and with the argument `spread` each bit's steps at every corner's own conditions, for the trim unit and range.
+Both keep their record in design/sweeps/ (centre.json, spread.json).
 
 The cascade is spice/riblattice_rf.spice on the spiral model, with lattice45 extracted (`signoff extract
 signoff/lattice45.toml lattice45`) and the other cells from the committed schematics (`make netlists`), as
 signoff simulates it. C_s is changed only in copies in a temporary folder. Run from the repository root.
 """
 
+import json
 import pathlib
 import re
 import subprocess
@@ -18,10 +21,14 @@ import cellsim
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 NETLISTS = ROOT / "build/xschem"
 EXTRACTED = ROOT / "build/extracted"
+RECORDS = ROOT / "design/sweeps"
 DRAWN = ("lattice45",)
 RF = ROOT / "spice/riblattice_rf.spice"
 CELLS = ("lattice45", "lattice90", "lattice180")
 TARGET = {"lattice45": 45.0, "lattice90": 90.0, "lattice180": 180.0}
+# lattice45 drifts -0.57 to +0.54 deg about tt over the corners against a range of +2 to -1 units about code 2,
+# so its code 2 sits 0.3 deg low at tt to leave half a unit at both ends; it stays the typical optimum
+OFFSET = {"lattice45": -0.30}
 NUDGE = 1.01
 PASSES = 3
 CLOSE_DEG = 0.01
@@ -117,8 +124,9 @@ def read_netlists():
     return netlists
 
 
-def cascade_steps(netlists):
-    """{cell: [step at code 0..3]} in degrees at 10 GHz, tt, 1.2 V, each from word 0 at code 2."""
+def cascade_steps(netlists, corner="tt"):
+    """{cell: [step at code 0..3]} in degrees at 10 GHz at a corner's own temperature and supply, each bit from
+    word 0 at the same codes."""
     runs = [("w0", 0, (2, 2, 2))] + [(f"b{bit}c{code}", 1 << bit, tuple(code if k == bit else 2 for k in range(3)))
                                       for bit in range(3) for code in range(4)]
     pins = ("ea0", "ea1", "ea2", "eb0", "eb1", "eb2", "t0", "t1", "t2", "t3", "t4", "t5")
@@ -127,7 +135,7 @@ def cascade_steps(netlists):
         (folder / ".spiceinit").write_text(cellsim.SPICEINIT)
         for cell, text in netlists.items():
             (folder / f"{cell}.spice").write_text(text + "\n")
-        lines = ["* trim centring", cellsim.header("tt", models="spiral.lib"),
+        lines = ["* trim centring", cellsim.header(corner, models="spiral.lib"),
                  *[f".include {folder / cell}.spice" for cell in netlists],
                  f".include {RF}",
                  *[f"vp{n} p{n} 0 dc 0 ac 1 portnum {n} z0 50" for n in range(1, 5)],
@@ -177,7 +185,7 @@ def main():
         nudged = cascade_steps(dict(netlists, **{cell: with_cs(built[cell], trial[cell] * NUDGE) for cell in CELLS}))
         errors = {}
         for cell in CELLS:
-            errors[cell] = wrapped(steps[cell][2] - TARGET[cell])
+            errors[cell] = wrapped(steps[cell][2] - TARGET[cell] - OFFSET.get(cell, 0.0))
             per_farad = wrapped(nudged[cell][2] - steps[cell][2]) / ((NUDGE - 1) * trial[cell])
             codes = " ".join(f"{value:7.2f}" for value in steps[cell])
             print(f"pass {attempt}  {cell:<10} C_s {trial[cell] * 1e15:7.2f} fF  steps at codes 0-3 {codes} deg  "
@@ -188,15 +196,37 @@ def main():
 
     final = cascade_steps(dict(built, **{cell: with_cs(built[cell], trial[cell]) for cell in CELLS}))
     print()
-    print("drawn C_s of each half that puts the typical step on code 2 (cascade at 10 GHz, tt, 1.2 V)")
+    print("drawn C_s of each half that puts the typical step at code 2 on its centre (cascade at 10 GHz, tt, 1.2 V)")
     print(f"{'cell':<11} {'now fF':>8} {'now cap_cmim':>14} {'step deg':>9} {'code 2 fF':>10} {'cap_cmim':>14} {'step deg':>9}")
     for cell in CELLS:
         print(f"{cell:<11} {drawn[cell] * 1e15:8.2f} {side(built[cell]):>14} {first[cell][2]:9.3f} "
               f"{trial[cell] * 1e15:10.2f} {side(with_cs(built[cell], trial[cell])):>14} {final[cell][2]:9.3f}")
+    keep("centre", {cell: {"drawn_f": drawn[cell], "steps_deg": first[cell], "centred_f": trial[cell],
+                           "centred_steps_deg": final[cell]} for cell in CELLS})
+
+
+def keep(name, record):
+    RECORDS.mkdir(exist_ok=True)
+    (RECORDS / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
+
+
+def spread():
+    """Each bit's steps at codes 0-3 on the cascade at every corner's own conditions, for the trim unit and range."""
+    netlists = read_netlists()
+    found = {corner: cascade_steps(netlists, corner) for corner in cellsim.CORNERS}
+    print("steps at codes 0-3 on the cascade at each corner's own temperature and supply, 10 GHz")
+    for cell in CELLS:
+        for corner, steps in found.items():
+            print(f"{cell:<11} {corner:<10} " + " ".join(f"{value:8.3f}" for value in steps[cell]))
+        centres = [steps[cell][2] for steps in found.values()]
+        unit = np.mean([-np.polyfit(range(4), steps[cell], 1)[0] for steps in found.values()])
+        print(f"{cell:<11} code-2 spread {min(centres) - TARGET[cell]:+.3f} to {max(centres) - TARGET[cell]:+.3f} deg, "
+              f"unit {unit:.3f} deg a code")
+    keep("spread", {corner: steps for corner, steps in found.items()})
 
 
 if __name__ == "__main__":
     try:
-        main()
+        spread() if sys.argv[1:] == ["spread"] else main()
     except (RuntimeError, ValueError) as error:
         sys.exit(f"center_trim: {error}")

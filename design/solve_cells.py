@@ -46,9 +46,12 @@ CAPS = {"cs": (("msp", "outp"), ("msn", "outn")), "cx": (("mxp", "outn"), ("mxn"
 ARMS = {"ls": (("llsp", "lbip", "lbsp"), ("inp", "msp")), "lx": (("llxp", "lbip", "lbxp"), ("inp", "mxp"))}
 
 RESONANCE_HZ = 17.0e9
-LEAST_CAP_F = 3e-15
+# a 2 um cap_cmim, the least that the layout script draws clean
+LEAST_CAP_F = 6.3e-15
 LEAST_SPIRAL_H = 34e-12
-COFF_PER_UM = 0.186e-15
+# off switch across an arm with its gate floating behind its rhigh, and the gate net's own wiring, from the
+# arm resonance bench on the extracted lattice45
+COFF_PER_UM = 0.36e-15
 SPIRAL = re.compile(r"^(x\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+spiral\s+(.*)$", re.IGNORECASE | re.MULTILINE)
 INDUCTOR = re.compile(r"^(l\w+)\s+\w+\s+\w+\s+(\S+)$", re.IGNORECASE | re.MULTILINE)
 
@@ -134,7 +137,7 @@ def shape_for(role, henries):
     least = spiral.values(1, spiral.W_MIN, spiral.S_MIN, spiral.d_min(1, spiral.W_MIN, spiral.S_MIN))
     if henries <= least["l"]:
         return {key: least[key] for key in ("n", "w", "s", "d")}
-    found = spiral.choose(henries, across_weight=3.0 if role in ARMS else 1.0)
+    found = spiral.choose(henries, spacings=(2.1, 3.0, 5.0, 8.0, 12.0), across_weight=3.0 if role in ARMS else 1.0)
     return {key: found[key] for key in ("n", "w", "s", "d")}
 
 

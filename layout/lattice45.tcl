@@ -1,12 +1,12 @@
 # device sizes (um)
 array set size {
     series_w 150   series_nf 30
-    cross_w 30     cross_nf 6
+    cross_w 20     cross_nf 4
     trim_w 14      trim_nf 3
-    cs 21.42
-    cx 2.495
-    cb 3.65
-    ct 6.4
+    cs 27.60
+    cx 2.0
+    cb 2.0
+    ct 9.6
     res_w 0.5
     gate_l 0.8
     trim_gate_l 20

@@ -1,15 +1,16 @@
 * cell180: lattice180 with its four arm spirals, its own port line at each port, and the inductance of its core
-* buses and spiral leads at 1 nH/mm of drawn length
+* buses and spiral leads at 1 nH/mm of drawn length; spirals are the kit's inductor2 on spice/spiral.lib, their
+* arms, lines and C_s solved by design/solve_cells.py and design/center_trim.py on the schematic
 
 .subckt cell180 inp inn outp outn en_a en_b trim0 trim1 vdd_drv vss
 
-* port lines, 50^2 x C_p of the cell's port nodes
+* port lines: in 0.190 nH, one turn, 68 um outer; out 0.098 nH, one turn, 41 um outer
 xlcip inp ip vss spiral n=1 w=2 s=2.1 d=63.55
 xlcin inn in vss spiral n=1 w=2 s=2.1 d=63.55
 xlcop op outp vss spiral n=1 w=2 s=2.1 d=36.62
 xlcon on outn vss spiral n=1 w=2 s=2.1 d=36.62
 
-* arms
+* L_s and L_x alike, 1.43 nH, 3 turns, 108 um outer
 xlsp ip lsp vss spiral n=3 w=2 s=5 d=75.56
 xlsn in lsn vss spiral n=3 w=2 s=5 d=75.56
 xlxp ip lxp vss spiral n=3 w=2 s=5 d=75.56

@@ -152,7 +152,8 @@ def test_bench_refuses_tables_made_across_an_edit(tmp_path, monkeypatch):
             monkeypatch.setattr(bench, "spice_sources", lambda: {"cell45.spice": b"edited"})
 
     monkeypatch.setattr(bench.tables, "make", make)
-    monkeypatch.setattr(bench, "compile_bench", lambda folder: pytest.fail("the run went on after the edit"))
+    monkeypatch.setattr(bench.model_bench, "compile_bench",
+                        lambda folder, parameters=(): pytest.fail("the run went on after the edit"))
     with pytest.raises(bench.common.BenchError, match="spice/ changed"):
         bench.main()
     assert len(made) == 8

@@ -40,7 +40,7 @@ N 740 0 830 0 {lab=vss}
 C {lab_pin.sym} 830 0 0 1 {name=p22 sig_type=std_logic lab=vss}
 T {shorts C_s in state A; Ron in series with
 L_s} 660 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=S3p model=sg13_lv_nmos w=30u l=0.13u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=S3p model=sg13_lv_nmos w=20u l=0.13u ng=4 m=1 spiceprefix=X}
 N 1160 -30 1160 -60 {lab=inp}
 C {lab_pin.sym} 1160 -60 0 1 {name=p23 sig_type=std_logic lab=inp}
 N 1120 0 1090 0 {lab=g3p}
@@ -51,7 +51,7 @@ N 1160 0 1250 0 {lab=vss}
 C {lab_pin.sym} 1250 0 0 1 {name=p26 sig_type=std_logic lab=vss}
 T {shorts L_x in state A; Ron small against the
 C_x reactance} 1080 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=S4p model=sg13_lv_nmos w=30u l=0.13u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=S4p model=sg13_lv_nmos w=20u l=0.13u ng=4 m=1 spiceprefix=X}
 N 1580 -30 1580 -60 {lab=mxp}
 C {lab_pin.sym} 1580 -60 0 1 {name=p27 sig_type=std_logic lab=mxp}
 N 1540 0 1510 0 {lab=g4p}
@@ -62,7 +62,7 @@ N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=21.42e-6 l=21.42e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=27.60e-6 l=27.60e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
@@ -70,14 +70,14 @@ C {lab_pin.sym} 1980 60 0 0 {name=p32 sig_type=std_logic lab=outp}
 T {C_s less the Coff of S2, the two units of
 code 2 and the drawn msp-outp coupling;
 typical optimum at trim code 2} 1920 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=2.495e-6 l=2.495e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 N 2400 -30 2400 -60 {lab=mxp}
 C {lab_pin.sym} 2400 -60 0 0 {name=p33 sig_type=std_logic lab=mxp}
 N 2400 30 2400 60 {lab=outn}
 C {lab_pin.sym} 2400 60 0 0 {name=p34 sig_type=std_logic lab=outn}
 T {C_x less the Coff of S4 and the drawn
 mxp-outn coupling} 2340 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=CBp model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=CBp model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 N 300 310 300 280 {lab=mxp}
 C {lab_pin.sym} 300 280 0 0 {name=p35 sig_type=std_logic lab=mxp}
 N 300 370 300 400 {lab=vss}
@@ -107,7 +107,7 @@ N 1160 680 1250 680 {lab=vss}
 C {lab_pin.sym} 1250 680 0 1 {name=p60 sig_type=std_logic lab=vss}
 T {shorts C_s in state A; Ron in series with
 L_s} 1080 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 680 0 0 {name=S3n model=sg13_lv_nmos w=30u l=0.13u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 680 0 0 {name=S3n model=sg13_lv_nmos w=20u l=0.13u ng=4 m=1 spiceprefix=X}
 N 1580 650 1580 620 {lab=inn}
 C {lab_pin.sym} 1580 620 0 1 {name=p61 sig_type=std_logic lab=inn}
 N 1540 680 1510 680 {lab=g3n}
@@ -118,7 +118,7 @@ N 1580 680 1670 680 {lab=vss}
 C {lab_pin.sym} 1670 680 0 1 {name=p64 sig_type=std_logic lab=vss}
 T {shorts L_x in state A; Ron small against the
 C_x reactance} 1500 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 680 0 0 {name=S4n model=sg13_lv_nmos w=30u l=0.13u ng=6 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 680 0 0 {name=S4n model=sg13_lv_nmos w=20u l=0.13u ng=4 m=1 spiceprefix=X}
 N 2000 650 2000 620 {lab=mxn}
 C {lab_pin.sym} 2000 620 0 1 {name=p65 sig_type=std_logic lab=mxn}
 N 1960 680 1930 680 {lab=g4n}
@@ -129,7 +129,7 @@ N 2000 680 2090 680 {lab=vss}
 C {lab_pin.sym} 2090 680 0 1 {name=p68 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=21.42e-6 l=21.42e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=27.60e-6 l=27.60e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=msn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=msn}
 N 2400 710 2400 740 {lab=outn}
@@ -137,14 +137,14 @@ C {lab_pin.sym} 2400 740 0 0 {name=p70 sig_type=std_logic lab=outn}
 T {C_s less the Coff of S2, the two units of
 code 2 and the drawn msp-outp coupling;
 typical optimum at trim code 2} 2340 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=2.495e-6 l=2.495e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 N 300 990 300 960 {lab=mxn}
 C {lab_pin.sym} 300 960 0 0 {name=p71 sig_type=std_logic lab=mxn}
 N 300 1050 300 1080 {lab=outp}
 C {lab_pin.sym} 300 1080 0 0 {name=p72 sig_type=std_logic lab=outp}
 T {C_x less the Coff of S4 and the drawn
 mxp-outn coupling} 240 1110 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 720 1020 0 0 {name=CBn model=cap_cmim w=3.65e-6 l=3.65e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 1020 0 0 {name=CBn model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
 N 720 990 720 960 {lab=mxn}
 C {lab_pin.sym} 720 960 0 0 {name=p73 sig_type=std_logic lab=mxn}
 N 720 1050 720 1080 {lab=vss}
@@ -384,7 +384,7 @@ C {lab_pin.sym} 300 3340 0 0 {name=p191 sig_type=std_logic lab=outn}
 N 300 3430 300 3460 {lab=vss}
 C {lab_pin.sym} 300 3460 0 0 {name=p192 sig_type=std_logic lab=vss}
 T {DC path to vss, >= 10 kohm} 240 3490 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=9.600e-6 l=9.600e-6 m=1 spiceprefix=X}
 N 300 3710 300 3680 {lab=msp}
 C {lab_pin.sym} 300 3680 0 0 {name=p901 sig_type=std_logic lab=msp}
 N 300 3770 300 3800 {lab=t0p}
@@ -416,7 +416,7 @@ N 1560 3770 1560 3800 {lab=gt0p}
 C {lab_pin.sym} 1560 3800 0 0 {name=p910 sig_type=std_logic lab=gt0p}
 T {floats the trim gate at RF, so its channel
 capacitance does not load the port node} 1500 3830 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=9.600e-6 l=9.600e-6 m=1 spiceprefix=X}
 N 300 4050 300 4020 {lab=msp}
 C {lab_pin.sym} 300 4020 0 0 {name=p911 sig_type=std_logic lab=msp}
 N 300 4110 300 4140 {lab=t1ap}
@@ -448,7 +448,7 @@ N 1560 4110 1560 4140 {lab=gt1ap}
 C {lab_pin.sym} 1560 4140 0 0 {name=p920 sig_type=std_logic lab=gt1ap}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4170 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=9.600e-6 l=9.600e-6 m=1 spiceprefix=X}
 N 300 4390 300 4360 {lab=msp}
 C {lab_pin.sym} 300 4360 0 0 {name=p921 sig_type=std_logic lab=msp}
 N 300 4450 300 4480 {lab=t1bp}
@@ -480,7 +480,7 @@ N 1560 4450 1560 4480 {lab=gt1bp}
 C {lab_pin.sym} 1560 4480 0 0 {name=p930 sig_type=std_logic lab=gt1bp}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4510 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=9.600e-6 l=9.600e-6 m=1 spiceprefix=X}
 N 300 4730 300 4700 {lab=msn}
 C {lab_pin.sym} 300 4700 0 0 {name=p931 sig_type=std_logic lab=msn}
 N 300 4790 300 4820 {lab=t0n}
@@ -512,7 +512,7 @@ N 1560 4790 1560 4820 {lab=gt0n}
 C {lab_pin.sym} 1560 4820 0 0 {name=p940 sig_type=std_logic lab=gt0n}
 T {floats the trim gate at RF, so its channel
 capacitance does not load the port node} 1500 4850 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=9.600e-6 l=9.600e-6 m=1 spiceprefix=X}
 N 300 5070 300 5040 {lab=msn}
 C {lab_pin.sym} 300 5040 0 0 {name=p941 sig_type=std_logic lab=msn}
 N 300 5130 300 5160 {lab=t1an}
@@ -544,7 +544,7 @@ N 1560 5130 1560 5160 {lab=gt1an}
 C {lab_pin.sym} 1560 5160 0 0 {name=p950 sig_type=std_logic lab=gt1an}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 5190 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=6.400e-6 l=6.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=9.600e-6 l=9.600e-6 m=1 spiceprefix=X}
 N 300 5410 300 5380 {lab=msn}
 C {lab_pin.sym} 300 5380 0 0 {name=p951 sig_type=std_logic lab=msn}
 N 300 5470 300 5500 {lab=t1bn}
