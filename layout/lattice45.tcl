@@ -1,7 +1,7 @@
 # device sizes (um)
 array set size {
     series_w 150   series_nf 30
-    cross_w 20     cross_nf 4
+    cross_w 20     cross_nf 16
     trim_w 14      trim_nf 3
     cs 27.60
     cx 2.0
@@ -18,8 +18,10 @@ array set size {
 
 # share of each finger under its drain or source vias (%). At 55 the Metal1 of each S1
 # finger carries 0.33 mA at S1's 11.4 mA, under the kit's 0.36 mA. A higher share adds
-# drain-source capacitance, so S2 (9.8 mA) keeps 50, and S3 (across L_x) cannot take it.
-array set cover {S1 55 S2 50 cross 50 trim 50}
+# drain-source capacitance, so S2 (9.8 mA) keeps 50. The 1.25 um cross fingers need 60
+# for two Via1 cuts a stripe: at S3's 4.5 mA a stripe carries 0.56 mA, 0.28 mA a cut, all
+# of it in its 0.2 um Metal2 column up to the plate, under the kit's 0.6 mA.
+array set cover {S1 55 S2 50 cross 60 trim 50}
 
 # driver buses (metal4, centre heights) and the buffer row of each control pin
 array set bus {en_a_d 1.5 en_b_d 0.5 trim0_d -0.5 trim1_d -1.5}
@@ -86,16 +88,20 @@ proc device {type x y orient args} {
 
 # switch: drains strapped above, sources below, each through a Metal2 plate that starts
 # just past the other terminal's via columns; the upper or lower gate strip is led out to
-# the left over the ring side that has no contacts; returns the strip height
-proc arm_switch {x y w nf cover gate_below top_drain top_source} {
+# the left over the ring side that has no contacts; returns the strip height. The straps
+# sit at the rows of a switch with fingers row wide, so a narrower switch reaches them
+# through longer plates.
+proc arm_switch {x y w nf cover gate_below top_drain top_source row} {
     global pitch strap
     set finger [expr {double($w) / $nf}]
     device sg13_lv_nmos $x $y 0 w $finger l 0.13 nf $nf guard 1 glc 0 full_metal 0 \
         topc 1 botc 1 conn_gates 1 viagate 0 viadrn -$cover viasrc +$cover
     set span [expr {$nf * $pitch / 2.0}]
-    set inner [expr {$finger / 2.0 + 1.14}]
+    set inner [expr {max($finger, $row) / 2.0 + 1.14}]
     set outer [expr {$inner + $strap}]
-    set reach [expr {0.4 + ($cover / 100.0 - 0.5) * $finger}]
+    # on short fingers the plates stop where the generator's via columns end, 0.13 um
+    # inside the finger, as a gap there is a Metal2 notch under 0.21 um (M2.b)
+    set reach [expr {min(0.4 + ($cover / 100.0 - 0.5) * $finger, $finger / 2.0 - 0.13)}]
     rect m2 [expr {$x - $span - 0.1}] [expr {$y + $reach}] [expr {$x + $span + 0.1}] [expr {$y + $inner}]
     rect m2 [expr {$x - $span - 0.1}] [expr {$y - $inner}] [expr {$x + $span + 0.1}] [expr {$y - $reach}]
     set half [expr {max($span + 0.4, 1.2)}]
@@ -167,8 +173,8 @@ proc cap {x y side} {
 # rows of the arm: outp bus, crossout strap, lower and upper switch centres
 set outp_bus [list $band [expr {$band + 3}]]
 set low_strap [expr {$band + 5}]
-set finger [expr {max(double($size(series_w)) / $size(series_nf), double($size(cross_w)) / $size(cross_nf))}]
-set ring_y [expr {$finger / 2.0 + 0.74}]
+set row_finger [expr {max(double($size(series_w)) / $size(series_nf), double($size(cross_w)) / $size(cross_nf))}]
+set ring_y [expr {$row_finger / 2.0 + 0.74}]
 set y_low [expr {$low_strap + $strap + 0.4 + $ring_y}]
 set y_high [expr {$y_low + 2 * ($ring_y + 0.4) + $strap}]
 set mid_strap [list [expr {$y_low + $ring_y + 0.4}] [expr {$y_low + $ring_y + 0.4 + $strap}]]
@@ -215,7 +221,7 @@ set out_bias_x [expr {$width - 1.6 - $size(port_bias_l) / 2.0 - 0.24}]
 proc trim_leg {x net} {
     global size cover y_low trim_strap trim_span ct_bottom outp_bus strap leg_rail vss_half
     set finger [expr {double($size(trim_w)) / $size(trim_nf)}]
-    set gate [arm_switch $x $y_low $size(trim_w) $size(trim_nf) $cover(trim) 1 5 6]
+    set gate [arm_switch $x $y_low $size(trim_w) $size(trim_nf) $cover(trim) 1 5 6 $finger]
     lassign $trim_strap strap_low strap_high
     cap $x [expr {$ct_bottom + $size(ct) / 2.0}] $size(ct)
     rect m5 [expr {$x - 1.2}] $strap_high [expr {$x + 1.2}] [expr {$ct_bottom - 0.5}]
@@ -249,12 +255,12 @@ proc half {} {
     global size cover mirror band strap outp_bus low_strap y_low y_high mid_strap top_strap top
     global inp_bus in_bias_x rg1 rg2 series_x cs_x cs_bottom legs rg3 rg4 cross_x cx_x cb_x
     global cap_bottom crossover width out_bias_x series_span cross_span ct_bottom vss_half
-    global left_rail tie_top
+    global left_rail tie_top row_finger
 
     # series column: S1 over S2, their rings tied through to the left rail
     set finger [expr {double($size(series_w)) / $size(series_nf)}]
-    set g1 [arm_switch $series_x $y_high $size(series_w) $size(series_nf) $cover(S1) 0 6 6]
-    set g2 [arm_switch $series_x $y_low $size(series_w) $size(series_nf) $cover(S2) 0 6 6]
+    set g1 [arm_switch $series_x $y_high $size(series_w) $size(series_nf) $cover(S1) 0 6 6 $row_finger]
+    set g2 [arm_switch $series_x $y_low $size(series_w) $size(series_nf) $cover(S2) 0 6 6 $row_finger]
     column_ties $series_x $series_span $finger $y_low $y_high $left_rail
     branch $rg1 [gate_res [expr {$series_x - $series_span}] $g1 $rg1 $size(gate_l) -1] en_b_d
     branch $rg2 [gate_res [expr {$series_x - $series_span}] $g2 $rg2 $size(gate_l) -1] en_a_d
@@ -287,8 +293,8 @@ proc half {} {
 
     # cross column: S3 over S4, crossout strap under the cross cap
     set finger [expr {double($size(cross_w)) / $size(cross_nf)}]
-    set g3 [arm_switch $cross_x $y_high $size(cross_w) $size(cross_nf) $cover(cross) 0 6 6]
-    set g4 [arm_switch $cross_x $y_low $size(cross_w) $size(cross_nf) $cover(cross) 0 6 6]
+    set g3 [arm_switch $cross_x $y_high $size(cross_w) $size(cross_nf) $cover(cross) 0 6 6 $row_finger]
+    set g4 [arm_switch $cross_x $y_low $size(cross_w) $size(cross_nf) $cover(cross) 0 6 6 $row_finger]
     column_ties $cross_x $cross_span $finger $y_low $y_high [expr {$cross_x - $cross_span - 0.25}]
     branch $rg3 [gate_res [expr {$cross_x - $cross_span}] $g3 $rg3 $size(gate_l) -1] en_a_d
     branch $rg4 [gate_res [expr {$cross_x - $cross_span}] $g4 $rg4 $size(gate_l) -1] en_b_d

@@ -40,7 +40,7 @@ N 740 0 830 0 {lab=vss}
 C {lab_pin.sym} 830 0 0 1 {name=p22 sig_type=std_logic lab=vss}
 T {shorts C_s in state A; Ron in series with
 L_s} 660 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=S3p model=sg13_lv_nmos w=20u l=0.13u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1140 0 0 0 {name=S3p model=sg13_lv_nmos w=20u l=0.13u ng=16 m=1 spiceprefix=X}
 N 1160 -30 1160 -60 {lab=inp}
 C {lab_pin.sym} 1160 -60 0 1 {name=p23 sig_type=std_logic lab=inp}
 N 1120 0 1090 0 {lab=g3p}
@@ -51,7 +51,7 @@ N 1160 0 1250 0 {lab=vss}
 C {lab_pin.sym} 1250 0 0 1 {name=p26 sig_type=std_logic lab=vss}
 T {shorts L_x in state A; Ron small against the
 C_x reactance} 1080 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=S4p model=sg13_lv_nmos w=20u l=0.13u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 0 0 0 {name=S4p model=sg13_lv_nmos w=20u l=0.13u ng=16 m=1 spiceprefix=X}
 N 1580 -30 1580 -60 {lab=mxp}
 C {lab_pin.sym} 1580 -60 0 1 {name=p27 sig_type=std_logic lab=mxp}
 N 1540 0 1510 0 {lab=g4p}
@@ -107,7 +107,7 @@ N 1160 680 1250 680 {lab=vss}
 C {lab_pin.sym} 1250 680 0 1 {name=p60 sig_type=std_logic lab=vss}
 T {shorts C_s in state A; Ron in series with
 L_s} 1080 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1560 680 0 0 {name=S3n model=sg13_lv_nmos w=20u l=0.13u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1560 680 0 0 {name=S3n model=sg13_lv_nmos w=20u l=0.13u ng=16 m=1 spiceprefix=X}
 N 1580 650 1580 620 {lab=inn}
 C {lab_pin.sym} 1580 620 0 1 {name=p61 sig_type=std_logic lab=inn}
 N 1540 680 1510 680 {lab=g3n}
@@ -118,7 +118,7 @@ N 1580 680 1670 680 {lab=vss}
 C {lab_pin.sym} 1670 680 0 1 {name=p64 sig_type=std_logic lab=vss}
 T {shorts L_x in state A; Ron small against the
 C_x reactance} 1500 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1980 680 0 0 {name=S4n model=sg13_lv_nmos w=20u l=0.13u ng=4 m=1 spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1980 680 0 0 {name=S4n model=sg13_lv_nmos w=20u l=0.13u ng=16 m=1 spiceprefix=X}
 N 2000 650 2000 620 {lab=mxn}
 C {lab_pin.sym} 2000 620 0 1 {name=p65 sig_type=std_logic lab=mxn}
 N 1960 680 1930 680 {lab=g4n}
