@@ -26,9 +26,10 @@ DRAWN = ("lattice45",)
 RF = ROOT / "spice/riblattice_rf.spice"
 CELLS = ("lattice45", "lattice90", "lattice180")
 TARGET = {"lattice45": 45.0, "lattice90": 90.0, "lattice180": 180.0}
-# lattice45 drifts -0.57 to +0.54 deg about tt over the corners against a range of +2 to -1 units about code 2,
-# so its code 2 sits 0.3 deg low at tt to leave half a unit at both ends; it stays the typical optimum
-OFFSET = {"lattice45": -0.30}
+# lattice45 drifts -0.57 to +0.54 deg about tt over the corners. Its code 2 sits 0.16 deg low at tt, so that
+# the procedure moves it one code at both slow_cold and fast_cold with about 0.15 deg to spare on a unit of
+# 0.46 deg, and the trim lowers the error there; the top end then keeps less than half a unit at fast_cold
+OFFSET = {"lattice45": -0.16}
 NUDGE = 1.01
 PASSES = 3
 CLOSE_DEG = 0.01

@@ -3,10 +3,10 @@ array set size {
     series_w 150   series_nf 30
     cross_w 20     cross_nf 16
     trim_w 14      trim_nf 3
-    cs 27.60
+    cs 27.44
     cx 2.0
     cb 2.0
-    ct 9.6
+    ct 7.8
     res_w 0.5
     gate_l 0.8
     trim_gate_l 20
