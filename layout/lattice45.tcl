@@ -18,10 +18,10 @@ array set size {
 
 # share of each finger under its drain or source vias (%). At 55 the Metal1 of each S1
 # finger carries 0.33 mA at S1's 11.4 mA, under the kit's 0.36 mA. A higher share adds
-# drain-source capacitance, so S2 (9.8 mA) keeps 50. The 1.25 um cross fingers need 60
-# for two Via1 cuts a stripe: at S3's 4.5 mA a stripe carries 0.56 mA, 0.28 mA a cut, all
+# drain-source capacitance, but S2 carries 10.8 mA in state A and takes 55 as well.
+# The 1.25 um cross fingers need 60 for two Via1 cuts a stripe: at S3's 4.5 mA a stripe carries 0.56 mA, 0.28 mA a cut, all
 # of it in its 0.2 um Metal2 column up to the plate, under the kit's 0.6 mA.
-array set cover {S1 55 S2 50 cross 60 trim 50}
+array set cover {S1 55 S2 55 cross 60 trim 50}
 
 # driver buses (metal4, centre heights) and the buffer row of each control pin
 array set bus {en_a_d 1.5 en_b_d 0.5 trim0_d -0.5 trim1_d -1.5}
