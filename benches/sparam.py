@@ -75,8 +75,8 @@ def states(where, folder, name, codes, grid=WIDE):
 
 
 def cell_alone(where, folder, cell):
-    """One cell with its arm inductors and port lines: worst Sdd11 and Sdd22 of state A and state B at code 2
-    over 9-11 GHz, and its 10 GHz step at each trim code, both states at that code."""
+    """One cell with its arm inductors and port lines: worst Sdd11, Sdd22 and insertion loss of state A and state B
+    at code 2 over 9-11 GHz, and its 10 GHz step at each trim code, both states at that code."""
     start, stop, points = 9e9, 11e9, 21
     level = f"cell{cell.removeprefix('lattice')}"
     volts = where["vdd"]
@@ -100,6 +100,7 @@ def cell_alone(where, folder, cell):
     at_trim = int(np.argmin(np.abs(frequency - TRIM_HZ)))
     worst = {name: max(float(np.max(20 * np.log10(np.abs(found[run][name])))) for run in ("a2", "b2"))
              for name in ("sdd11", "sdd22")}
+    worst["loss"] = max(float(np.max(-20 * np.log10(np.abs(found[run]["sdd21"])))) for run in ("a2", "b2"))
     steps = {code: float(trim.phase_step(found[f"a{code}"]["sdd21"][at_trim], found[f"b{code}"]["sdd21"][at_trim]))
              for code in trim.CODES}
     return worst, steps

@@ -182,3 +182,118 @@ The last column names the test or run that covers the finding.
        ``trim_lowers_error`` on the model bench, the procedure run on the
        model's tables made at the corner's own conditions, three samples at
        each corner: at least 0.97, 0.73 and 0.20 deg.
+
+Third round: the drawn macro
+----------------------------
+
+The plan's section on the drawn macro was reviewed by one reviewer given the
+specification, the plan, the limits files of the blocks still to be drawn and
+the landed design with lattice45 extracted. The layout rows (DR21 to DR23)
+came from reading the lattice45 drawing and its extraction. A finding whose
+part belongs to a block not drawn yet is marked open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR16
+     - high
+     - The settle transient already takes 12 to 22 minutes a corner with
+       lattice45 extracted. With three cells extracted it would pass its
+       30-minute time-out, and settling, function, function_typical and
+       flag_margin would fail at every corner.
+     - Settle is timed alone at slow_cold on the drawn cascade first, and its
+       time-out, any split of its word sequence and the CI budget are set from
+       that run. The whole transient runs as a recorded make target outside
+       CI.
+     - Open: it applies once lattice90 and lattice180 are drawn. With
+       lattice45 alone extracted and the spirals on their model, CI's settle
+       runs stay within their 30 minutes (README).
+   * - DR17
+     - high
+     - A 20 dB rail filter row at 250 MHz passed with 8 of its 10 MIMs open,
+       while that filter drooped 14.5% on a full-word change.
+     - The locked row asks 34 dB. The droop and R_f C_g rules become project
+       rows on the extracted filter, and the 40 ns burst stays whole in one
+       settle piece.
+     - Open: the rail filter is not drawn yet, so ``rail_filter_function``
+       stands in ``signoff/pending``.
+   * - DR18
+     - high
+     - A pi spiral model without capacitance across the spiral or substrate
+       resistance cannot show an arm's resonance. lattice45's 5.9 nH L_x with
+       22 to 35 fF across it resonated at 11 to 14 GHz.
+     - ``spice/spiral.lib`` carries turn-to-turn and cross-under capacitance
+       across the spiral and an oxide capacitance to a substrate RC at each
+       end. lattice45's L_x is 4.05 nH on a 3-turn spiral at 8 um spacing,
+       and its cross switches are 20 um.
+     - ``spiral`` bench (L, Q, skin Q, self-resonance, outer size) and the
+       project row ``arm_resonance`` at 16.5 GHz or more at every corner: the
+       least is lattice45's L_x at 19.1 GHz at tt.
+   * - DR19
+     - high
+     - Drawn, lattice180 loses its symmetry. Its step moves about 0.42 deg per
+       fF of difference across C_s and C_x, and its bank reaches only
+       -0.33/+0.66 deg about code 2.
+     - Series and cross arms drawn alike, with a dummy cross-over on the series
+       arms, a project row on the extracted step, and the unit sized again from
+       the extracted spread.
+     - Open: lattice180 is not drawn yet. Its lead estimates in
+       ``spice/cell180.spice`` are already equal for both arms, since an
+       unequal estimate moved the step to 178.5 deg (``doc/failures.rst``).
+   * - DR20
+     - medium
+     - Capacitance-only extraction leaves out the RF buses' inductance inside a
+       core (0.05 to 0.1 nH across lattice45), so a re-solve on the extraction
+       is blind to it.
+     - Each core bus and spiral lead enters ``spice/cellNN.spice`` at 1 nH/mm
+       of drawn length before the arms and lines are solved again: measured
+       on lattice45's drawing, estimated from the same floorplan for the other
+       cells.
+     - ``design/solve_cells.py`` and its records; the per-cell match and step
+       rows of ``sparam`` and ``lattice45_function``.
+   * - DR21
+     - medium
+     - Each switch's substrate ring reached vss through one narrow strap and a
+       single pin at the right edge, about 16 ohm from S1p's ring.
+     - A Metal1 to Metal3 vss stack along the axis, every ring tied on two
+       sides, vss pins on both edges.
+     - ``make vss-resistance``: every ring of lattice45 under 1.2 ohm to its
+       pins, S1 and S2 about 0.6 ohm (README, Layout).
+   * - DR22
+     - medium
+     - At +10 dBm S2 carried 9.8 mA rms and S1 11.4 mA rms, about 0.76 mA in a
+       0.2 um Metal2 column against the kit's 0.6 mA rule and 0.38 mA in
+       finger Metal1 against 0.36 mA.
+     - Straps, columns and the share of each finger under its vias sized for
+       each switch's current at +10 dBm against the kit's current-density
+       rules.
+     - The current table in the README's Layout section, from a 10 GHz AC
+       run of the extracted cell at tt.
+   * - DR23
+     - low
+     - ``layout/gds_fixup.py`` painted EXTBlock and nSD on resistor cells by
+       name and never checked that it found them all. DRC cannot tell rppd
+       from rhigh, and the kit's density deck was not run.
+     - The fix-up fails unless every PolyRes shape ends under EXTBlock and it
+       painted as many rhigh cells as the schematic holds. Density is run once
+       on the assembled macro.
+     - ``tests/test_layout.py`` (a cell left unpainted and a wrong count fail);
+       the fix-up's own count in every build. Density is open until the macro
+       is assembled.
+   * - DR24
+     - high
+     - With 1.5 fF/nH across each spiral and 3 fF/nH from each end, the
+       cascade at tt, codes 2, went from 0.84 to 5.3 deg rms untrimmed,
+       lattice45's step from 44.8 to 40.1 deg and S11 from -19.2 to -13.2 dB,
+       beyond what the trim takes up.
+     - The spiral pi model, with its series resistance for the stated Q of 15
+       at 10 GHz, replaces the lumped inductor in every row, and all three
+       cells are solved again on it.
+     - Every binding row at every corner on the spiral model (README,
+       Results); ``spiral`` bench.

@@ -136,70 +136,169 @@ the procedure at its own temperature and supply, or store a code set per tempera
 
 ## Design
 
-The cells are sized with junction capacitance in (the kit computes junction areas when as = 0), Coff absorbed into
-the arm values, and the lines L_c at each port. The split of each cell is uneven, as the specification requires.
-lattice180 is exact by symmetry for any split. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers.
-Capacitances include the Coff of the switch across them, so the drawn cap_cmim is smaller by that Coff.
+The cells are sized with junction capacitance in (the kit computes junction areas when as = 0) and every spiral on
+its pi model. Capacitances include the Coff of the switch across them, so the drawn cap_cmim is smaller by that
+Coff. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers. The split of each cell is uneven, as the
+specification requires, and lattice180 is exact by symmetry for any split.
 
-| Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (fF) | deg a code (tt) | L_c in/out (nH) |
+| Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (um square) | deg a code (tt) | Port lines in/out (nH) |
 |---|---|---|---|---|---|---|---|---|
-| lattice45 | 0.460 | 21.42 | 5.925 | 2.50 | 150/150/30/30 | 62 | 0.61 | 0.373/0.533 |
-| lattice90 | 0.579 | 14.64 | 2.832 | 5.60 | 150/150/40/40 | 12 | 0.64 | 0.250/0.250 |
-| lattice180 | 1.431 | 9.68 | 1.431 | 9.81 | 70/70/70/70 | 2 | 0.33 | 0.112/0.112 |
+| lattice45 | 0.382 | 27.60 | 4.05 | 2.00 | 150/150/20/20 | 9.60 | 0.59 | 0.278/0.375 |
+| lattice90 | 0.731 | 15.72 | 3.24 | 5.95 | 150/150/40/40 | 2.83 | 0.53 | 0.219/0.339 |
+| lattice180 | 1.43 | 10.09 | 1.43 | 10.25 | 70/70/70/70 | 1.15 | 0.30 | 0.190/0.098 |
 
-lattice90 splits 40/50 deg and lattice180 80/100 deg. lattice45 was sized 20/25 deg on the schematic, then its L_s,
-L_x, C_x and output line were solved again on the extracted cell, whose coupling across S1 and C_s and heavier output
-node had moved state A to -11 dB (`doc/failures.rst`). A line between two cells is the sum of their L_c. Each enable
-gate has its own rhigh resistor (R_g C_g under 1 ns at tt), and each port node an rppd of about 20 kohm to vss. The
-rail filter is an rppd of 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF), which holds R_f C_g <= 2 ns,
-C_f >= 20 C_g and R_f C_f >= 40 ns at the worst passive corner.
+The inductances are the spirals' own. Each arm spiral also sees its leads and the core buses at 1 nH/mm of drawn
+length (0.16 nH on L_s and 0.27 nH on L_x), entered in `spice/cell45.spice`, `cell90.spice` and `cell180.spice`
+beside the spirals. lattice45's are measured on its drawing. lattice90's and lattice180's are estimated from the
+same floorplan until those cores are drawn, with lattice180's two arms alike.
 
-The trim unit of each cell is set by the spread of its 10 GHz step at code 2 over the corners' own temperature and
-supply: the bank's three units must reach the ideal step at every corner with about half a unit to spare, and the
-default code 2 must stay the typical optimum. lattice45 and lattice90 drift up at fast_cold and down at the slow
-corners by 1.2 to 1.4 deg in all, so their units are 0.6 to 0.8 deg. lattice180 is exact by symmetry, so it takes the
-smallest cap_cmim. A trim capacitor of 62 fF looks large beside a 2 fF unit of a usual bank, but lattice45's C_s is
-about 690 fF, and a capacitance across it moves the step by only about 0.012 deg per fF.
+Each cell was solved again on the spiral model by `design/solve_cells.py`: its arm spirals, port lines and arm
+capacitors by least squares on the step over 9, 10 and 11 GHz, the match of both states and their loss difference,
+with each arm's resonance held above 17 GHz. lattice90 and lattice180 are solved on their schematics and lattice45
+on its extraction. lattice45 changed most. Its L_x came down from 5.9 to 4.05 nH on a 3-turn spiral at 8 um spacing,
+which keeps 9 fF across it, and its cross switches from 30 to 20 um, so its arm resonates at 19.1 GHz. Left free,
+its C_s ran to 2.6 pF, where a trim unit would need about 220 fF a leg, so C_s is bounded at 1.2 pF. Its C_x and the
+balancing C_b on the cross mid node sit at the 2 um cap_cmim that the layout script draws. The records are in
+`design/sweeps/solve_*.json`.
+
+`design/center_trim.py` then sets each cell's C_s on the cascade at tt so that code 2 sits on its centre, and with
+the argument `spread` prints each bit's steps at every corner's own temperature and supply (`design/sweeps/centre.json`,
+`spread.json`). lattice45 drifts from -0.56 deg (slow_hot) to +0.54 deg (fast_cold) about tt, against a bank that
+reaches two units up and one down from code 2. Its unit is therefore 0.59 deg and its code 2 sits 0.3 deg low at tt,
+which leaves at least half a unit at both ends and keeps code 2 the typical optimum. lattice90 and lattice180 drift
+less than 0.1 deg over the corners, and their units (0.53 and 0.30 deg) are kept for the mismatch samples and the
+trim slope rows. Each enable gate has its own rhigh resistor (R_g C_g under 1 ns at tt), and each port node an rppd
+of about 20 kohm to vss. The rail filter is an rppd of 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF), which holds
+R_f C_g <= 2 ns, C_f >= 20 C_g and R_f C_f >= 40 ns at the worst passive corner.
 
 The schematics in `xschem/` and the SPICE levels in `spice/` are the sources, edited by hand: each lattice cell's
-four arm inductors and port lines sit in one level (`spice/cell45.spice`, `cell90.spice`, `cell180.spice`), which
-`spice/riblattice_rf.spice` and the per-cell runs of the sparam bench both use. The scripts in `design/` print
-values and keep their sweep records in `design/sweeps/`: `size_cells.py` (split and width sweeps on each cell
-alone), `center_trim.py` (the C_s that puts each cell's typical step on code 2 on the cascade), `rail_filter.py`
-and `junction_check.py`. The spiral inductors are lumped, outside the core, with a series resistance that gives
-Q = 15 at 10 GHz and an estimated 3 fF between the leads (`spice/inductor.lib`), since the kit has no inductor
-model.
+four arm spirals and port lines sit in one level, which `spice/riblattice_rf.spice` and the per-cell runs of the
+sparam bench both use. The scripts in `design/` print values and keep their records in `design/sweeps/`.
+`size_cells.py`, `junction_check.py` and the records `lattice45.json`, `lattice90.json`, `lattice180.json`,
+`sizes.json` and `junctions.json` are the first sizing on the lumped inductor of `spice/inductor.lib`, kept as the
+record of the split and width sweeps and of the match attempts in `design/sweeps/attempts/`.
+
+## Spirals
+
+Every arm inductor and port line is a symmetric octagonal spiral of the kit's inductor2 PCell on TopMetal2, with
+TopMetal1 cross-unders. The kit ships no inductor model, so `spice/spiral.lib` is the project's own pi model
+(`spiral a b sub`, taking the PCell's turns n, track width w, spacing s and inner diameter d in um):
+
+- series L from the current-sheet expression for an octagon (*Simple Accurate Expressions for Planar Spiral
+  Inductances*, IEEE Journal of Solid-State Circuits, 1999);
+- series R for Q = 15 at 10 GHz, as the specification states for the lattice's inductors;
+- the capacitance across the spiral, turn to turn and at the cross-unders, each gap weighted by the square of its
+  share of the voltage in a symmetric spiral;
+- at each end, half the oxide capacitance of the tracks to the substrate, with fringe (*Simple Formulas for Two- and
+  Three-Dimensional Capacitances*, IEEE Transactions on Electron Devices, 1983), in series with the substrate's
+  spreading resistance and capacitance.
+
+The layer stack is that of the *SG13G2 Process Specification* (rev. 1.2): TopMetal2 3.0 um thick, 2.8 um above
+TopMetal1 and 11.23 um above the substrate (section 2.16), oxide er 4.1 and a 50 ohm cm substrate (sections 1.1 and
+2.13). `design/spiral.py` holds the same expressions for choosing a geometry, and a test holds the two copies
+together. The current-sheet expression gives 33.3 pH for the PCell's default one-turn spiral, the PCell's own
+default estimate.
+
+Every spiral is drawn at the least width of 2 um, since a wider track adds end and cross capacitance that the arm
+resonance and the port match cannot take. The skin-effect Q of these geometries at 10 GHz is 2.6 to 6.5, well
+below the 15 that the specification states and the model carries, so the loss rows hold for spirals of Q = 15 and
+a drawn spiral of this width would lose more. The spiral bench prints the table below at tt (L and Q one end
+grounded; the PCell's lEstim is a fixed default string that does not follow the geometry).
+
+| Spiral | Turns | s (um) | d (um) | Outer (um) | L (nH) | Q at 10 GHz | Skin Q | Self-resonance (GHz) | Wheeler (nH) | PCell lEstim |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lattice45 port line in | 2 | 3 | 33.04 | 47.0 | 0.279 | 14.8 | 3.5 | 147 | 0.279 | 33.303 pH |
+| lattice45 port line out | 2 | 3 | 42.86 | 56.9 | 0.378 | 14.7 | 3.8 | 116 | 0.376 | 33.303 pH |
+| lattice45 L_s | 2 | 5 | 45.04 | 63.0 | 0.384 | 14.7 | 3.6 | 118 | 0.384 | 33.303 pH |
+| lattice45 L_x | 3 | 8 | 193.29 | 237.3 | 5.99 | 5.9 | 6.4 | 17.3 | 4.02 | 33.303 pH |
+| lattice90 port line in | 2 | 2.1 | 26.38 | 38.6 | 0.220 | 14.9 | 3.4 | 170 | 0.220 | 33.303 pH |
+| lattice90 port line out | 2 | 3 | 39.27 | 53.3 | 0.341 | 14.8 | 3.7 | 125 | 0.340 | 33.303 pH |
+| lattice90 L_s | 2 | 5 | 78.52 | 96.5 | 0.746 | 14.1 | 4.2 | 71 | 0.725 | 33.303 pH |
+| lattice90 L_x | 3 | 5 | 152.39 | 184.4 | 4.31 | 8.1 | 6.5 | 19.9 | 3.20 | 33.303 pH |
+| lattice180 port line in | 1 | 2.1 | 63.55 | 67.6 | 0.191 | 14.9 | 2.9 | 262 | 0.167 | 33.303 pH |
+| lattice180 port line out | 1 | 2.1 | 36.62 | 40.6 | 0.098 | 15.0 | 2.6 | 429 | 0.092 | 33.303 pH |
+| lattice180 L_s, L_x | 3 | 5 | 75.56 | 107.6 | 1.53 | 12.6 | 5.3 | 38.6 | 1.44 | 33.303 pH |
+
+With one end grounded, L_x of lattice45 and lattice90 read above their series inductance (4.05 and 3.24 nH) at
+10 GHz because the end capacitance resonates with them at 17 to 20 GHz. In the cell each arm spiral sits across its
+off switch, and the project row `arm_resonance` holds the parallel resonance of each arm (spiral and leads, the
+off switch with its gate behind its own rhigh, and the extracted coupling) at 16.5 GHz or more. The lowest is
+lattice45's L_x at 19.1 GHz at tt.
 
 ## Layout
 
 lattice45 is drawn by `layout/lattice45.tcl` with the kit's Magic device generators, and `make` builds
 `build/layout/lattice45.gds` from it. The p and n halves are mirrored about the cell's axis, the two cross-overs
 of the cross arms are drawn alike on TopMetal2, switch fingers share diffusion, and the RF nets run on TopMetal1
-and TopMetal2. The eight RF nodes are pins on the core edge, where the inductors outside the core attach, and each
-switch sits in a substrate-tie ring. The cell is 8091 um2. `signoff run signoff/lattice45.toml` holds it to zero
-DRC errors in the kit's KLayout deck, an LVS match, and the row lattice45_function on the capacitance-only
-extraction (step error 0.14 deg at tt, 1.17 deg at slow_hot, 0.66 deg at slow_cold and 0.51 deg at fast_cold,
-against 11.25 deg). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
+and TopMetal2. The eight RF nodes are pins on the core edge, where the spirals outside the core attach.
+
+Ground. A vss stack of Metal1 to Metal3 runs along the axis between the halves, with vss pins on Metal3 at both
+edges. Each switch's substrate ring is tied to it on two sides. `make vss-resistance` runs Magic's resistance
+extraction on vss alone (`layout/vss_resistance.tcl`, output in `build/layout/vss/`) and prints each ring's
+resistance to both pins. The figures below are from that run on the present drawing.
+
+| Ring | Resistance to the pins (ohm) |
+|---|---|
+| S1p, S1n | 0.62 |
+| S2p, S2n | 0.60 |
+| S3p, S3n | 1.05 |
+| S4p, S4n | 1.03 |
+| trim legs ST0, ST1a, ST1b (both halves) | 1.13 to 1.15 |
+
+Straps. At +10 dBm available in 100 ohm differential, the bench `switch_current` of `signoff/lattice45.toml`
+(a 10 GHz AC run of cell45 on the extracted core, at tt on commit b5d66b0) gives 10.4 mA rms through S1 in
+state B, 10.8 mA through S2 in state A, 2.9 mA through S4 in state B and 4.7 mA into the core's inp net in
+state A, which bounds S3. The straps and columns are sized for these
+currents against the current-density rules of the *SG13G2 Process Specification* (section 2.15).
+
+| Switch | Fingers | Current (mA rms) | Finger Metal1 (limit 0.36 mA) | Metal2 column (limit 0.6 mA) | TopVia1 (limit 1.4 mA a via) |
+|---|---|---|---|---|---|
+| S1 | 30 x 5 um | 10.4 (state B) | 0.30 | 0.45 | 0.29 |
+| S2 | 30 x 5 um | 10.8 (state A) | 0.31 | 0.46 | 0.30 |
+| S3 | 16 x 1.25 um | 4.7 at most (state A) | 0.20 | 0.58 | 0.24 |
+| S4 | 16 x 1.25 um | 2.9 (state B) | 0.12 | 0.36 | 0.15 |
+| trim legs | 3 x 4.7 um | 1.0 at most | 0.31 | 0.36 | 0.25 |
+
+Each figure is the switch's current shared over its fingers, the drain and source stripes and the vias under them
+(55% of each series finger and 60% of each cross finger lies under its vias), and the worst stripe is given.
+
+Fix-up. Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so `layout/gds_fixup.py` paints them
+over each resistor's pSD. It fails unless every PolyRes shape then lies under EXTBlock and it painted as many rhigh
+cells as the schematic netlist holds (20 in lattice45, with 4 rppd). The kit's density deck is not run on the cell
+alone; it is run once on the assembled macro.
+
+The cell is 10498 um2 (it was 8091 um2 before the spirals, with a 21.4 um C_s and 30 um cross switches). `signoff run signoff/lattice45.toml` holds it to zero DRC errors in the kit's KLayout deck, an
+LVS match, and the row lattice45_function on the capacitance-only extraction with its spirals on their model
+(step error 0.16 deg at tt, 1.25 deg at slow_hot, 0.73 deg at slow_cold and 0.55 deg at fast_cold, against
+11.25 deg, from that run on commit b5d66b0). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
 schematics.
 
 ![lattice45 as drawn](doc/lattice45_layout.png)
 
 ## Using it
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, xschem, Magic, KLayout, Icarus
-Verilog, Yosys, OpenROAD with its flow scripts under `$FLOW_HOME` and Python 3 with venv. It also needs `signoff`,
-the sign-off command installed on this machine, which simulates the benches at every corner and judges each figure
-against the specification. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every
-failing item is on the open list in `signoff/pending`.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT`, ngspice 45 with OSDI, xschem, Magic, KLayout (and a Python
+with its `klayout` module as `$PYTHON_EXE`), Icarus Verilog, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME` and Python 3 with venv. It also needs `signoff`, the sign-off command installed on this machine, which
+simulates the benches at every corner and judges each figure against the specification. Only a run whose last line
+reads SIGNOFF PASS is signed off; SIGNOFF OPEN means every failing item is on the open list in `signoff/pending`.
 
-Two commands do all the set-up:
+The two commands:
 
 | Command | What it does |
 |---|---|
-| `make typical` | builds the Python environment, the netlists, the lattice45 layout and the sequencer views, then runs the sparam, supply, model and logic benches at tt; signoff prints each row as met or missed, and `benches/measured.py` names the rows on the open list and fails if a bench gave no figure |
+| `make typical` | the main run: builds the Python environment, the netlists, the lattice45 layout and the sequencer views, then runs the sparam, supply, model and logic benches at tt; signoff prints each row as met or missed, and `benches/measured.py` names the rows on the open list and fails if a bench gave no figure |
+| `bash .ci/run` | the test command that CI calls: installs what is missing, then `make check`, which runs the pytest suite and `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+
+Other targets, each outside CI:
+
+| Command | What it does |
+|---|---|
 | `make flow` | runs the sequencer through the stock OpenROAD flow in `build/flow` |
-| `bash .ci/run` | what CI runs: installs what is missing, then `make check`, which runs the pytest suite and `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
-| `make crossings` | runs sparam, supply and idle at the four crossings of the specification's ranges, and settle at fast_hot_low, outside CI (`doc/crossings.rst`) |
+| `make crossings` | runs sparam, supply, model and idle at the four crossings of the specification's ranges, and settle at fast_hot_low (`doc/crossings.rst`) |
+| `make bands` | runs the trim procedure on the model in three temperature bands at each process corner and writes `doc/bands.md` |
+| `make vss-resistance` | the resistance of lattice45's vss from each switch ring to its pins |
+| `make layout-plot` | the layout plot `doc/lattice45_layout.png` |
 
 `signoff sim` judges every row at the corner that it is asked for, so `make typical` also prints trim_gain_own at
 tt, where that row is not held; `signoff run` holds it at slow_hot, slow_cold and fast_cold only.
@@ -208,18 +307,21 @@ tt, where that row is not held; `signoff run` holds it at slow_hot, slow_cold an
 
 | Bench | Kind | Prints |
 |---|---|---|
-| sparam | `benches/sparam.py`: production trim at 27 C and 1.2 V on the corner's process and mismatch sample, then a 4-port .sp of the eight states at the corner, mixed-mode in scikit-rf; the same procedure again at the corner's own temperature and supply; each cell alone with its port lines | phase_rms_trim_deg, phase_rms_untrim_deg and seed, phase_rms_trim_wide_deg, il_worst_db, amp_rms_db, s11_worst_db, s22_worst_db, the trim codes of both procedures, trim_departure_units, trim_gain_deg, trim_gain_held_deg, each bit's unit, each cell's Sdd11, Sdd22 and step at each code |
+| sparam | `benches/sparam.py`: production trim at 27 C and 1.2 V on the corner's process and mismatch sample, then a 4-port .sp of the eight states at the corner, mixed-mode in scikit-rf; the same procedure again at the corner's own temperature and supply; each cell alone with its port lines | phase_rms_trim_deg, phase_rms_untrim_deg and seed, phase_rms_trim_wide_deg, il_worst_db, amp_rms_db, s11_worst_db, s22_worst_db, the trim codes of both procedures, trim_departure_units, trim_gain_deg, trim_gain_held_deg, each bit's unit, each cell's Sdd11, Sdd22, loss and step at each code |
 | supply | `benches/supply.py`: .sp of the eight states at 1.08 and 1.32 V, default codes | phase_shift_deg |
 | settle | `benches/settle.sp`: transient of the whole circuit with the sequencer RTL in d_cosim, 10 GHz carrier, the word 0, 1, 3, 2, 6, 7, 5, 4, 0, 7 changed every 40 ns; `benches/settle_post.py` demodulates | settle_ns, states_half_lsb, states_quarter_lsb, flag_margin_ns |
 | idle | `benches/idle.sp`: transient with the synthesised sequencer as kit standard cells, word held, clock running then stopped | supply_ua, supply_clocked_ua |
 | p1db | `benches/p1db.sp`: stepped 10 GHz power in every state; `benches/p1db_post.py` | ip1db_dbm of the worst state |
+| spiral | `benches/spiral.py`: every spiral of the three cell levels alone on its model, and each arm with its leads and its off switch across it | each spiral's L, Q, skin Q, self-resonance, outer size, Wheeler estimate and the PCell's lEstim; each arm's resonance and arm_resonance_ghz, the least |
 | model | `benches/model.py`: tables of each cell in state A, state B and BREAK at every code (`benches/tables.py`), made at the corner's own temperature and supply and at 27 C and 1.2 V; `benches/model_tb.sv` runs the trim procedure and the real-number model in Icarus on both; the transistor cascade at 10 GHz at the codes chosen on the corner's own tables | agreement_deg, trim_gain_deg, trim_gain_held_deg, state_diff_deg, each bit's trim_slope, the codes, the model's and the transistors' rms |
 | logic | `benches/logic.py`: tables at tt, then the self-checking testbench `benches/logic_tb.sv` around the sequencer and the model, and the reset test `benches/reset_tb.sv`, in Icarus | failures, unknown_outputs |
 | flow | `benches/flow.py`: the stock OpenROAD flow on the sequencer, `flow/config.mk` | violations, setup and hold slack at the slow and fast corners |
-| cell45 | `benches/cell45.sp`, in `signoff/lattice45.toml`: lattice45 with its arm inductors and port lines in both states at code 2 | step_error_deg at 10 GHz |
+| cell45 | `benches/cell45.sp`, in `signoff/lattice45.toml`: lattice45 with its arm spirals and port lines in both states at code 2 | step_error_deg at 10 GHz |
+| switch_current | `benches/switch_current.sp`, in `signoff/lattice45.toml`: cell45 in both states at +10 dBm available, 10 GHz | rms current into the core's buses that feed S1, S2, S3 and S4 |
+| bands | `benches/bands.py`, in `design/bands.toml` outside CI: tables at the centre and both ends of three temperature bands at 1.2 V, the procedure at each centre and at 27 C | each band's codes and its 9-11 GHz rms at both ends with its own codes and with the 27 C codes |
 
 The measurement code is the `measure` package (mixed-mode conversion, phase and amplitude error, worst picks,
-trim code choice, demodulation, compression) with its tests in `tests/`.
+trim code choice, demodulation, compression, the spiral and arm figures) with its tests in `tests/`.
 
 ## Planted faults and open items
 

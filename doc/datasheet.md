@@ -19,7 +19,8 @@ while the phase moves.
 ```
 
 The series lines L_c at each cell port absorb the shunt capacitance of the port nodes, so each cell sees a
-100 ohm low-pass section at its ports. The inductors are lumped spirals outside the drawn core.
+100 ohm low-pass section at its ports. Every arm inductor and line is a spiral of the kit's inductor2 PCell outside
+the drawn core, simulated on the project's pi model (`spice/spiral.lib`).
 
 ## Ports
 
@@ -191,11 +192,16 @@ fast_cold by at least 0.97, 0.73 and 0.20 deg over three samples.
 
 ## Limits of the models
 
-- The inductors are lumped (`spice/inductor.lib`): L with a series resistance for Q = 15 at 10 GHz and 3 fF between
-  the leads. The model has no temperature dependence and no self-resonance, and it holds no coupling between
-  spirals. The loss and phase figures hold only as far as a drawn spiral matches it.
-- lattice45 is extracted for capacitance only. Resistance of the wiring and any inductance of the core's routing
-  are not in the runs.
+- The spirals are a pi model computed from their geometry and the kit's layer stack, not from an
+  electromagnetic solver, which the machine does not have. The series resistance is set for the Q of 15 that the
+  specification states, while the skin-effect Q of the drawn 2 um tracks is 2.6 to 6.5, so a drawn spiral of this
+  width would lose more than the loss rows show. The model holds no temperature dependence and no coupling
+  between spirals, and its substrate is one spreading resistance and capacitance at each end.
+- The leads from the core pins to the spirals and the buses inside each core are plain inductors at 1 nH/mm of
+  drawn length. lattice45's are measured on its drawing; lattice90's and lattice180's are estimated from the same
+  floorplan until those cores are drawn.
+- lattice45 is extracted for capacitance only. Resistance of the wiring is not in the runs, and the inductance of
+  its routing enters only as the bus estimates above.
 - lattice90, lattice180, the rail filter and the sequencer's cells are simulated as schematics with estimated wire
   loads.
 - The real-number model holds what its tables hold at one corner, temperature and supply. It does not model
