@@ -38,9 +38,6 @@ CELLS = {
 # spiral instances of each role, p half first
 ROLES = {"ls": ("xlsp", "xlsn"), "lx": ("xlxp", "xlxn"), "line_in": ("xlcip", "xlcin"),
          "line_out": ("xlcop", "xlcon")}
-# arm capacitors by the core nets they join, p half first
-CAPS = {"cs": (("msp", "outp"), ("msn", "outn")), "cx": (("mxp", "outn"), ("mxn", "outp")),
-        "cb": (("mxp", "vss"), ("mxn", "vss"))}
 # the plain inductors in series with each arm spiral (its lead and the core buses of both pins), and the core
 # nets of its switch
 ARMS = {"ls": (("llsp", "lbip", "lbsp"), ("inp", "msp")), "lx": (("llxp", "lbip", "lbxp"), ("inp", "mxp"))}
@@ -86,36 +83,12 @@ def with_spirals(level, geometry):
     return SPIRAL.sub(replace, level)
 
 
-def cap_lines(netlist, role):
-    """{line index: (w, l, m)} of the cap_cmim of a role in both halves; exactly one a half."""
-    found = {}
-    lines = netlist.splitlines()
-    for pair in CAPS[role]:
-        hits = []
-        for index, line in enumerate(lines):
-            words = line.split()
-            if "cap_cmim" in words and tuple(words[1:3]) == pair:
-                params = dict(word.split("=", 1) for word in words if "=" in word)
-                hits.append((index, (center_trim.number(params["w"]), center_trim.number(params["l"]),
-                                     center_trim.number(params.get("m", "1")))))
-        if len(hits) != 1:
-            raise ValueError(f"{len(hits)} cap_cmim between {pair[0]} and {pair[1]}, not one")
-        found.update(hits)
-    return found
-
-
 def drawn(netlist, role):
-    width, length, multiplier = next(iter(cap_lines(netlist, role).values()))
-    return multiplier * center_trim.capacitance(width, length)
+    return center_trim.drawn_cs(netlist, role)
 
 
 def with_cap(netlist, role, farads):
-    lines = netlist.splitlines()
-    for index, (width, length, multiplier) in cap_lines(netlist, role).items():
-        new_width, new_length = center_trim.scaled(width, length, multiplier, farads)
-        line = re.sub(r"\bw=\S+", f"w={new_width:.6g}", lines[index])
-        lines[index] = re.sub(r"\bl=\S+", f"l={new_length:.6g}", line)
-    return "\n".join(lines) + "\n"
+    return center_trim.with_cs(netlist, farads, role)
 
 
 def across(netlist, nets):
@@ -246,8 +219,8 @@ def solve(cell, level, netlist, evaluations=20, verbose=True):
     record = {
         "cell": cell, "spirals": geometry,
         "caps_f": {cap: drawn(trial, cap) for cap in ("cs", "cx", "cb") if cap != "cb" or not plan.get("symmetric")},
-        "caps_side_um": {cap: math.sqrt(next(iter(cap_lines(trial, cap).values()))[0]
-                                        * next(iter(cap_lines(trial, cap).values()))[1]) * 1e6
+        "caps_side_um": {cap: math.sqrt(next(iter(center_trim.arm_caps(trial, cap).values()))[0]
+                                        * next(iter(center_trim.arm_caps(trial, cap).values()))[1]) * 1e6
                          for cap in ("cs", "cx", "cb") if cap != "cb" or not plan.get("symmetric")},
         "resonance_ghz": {arm: resonance(geometry[arm], sum(leads[name] for name in lead), *arms[arm]) / 1e9
                           for arm, (lead, _) in ARMS.items()},

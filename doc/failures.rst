@@ -303,3 +303,40 @@ behind its own rhigh and floats at RF.
 
 *Fix.* The bench drives the gate through the netlist's own gate resistor, and
 lattice90's L_s then reads 35 GHz. The grounded figure is printed beside it.
+
+Trim gain at fast_cold after the re-solve
+-----------------------------------------
+
+*Failed.* With lattice45's unit at 0.59 deg and its code 2 centred 0.3 deg low
+at tt, which left half a unit at both ends of the range over the corners, the
+procedure at fast_cold gained only 0.06 deg on the cascade (``trim_gain_own``)
+and 0.07 deg on the model (``trim_lowers_error``, limit 0.1 deg).
+
+*Cause.* lattice90 and lattice180 drift less than 0.1 deg over the corners on
+the spiral model, so the gain rests on lattice45 alone. At fast_cold its step
+sat 0.24 deg above the ideal, under half a unit, and the code that the
+procedure chose barely moved the error.
+
+*Fix.* The unit was made 0.49 deg (trim cap_cmim 7.8 um) and code 2 centred
+0.16 deg low at tt, so that lattice45 lies about 0.13 deg beyond half a unit
+at both slow_cold and fast_cold. The procedure then moves one code at both,
+and the model's gain is at least 0.29 deg over the three samples at
+fast_cold and slow_cold. As with lattice90 before (DR15), the top end of the
+range keeps almost no spare at fast_cold: code 3 reaches the ideal step
+within 0.02 deg.
+
+Cross switches with narrow fingers
+----------------------------------
+
+*Failed.* Drawn as 15 um in four fingers of 3.75 um, the cross switches
+passed DRC but failed LVS: one source or drain of S3 lost its connection to
+inp in each half.
+
+*Cause.* The layout script set every switch's straps at the height of its own
+finger, while the rows are spaced for the widest finger, the series switches'
+5 um. A narrower switch's drain strap stopped short of the inp plate.
+
+*Fix.* The straps are placed at the row's finger, and a narrower switch
+reaches them through longer Metal2 plates. The cross switches are now 20 um
+in 16 fingers of 1.25 um, which also carries S3's current within the kit's
+rules, where four 5 um fingers put 0.7 mA in each finger's Metal1.
