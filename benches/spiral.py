@@ -54,12 +54,17 @@ def renamer(tag, ground):
     return lambda node: "0" if node == ground else f"{node}_{tag}"
 
 
-def pcell(n, w, s, d):
+def pcell(n, w, s, d, folder):
     """lEstim and the drawn TopMetal2 width of the kit's inductor2 for one geometry."""
     python, kit = os.environ.get("PYTHON_EXE"), os.environ.get("PDK_ROOT")
     if not python or not kit:
         raise common.BenchError("PYTHON_EXE and PDK_ROOT must be set to read the inductor2 PCell")
-    environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout")
+
+    # the PCell library writes and deletes its module copies in the temporary folder, which corners running at
+    # once would share, so each run gets its own
+    private = folder / "pcell_tmp"
+    private.mkdir(exist_ok=True)
+    environment = dict(os.environ, KLAYOUT_PATH=f"{kit}/ihp-sg13g2/libs.tech/klayout", TMPDIR=str(private))
     arguments = [python, "-c", PCELL, f"{n:g}", f"{w:.10g}", f"{s:.10g}", f"{d:.10g}", *map(str, LAYER_TM2)]
     try:
         done = subprocess.run(arguments, capture_output=True, text=True, env=environment, timeout=120)
@@ -154,7 +159,7 @@ def main():
     estimates = {}
     for _, spiral in spirals:
         if spiral.geometry not in estimates:
-            estimates[spiral.geometry] = pcell(*spiral.geometry)
+            estimates[spiral.geometry] = pcell(*spiral.geometry, folder)
     z_f0 = measure.impedance(y11_f0, "Y11 at 10 GHz")
     series_f0 = measure.impedance(-y21_f0, "-Y21 at 10 GHz")
 

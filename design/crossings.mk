@@ -8,7 +8,7 @@ CROSSINGS = slow_cold_high fast_hot_low slow_bcs fast_wcs
 # samples of the tt-only row as well, all in parallel.
 CROSSINGS_LANE_1 = $(foreach corner,$(CROSSINGS),sparam:$(corner)) $(foreach corner,$(CROSSINGS),supply:$(corner)) \
   $(foreach corner,$(CROSSINGS),model:$(corner))
-CROSSINGS_LANE_2 = settle:fast_hot_low $(foreach corner,$(CROSSINGS),idle:$(corner))
+CROSSINGS_LANE_2 = settle:fast_hot_low $(foreach corner,$(CROSSINGS),idle:$(corner)) $(foreach corner,$(CROSSINGS),spiral:$(corner))
 CROSSINGS_RUNS = $(CROSSINGS_LANE_1) $(CROSSINGS_LANE_2)
 
 # the next run of a bench empties its folder, so its tables, logs and the first line of each netlist

@@ -295,7 +295,7 @@ Other targets, each outside CI:
 | Command | What it does |
 |---|---|
 | `make flow` | runs the sequencer through the stock OpenROAD flow in `build/flow` |
-| `make crossings` | runs sparam, supply, model and idle at the four crossings of the specification's ranges, and settle at fast_hot_low (`doc/crossings.rst`) |
+| `make crossings` | runs sparam, supply, model, idle and spiral at the four crossings of the specification's ranges, and settle at fast_hot_low (`doc/crossings.rst`) |
 | `make bands` | runs the trim procedure on the model in three temperature bands at each process corner and writes `doc/bands.md` |
 | `make vss-resistance` | the resistance of lattice45's vss from each switch ring to its pins |
 | `make layout-plot` | the layout plot `doc/lattice45_layout.png` |
