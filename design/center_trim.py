@@ -26,7 +26,7 @@ DRAWN = ("lattice45",)
 RF = ROOT / "spice/riblattice_rf.spice"
 CELLS = ("lattice45", "lattice90", "lattice180")
 TARGET = {"lattice45": 45.0, "lattice90": 90.0, "lattice180": 180.0}
-# lattice45 drifts -0.57 to +0.54 deg about tt over the corners. Its code 2 sits 0.16 deg low at tt, so that
+# lattice45 drifts -0.64 to +0.60 deg about tt over the corners. Its code 2 sits 0.16 deg low at tt, so that
 # the procedure moves it one code at both slow_cold and fast_cold with about 0.15 deg to spare on a unit of
 # 0.46 deg, and the trim lowers the error there; the top end then keeps less than half a unit at fast_cold
 OFFSET = {"lattice45": -0.16}

@@ -52,12 +52,12 @@ The last column names the test or run that covers the finding.
        1.5 deg a code.
      - ``sparam`` prints each bit's step at each code and the chosen codes
        at every corner. At tt code 2 is every bit's optimum on the cascade
-       with lattice45 extracted (44.77, 89.86 and 179.98 deg), and so it is
-       over the eight mismatch samples. The units are 0.61, 0.64 and
-       0.33 deg a code as the bank moves both words (DR14, DR15). The model
-       bench at slow_hot, slow_cold and fast_cold with three seeds prints each
-       bit's code and ``trim_gain_deg`` (row ``trim_lowers_error``, at least
-       0.20 deg over the samples).
+       with lattice45 extracted and the spirals on their model (44.84, 90.00
+       and 180.00 deg), and so it is over the eight mismatch samples. The
+       units are 0.49, 0.53 and 0.30 deg a code as the bank moves both words
+       (DR14, DR15). The model bench at slow_hot, slow_cold and fast_cold
+       with three seeds prints each bit's code and ``trim_gain_deg`` (row
+       ``trim_lowers_error``, at least 0.28 deg over the samples).
    * - DR5
      - medium
      - The even split is the flattest for ideal elements, and an uneven split
@@ -127,10 +127,10 @@ The last column names the test or run that covers the finding.
        planned.
      - 4 to 8 minutes a corner on parallel workers, only the needed nodes
        saved.
-     - CI's ``signoff run``: the settle transient takes about 19 minutes a
-       corner with the extracted lattice45 on the KLU solver (402 ns
-       simulated, five nodes saved), and the whole CI run 23 minutes on
-       8 cores (recorded in the README).
+     - ``signoff run``: the settle transient takes about 21 minutes a corner
+       with the extracted lattice45 and the spirals on their model, on the
+       KLU solver (402 ns simulated, five nodes saved), and the whole run
+       23 minutes on 8 cores (recorded in the README).
    * - DR13
      - medium
      - The phase-error bench searched new trim codes at every corner
@@ -178,10 +178,14 @@ The last column names the test or run that covers the finding.
        lattice45 keeps 0.55 unit at the bottom end at slow_hot and 0.48 unit
        at the top end at fast_cold.
      - Project row ``trim_gain_own`` on ``sparam`` at slow_hot, slow_cold and
-       fast_cold (at least 0.1 deg): 1.06, 0.76 and 0.21 deg. Row
+       fast_cold (at least 0.1 deg): 0.75, 0.49 and 0.29 deg. Row
        ``trim_lowers_error`` on the model bench, the procedure run on the
        model's tables made at the corner's own conditions, three samples at
-       each corner: at least 0.97, 0.73 and 0.20 deg.
+       each corner: at least 0.63, 0.41 and 0.28 deg. On the spiral model
+       lattice90 and lattice180 drift under 0.1 deg over the corners, and
+       the same trade fell on lattice45: its code 2 sits 0.16 deg low at tt
+       so that the procedure moves a code at slow_cold and fast_cold, and
+       code 3 reaches the ideal step at fast_cold with almost no spare.
 
 Third round: the drawn macro
 ----------------------------
@@ -231,10 +235,10 @@ part belongs to a block not drawn yet is marked open.
      - ``spice/spiral.lib`` carries turn-to-turn and cross-under capacitance
        across the spiral and an oxide capacitance to a substrate RC at each
        end. lattice45's L_x is 4.05 nH on a 3-turn spiral at 8 um spacing,
-       and its cross switches are 20 um.
+       and its cross switches are 20 um in 1.25 um fingers.
      - ``spiral`` bench (L, Q, skin Q, self-resonance, outer size) and the
        project row ``arm_resonance`` at 16.5 GHz or more at every corner: the
-       least is lattice45's L_x at 19.1 GHz at tt.
+       least is lattice45's L_x at 18.2 GHz at fast_cold.
    * - DR19
      - high
      - Drawn, lattice180 loses its symmetry. Its step moves about 0.42 deg per

@@ -22,6 +22,14 @@ to the solved values, and the switch widths were swept at 0.8, 1.0 and 1.25
 times the first cut (``design/sweeps/``). The row is still open and listed in
 ``signoff/pending`` with its best figure.
 
+*On the spiral model.* ``design/solve_cells.py`` weighs the match of both
+states in its solve. lattice90 now reaches -20.4 dB at tt and -19.3 dB at
+slow_hot, and lattice180 meets the budget at every corner. The extracted
+lattice45 reaches -16.5 dB at tt and -14.3 dB at slow_hot: the end capacitance
+of its 4 nH L_x lands on the input port node in state A and on the output in
+state B, and its solve is bounded by the trim (C_s at most 1.2 pF) and by the
+arm resonance.
+
 Phase change over supply of lattice45
 -------------------------------------
 

@@ -21,34 +21,35 @@ so each cell sees a 100 ohm low-pass section at its ports.
 
 ## Results
 
-Every figure below is from `signoff run signoff/riblattice.toml` in CI (`.ci/run` on a clean clone, 8 cores) on
-2026-12-21, on commit 08fefcf. Later commits change documents, and two clean-ups of the sparam and model benches
-after which both gave the same figures at tt and slow_hot and CI ran green again on 318c6ca. The cascade rows
-simulate lattice45 extracted from its layout (capacitance only) and lattice90, lattice180, the rail filter and the
-sequencer's kit cells as schematics, which signoff labels "schematic". The model rows come from the real-number
-model on cell tables made in the same run, the logic rows from the RTL in Icarus and the flow rows from the stock
-flow's routed netlist. The corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C,
-passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). phase_error_rms_mismatch
-is the worst of eight fixed-seed mismatch samples at tt, and trim_lowers_error the worst of three samples at each
-of its corners. The table was made from that run by `doc/results.py`. The logic and flow rows are printed once and
-stand in the tt column; the flow's own slow and fast corners are in the row names. The CI run took 23 minutes, most
-of it the settle transient at about 19 minutes a corner with the extracted lattice45.
+Every figure below is from `signoff run signoff/riblattice.toml` on the tree of commit 54f0a9a (8 cores), on
+2026-12-21, with every spiral on its pi model. The cascade rows simulate lattice45 extracted from its layout
+(capacitance only) and lattice90, lattice180, the rail filter and the sequencer's kit cells as schematics, which
+signoff labels "schematic". The model rows come from the real-number model on cell tables made in the same run, the
+logic rows from the RTL in Icarus and the flow rows from the stock flow's routed netlist. In that run the spiral
+bench failed at fast_cold on a race between corners in the PCell library's temporary files, so arm_resonance is
+from `signoff sim signoff/riblattice.toml spiral` at the four corners after the fix (commit 0e4b3d5, same design).
+The corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold
+(ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). phase_error_rms_mismatch is the worst of eight
+fixed-seed mismatch samples at tt, and trim_lowers_error the worst of three samples at each of its corners. The
+table was made from that run by `doc/results.py`. The logic and flow rows are printed once and stand in the tt
+column; the flow's own slow and fast corners are in the row names. The run took 23 minutes, most of it the settle
+transient at about 21 minutes a corner.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| phase_error_rms | <= 8 deg | 0.842 | 0.801 | 0.875 | 1.4 | met |
-| phase_error_rms_mismatch | <= 8 deg | 0.921 (8 samples) |  |  |  | met |
-| insertion_loss_worst | <= 10 dB | 4.31 | 4.93 | 4.36 | 4.05 | met |
-| amplitude_error_rms | <= 1.2 dB | 0.136 | 0.144 | 0.14 | 0.133 | met |
-| s11_worst | <= -9 dB | -19.2 | -15.7 | -17 | -21.3 | met |
-| s22_worst | <= -9 dB | -19.2 | -20.6 | -19.3 | -17.7 | met |
-| supply_phase_shift | <= 1 deg | 0.371 | 0.59 | 0.484 | 0.253 | met |
-| settling | <= 20 ns | 9.17 | 9.8 | 10 | 8.8 | met |
-| static_current | <= 5 uA | 0.998 |  |  |  | met |
+| phase_error_rms | <= 8 deg | 0.641 | 0.808 | 0.513 | 1.05 | met |
+| phase_error_rms_mismatch | <= 8 deg | 0.683 (8 samples) |  |  |  | met |
+| insertion_loss_worst | <= 10 dB | 4.38 | 4.98 | 4.43 | 4.15 | met |
+| amplitude_error_rms | <= 1.2 dB | 0.104 | 0.128 | 0.125 | 0.093 | met |
+| s11_worst | <= -9 dB | -18.2 | -16.4 | -17.6 | -18.4 | met |
+| s22_worst | <= -9 dB | -20.6 | -20.9 | -22.1 | -19.8 | met |
+| supply_phase_shift | <= 1 deg | 0.554 | 0.812 | 0.73 | 0.396 | met |
+| settling | <= 20 ns | 9.13 | 9.69 | 9.91 | 8.81 | met |
+| static_current | <= 5 uA | 0.992 |  |  |  | met |
 | function_typical | >= 8 | 8 |  |  |  | met |
 | function | >= 8 | 8 | 8 | 8 | 8 | met |
-| model_agreement | <= 2 deg | 0.00469 | 0.0127 | 0.0117 | 0.000917 | met |
-| trim_lowers_error | >= 0.1 deg |  | 0.965 (3 samples) | 0.733 (3 samples) | 0.2 (3 samples) | met |
+| model_agreement | <= 2 deg | 0.00461 | 5.06e-05 | 0.00452 | 0.0104 | met |
+| trim_lowers_error | >= 0.1 deg |  | 0.626 (3 samples) | 0.407 (3 samples) | 0.279 (3 samples) | met |
 | logic_bench | <= 0 | 0 |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  | met |
 | flow_violations | <= 0 | 0 |  |  |  | met |
@@ -56,39 +57,53 @@ of it the settle transient at about 19 minutes a corner with the extracted latti
 | flow_hold_slow | >= 0 ns | 0.182 |  |  |  | met |
 | flow_setup_fast | >= 0 ns | 1.6 |  |  |  | met |
 | flow_hold_fast | >= 0 ns | 0.0669 |  |  |  | met |
-| input_p1db | >= 0 dBm | 8.49 |  |  |  | stretch, met |
-| phase_error_rms_wide | <= 10 deg | 2.82 | 2.34 | 2.57 | 3.7 | stretch, met |
-| cell45_sdd11 | <= -20 dB | -16.7 | -14 | -15.5 | -20.2 | missed, pending |
-| cell45_sdd22 | <= -20 dB | -16.6 | -14.8 | -16.4 | -18.2 | missed, pending |
-| cell90_sdd11 | <= -20 dB | -17.3 | -14.6 | -15.6 | -20.1 | missed, pending |
-| cell90_sdd22 | <= -20 dB | -18.5 | -16.4 | -17 | -21.5 | missed, pending |
-| cell180_sdd11 | <= -20 dB | -25.4 | -21 | -21.4 | -30.3 | met |
-| cell180_sdd22 | <= -20 dB | -25.5 | -24 | -23.7 | -23.8 | met |
-| flag_margin | >= 0 ns | 10.9 | 10.3 | 10 | 11.2 | met |
-| trim_binary | <= 0.5 unit | 0.146 | 0.145 | 0.145 | 0.149 | met |
-| trim_gain_own | >= 0.1 deg |  | 1.06 | 0.762 | 0.212 | met |
-| model_state_agreement | <= 0.5 deg | 0.0188 | 0.0161 | 0.0194 | 0.0173 | met |
-| trim_slope_45 | >= -0.95 and <= -0.35 deg | -0.607 | -0.575 | -0.566 | -0.643 | met |
-| trim_slope_90 | >= -0.95 and <= -0.35 deg | -0.64 | -0.594 | -0.605 | -0.657 | met |
-| trim_slope_180 | >= -0.5 and <= -0.15 deg | -0.329 | -0.321 | -0.323 | -0.331 | met |
+| input_p1db | >= 0 dBm | 9.74 |  |  |  | stretch, met |
+| phase_error_rms_wide | <= 10 deg | 2.14 | 1.58 | 1.71 | 2.77 | stretch, met |
+| cell45_sdd11 | <= -20 dB | -16.5 | -14.3 | -15.5 | -18.9 | missed, pending |
+| cell45_sdd22 | <= -20 dB | -16 | -14.4 | -15.7 | -17.6 | missed, pending |
+| cell90_sdd11 | <= -20 dB | -20.4 | -19.3 | -20.7 | -19.9 | missed, pending |
+| cell90_sdd22 | <= -20 dB | -25.9 | -23.8 | -24.1 | -23.6 | met |
+| cell180_sdd11 | <= -20 dB | -27.4 | -22.1 | -22.4 | -29.3 | met |
+| cell180_sdd22 | <= -20 dB | -27 | -28.7 | -29.3 | -23.4 | met |
+| flag_margin | >= 0 ns | 10.9 | 10.4 | 10.1 | 11.2 | met |
+| trim_binary | <= 0.5 unit | 0.124 | 0.122 | 0.122 | 0.132 | met |
+| trim_gain_own | >= 0.1 deg |  | 0.745 | 0.492 | 0.288 | met |
+| model_state_agreement | <= 0.5 deg | 0.0118 | 0.0141 | 0.016 | 0.0179 | met |
+| trim_slope_45 | >= -0.95 and <= -0.35 deg | -0.424 | -0.401 | -0.404 | -0.432 | met |
+| trim_slope_90 | >= -0.95 and <= -0.35 deg | -0.534 | -0.483 | -0.496 | -0.56 | met |
+| trim_slope_180 | >= -0.5 and <= -0.15 deg | -0.298 | -0.286 | -0.289 | -0.305 | met |
+| arm_resonance | >= 16.5 GHz | 18.3 | 18.4 | 18.3 | 18.2 | met |
 
-The cascade meets every binding row of the specification at every corner, with 6.7 dB of margin on the -9 dB match
-limit (S11 at slow_hot). The model's rms phase error at 10 GHz agrees with the transistor cascade's within
-0.013 deg at the nominal seed, and no state differs by more than 0.02 deg. Over the mismatch samples the agreement
-is 0.06 deg, because each cell's table deck draws its own mismatch for a seed. On the model, the trim procedure at
-each corner's own conditions lowers the 10 GHz error by at least 0.97, 0.73 and 0.20 deg over the samples at
-slow_hot, slow_cold and fast_cold, and the codes found at 27 C and 1.2 V and held gain 0.76, 0.77 and 0.28 deg at
-the nominal seed. The logic bench finds no failed check, the reset test no unknown output, and the stock flow routes
-the sequencer with no violation and a worst slack of 0.07 ns (hold at the fast corner).
+The cascade meets every binding row of the specification at every corner on the spiral model, with 7.4 dB of margin
+on the -9 dB match limit (S11 at slow_hot). The closest row is the phase change over supply, 0.81 deg at slow_hot
+against 1 deg. The model's rms phase error at 10 GHz agrees with the transistor cascade's within 0.011 deg at the
+nominal seed, and no state differs by more than 0.018 deg. On the model, the trim procedure at each corner's own
+conditions lowers the 10 GHz error by at least 0.63, 0.41 and 0.28 deg over the samples at slow_hot, slow_cold and
+fast_cold. The logic bench finds no failed check, the reset test no unknown output, and the stock flow routes the
+sequencer with no violation and a worst slack of 0.07 ns (hold at the fast corner).
+
+The spiral model against the first model (a lumped L with a series resistance for Q = 15 and 3 fF between its
+leads), each from the sparam bench at tt: the first model's figures are from the same bench on commit 76a8932, with
+the per-cell loss print added.
+
+| Figure at tt | First model (76a8932) | Spiral model (54f0a9a) |
+|---|---|---|
+| loss of lattice45 alone, worst state, 9-11 GHz | 1.42 dB | 1.40 dB |
+| loss of lattice90 alone | 1.48 dB | 1.46 dB |
+| loss of lattice180 alone | 1.55 dB | 1.58 dB |
+| worst-state loss of the cascade | 4.31 dB | 4.38 dB |
+| rms phase error after trim, 9-11 GHz | 0.84 deg | 0.64 deg |
+| rms phase error at the default codes | 0.84 deg | 0.64 deg |
+| S11, worst state | -19.2 dB | -18.2 dB |
 
 The per-cell return-loss rows are the project's own budget of -20 dB for each cell alone. lattice45 and lattice90
-miss it and stay on the open list (`doc/failures.rst`). trim_binary and trim_gain_own are project rows on the trim
-bank, from the transistors: each code step is one unit within 0.15 unit, and the production procedure at the
-corner's own temperature and supply lowers the 10 GHz rms phase error of the cascade by 1.06, 0.76 and 0.21 deg at
-slow_hot, slow_cold and fast_cold (0.75, 0.76 and 0.29 deg with the 27 C codes held). The trim slope rows hold each
-bit's step per code, both words at that code, between bounds around its design value. Input P1dB is 8.5 dBm in the
-worst state. The static current is 1.0 uA with the clock stopped; with the clock running at 250 MHz and the word
-settled the supply draws 26.0 uA, a project figure with no limit.
+miss it and stay on the open list (`doc/failures.rst`). arm_resonance is a project row on the spiral bench, and
+trim_binary and trim_gain_own are project rows on the trim bank, from the transistors: each code step is one unit
+within 0.14 unit, and the production procedure at the corner's own temperature and supply lowers the 10 GHz rms
+phase error of the cascade by 0.75, 0.49 and 0.29 deg at slow_hot, slow_cold and fast_cold. The trim slope rows hold
+each bit's step per code, both words at that code, between bounds around its design value. Input P1dB is 9.7 dBm in
+the worst state. The static current is 1.0 uA with the clock stopped; with the clock running at 250 MHz and the word
+settled the supply draws 25.9 uA, a project figure with no limit.
 
 ![Phase error and loss of the eight states at tt](doc/states_tt.png)
 
@@ -138,13 +153,15 @@ the procedure at its own temperature and supply, or store a code set per tempera
 
 The cells are sized with junction capacitance in (the kit computes junction areas when as = 0) and every spiral on
 its pi model. Capacitances include the Coff of the switch across them, so the drawn cap_cmim is smaller by that
-Coff. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers. The split of each cell is uneven, as the
-specification requires, and lattice180 is exact by symmetry for any split.
+Coff. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers, except lattice45's cross switches in 1.25 um
+fingers. The split of each cell is uneven, as the specification requires (in lattice45 the ideal arm equations give
+about 37 deg to state A and 16 deg to state B on the drawn values, and the parasitics bring the sum to 45 deg), and
+lattice180 is exact by symmetry for any split.
 
 | Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (um square) | deg a code (tt) | Port lines in/out (nH) |
 |---|---|---|---|---|---|---|---|---|
-| lattice45 | 0.382 | 27.60 | 4.05 | 2.00 | 150/150/20/20 | 9.60 | 0.59 | 0.278/0.375 |
-| lattice90 | 0.731 | 15.72 | 3.24 | 5.95 | 150/150/40/40 | 2.83 | 0.53 | 0.219/0.339 |
+| lattice45 | 0.382 | 27.44 | 4.05 | 2.00 | 150/150/20/20 | 7.80 | 0.49 | 0.278/0.375 |
+| lattice90 | 0.731 | 15.68 | 3.24 | 5.95 | 150/150/40/40 | 2.83 | 0.53 | 0.219/0.339 |
 | lattice180 | 1.43 | 10.09 | 1.43 | 10.25 | 70/70/70/70 | 1.15 | 0.30 | 0.190/0.098 |
 
 The inductances are the spirals' own. Each arm spiral also sees its leads and the core buses at 1 nH/mm of drawn
@@ -156,18 +173,20 @@ Each cell was solved again on the spiral model by `design/solve_cells.py`: its a
 capacitors by least squares on the step over 9, 10 and 11 GHz, the match of both states and their loss difference,
 with each arm's resonance held above 17 GHz. lattice90 and lattice180 are solved on their schematics and lattice45
 on its extraction. lattice45 changed most. Its L_x came down from 5.9 to 4.05 nH on a 3-turn spiral at 8 um spacing,
-which keeps 9 fF across it, and its cross switches from 30 to 20 um, so its arm resonates at 19.1 GHz. Left free,
+which keeps 9 fF across it, and its cross switches from 30 to 20 um, so its arm resonates at 18.2 GHz or more. Left free,
 its C_s ran to 2.6 pF, where a trim unit would need about 220 fF a leg, so C_s is bounded at 1.2 pF. Its C_x and the
 balancing C_b on the cross mid node sit at the 2 um cap_cmim that the layout script draws. The records are in
 `design/sweeps/solve_*.json`.
 
 `design/center_trim.py` then sets each cell's C_s on the cascade at tt so that code 2 sits on its centre, and with
 the argument `spread` prints each bit's steps at every corner's own temperature and supply (`design/sweeps/centre.json`,
-`spread.json`). lattice45 drifts from -0.56 deg (slow_hot) to +0.54 deg (fast_cold) about tt, against a bank that
-reaches two units up and one down from code 2. Its unit is therefore 0.59 deg and its code 2 sits 0.3 deg low at tt,
-which leaves at least half a unit at both ends and keeps code 2 the typical optimum. lattice90 and lattice180 drift
-less than 0.1 deg over the corners, and their units (0.53 and 0.30 deg) are kept for the mismatch samples and the
-trim slope rows. Each enable gate has its own rhigh resistor (R_g C_g under 1 ns at tt), and each port node an rppd
+`spread.json`). lattice45 drifts from -0.64 deg (slow_hot) to +0.60 deg (fast_cold) about tt, against a bank that
+reaches two units up and one down from code 2. lattice90 and lattice180 drift less than 0.1 deg over the corners,
+so the trim gain at the slow and fast corners rests on lattice45 alone. Its unit is 0.49 deg and its code 2 sits
+0.16 deg low at tt, so that at slow_cold and at fast_cold its step lies about 0.13 deg beyond half a unit and the
+procedure moves one code. Code 2 stays the typical optimum. The price is the spare at the top end: at fast_cold
+code 3 reaches the ideal step within 0.02 deg, not half a unit below it (`doc/failures.rst`). lattice90's and
+lattice180's units (0.53 and 0.30 deg) are kept for the mismatch samples and the trim slope rows. Each enable gate has its own rhigh resistor (R_g C_g under 1 ns at tt), and each port node an rppd
 of about 20 kohm to vss. The rail filter is an rppd of 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF), which holds
 R_f C_g <= 2 ns, C_f >= 20 C_g and R_f C_f >= 40 ns at the worst passive corner.
 
@@ -223,7 +242,7 @@ With one end grounded, L_x of lattice45 and lattice90 read above their series in
 10 GHz because the end capacitance resonates with them at 17 to 20 GHz. In the cell each arm spiral sits across its
 off switch, and the project row `arm_resonance` holds the parallel resonance of each arm (spiral and leads, the
 off switch with its gate behind its own rhigh, and the extracted coupling) at 16.5 GHz or more. The lowest is
-lattice45's L_x at 19.1 GHz at tt.
+lattice45's L_x at 18.2 GHz at fast_cold.
 
 ## Layout
 
@@ -267,7 +286,8 @@ over each resistor's pSD. It fails unless every PolyRes shape then lies under EX
 cells as the schematic netlist holds (20 in lattice45, with 4 rppd). The kit's density deck is not run on the cell
 alone; it is run once on the assembled macro.
 
-The cell is 10498 um2 (it was 8091 um2 before the spirals, with a 21.4 um C_s and 30 um cross switches). `signoff run signoff/lattice45.toml` holds it to zero DRC errors in the kit's KLayout deck, an
+The cell is 128.5 x 81.7 um, 10498 um2 (it was 8091 um2 before the spirals, with a 21.4 um C_s and 30 um cross
+switches). `signoff run signoff/lattice45.toml` holds it to zero DRC errors in the kit's KLayout deck, an
 LVS match, and the row lattice45_function on the capacitance-only extraction with its spirals on their model
 (step error 0.16 deg at tt, 1.25 deg at slow_hot, 0.73 deg at slow_cold and 0.55 deg at fast_cold, against
 11.25 deg, from that run on commit b5d66b0). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
@@ -341,7 +361,11 @@ better code.
 
 The open list `signoff/pending` holds every row that is measured and missed, with its best figure and reason: the
 per-cell return-loss rows of lattice45 and lattice90, which are the project's own budget and not the
-specification's, and the rows missed at the crossings of the specification's ranges (`doc/crossings.rst`).
+specification's, and the rows missed at the crossings of the specification's ranges (`doc/crossings.rst`). It also
+holds what is not built yet: lattice90, lattice180 and the rail filter are schematics, so their locked rows
+(`signoff/lattice90.limits.toml`, `lattice180.limits.toml`, `rail_filter.limits.toml`) have no configuration to run
+in, and neither has the assembled macro's row (`signoff/riblattice_macro.limits.toml`). The planted fault on a newly
+drawn block comes with that block.
 
 ## Documents
 
@@ -350,6 +374,7 @@ specification's, and the rows missed at the crossings of the specification's ran
 - `doc/sequencer.rst`: the sequencer's states, reset and co-simulation interface.
 - `doc/crossings.rst`: the runs at the crossings of the specification's ranges.
 - `doc/datasheet.md`: the datasheet, with the model's use and the limits of the models.
+- `doc/bands.md`: the trim codes by temperature band, made by `make bands`.
 
 References are cited by title: *A Novel Symmetric Lattice-Based Wideband-Wide Phase Range Digital Phase Shifter
 Design* (thesis), sections 5.2.2 to 5.4 for the arm equations with Coff absorbed and the uneven split; D.-W. Kang

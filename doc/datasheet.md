@@ -77,40 +77,53 @@ restarts. The sequencer is described in `doc/sequencer.rst`.
 
 Each cell's bank is split into two halves, one across the series capacitor C_s of each series arm, so the lattice
 stays balanced. A half holds a unit leg and a 2-unit leg made of two copies of the unit leg, so every part of it
-doubles and the codes are binary. The bank is shorted in state A, so it moves only the step of its bit, and a higher
-code gives a smaller step. The typical optimum of every bit is the default code 2.
+doubles and the codes are binary. The bank is shorted in state A, so it moves mainly the step of its bit, and a higher
+code gives a smaller step. The typical optimum of every bit is the default code 2. lattice45's code 2 sits 0.16 deg
+below its ideal step at tt, so that its drift over temperature and supply (-0.64 to +0.60 deg about tt) moves the
+procedure by one code at the slow and cold corner and at the fast and cold one.
 
 The production procedure sets each bit in turn from word 0. For each code it measures the phase step of that bit at
 10 GHz, then keeps the code whose step is nearest the ideal (45, 90 or 180 deg). A tie goes to code 2, then to the
 lower code. In production the procedure runs at 27 C and 1.2 V and the codes are held over temperature and supply.
-Because the trim pins are static, a system may also run it at its own temperature and supply or store a code set
-per temperature band. Each code moves the step by about 0.61, 0.64 and 0.33 deg at tt for lattice45, lattice90 and
-lattice180.
+Each code moves the step by about 0.49, 0.53 and 0.30 deg at tt for lattice45, lattice90 and lattice180.
+
+### Temperature bands
+
+The trim pins are static inputs, so a system may also run the procedure at its own temperature and supply, or store
+one code set for each temperature band and apply the set of the band it is in. The table below gives the codes that
+the procedure finds at the centre of three bands at 1.2 V (-20, 22.5 and 65 C) at each process corner, and the
+9-11 GHz rms phase error at both ends of each band with those codes and with the single set found at 27 C. It is
+made by `make bands` on the real-number model, with tables from extracted lattice45 and the other cells as
+schematics, at the nominal mismatch sample.
+
+BANDS_TABLE
 
 ## Electrical characteristics
 
-The figures below are from `signoff run signoff/riblattice.toml` in CI on 2026-12-21, on commit 08fefcf, at the
-corners of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and
-fast_cold (ff, 1.32 V, -40 C), with the passives at wcs at the slow corners and bcs at the fast one. Typ is tt at the
-nominal seed. "Extracted lattice45 and schematic" means the transistor cascade with lattice45 from its
-capacitance-only extraction and lattice90, lattice180, the rail filter and the sequencer's cells as schematics. Rows
-of mismatch samples (eight at tt, three at each corner of trim_lowers_error) give no typical value.
+The figures below are from `signoff run signoff/riblattice.toml` on the tree of commit 54f0a9a on 2026-12-21, with
+every spiral on its pi model, at the corners of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C),
+slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), with the passives at wcs at the slow corners and bcs
+at the fast one. Typ is tt at the nominal seed. "Extracted lattice45 and schematic" means the transistor cascade with
+lattice45 from its capacitance-only extraction and lattice90, lattice180, the rail filter and the sequencer's cells
+as schematics. Rows of mismatch samples (eight at tt, three at each corner of trim_lowers_error) give no typical
+value. The arm resonance is from `signoff sim signoff/riblattice.toml spiral` at the four corners on commit 0e4b3d5,
+the same design, since the spiral bench of that run failed at fast_cold (README, Results).
 
 | Parameter | Limit | Min | Typ | Max | Corners | Source |
 |---|---|---|---|---|---|---|
-| rms phase error of the seven non-reference states after trim, worst frequency in 9-11 GHz | <= 8 deg | 0.801 | 0.842 | 1.4 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| as phase_error_rms, over mismatch samples | <= 8 deg | 0.831 |  | 0.921 | tt | extracted lattice45 and schematic |
-| largest insertion loss of any of the eight states, 9-11 GHz | <= 10 dB | 4.05 | 4.31 | 4.93 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| rms of the eight states' gain about their mean, worst frequency in 9-11 GHz | <= 1.2 dB | 0.133 | 0.136 | 0.144 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| differential input return, worst state and frequency in 9-11 GHz | <= -9 dB | -21.3 | -19.2 | -15.7 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| differential output return, worst state and frequency in 9-11 GHz | <= -9 dB | -20.6 | -19.2 | -17.7 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| largest phase change of any state, 9-11 GHz, as the driver supply moves over 1.08-1.32 V | <= 1 deg | 0.253 | 0.371 | 0.59 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| time from a word change at the pins until the output phase at 10 GHz stays within 2 deg of its final value, worst transition | <= 20 ns | 8.8 | 9.17 | 10 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| mean driver-supply current with the word and trim held and the clock stopped, from a transient | <= 5 uA | 0.998 | 0.998 | 0.998 | tt | extracted lattice45 and schematic |
+| rms phase error of the seven non-reference states after trim, worst frequency in 9-11 GHz | <= 8 deg | 0.513 | 0.641 | 1.05 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| as phase_error_rms, over mismatch samples | <= 8 deg | 0.624 |  | 0.683 | tt | extracted lattice45 and schematic |
+| largest insertion loss of any of the eight states, 9-11 GHz | <= 10 dB | 4.15 | 4.38 | 4.98 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| rms of the eight states' gain about their mean, worst frequency in 9-11 GHz | <= 1.2 dB | 0.093 | 0.104 | 0.128 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| differential input return, worst state and frequency in 9-11 GHz | <= -9 dB | -18.4 | -18.2 | -16.4 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| differential output return, worst state and frequency in 9-11 GHz | <= -9 dB | -22.1 | -20.6 | -19.8 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| largest phase change of any state, 9-11 GHz, as the driver supply moves over 1.08-1.32 V | <= 1 deg | 0.396 | 0.554 | 0.812 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| time from a word change at the pins until the output phase at 10 GHz stays within 2 deg of its final value, worst transition | <= 20 ns | 8.81 | 9.13 | 9.91 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| mean driver-supply current with the word and trim held and the clock stopped, from a transient | <= 5 uA | 0.992 | 0.992 | 0.992 | tt | extracted lattice45 and schematic |
 | states whose transient phase at 10 GHz, at the default trim code, lies within 11.25 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt | extracted lattice45 and schematic |
 | states whose transient phase at 10 GHz, at the default trim code, lies within 22.5 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| model cascade rms phase error at 10 GHz against the transistor cascade's, same corner and trim codes | <= 2 deg | 0.000917 | 0.00469 | 0.0127 | tt, slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
-| untrimmed minus trimmed rms phase error at 10 GHz, from the trim procedure of the self-checking bench, same seed | >= 0.1 deg | 0.2 |  | 1.03 | slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
+| model cascade rms phase error at 10 GHz against the transistor cascade's, same corner and trim codes | <= 2 deg | 5.06e-05 | 0.00461 | 0.0104 | tt, slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
+| untrimmed minus trimmed rms phase error at 10 GHz, from the trim procedure of the self-checking bench, same seed | >= 0.1 deg | 0.279 |  | 0.748 | slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
 | failed checks of the self-checking bench around the model | <= 0 | 0 | 0 | 0 | none (RTL) | RTL in Icarus |
 | outputs that are unknown after reset | <= 0 | 0 | 0 | 0 | none (RTL) | RTL in Icarus |
 | routing and DRC violations left by the stock flow | <= 0 | 0 | 0 | 0 | the flow's own | routed layout (stock flow) |
@@ -118,22 +131,46 @@ of mismatch samples (eight at tt, three at each corner of trim_lowers_error) giv
 | worst hold slack at the slow corner with a 5% derate | >= 0 ns | 0.182 | 0.182 | 0.182 | the flow's own | routed layout (stock flow) |
 | worst setup slack at the fast corner with a 5% derate | >= 0 ns | 1.6 | 1.6 | 1.6 | the flow's own | routed layout (stock flow) |
 | worst hold slack at the fast corner with a 5% derate | >= 0 ns | 0.0669 | 0.0669 | 0.0669 | the flow's own | routed layout (stock flow) |
-| input 1 dB compression point, worst state, 10 GHz, from a transistor transient | >= 0 dBm | 8.49 | 8.49 | 8.49 | tt | extracted lattice45 and schematic |
-| rms phase error after trim, worst frequency in 8-12 GHz | <= 10 deg | 2.34 | 2.82 | 3.7 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| input 1 dB compression point, worst state, 10 GHz, from a transistor transient | >= 0 dBm | 9.74 | 9.74 | 9.74 | tt | extracted lattice45 and schematic |
+| rms phase error after trim, worst frequency in 8-12 GHz | <= 10 deg | 1.58 | 2.14 | 2.77 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| parallel resonance of each arm spiral with its leads and its off switch across it, least of the twelve arms | >= 16.5 GHz | 18.2 | 18.3 | 18.4 | tt, slow_hot, slow_cold, fast_cold | schematic and extracted lattice45, spirals on their model |
 
 Further figures of the same run, with no limit in the specification:
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| supply current, clock running at 250 MHz, word settled | | 26.0 | | uA | extracted lattice45 and schematic, sequencer as kit cells |
-| time from the phase settling to `delayed` falling | 10.0 | 10.9 | 11.2 | ns | extracted lattice45 and schematic |
-| step change per trim code, lattice45 | -0.64 | -0.61 | -0.57 | deg | model (tables from extracted lattice45 and schematic) |
-| step change per trim code, lattice90 | -0.66 | -0.64 | -0.59 | deg | model (tables from extracted lattice45 and schematic) |
-| step change per trim code, lattice180 | -0.33 | -0.33 | -0.32 | deg | model (tables from extracted lattice45 and schematic) |
-| 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.28 | | 0.77 | deg | model (tables from extracted lattice45 and schematic) |
-| largest single-state phase difference, model against transistors, 10 GHz | 0.016 | 0.019 | 0.019 | deg | model against extracted lattice45 and schematic |
-| lattice45 core area | | 8091 | | um2 | layout |
+| supply current, clock running at 250 MHz, word settled | | 25.9 | | uA | extracted lattice45 and schematic, sequencer as kit cells |
+| time from the phase settling to `delayed` falling | 10.1 | 10.9 | 11.2 | ns | extracted lattice45 and schematic |
+| loss of each cell alone at code 2, worst state, 9-11 GHz (lattice45, lattice90, lattice180) | | 1.40, 1.46, 1.58 | | dB | extracted lattice45 and schematic |
+| step change per trim code, lattice45 | -0.43 | -0.42 | -0.40 | deg | model (tables from extracted lattice45 and schematic) |
+| step change per trim code, lattice90 | -0.56 | -0.53 | -0.48 | deg | model (tables from extracted lattice45 and schematic) |
+| step change per trim code, lattice180 | -0.31 | -0.30 | -0.29 | deg | model (tables from extracted lattice45 and schematic) |
+| 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.29 | | 0.31 | deg | model (tables from extracted lattice45 and schematic) |
+| largest single-state phase difference, model against transistors, 10 GHz | 0.012 | 0.012 | 0.018 | deg | model against extracted lattice45 and schematic |
+| lattice45 core area | | 10498 | | um2 | layout |
 
+## Spirals
+
+Every arm inductor and port line is a symmetric octagonal spiral of the kit's inductor2 PCell on TopMetal2, drawn
+at the least track width of 2 um and simulated on `spice/spiral.lib`: a series L from the current-sheet expression,
+a series resistance for the stated Q of 15 at 10 GHz, the capacitance across the spiral, and at each end the oxide
+capacitance to a substrate RC, all from the geometry and the kit's layer stack. The table gives each geometry at tt
+from the spiral bench, with one end grounded. The skin-effect Q is that of the geometry's own track, and the last
+column is the PCell's lEstim, a fixed default that does not follow the geometry.
+
+| Spiral | Turns | s (um) | d (um) | Outer (um) | L (nH) | Q at 10 GHz | Skin Q | Self-resonance (GHz) | Wheeler (nH) | PCell lEstim |
+|---|---|---|---|---|---|---|---|---|---|---|
+| lattice45 port line in | 2 | 3 | 33.04 | 47.0 | 0.279 | 14.8 | 3.5 | 147 | 0.279 | 33.303 pH |
+| lattice45 port line out | 2 | 3 | 42.86 | 56.9 | 0.378 | 14.7 | 3.8 | 116 | 0.376 | 33.303 pH |
+| lattice45 L_s | 2 | 5 | 45.04 | 63.0 | 0.384 | 14.7 | 3.6 | 118 | 0.384 | 33.303 pH |
+| lattice45 L_x | 3 | 8 | 193.29 | 237.3 | 5.99 | 5.9 | 6.4 | 17.3 | 4.02 | 33.303 pH |
+| lattice90 port line in | 2 | 2.1 | 26.38 | 38.6 | 0.220 | 14.9 | 3.4 | 170 | 0.220 | 33.303 pH |
+| lattice90 port line out | 2 | 3 | 39.27 | 53.3 | 0.341 | 14.8 | 3.7 | 125 | 0.340 | 33.303 pH |
+| lattice90 L_s | 2 | 5 | 78.52 | 96.5 | 0.746 | 14.1 | 4.2 | 71 | 0.725 | 33.303 pH |
+| lattice90 L_x | 3 | 5 | 152.39 | 184.4 | 4.31 | 8.1 | 6.5 | 19.9 | 3.20 | 33.303 pH |
+| lattice180 port line in | 1 | 2.1 | 63.55 | 67.6 | 0.191 | 14.9 | 2.9 | 262 | 0.167 | 33.303 pH |
+| lattice180 port line out | 1 | 2.1 | 36.62 | 40.6 | 0.098 | 15.0 | 2.6 | 429 | 0.092 | 33.303 pH |
+| lattice180 L_s, L_x | 3 | 5 | 75.56 | 107.6 | 1.53 | 12.6 | 5.3 | 38.6 | 1.44 | 33.303 pH |
 
 ## Plots
 
@@ -147,7 +184,7 @@ Further figures of the same run, with no limit in the specification:
 
 ![lattice45 as drawn](lattice45_layout.png)
 
-Every plot is made by `doc/plots.py` from the same run (commit 08fefcf): the eight states, the match and the
+Every plot is made by `doc/plots.py` from the same run (the tree of commit 54f0a9a): the eight states, the match and the
 settling transient at tt, and each bit's step against its code at the corner's own temperature and supply at every
 corner, all on the transistor cascade with lattice45 extracted and the other cells as schematics. The layout plot
 is made by `doc/layout.py` from `build/layout/lattice45.gds`.
@@ -184,11 +221,11 @@ state B and BREAK at every code, and keeps a Touchstone file of each. The table 
 `riblattice_tables POINTS` and then one line a bit, state (0 = A, 1 = B, 2 = BREAK), code and frequency:
 `bit state code frequency_hz` and the real and imaginary parts of S11, S21, S12 and S22.
 
-In the same run the model's 10 GHz rms phase error agrees with the transistor cascade's within 0.013 deg at the
-nominal seed of every corner (limit 2 deg), and within 0.06 deg over the mismatch samples, whose cell decks draw
+In the same run the model's 10 GHz rms phase error agrees with the transistor cascade's within 0.011 deg at the
+nominal seed of every corner (limit 2 deg), and within 0.07 deg over the mismatch samples, whose cell decks draw
 their own mismatch for a seed. The model is used by the self-checking logic testbench (`benches/logic_tb.sv`) and by
 the trim procedure (`benches/trim_procedure.svh`), whose codes lower the model's error at slow_hot, slow_cold and
-fast_cold by at least 0.97, 0.73 and 0.20 deg over three samples.
+fast_cold by at least 0.63, 0.41 and 0.28 deg over three samples.
 
 ## Limits of the models
 
@@ -217,5 +254,8 @@ fast_cold by at least 0.97, 0.73 and 0.20 deg over three samples.
 
 lattice45 is drawn by `layout/lattice45.tcl` with the PDK's Magic device generators. The p and n halves are
 mirrored about the cell's axis, the two cross-overs of the cross arms are drawn alike on TopMetal2, and the RF nets
-run on TopMetal1 and TopMetal2. The eight RF nodes are pins on the core edge, where the inductors outside the core
-attach. The cell is 8091 um2.
+run on TopMetal1 and TopMetal2. The eight RF nodes are pins on the core edge, where the spirals outside the core
+attach. A Metal1 to Metal3 vss stack runs along the axis, with vss pins on Metal3 at both edges, and every switch's
+substrate ring is tied to it on two sides (0.6 ohm from each series switch's ring to the pins). The switches' straps
+and columns are sized for their current at +10 dBm against the kit's current-density rules. The cell is
+128.5 x 81.7 um, 10498 um2.
