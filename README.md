@@ -140,14 +140,17 @@ Each cell's trim bank is split into two equal halves across C_s of both series a
 balanced. A half holds a unit leg and a 2-unit leg, which is two copies of the unit leg, so every part of it
 doubles and each code step is one unit. A leg is a cap_cmim in series with an nfet to the output port node; its
 inner node is biased to vss by a short rhigh, and the nfet's gate sits behind a 20 um rhigh that floats it at RF.
-The bank is shorted in state A, so it moves mainly the leading phase (the drawn lattice45's legs also move state A
-by about 0.12 deg a code). A higher code gives a smaller step. The typical optimum of each cell sits on the default
+The bank is shorted in state A, so it moves mainly the leading phase (the drawn lattice45's legs also move state A a
+little, which the procedure takes in by measuring word 0 at each code). A higher code gives a smaller step. The typical optimum of each cell sits on the default
 code 2.
 
 The production procedure sets each bit in turn from word 0, measures its phase step at 10 GHz at each code, with
 word 0 taken at the same code, and keeps the code nearest the ideal step. In production it runs at 27 C and 1.2 V,
 and the codes are then held over temperature and supply. The trim pins are static inputs, so a system may also run
-the procedure at its own temperature and supply, or store a code set per temperature band.
+the procedure at its own temperature and supply, or store a code set per temperature band. The datasheet gives the
+codes of three bands at each process corner (`make bands`). On this design they gain nothing over the 27 C set: they
+equal it in six of nine bands and raise the 9-11 GHz error by 0.2 to 0.4 deg in the hot band, so the 27 C set is the
+one to use.
 
 ## Design
 

@@ -93,10 +93,26 @@ The trim pins are static inputs, so a system may also run the procedure at its o
 one code set for each temperature band and apply the set of the band it is in. The table below gives the codes that
 the procedure finds at the centre of three bands at 1.2 V (-20, 22.5 and 65 C) at each process corner, and the
 9-11 GHz rms phase error at both ends of each band with those codes and with the single set found at 27 C. It is
-made by `make bands` on the real-number model, with tables from extracted lattice45 and the other cells as
-schematics, at the nominal mismatch sample.
+made by `make bands` (`doc/bands.md`, run on commit 8a03eda) on the real-number model, with tables from extracted
+lattice45 and the other cells as schematics, at the nominal mismatch sample. Codes are given as trim45, trim90,
+trim180.
 
-BANDS_TABLE
+| Process | Band (C) | Centre (C) | Band codes | 27 C codes | Low end, band codes (deg) | High end, band codes (deg) | Low end, 27 C codes (deg) | High end, 27 C codes (deg) |
+|---|---|---|---|---|---|---|---|---|
+| tt | -40 to 0 | -20 | 2, 2, 2 | 2, 2, 2 | 0.79 | 0.72 | 0.79 | 0.72 |
+| tt | 0 to 45 | 22.5 | 2, 2, 2 | 2, 2, 2 | 0.72 | 0.61 | 0.72 | 0.61 |
+| tt | 45 to 85 | 65 | 1, 2, 2 | 2, 2, 2 | 0.97 | 0.85 | 0.61 | 0.53 |
+| ss, wcs | -40 to 0 | -20 | 1, 2, 2 | 1, 2, 2 | 0.75 | 0.68 | 0.75 | 0.68 |
+| ss, wcs | 0 to 45 | 22.5 | 1, 2, 2 | 1, 2, 2 | 0.68 | 0.55 | 0.68 | 0.55 |
+| ss, wcs | 45 to 85 | 65 | 0, 2, 2 | 1, 2, 2 | 0.94 | 0.80 | 0.55 | 0.57 |
+| ff, bcs | -40 to 0 | -20 | 3, 2, 2 | 3, 2, 2 | 0.95 | 0.88 | 0.95 | 0.88 |
+| ff, bcs | 0 to 45 | 22.5 | 3, 2, 2 | 3, 2, 2 | 0.88 | 0.77 | 0.88 | 0.77 |
+| ff, bcs | 45 to 85 | 65 | 2, 2, 2 | 3, 2, 2 | 1.10 | 0.99 | 0.77 | 0.67 |
+
+On this design the band codes equal the 27 C codes in six of the nine bands. In the hot band at every process the
+procedure moves lattice45 by one code, and that raises the 9-11 GHz error by 0.2 to 0.4 deg, because the procedure
+sets each bit on its own 10 GHz step from word 0 and not on the rms over the band. The single 27 C set is therefore
+the better choice here, and every figure in both columns is well inside the 8 deg limit.
 
 ## Electrical characteristics
 
@@ -148,6 +164,22 @@ Further figures of the same run, with no limit in the specification:
 | 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.29 | | 0.31 | deg | model (tables from extracted lattice45 and schematic) |
 | largest single-state phase difference, model against transistors, 10 GHz | 0.012 | 0.012 | 0.018 | deg | model against extracted lattice45 and schematic |
 | lattice45 core area | | 10498 | | um2 | layout |
+
+### Against the first inductor model
+
+The figures below compare the spiral model with the first model, a lumped L with a series resistance for Q = 15 and
+3 fF between its leads, each from the sparam bench at tt: the first model's on commit 76a8932 (with the per-cell
+loss print added), the spiral model's from the run above. The cells were solved again on the spiral model before
+this run.
+
+| Figure at tt | First model | Spiral model |
+|---|---|---|
+| loss of lattice45 alone, worst state, 9-11 GHz | 1.42 dB | 1.40 dB |
+| loss of lattice90 alone | 1.48 dB | 1.46 dB |
+| loss of lattice180 alone | 1.55 dB | 1.58 dB |
+| worst-state loss of the cascade | 4.31 dB | 4.38 dB |
+| rms phase error after trim, 9-11 GHz | 0.84 deg | 0.64 deg |
+| S11, worst state | -19.2 dB | -18.2 dB |
 
 ## Spirals
 
