@@ -62,8 +62,7 @@ def main():
             figures[f"{name}_rms_{end}_held_deg"] = band_rms(folder, program, temp, held)
 
     figures["seed"] = int(where["seed"] or 0)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    common.print_figures(figures)
 
 
 if __name__ == "__main__":

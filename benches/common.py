@@ -107,3 +107,9 @@ def read_sparameters(path, points):
 
 def sdd21(s):
     return 0.5 * (s[:, 2, 0] - s[:, 2, 1] - s[:, 3, 0] + s[:, 3, 1])
+
+
+def print_figures(figures):
+    """The bench's figures as signoff reads them, one "name = number" a line."""
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")

@@ -94,8 +94,7 @@ def main():
         figures[f"trim_code_own_{bit}"] = chosen[bit]
         figures[f"trim_code_held_{bit}"] = held[bit]
     figures["seed"] = int(where["seed"] or 0)
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    common.print_figures(figures)
 
 
 if __name__ == "__main__":

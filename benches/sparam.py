@@ -158,8 +158,7 @@ def main():
             figures[f"cell{short}_{name}_db"] = value
         for code, step in steps.items():
             figures[f"cell{short}_step_code{code}_deg"] = step
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    common.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -209,8 +209,7 @@ def main():
     name, value = measure.least(resonance)
     print(f"least arm resonance: {name}")
     figures["arm_resonance_ghz"] = value
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    common.print_figures(figures)
 
 
 if __name__ == "__main__":
