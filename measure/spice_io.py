@@ -10,7 +10,7 @@ from measure.common import MeasureError
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_][\w.()\[\]]*)\s*=\s*(\S+)")
 
 
-def _text(source):
+def source_text(source):
     """Text of a path, or the source itself when it is a string holding a newline."""
     if isinstance(source, str) and "\n" in source:
         return source, "text"
@@ -32,7 +32,7 @@ def _numbers(tokens):
 
 def read_print_table(source):
     """Numeric columns of a wrdata file as [rows, columns]; a wr_vecnames header is skipped."""
-    text, name = _text(source)
+    text, name = source_text(source)
     rows = []
     width = None
     header = False
@@ -70,7 +70,7 @@ def read_values(source, names=None):
 
     With names given, each must appear with a finite value; other lines are ignored.
     """
-    text, origin = _text(source)
+    text, origin = source_text(source)
     found = {}
     for line in text.splitlines():
         match = VALUE_LINE.match(line)
@@ -99,18 +99,23 @@ def read_values(source, names=None):
     return values
 
 
+def load_table(path):
+    """(path, [rows, columns]) of a numeric wrdata file that a run must have written."""
+    path = os.fspath(path)
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path} was not written")
+    try:
+        return path, np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path}: {error}") from error
+
+
 def read_pairs(path, vectors):
     """A wrdata file of the given number of real vectors, each a (time, value) column pair, as [rows, 2 x vectors].
 
     Unlike read_print_table, time may start again, as where several runs were appended to one file.
     """
-    path = os.fspath(path)
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path} was not written")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
+    path, table = load_table(path)
     if table.shape[1] != 2 * vectors:
         raise MeasureError(f"{path}: expected {vectors} time-value pairs a row, got {table.shape[1]} columns")
     if not np.all(np.isfinite(table)):

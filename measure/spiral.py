@@ -1,13 +1,13 @@
 """Spiral and arm figures: the SPICE levels' spiral lines, the cell netlists' switches, and resonances from Y."""
 
 import math
-import os
 import re
 from dataclasses import dataclass, field
 
 import numpy as np
 
 from measure.common import MeasureError, finite_array, increasing
+from measure.spice_io import load_table, source_text
 
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15,
          "a": 1e-18}
@@ -28,16 +28,6 @@ def spice_number(text, name="value"):
     if not math.isfinite(value):
         raise MeasureError(f"{name}: not finite: {text!r}")
     return value
-
-
-def _text(source):
-    if isinstance(source, str) and "\n" in source:
-        return source, "text"
-    path = os.fspath(source)
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    with open(path, encoding="utf-8") as handle:
-        return handle.read(), path
 
 
 def statements(text):
@@ -113,7 +103,7 @@ class Level:
 def read_level(source):
     """A cell's SPICE level (spice/cellNN.spice): its spirals, its plain inductors and its core instance.
     Any other element, or a spiral line without its four geometry parameters, is an error."""
-    text, origin = _text(source)
+    text, origin = source_text(source)
     lines = statements(text)
     heads = [line for line in lines if line.startswith(".subckt")]
     if len(heads) != 1:
@@ -207,7 +197,7 @@ def arms(level, ports):
 
 def subckt(source, name):
     """(ports, statements) of one subckt of a netlist."""
-    text, origin = _text(source)
+    text, origin = source_text(source)
     lines = statements(text)
     name = name.lower()
     starts = [index for index, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
@@ -348,13 +338,7 @@ def gate_feed(lines, gate, first, second):
 
 def read_complex(path, vectors, points=None):
     """(frequency, values[points, vectors]) from a wrdata file written with wr_singlescale."""
-    path = os.fspath(path)
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path} was not written")
-    try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path}: {error}") from error
+    path, table = load_table(path)
     if table.shape[1] != 1 + 2 * vectors or (points is not None and table.shape[0] != points):
         raise MeasureError(f"{path} holds {table.shape}, not {points or 'some'} rows of {vectors} complex values")
     if not np.all(np.isfinite(table)):
