@@ -26,6 +26,11 @@ import center_trim
 import spiral
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import sparams  # noqa: E402
+from measure import spiral as parse  # noqa: E402
+
 HERE = ROOT / "design"
 BAND = (9e9, 10e9, 11e9)
 CELLS = {
@@ -50,24 +55,18 @@ LEAST_SPIRAL_H = 34e-12
 # arm resonance bench on the extracted lattice45
 COFF_PER_UM = 0.36e-15
 SPIRAL = re.compile(r"^(x\w+)\s+(\w+)\s+(\w+)\s+(\w+)\s+spiral\s+(.*)$", re.IGNORECASE | re.MULTILINE)
-INDUCTOR = re.compile(r"^(l\w+)\s+\w+\s+\w+\s+(\S+)$", re.IGNORECASE | re.MULTILINE)
 
 
 def spirals(level):
-    """{instance: {n, w, s, d}} of a cell level's spiral lines."""
-    found = {}
-    for name, _, _, _, params in SPIRAL.findall(level):
-        values = dict(word.split("=", 1) for word in params.split())
-        if set(values) != {"n", "w", "s", "d"}:
-            raise ValueError(f"{name}: a spiral takes n, w, s and d, not {sorted(values)}")
-        found[name.lower()] = {key: float(value) for key, value in values.items()}
+    """{instance: {n, w, s, d}} of a cell level's spiral lines (a level as measure.spiral.read_level gives it)."""
+    found = {item.name: dict(zip(parse.GEOMETRY, item.geometry)) for item in level.spirals}
     if not all(name in found for names in ROLES.values() for name in names):
         raise ValueError(f"the level lacks a spiral of {ROLES}")
     return found
 
 
 def inductors(level):
-    return {name.lower(): center_trim.number(value) for name, value in INDUCTOR.findall(level)}
+    return {item.name: item.henry for item in level.inductors}
 
 
 def with_spirals(level, geometry):
@@ -83,25 +82,10 @@ def with_spirals(level, geometry):
     return SPIRAL.sub(replace, level)
 
 
-def drawn(netlist, role):
-    return center_trim.drawn_cs(netlist, role)
-
-
-def with_cap(netlist, role, farads):
-    return center_trim.with_cs(netlist, farads, role)
-
-
-def across(netlist, nets):
+def across(netlist, cell, nets):
     """Switch width (um) and extracted capacitance (F) between two core nets."""
-    width, farads = 0.0, 0.0
-    for line in netlist.splitlines():
-        words = line.split()
-        if len(words) > 5 and words[5] == "sg13_lv_nmos" and {words[1], words[3]} == set(nets):
-            params = dict(word.split("=", 1) for word in words if "=" in word)
-            width += center_trim.number(params["w"]) * 1e6
-        elif words and words[0][0] in "Cc" and len(words) == 4 and {words[1], words[2]} == set(nets):
-            farads += center_trim.number(words[3])
-    return width, farads
+    _, body = parse.subckt(netlist, cell)
+    return parse.switch(body, *nets).w * 1e6, parse.coupling(body, *nets)
 
 
 def shape_for(role, henries):
@@ -149,12 +133,7 @@ def evaluate(cell, level, netlist, corner="tt", code=2):
         states = {}
         for index, state in enumerate("AB"):
             table = np.loadtxt(folder / f"s{index}.txt").reshape(len(BAND), -1)
-            s = (table[:, 1::3] + 1j * table[:, 2::3]).reshape(len(BAND), 4, 4)
-            states[state] = {
-                "sdd21": 0.5 * (s[:, 2, 0] - s[:, 2, 1] - s[:, 3, 0] + s[:, 3, 1]),
-                "sdd11": 0.5 * (s[:, 0, 0] - s[:, 0, 1] - s[:, 1, 0] + s[:, 1, 1]),
-                "sdd22": 0.5 * (s[:, 2, 2] - s[:, 2, 3] - s[:, 3, 2] + s[:, 3, 3]),
-            }
+            states[state] = sparams.mixed_mode((table[:, 1::3] + 1j * table[:, 2::3]).reshape(len(BAND), 4, 4))
     a, b = states["A"], states["B"]
     return {
         "step": np.degrees(np.angle(b["sdd21"] / a["sdd21"])),
@@ -165,18 +144,19 @@ def evaluate(cell, level, netlist, corner="tt", code=2):
 
 def solve(cell, level, netlist, evaluations=20, verbose=True):
     plan = CELLS[cell]
-    shapes = spirals(level)
-    leads = inductors(level)
+    parsed = parse.read_level(level)
+    shapes = spirals(parsed)
+    leads = inductors(parsed)
     roles = ["ls", "lx", "line_in", "line_out"]
     caps = ["cs"] if plan.get("symmetric") else ["cs", "cx", "cb"]
     if plan.get("symmetric"):
         roles = ["ls", "line_in", "line_out"]
-    offset = drawn(netlist, "cx") - drawn(netlist, "cs")
+    offset = center_trim.drawn_cs(netlist, "cx") - center_trim.drawn_cs(netlist, "cs")
     inductance = {role: spiral.values(**{key: shapes[ROLES[role][0]][key] for key in "nwsd"})["l"] for role in roles}
     # variables are one plus the log of each value over its start: scipy takes its finite-difference step
     # relative to the variable, so this gives each value a step of about 2%
-    start = np.array([inductance[role] for role in roles] + [drawn(netlist, cap) for cap in caps])
-    arms = {arm: across(netlist, nets) for arm, (_, nets) in ARMS.items()}
+    start = np.array([inductance[role] for role in roles] + [center_trim.drawn_cs(netlist, cap) for cap in caps])
+    arms = {arm: across(netlist, cell, nets) for arm, (_, nets) in ARMS.items()}
 
     def unpack(x):
         values = start * np.exp(x - 1)
@@ -185,9 +165,9 @@ def solve(cell, level, netlist, evaluations=20, verbose=True):
             geometry["lx"] = dict(geometry["ls"])
         trial = netlist
         for cap, farads in zip(caps, values[len(roles):]):
-            trial = with_cap(trial, cap, farads)
+            trial = center_trim.with_cs(trial, farads, cap)
         if plan.get("symmetric"):
-            trial = with_cap(trial, "cx", values[len(roles)] + offset)
+            trial = center_trim.with_cs(trial, values[len(roles)] + offset, "cx")
         return geometry, trial
 
     def residuals(x):
@@ -202,7 +182,7 @@ def solve(cell, level, netlist, evaluations=20, verbose=True):
             out.append(max(0.0, RESONANCE_HZ - hertz) / 0.2e9)
         if verbose:
             print(cell, " ".join(f"{role} {henries * 1e9:.3f}n" for role, henries in zip(roles, start * np.exp(x - 1))),
-                  " ".join(f"{cap} {drawn(trial, cap) * 1e15:.1f}f" for cap in caps),
+                  " ".join(f"{cap} {center_trim.drawn_cs(trial, cap) * 1e15:.1f}f" for cap in caps),
                   "step", step.round(2), "match", got["match"].round(1),
                   "loss", got["loss_a"][1].round(2), got["loss_b"][1].round(2), flush=True)
         return out
@@ -216,12 +196,12 @@ def solve(cell, level, netlist, evaluations=20, verbose=True):
                            max_nfev=evaluations, x_scale=0.3)
     geometry, trial = unpack(result.x)
     got = evaluate(cell, with_spirals(level, geometry), trial)
+    drawn_caps = ("cs", "cx") if plan.get("symmetric") else ("cs", "cx", "cb")
+    sizes = {cap: next(iter(center_trim.arm_caps(trial, cap).values())) for cap in drawn_caps}
     record = {
         "cell": cell, "spirals": geometry,
-        "caps_f": {cap: drawn(trial, cap) for cap in ("cs", "cx", "cb") if cap != "cb" or not plan.get("symmetric")},
-        "caps_side_um": {cap: math.sqrt(next(iter(center_trim.arm_caps(trial, cap).values()))[0]
-                                        * next(iter(center_trim.arm_caps(trial, cap).values()))[1]) * 1e6
-                         for cap in ("cs", "cx", "cb") if cap != "cb" or not plan.get("symmetric")},
+        "caps_f": {cap: center_trim.drawn_cs(trial, cap) for cap in drawn_caps},
+        "caps_side_um": {cap: math.sqrt(width * length) * 1e6 for cap, (width, length, _) in sizes.items()},
         "resonance_ghz": {arm: resonance(geometry[arm], sum(leads[name] for name in lead), *arms[arm]) / 1e9
                           for arm, (lead, _) in ARMS.items()},
         "inductance_nh": {role: spiral.values(shape["n"], shape["w"], shape["s"], shape["d"])["l"] * 1e9
@@ -260,5 +240,5 @@ def main(chosen):
 if __name__ == "__main__":
     try:
         main(sys.argv[1:] or list(CELLS))
-    except (RuntimeError, ValueError) as error:
+    except (RuntimeError, ValueError, parse.MeasureError) as error:
         sys.exit(f"solve_cells: {error}")
