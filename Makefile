@@ -23,6 +23,11 @@ typical: all
 	$(PYTHON) benches/measured.py signoff/riblattice.toml $(TYPICAL_RUN)/spec/values.csv \
 	  signoff/pending $(TYPICAL) --corner tt --samples 0
 
+# design state for the records of runs outside CI: date, commit, a hash of the tracked changes and the changed paths
+define design_state
+{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse HEAD; git diff HEAD | git hash-object --stdin; git status --porcelain; }
+endef
+
 include xschem/xschem.mk
 include synth/synth.mk
 include layout/layout.mk

@@ -3,11 +3,6 @@ BANDS_DIR = build/bands
 BANDS_CORNERS = bands_tt,bands_ss,bands_ff
 BANDS_TABLE = doc/bands.md
 
-# design state: date, commit, a hash of the tracked changes and the changed paths
-define bands_state
-{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse HEAD; git diff HEAD | git hash-object --stdin; git status --porcelain; }
-endef
-
 # the cell levels, which the benches read from spice/ as each deck starts
 define bands_spice
 find spice -type f | LC_ALL=C sort | xargs sha256sum
@@ -19,7 +14,7 @@ endef
 bands: all
 	@rm -rf $(BANDS_DIR)
 	@mkdir -p $(BANDS_DIR)
-	@$(bands_state) > $(BANDS_DIR)/state
+	@$(design_state) > $(BANDS_DIR)/state
 	@$(bands_spice) > $(BANDS_DIR)/spice
 	@start=$$(date +%s); \
 	signoff sim $(BANDS_CONFIG) bands --corner $(BANDS_CORNERS) --samples 0 -j 2 --out $(BANDS_DIR)/sim \
@@ -27,7 +22,7 @@ bands: all
 	echo $$? > $(BANDS_DIR)/exit; \
 	echo $$(( $$(date +%s) - start )) > $(BANDS_DIR)/seconds; \
 	echo "bands: signoff sim exit $$(cat $(BANDS_DIR)/exit) after $$(cat $(BANDS_DIR)/seconds) s, see $(BANDS_DIR)/sim.log"
-	@$(bands_state) > $(BANDS_DIR)/state.end
+	@$(design_state) > $(BANDS_DIR)/state.end
 	@$(bands_spice) > $(BANDS_DIR)/spice.end
 	$(PYTHON) doc/bands.py $(BANDS_DIR) > $(BANDS_DIR)/table.md
 	cp $(BANDS_DIR)/table.md $(BANDS_TABLE)

@@ -30,19 +30,14 @@ for run in $(1); do \
 done
 endef
 
-# design state: date, commit, changed paths and a hash of the tracked changes, before and after
-define crossings_state
-{ date -u '+%Y-%m-%d %H:%M UTC'; git rev-parse HEAD; git diff HEAD | git hash-object --stdin; git status --porcelain; }
-endef
-
 .PHONY: crossings
 crossings: all
 	@rm -rf $(CROSSINGS_DIR)
 	@mkdir -p $(CROSSINGS_DIR)
-	@$(crossings_state) > $(CROSSINGS_DIR)/state
+	@$(design_state) > $(CROSSINGS_DIR)/state
 	@for run in $(CROSSINGS_RUNS); do echo "$${run%%:*} $${run#*:}"; done > $(CROSSINGS_DIR)/runs
 	@( $(call crossings_lane,$(CROSSINGS_LANE_1)) ) & ( $(call crossings_lane,$(CROSSINGS_LANE_2)) ); wait
-	@$(crossings_state) > $(CROSSINGS_DIR)/state.end
+	@$(design_state) > $(CROSSINGS_DIR)/state.end
 
 # signoff sim exits 1 on a missed row too, so a run counts as failed when a row of its bench got no value
 	@failed=0; for run in $(CROSSINGS_RUNS); do \
