@@ -33,6 +33,7 @@ include synth/synth.mk
 include layout/layout.mk
 include design/crossings.mk
 include design/bands.mk
+include design/em.mk
 include flow/flow.mk
 
 $(SEQ_GATES): | build/venv/installed
