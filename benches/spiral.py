@@ -1,6 +1,7 @@
 """spiral bench: every spiral of the three cell levels on its pi model, and each arm's in-circuit resonance."""
 
 import json
+import math
 import os
 import pathlib
 import subprocess
@@ -10,6 +11,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import common  # noqa: E402
 from design import spiral as geometry  # noqa: E402
+from measure import em  # noqa: E402
 from measure import spiral as measure  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
 
@@ -17,6 +19,8 @@ LEVELS = ("cell45", "cell90", "cell180")
 F0 = 10e9
 SWEEP = ("dec", 200, 0.1e9, 1e12)
 LAYER_TM2 = (134, 0)
+RECORD = common.ROOT / "design/sweeps/em_spirals.json"
+BOUNDS = common.ROOT / "design/sweeps/spiral_bounds.json"
 
 # runs in the kit's KLayout Python, one geometry a process
 PCELL = """
@@ -83,20 +87,20 @@ def pcell(n, w, s, d, folder):
     return measure.spice_number(found["lEstim"], "lEstim"), float(found["width_um"]), found["lEstim"]
 
 
-def spirals_alone(where, folder, spirals):
+def spirals_alone(where, folder, spirals, name="alone", extra=""):
     """Y11 and Y21 of every spiral with its far end grounded, over the sweep and at F0."""
     lines = [f"* spiral bench: {len(spirals)} spirals alone", f".include {where['header']}"]
     for index, (_, spiral) in enumerate(spirals):
         ends = {spiral.a: f"a{index}", spiral.b: f"b{index}"}
         lines += [f"vpa{index} a{index} 0 dc 0 ac 1", f"vpb{index} b{index} 0 dc 0",
-                  spiral.line(lambda node, ends=ends: ends.get(node, "0"), f"xs{index}")]
+                  spiral.line(lambda node, ends=ends: ends.get(node, "0"), f"xs{index}") + extra]
     currents = " ".join(f"vpa{index}#branch vpb{index}#branch" for index in range(len(spirals)))
-    lines += [".control", "set wr_singlescale", sweep_line(), f"wrdata alone_sweep.txt {currents}",
-              f"ac lin 1 {F0:g} {F0:g}", f"wrdata alone_f0.txt {currents}", ".endc"]
-    common.run(folder, "alone", "\n".join(lines))
+    lines += [".control", "set wr_singlescale", sweep_line(), f"wrdata {name}_sweep.txt {currents}",
+              f"ac lin 1 {F0:g} {F0:g}", f"wrdata {name}_f0.txt {currents}", ".endc"]
+    common.run(folder, name, "\n".join(lines))
 
-    frequency, sweep = measure.read_complex(folder / "alone_sweep.txt", 2 * len(spirals))
-    _, at_f0 = measure.read_complex(folder / "alone_f0.txt", 2 * len(spirals), 1)
+    frequency, sweep = measure.read_complex(folder / f"{name}_sweep.txt", 2 * len(spirals))
+    _, at_f0 = measure.read_complex(folder / f"{name}_f0.txt", 2 * len(spirals), 1)
     return frequency, -sweep[:, 0::2], -sweep[:, 1::2], -at_f0[0, 0::2], -at_f0[0, 1::2]
 
 
@@ -165,7 +169,7 @@ def main():
 
     print("spirals alone, far end grounded; L and Q at 10 GHz from Z = 1/Y11, series L from -1/Y12; "
           "the PCell column is inductor2's lEstim, a fixed default that does not follow the geometry")
-    print(f"{'spiral':16} {'n':>2} {'w':>5} {'s':>5} {'d':>7} {'L nH':>7} {'Lser nH':>8} {'Q':>6} {'Q skin':>7} "
+    print(f"{'spiral':16} {'n':>2} {'w':>5} {'s':>5} {'d':>7} {'L nH':>7} {'Lser nH':>8} {'Q':>6} "
           f"{'SRF GHz':>8} {'d_out um':>9} {'drawn um':>9} {'Wheeler nH':>11} {'PCell default':>14}")
     figures = {}
     for index, (cell, spiral) in enumerate(spirals):
@@ -177,12 +181,43 @@ def main():
         q_model = float(measure.quality(z_f0[index]))
         srf = measure.self_resonance(frequency, y11[:, index])
         print(f"{cell + '.' + spiral.name:16} {n:2.0f} {w:5.2f} {s:5.2f} {d:7.2f} {l_model * 1e9:7.3f} "
-              f"{l_series * 1e9:8.3f} {q_model:6.2f} {values['q_skin']:7.2f} {srf / 1e9:8.2f} {values['d_out']:9.2f} "
+              f"{l_series * 1e9:8.3f} {q_model:6.2f} {srf / 1e9:8.2f} {values['d_out']:9.2f} "
               f"{drawn:9.2f} {values['l_wheeler'] * 1e9:11.3f} {text:>14}")
         tag = f"{cell}_{spiral.name}"
         figures |= {f"{tag}_l_nh": l_model * 1e9, f"{tag}_l_series_nh": l_series * 1e9, f"{tag}_q": q_model,
-                    f"{tag}_q_skin": values["q_skin"], f"{tag}_srf_ghz": srf / 1e9, f"{tag}_d_out_um": values["d_out"],
+                    f"{tag}_srf_ghz": srf / 1e9, f"{tag}_d_out_um": values["d_out"],
                     f"{tag}_l_wheeler_nh": values["l_wheeler"] * 1e9, f"{tag}_pcell_default_nh": estimate * 1e9}
+
+    # against the EM record, on the physical series R
+    record, bounds = em.read_record(RECORD), em.read_bounds(BOUNDS)
+    *_, y11_physical, y21_physical = spirals_alone(where, folder, spirals, "physical", " physical=1")
+    series_physical = measure.impedance(-y21_physical, "-Y21 at 10 GHz, physical R")
+    print(f"against the Palace record at {record['mesh_um']:g} um ({record['conductor_model']}), 10 GHz: series "
+          "branch -1/Y21 with the physical R, and the shunt Y11 + Y21 at the pin LA; the error is that of the "
+          "series L, and the bound is the cell's own (design/sweeps/spiral_bounds.json)")
+    print(f"{'spiral':16} {'cuts':>4} {'EM Lser':>8} {'model':>8} {'error %':>8} {'bound %':>8} {'EM R':>7} "
+          f"{'model':>7} {'EM Q':>6} {'model':>6} {'EM Csh fF':>9} {'model':>7}")
+    ratios = {}
+    for index, (cell, spiral) in enumerate(spirals):
+        entry = em.record_entry(record, *spiral.geometry)
+        tag = f"{cell}_{spiral.name}"
+        name = f"{cell}.{spiral.name}"
+        if name not in bounds:
+            raise common.BenchError(f"{name} has no bound in {BOUNDS.name}: run design/spiral_bounds.py")
+        series = series_physical[index]
+        l_series = float(measure.inductance(F0, series))
+        shunt = (y11_physical[index] + y21_physical[index]).imag / (2 * math.pi * F0)
+        ten = entry["ten"]
+        error, ratios[name] = em.agreement(l_series, ten["series_l_nh"] * 1e-9, bounds[name])
+        print(f"{name:16} {entry['cuts']:4d} {ten['series_l_nh']:8.4f} {l_series * 1e9:8.4f} {100 * error:8.2f} "
+              f"{100 * bounds[name]:8.2f} {ten['series_r_ohm']:7.2f} {series.real:7.2f} {ten['series_q']:6.2f} "
+              f"{series.imag / series.real:6.2f} {ten['shunt_a_c_ff']:9.2f} {shunt * 1e15:7.2f}")
+        figures |= {f"{tag}_em_l_series_nh": ten["series_l_nh"], f"{tag}_em_error_pct": 100 * error,
+                    f"{tag}_em_bound_pct": 100 * bounds[name], f"{tag}_q_physical": series.imag / series.real,
+                    f"{tag}_em_q": ten["series_q"]}
+    name, worst = max(ratios.items(), key=lambda item: item[1])
+    print(f"worst series-L error against EM, in units of its bound: {name}")
+    figures["em_agreement"] = worst
 
     # arms in circuit
     arms = collect_arms(where, levels)

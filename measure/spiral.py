@@ -13,7 +13,7 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
 GEOMETRY = ("n", "w", "s", "d")
-SPIRAL_KEYS = set(GEOMETRY) | {"q", "f0"}
+SPIRAL_KEYS = set(GEOMETRY) | {"q", "f0", "l_em", "c_em"}
 SWITCH_MODEL = "sg13_lv_nmos"
 WIRE_LOAD = "cparasitic"
 RESISTORS = {"rhigh", "rppd", "rsil"}

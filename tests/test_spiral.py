@@ -235,3 +235,38 @@ def test_model_capacitance_matches_python(model_y, shape):
     shunt = y11 + y21
     assert shunt.imag / (2 * math.pi * frequency) == pytest.approx(expected["c_ox"] / 2, rel=0.05)
     assert (1 / shunt).real == pytest.approx(expected["r_sub"], rel=0.05)
+
+
+# the model file against design/spiral.py at 10 GHz, branch by branch
+
+BRANCH_CASES = [((1, 2.0, 2.1, 63.55), ""), ((2, 2.0, 3.0, 33.04), ""), ((3, 2.0, 8.0, 193.29), ""),
+                ((3, 4.0, 10.0, 160.0), ""), ((3, 2.0, 8.0, 193.29), " l_em=3.5n c_em=21f")]
+
+
+@pytest.fixture(scope="module")
+def branches_10g(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("spiral_branches")
+    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
+    lines = ["* spiral branches against design/spiral.py", f".include {ROOT / 'spice' / 'spiral.lib'}"]
+    cases = [(case, physical) for case in BRANCH_CASES for physical in (0, 1)]
+    for index, (((n, w, s, d), extra), physical) in enumerate(cases):
+        lines += [f"vpa{index} a{index} 0 dc 0 ac 1", f"vpb{index} b{index} 0 dc 0",
+                  f"xs{index} a{index} b{index} 0 spiral n={n} w={w} s={s} d={d} physical={physical}{extra}"]
+    currents = " ".join(f"vpa{index}#branch vpb{index}#branch" for index in range(len(cases)))
+    lines += [".control", "set wr_singlescale", "ac lin 1 10g 10g", f"wrdata y.txt {currents}", ".endc", ".end", ""]
+    (folder / "model.sp").write_text("\n".join(lines))
+    done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0 and "rror" not in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
+    _, values = spiral.read_complex(folder / "y.txt", 2 * len(cases), 1)
+    return {case: (-values[0, 2 * index], -values[0, 2 * index + 1]) for index, case in enumerate(cases)}
+
+
+@pytest.mark.parametrize("case", BRANCH_CASES)
+@pytest.mark.parametrize("physical", (0, 1))
+def test_model_branches_match_python(branches_10g, case, physical):
+    (n, w, s, d), extra = case
+    y11, y21 = branches_10g[case, physical]
+    found = geometry.values(n, w, s, d, **({"l_em": 3.5e-9, "c_em": 21e-15} if extra else {}))
+    series, shunt = geometry.branches(found, 10e9, physical=bool(physical))
+    assert -1 / y21 == pytest.approx(series, rel=1e-4)
+    assert y11 + y21 == pytest.approx(shunt, rel=1e-4)
