@@ -6,7 +6,7 @@ and buses that it holds. Values change only in copies in a temporary folder. The
 geometries for spice/cellNN.spice and the arm capacitors for the schematic (and for lattice45 the layout), and
 keeps its record in design/sweeps/solve_CELL.json. The trim centre on the cascade is design/center_trim.py.
 Run from the repository root:
-build/venv/bin/python design/solve_cells.py [CELL ...]
+build/venv/bin/python design/solve_cells.py [--hold-spirals] [CELL ...]
 """
 
 import json
@@ -34,8 +34,9 @@ from measure import spiral as parse  # noqa: E402
 HERE = ROOT / "design"
 BAND = (9e9, 10e9, 11e9)
 CELLS = {
-    # an unbounded C_s of lattice45 went to 2.6 pF, where a trim unit of 0.6 deg would need about 220 fF
-    "lattice45": {"target": 45.0, "netlist": ROOT / "build/extracted/lattice45.spice", "cs_max": 1.2e-12},
+    # an unbounded C_s of lattice45 went to 2.6 pF, where a trim unit of 0.6 deg would need about 220 fF; with the
+    # arms on their EM elements it needs 1.3 pF or so, and the unit grew to 8.4 um
+    "lattice45": {"target": 45.0, "netlist": ROOT / "build/extracted/lattice45.spice", "cs_max": 1.45e-12},
     "lattice90": {"target": 90.0, "netlist": ROOT / "build/xschem/lattice90.subckt.spice"},
     "lattice180": {"target": 180.0, "netlist": ROOT / "build/xschem/lattice180.subckt.spice", "symmetric": True},
 }
@@ -65,6 +66,22 @@ def spirals(level):
     return found
 
 
+def corrections(level):
+    """{role: (L ratio, C ratio)} of the EM elements that a role's spirals carry as l_em and c_em over their
+    expressions, 1 where they carry none. While the solve moves a spiral, the ratios at its recorded geometry
+    stand for the EM at the new one, which its own EM run then replaces."""
+    found = {}
+    for item in level.spirals:
+        role = next((role for role, names in ROLES.items() if item.name == names[0]), None)
+        if role is None:
+            continue
+        values = dict(item.parameters)
+        plain = spiral.values(*item.geometry)
+        across = values.get("c_em", plain["c_across"]) / plain["c_across"] if plain["c_across"] else 1.0
+        found[role] = (values.get("l_em", plain["l"]) / plain["l"], across)
+    return found
+
+
 def inductors(level):
     return {item.name: item.henry for item in level.inductors}
 
@@ -77,6 +94,7 @@ def with_spirals(level, geometry):
             if name in names and role in geometry:
                 shape = geometry[role]
                 params = f"n={shape['n']:g} w={shape['w']:g} s={shape['s']:g} d={shape['d']:.2f}"
+                params += "".join(f" {key}={shape[key]:.5g}" for key in ("l_em", "c_em") if shape.get(key))
                 return f"{found.group(1)} {found.group(2)} {found.group(3)} {found.group(4)} spiral {params}"
         return found.group(0)
     return SPIRAL.sub(replace, level)
@@ -88,19 +106,27 @@ def across(netlist, cell, nets):
     return parse.switch(body, *nets).w * 1e6, parse.coupling(body, *nets)
 
 
-def shape_for(role, henries):
+def shape_for(role, henries, correction=(1.0, 1.0)):
     """The spiral of least capacitance for an inductance; the arms weigh the capacitance across them more,
-    since it sets their resonance."""
+    since it sets their resonance. A role with EM elements is chosen on its expressions scaled by their
+    ratios, and keeps the scaled L and C as l_em and c_em."""
+    l_ratio, c_ratio = correction
     least = spiral.values(1, spiral.W_MIN, spiral.S_MIN, spiral.d_min(1, spiral.W_MIN, spiral.S_MIN))
-    if henries <= least["l"]:
-        return {key: least[key] for key in ("n", "w", "s", "d")}
-    found = spiral.choose(henries, spacings=(2.1, 3.0, 5.0, 8.0, 12.0), across_weight=3.0 if role in ARMS else 1.0)
-    return {key: found[key] for key in ("n", "w", "s", "d")}
+    if henries / l_ratio <= least["l"]:
+        found = least
+    else:
+        found = spiral.choose(henries / l_ratio, spacings=(2.1, 3.0, 5.0, 8.0, 12.0),
+                              across_weight=3.0 if role in ARMS else 1.0)
+    shape = {key: found[key] for key in ("n", "w", "s", "d")}
+    if correction != (1.0, 1.0):
+        shape.update(l_em=found["l"] * l_ratio, c_em=found["c_across"] * c_ratio)
+    return shape
 
 
 def resonance(shape, lead, width, coupling):
     """Parallel resonance of an arm spiral and its leads with the off switch and the wiring across it."""
-    found = spiral.values(shape["n"], shape["w"], shape["s"], shape["d"])
+    found = spiral.values(shape["n"], shape["w"], shape["s"], shape["d"], l_em=shape.get("l_em"),
+                          c_em=shape.get("c_em"))
     capacitance = found["c_across"] + COFF_PER_UM * width + coupling
     return 1 / (2 * math.pi * math.sqrt((found["l"] + lead) * capacitance))
 
@@ -142,17 +168,21 @@ def evaluate(cell, level, netlist, corner="tt", code=2):
     }
 
 
-def solve(cell, level, netlist, evaluations=20, verbose=True):
-    plan = CELLS[cell]
+def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False):
+    plan = dict(CELLS[cell], **({"roles": ()} if hold_spirals else {}))
     parsed = parse.read_level(level)
     shapes = spirals(parsed)
     leads = inductors(parsed)
-    roles = ["ls", "lx", "line_in", "line_out"]
-    caps = ["cs"] if plan.get("symmetric") else ["cs", "cx", "cb"]
-    if plan.get("symmetric"):
-        roles = ["ls", "line_in", "line_out"]
+    roles = list(plan.get("roles", ["ls", "line_in", "line_out"] if plan.get("symmetric") else
+                                    ["ls", "lx", "line_in", "line_out"]))
+    caps = list(plan.get("caps", ["cs"] if plan.get("symmetric") else ["cs", "cx", "cb"]))
+    held = {role: {**shapes[names[0]], **{key: value for key, value in dict(item.parameters).items()
+                                          if key in ("l_em", "c_em")}}
+            for role, names in ROLES.items() for item in parsed.spirals if item.name == names[0]}
     offset = center_trim.drawn_cs(netlist, "cx") - center_trim.drawn_cs(netlist, "cs")
-    inductance = {role: spiral.values(**{key: shapes[ROLES[role][0]][key] for key in "nwsd"})["l"] for role in roles}
+    scales = corrections(parsed)
+    inductance = {role: spiral.values(**{key: shapes[ROLES[role][0]][key] for key in "nwsd"})["l"] * scales[role][0]
+                  for role in roles}
     # variables are one plus the log of each value over its start: scipy takes its finite-difference step
     # relative to the variable, so this gives each value a step of about 2%
     start = np.array([inductance[role] for role in roles] + [center_trim.drawn_cs(netlist, cap) for cap in caps])
@@ -160,7 +190,8 @@ def solve(cell, level, netlist, evaluations=20, verbose=True):
 
     def unpack(x):
         values = start * np.exp(x - 1)
-        geometry = {role: shape_for(role, henries) for role, henries in zip(roles, values)}
+        geometry = {role: shape_for(role, henries, scales[role]) for role, henries in zip(roles, values)}
+        geometry = {**{role: shape for role, shape in held.items() if role not in roles}, **geometry}
         if plan.get("symmetric"):
             geometry["lx"] = dict(geometry["ls"])
         trial = netlist
@@ -204,14 +235,14 @@ def solve(cell, level, netlist, evaluations=20, verbose=True):
         "caps_side_um": {cap: math.sqrt(width * length) * 1e6 for cap, (width, length, _) in sizes.items()},
         "resonance_ghz": {arm: resonance(geometry[arm], sum(leads[name] for name in lead), *arms[arm]) / 1e9
                           for arm, (lead, _) in ARMS.items()},
-        "inductance_nh": {role: spiral.values(shape["n"], shape["w"], shape["s"], shape["d"])["l"] * 1e9
-                          for role, shape in geometry.items()},
+        "inductance_nh": {role: spiral.values(shape["n"], shape["w"], shape["s"], shape["d"], l_em=shape.get("l_em"),
+                                              c_em=shape.get("c_em"))["l"] * 1e9 for role, shape in geometry.items()},
         "figures": {key: np.round(value, 3).tolist() for key, value in got.items()},
     }
     return record
 
 
-def main(chosen):
+def main(chosen, hold_spirals=False):
     levels, netlists = {}, {}
     for cell in chosen:
         path = CELLS[cell]["netlist"]
@@ -220,14 +251,16 @@ def main(chosen):
         netlists[cell] = "\n".join(line for line in path.read_text().splitlines() if line.strip().lower() != ".end")
         levels[cell] = (ROOT / "spice" / f"cell{cell.removeprefix('lattice')}.spice").read_text()
     with ProcessPoolExecutor(max_workers=3) as pool:
-        jobs = {cell: pool.submit(solve, cell, levels[cell], netlists[cell]) for cell in chosen}
+        jobs = {cell: pool.submit(solve, cell, levels[cell], netlists[cell], hold_spirals=hold_spirals)
+                for cell in chosen}
         records = {cell: job.result() for cell, job in jobs.items()}
     (HERE / "sweeps").mkdir(exist_ok=True)
     for cell, record in records.items():
         (HERE / "sweeps" / f"solve_{cell}.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
         print(f"\n{cell}")
         for role, shape in record["spirals"].items():
-            print(f"  {role:<9} n={shape['n']:g} w={shape['w']:g} s={shape['s']:g} d={shape['d']:.2f}  "
+            predicted = "".join(f" {key}={shape[key]:.4g}" for key in ("l_em", "c_em") if shape.get(key))
+            print(f"  {role:<9} n={shape['n']:g} w={shape['w']:g} s={shape['s']:g} d={shape['d']:.2f}{predicted}  "
                   f"{record['inductance_nh'][role]:.3f} nH")
         for cap, farads in record["caps_f"].items():
             print(f"  {cap:<9} {farads * 1e15:.1f} fF, cap_cmim {record['caps_side_um'][cap]:.2f} um square")
@@ -239,6 +272,8 @@ def main(chosen):
 
 if __name__ == "__main__":
     try:
-        main(sys.argv[1:] or list(CELLS))
+        # --hold-spirals keeps every spiral at the geometry whose EM elements it carries, and solves the caps
+        hold = "--hold-spirals" in sys.argv
+        main([cell for cell in sys.argv[1:] if cell != "--hold-spirals"] or list(CELLS), hold)
     except (RuntimeError, ValueError, parse.MeasureError) as error:
         sys.exit(f"solve_cells: {error}")

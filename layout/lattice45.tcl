@@ -3,10 +3,10 @@ array set size {
     series_w 150   series_nf 30
     cross_w 20     cross_nf 16
     trim_w 14      trim_nf 3
-    cs 27.44
+    cs 28.34
     cx 2.0
     cb 2.0
-    ct 7.8
+    ct 8.4
     res_w 0.5
     gate_l 0.8
     trim_gate_l 20
@@ -278,11 +278,12 @@ proc half {} {
         [expr {$cs_x + $plate - 0.35}] [expr {[lindex $outp_bus 1] - 0.4}]
 
     # trim legs, their top plates bridged to the series cap on metal6; the first bridge
-    # abuts the series cap's plate and reaches 1.7 um down it, as a small cap's plate
-    # may end below the trim caps' middle
+    # reaches 1.5 um into the series cap's plate, whose metal the generator may draw short
+    # of the cap's edge, and 1.7 um down it, as a small cap's plate may end below the trim
+    # caps' middle
     set reach [expr {max(0.9, $size(ct) / 2.0 - 0.7)}]
     set middle [expr {$ct_bottom + $size(ct) / 2.0}]
-    set previous [expr {$cs_x + $size(cs) / 2.0 - 0.2}]
+    set previous [expr {$cs_x + $size(cs) / 2.0 - 1.5}]
     set low [expr {min($middle - $reach, $cs_bottom + $size(cs) - 1.9)}]
     foreach {name x} $legs {
         trim_leg $x [expr {$name eq "0" ? "trim0_d" : "trim1_d"}]

@@ -1,20 +1,21 @@
 * cell180: lattice180 with its four arm spirals, its own port line at each port, and the inductance of its core
-* buses and spiral leads at 1 nH/mm of drawn length; spirals are the kit's inductor2 on spice/spiral.lib, their
-* arms, lines and C_s solved by design/solve_cells.py and design/center_trim.py on the schematic
+* buses and spiral leads at 1 nH/mm of drawn length; spirals are the kit's inductor2 on spice/spiral.lib, the arms
+* on their own EM elements (l_em, c_em from design/sweeps/em_spirals.json), their arms, lines and C_s solved by
+* design/solve_cells.py and design/center_trim.py on the schematic; inductances below are -1/Y21 at 10 GHz
 
 .subckt cell180 inp inn outp outn en_a en_b trim0 trim1 vdd_drv vss
 
-* port lines: in 0.190 nH, one turn, 68 um outer; out 0.098 nH, one turn, 41 um outer
+* port lines: in 0.152 nH, one turn, 68 um outer; out 0.081 nH, one turn, 41 um outer
 xlcip inp ip vss spiral n=1 w=2 s=2.1 d=63.55
 xlcin inn in vss spiral n=1 w=2 s=2.1 d=63.55
 xlcop op outp vss spiral n=1 w=2 s=2.1 d=36.62
 xlcon on outn vss spiral n=1 w=2 s=2.1 d=36.62
 
-* L_s and L_x alike, 1.43 nH, 3 turns, 108 um outer
-xlsp ip lsp vss spiral n=3 w=2 s=5 d=75.56
-xlsn in lsn vss spiral n=3 w=2 s=5 d=75.56
-xlxp ip lxp vss spiral n=3 w=2 s=5 d=75.56
-xlxn in lxn vss spiral n=3 w=2 s=5 d=75.56
+* L_s and L_x alike, 1.41 nH (1.33 nH with 10.2 fF across), 3 turns, 108 um outer
+xlsp ip lsp vss spiral n=3 w=2 s=5 d=75.56 l_em=1.3329n c_em=10.238f
+xlsn in lsn vss spiral n=3 w=2 s=5 d=75.56 l_em=1.3329n c_em=10.238f
+xlxp ip lxp vss spiral n=3 w=2 s=5 d=75.56 l_em=1.3329n c_em=10.238f
+xlxn in lxn vss spiral n=3 w=2 s=5 d=75.56 l_em=1.3329n c_em=10.238f
 
 * spiral leads, estimated from lattice45's floorplan until the core is drawn: 40 um from each end to its
 * pin and across a 114 um core, the same for both arms since they are drawn alike

@@ -62,7 +62,7 @@ N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=27.44e-6 l=27.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=28.34e-6 l=28.34e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
@@ -129,7 +129,7 @@ N 2000 680 2090 680 {lab=vss}
 C {lab_pin.sym} 2090 680 0 1 {name=p68 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=27.44e-6 l=27.44e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=28.34e-6 l=28.34e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=msn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=msn}
 N 2400 710 2400 740 {lab=outn}
@@ -384,13 +384,13 @@ C {lab_pin.sym} 300 3340 0 0 {name=p191 sig_type=std_logic lab=outn}
 N 300 3430 300 3460 {lab=vss}
 C {lab_pin.sym} 300 3460 0 0 {name=p192 sig_type=std_logic lab=vss}
 T {DC path to vss, >= 10 kohm} 240 3490 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=7.800e-6 l=7.800e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
 N 300 3710 300 3680 {lab=msp}
 C {lab_pin.sym} 300 3680 0 0 {name=p901 sig_type=std_logic lab=msp}
 N 300 3770 300 3800 {lab=t0p}
 C {lab_pin.sym} 300 3800 0 0 {name=p902 sig_type=std_logic lab=t0p}
-T {one trim unit, about 62 fF: C_s is large here,
-so a unit this size moves the step about 0.75 deg} 240 3830 0 0 0.25 0.25 {layer=8}
+T {one trim unit, about 107 fF: C_s is large here,
+so a unit this size moves the step about 0.45 deg} 240 3830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 3740 0 0 {name=ST0p model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 3710 740 3680 {lab=t0p}
 C {lab_pin.sym} 740 3680 0 1 {name=p903 sig_type=std_logic lab=t0p}
@@ -416,7 +416,7 @@ N 1560 3770 1560 3800 {lab=gt0p}
 C {lab_pin.sym} 1560 3800 0 0 {name=p910 sig_type=std_logic lab=gt0p}
 T {floats the trim gate at RF, so its channel
 capacitance does not load the port node} 1500 3830 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=7.800e-6 l=7.800e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
 N 300 4050 300 4020 {lab=msp}
 C {lab_pin.sym} 300 4020 0 0 {name=p911 sig_type=std_logic lab=msp}
 N 300 4110 300 4140 {lab=t1ap}
@@ -448,7 +448,7 @@ N 1560 4110 1560 4140 {lab=gt1ap}
 C {lab_pin.sym} 1560 4140 0 0 {name=p920 sig_type=std_logic lab=gt1ap}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4170 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=7.800e-6 l=7.800e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
 N 300 4390 300 4360 {lab=msp}
 C {lab_pin.sym} 300 4360 0 0 {name=p921 sig_type=std_logic lab=msp}
 N 300 4450 300 4480 {lab=t1bp}
@@ -480,13 +480,13 @@ N 1560 4450 1560 4480 {lab=gt1bp}
 C {lab_pin.sym} 1560 4480 0 0 {name=p930 sig_type=std_logic lab=gt1bp}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4510 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=7.800e-6 l=7.800e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
 N 300 4730 300 4700 {lab=msn}
 C {lab_pin.sym} 300 4700 0 0 {name=p931 sig_type=std_logic lab=msn}
 N 300 4790 300 4820 {lab=t0n}
 C {lab_pin.sym} 300 4820 0 0 {name=p932 sig_type=std_logic lab=t0n}
-T {one trim unit, about 62 fF: C_s is large here,
-so a unit this size moves the step about 0.75 deg} 240 4850 0 0 0.25 0.25 {layer=8}
+T {one trim unit, about 107 fF: C_s is large here,
+so a unit this size moves the step about 0.45 deg} 240 4850 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 4760 0 0 {name=ST0n model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 4730 740 4700 {lab=t0n}
 C {lab_pin.sym} 740 4700 0 1 {name=p933 sig_type=std_logic lab=t0n}
@@ -512,7 +512,7 @@ N 1560 4790 1560 4820 {lab=gt0n}
 C {lab_pin.sym} 1560 4820 0 0 {name=p940 sig_type=std_logic lab=gt0n}
 T {floats the trim gate at RF, so its channel
 capacitance does not load the port node} 1500 4850 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=7.800e-6 l=7.800e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
 N 300 5070 300 5040 {lab=msn}
 C {lab_pin.sym} 300 5040 0 0 {name=p941 sig_type=std_logic lab=msn}
 N 300 5130 300 5160 {lab=t1an}
@@ -544,7 +544,7 @@ N 1560 5130 1560 5160 {lab=gt1an}
 C {lab_pin.sym} 1560 5160 0 0 {name=p950 sig_type=std_logic lab=gt1an}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 5190 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=7.800e-6 l=7.800e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
 N 300 5410 300 5380 {lab=msn}
 C {lab_pin.sym} 300 5380 0 0 {name=p951 sig_type=std_logic lab=msn}
 N 300 5470 300 5500 {lab=t1bn}

@@ -62,20 +62,20 @@ N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=15.680e-6 l=15.680e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=15.240e-6 l=15.240e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
 C {lab_pin.sym} 1980 60 0 0 {name=p32 sig_type=std_logic lab=outp}
 T {C_s less the Coff of S2, typical optimum at
 trim code 2} 1920 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=5.950e-6 l=5.950e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=6.170e-6 l=6.170e-6 m=1 spiceprefix=X}
 N 2400 -30 2400 -60 {lab=mxp}
 C {lab_pin.sym} 2400 -60 0 0 {name=p33 sig_type=std_logic lab=mxp}
 N 2400 30 2400 60 {lab=outn}
 C {lab_pin.sym} 2400 60 0 0 {name=p34 sig_type=std_logic lab=outn}
 T {C_x less the Coff of S4} 2340 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=CBp model=cap_cmim w=1.380e-6 l=1.380e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=CBp model=cap_cmim w=2.000e-6 l=2.000e-6 m=1 spiceprefix=X}
 N 300 310 300 280 {lab=mxp}
 C {lab_pin.sym} 300 280 0 0 {name=p35 sig_type=std_logic lab=mxp}
 N 300 370 300 400 {lab=vss}
@@ -127,20 +127,20 @@ N 2000 680 2090 680 {lab=vss}
 C {lab_pin.sym} 2090 680 0 1 {name=p68 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=15.680e-6 l=15.680e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=15.240e-6 l=15.240e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=msn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=msn}
 N 2400 710 2400 740 {lab=outn}
 C {lab_pin.sym} 2400 740 0 0 {name=p70 sig_type=std_logic lab=outn}
 T {C_s less the Coff of S2, typical optimum at
 trim code 2} 2340 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=5.950e-6 l=5.950e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=6.170e-6 l=6.170e-6 m=1 spiceprefix=X}
 N 300 990 300 960 {lab=mxn}
 C {lab_pin.sym} 300 960 0 0 {name=p71 sig_type=std_logic lab=mxn}
 N 300 1050 300 1080 {lab=outp}
 C {lab_pin.sym} 300 1080 0 0 {name=p72 sig_type=std_logic lab=outp}
 T {C_x less the Coff of S4} 240 1110 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 720 1020 0 0 {name=CBn model=cap_cmim w=1.380e-6 l=1.380e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 720 1020 0 0 {name=CBn model=cap_cmim w=2.000e-6 l=2.000e-6 m=1 spiceprefix=X}
 N 720 990 720 960 {lab=mxn}
 C {lab_pin.sym} 720 960 0 0 {name=p73 sig_type=std_logic lab=mxn}
 N 720 1050 720 1080 {lab=vss}
