@@ -236,9 +236,12 @@ part belongs to a block not drawn yet is marked open.
        across the spiral and an oxide capacitance to a substrate RC at each
        end. lattice45's L_x is 4.05 nH on a 3-turn spiral at 8 um spacing,
        and its cross switches are 20 um in 1.25 um fingers.
-     - ``spiral`` bench (L, Q, skin Q, self-resonance, outer size) and the
-       project row ``arm_resonance`` at 16.5 GHz or more at every corner: the
-       least is lattice45's L_x at 18.2 GHz at fast_cold.
+     - ``spiral`` bench (L, Q, physical Q, self-resonance, outer size) and
+       the project row ``arm_resonance`` at 16.5 GHz or more at every corner:
+       the least is lattice45's L_x at 18.2 GHz at fast_cold. The EM record
+       ``design/sweeps/em_spirals.json`` checks the model's branches against
+       Palace runs of the drawn PCell, and the arm spirals carry their own EM
+       elements (DR34 to DR38).
    * - DR19
      - high
      - Drawn, lattice180 loses its symmetry. Its step moves about 0.42 deg per
@@ -301,3 +304,133 @@ part belongs to a block not drawn yet is marked open.
        cells are solved again on it.
      - Every binding row at every corner on the spiral model (README,
        Results); ``spiral`` bench.
+
+Fourth round: drawn spirals, leads and trim range
+-------------------------------------------------
+
+The plan's sections on spiral loss and the leads were reviewed on the landed
+design: a read of its netlists, schematics and design scripts with short
+ngspice runs at tt, a filament (PEEC) solve of the eleven spirals, the kit's
+inductor2 PCell instantiated to count its via cuts and read its feed, and a
+cascade on plain decks with each spiral's series R set from its drawing. One
+reviewer then read the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR25
+     - high
+     - The drawn spirals miss the stated Q. The one-face skin expression (a
+       factor 3.4 on R_dc) printed a skin-effect Q of 2.6 to 6.5, but a
+       2 x 3 um track conducts round its perimeter, with R_ac/R_dc of 1.11 to
+       1.23. The PCell puts one TopVia2 cut of 1.1 ohm at each of its 2n
+       connections at w = 2 um, which holds the port lines near Q = 3 and
+       L_x near 12. With each spiral's R so set, the cascade at tt loses
+       7.68 dB in place of 4.38 dB, and the 10 dB loss row could not fail
+       (about 9.5 dB at slow_hot).
+     - Each geometry is chosen for a physical Q of at least 15 at every
+       corner's temperature, counting the conductor's AC factor, the PCell's
+       cuts, the feed and the cross-unders. Small lines take one wide turn.
+       The rows keep Q = 15.
+     - Open: the geometries for Q = 15 are chosen in the next work. The EM
+       record gives each spiral's physical Q (README, EM check).
+   * - DR26
+     - high
+     - inductor2 places its pins about 30 um below the winding on a
+       TopMetal1 pair, which the pi model left out. L_s's feed loop moved
+       lattice45's step from 44.84 to 46.04 deg, and with the feed on every
+       spiral the untrimmed rms error rose from 0.64 to 1.54 deg.
+     - The pi model carries the feed pair's L and R. Its capacitance has no
+       element of its own.
+     - The feed pair is in ``spice/spiral.lib``, and the EM record includes
+       it, since the ports sit at the PCell's pins.
+
+Fifth round: the EM check
+-------------------------
+
+The plan's paragraph on the EM check was reviewed by one reviewer, given the
+specification and the plan, by reading and hand arithmetic. Nothing was
+simulated in the review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 34 28 24
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+   * - DR34
+     - high
+     - One-port L and Q with one end grounded cannot separate the
+       capacitance across a spiral from that at its ends. For lattice45's
+       6 nH L_x, w^2 L C is about 0.64 at 10 GHz, so it reads about 17 nH
+       and Q 5. The port gaps add 10 to 20 pH, 4 to 7% of a 0.28 nH line.
+     - The record keeps the de-embedded two-port's branches, -1/Y21 and each
+       end's Y11 + Y21, and each branch is fitted separately.
+     - The EM record's branch columns: series L and R from -1/Y21, and the C
+       and G of each end's shunt, at 9, 10 and 11 GHz, with each port
+       sheet's inductance taken out of Z11 and Z22 first.
+   * - DR35
+     - high
+     - One fit over spirals from 0.2 to 6 nH, within 3% in L and 10% in Q,
+       passes on average. But 3% on L_x moves lattice45's step 1.3 deg
+       against a bank of +1.02/-0.43 deg, and 10% in Q costs about 0.3 dB.
+       The hand model already read 8.5% high in L on the trial coil.
+     - Each spiral is bounded by its cell's sensitivity, a quarter trim unit
+       of step or 0.05 dB of loss. The EM check comes before the geometries
+       are chosen for Q.
+     - Project row ``spiral_em_agreement`` on the ``spiral`` bench, each cell
+       spiral's series L at 10 GHz against the record in units of its own
+       bound (``design/sweeps/spiral_bounds.json``: 0.26 to 0.98% on the
+       arms, 5.5 to 198% on the port lines). No expression meets an arm that
+       closely, so every arm spiral carries its own EM elements.
+   * - DR36
+     - medium
+     - The octagon check had no pass band, and Palace already missed the
+       measured differential Q by 20%. The 12 um octagon has many cuts a
+       connection, so it never tests the single 1.1 ohm cuts that limit the
+       2 um spirals.
+     - Pass bands of 10% in differential L and 20% in one-end Q, a 2 um,
+       three-turn spiral's low-frequency R beside R_dc and its cuts, and one
+       run at half the mesh.
+     - The flow checks that ``design/fit_spiral.py`` prints from the record:
+       the octagon at +4.2% in differential L and -10.4% in one-end Q, the
+       half mesh at -0.95% in series L and -0.02% in series R, and
+       lattice180's arm spiral at 12.59 ohm at 0.5 GHz against 12.45 ohm of
+       R_dc and six cuts. All pass.
+   * - DR37
+     - medium
+     - At 9.3 GB on 6 ranks the runs go one at a time, 3 to 5 hours in all.
+       With 2 um tracks and a finer mesh the element count grows 4 to 8
+       times, past 23 GB.
+     - Time and memory are measured on L_x first. The record is solved at
+       9, 10 and 11 GHz only, and conductivity boundaries on the top metals
+       are used where memory needs it.
+     - The record's wall time, ranks and peak memory of each run, beside its
+       tetrahedra and unknowns. On L_x a 2 um mesh with the adaptive sweep
+       took 529 s and 7.6 GB, and 3 um with three exact points 344 s and
+       4.9 GB. The first batch of 16 geometries took about 33 minutes and
+       6.5 GB at most, with every conductor a volume.
+   * - DR38
+     - medium
+     - A CI row that holds a Q = 15 model to the record fails a spiral with
+       an EM Q of 18. A least-Q row that reads the fitted model passes an EM
+       Q of 13.7. A record with no resonance inside a 30 GHz sweep could not
+       run.
+     - The model gives a physical R and a stated R (Q = 15). CI holds only
+       the series L against the record, the least-Q and loss rows read the
+       physical branch, and "above the sweep" is a recorded value.
+     - ``spice/spiral.lib`` takes the stated R = 2 pi f0 L / 15 at
+       physical=0, on which every row runs, and k_ac R_dc + R_cuts at
+       physical=1. ``spiral_em_agreement`` compares series L on the physical
+       R, the ``spiral`` bench prints each spiral's physical Q beside its EM
+       Q, and the record gives each self-resonance or "above the sweep". The
+       least-Q and loss rows are open with DR25.

@@ -348,3 +348,89 @@ finger, while the rows are spaced for the widest finger, the series switches'
 reaches them through longer Metal2 plates. The cross switches are now 20 um
 in 16 fingers of 1.25 um, which also carries S3's current within the kit's
 rules, where four 5 um fingers put 0.7 mA in each finger's Metal1.
+
+Spiral model against the field solver
+-------------------------------------
+
+*Failed.* Against the Palace record, the hand model read the series L of
+lattice45's L_x at 10 GHz 7% low (4.84 against 5.18 nH) and put less than half
+the EM's capacitance across it (9.1 against 20.1 fF). With the arm spirals on
+their EM elements, lattice45's 10 GHz step at tt fell from 44.84 to 39.1 deg
+and lattice90's from about 90 to 87.7 deg, more than a quarter of their trim
+units (0.39 and 0.49 deg).
+
+*Cause.* The hand capacitance expressions leave out the coupling through the
+oxide and the substrate, which roughly doubles the capacitance across the
+large spirals. The current-sheet expression reads about 10% high on these
+hollow coils. At 10 GHz the missing capacitance across outweighs the excess L,
+so the series L read low.
+
+*Fix.* ``design/fit_spiral.py`` sets a coefficient on each expression by least
+squares over the record, the series branch first and then each end's shunt.
+No expression meets an arm spiral within its bound (0.26 to 0.98% of series
+L), so every arm spiral carries its own EM L and capacitance across as l_em and
+c_em, and the cells were solved again.
+
+One-face skin expression
+------------------------
+
+*Failed.* The spiral bench printed a skin-effect Q of 2.6 to 6.5 from
+R = rho l / (w delta (1 - exp(-t/delta))), a factor 3.4 on R_dc at 10 GHz.
+
+*Cause.* That expression assumes current on one face of a track much wider
+than it is thick. A 2 x 3 um TopMetal2 track at 10 GHz (skin depth 0.91 um)
+conducts round its whole perimeter.
+
+*Fix.* The column was removed. The model's physical R is k_ac R_dc plus the
+PCell's TopVia2 cuts, with k_ac = 1.27 at 10 GHz from the EM series branch.
+
+Shunt branch of the spiral model
+--------------------------------
+
+*Failed.* After the fit, the end expressions miss the EM shunts by -61% to
++76% in C and -47% to +58% in G. The small one-turn lines read low and
+the large coils high.
+
+*Cause.* The EM's shunt barely grows with the coil's area (2.5 fF on the
+smallest line against 5 to 7 fF on the largest coils at 10 GHz), while the oxide
+capacitance of the expressions scales with the tracks' area. The ends see the
+substrate through an oxide reactance of about 300 ohm, which the branch hardly
+shows, so k_oxide runs to its upper bound of three times the hand value.
+
+*Fix.* None yet. The row ``spiral_em_agreement`` holds the series L only, and
+the shunts enter only the match. This is a limit of the model.
+
+lattice45 on its arms' EM elements
+----------------------------------
+
+*Failed.* With its arm spirals on their EM elements, lattice45's 10 GHz step
+at tt fell from 44.84 to 39.1 deg, about fifteen trim units. A solve of its
+capacitors alone stopped with C_s at its 1.2 pF bound and the step still
+1.5 deg high after its spirals had moved once.
+
+*Cause.* The field solver puts about 19 fF across L_x, twice the hand value,
+so the cross arm resonates near 16 GHz with the off switch. The arm's
+inductance then rises steeply over the band, which moves the step and gives it
+a slope of 4.6 deg from 9 to 11 GHz. Each move of a spiral also changes its EM
+elements, so a solve on predicted elements misses by a part of a degree.
+
+*Fix.* The arms and lines were solved twice, each time with the new spirals
+run through Palace and put on their own EM elements, and the capacitors last
+with the spirals held (``--hold-spirals``). C_s may now reach 1.45 pF, and the
+trim unit grew from 7.8 to 8.4 um, so lattice45 keeps 0.45 deg a code. The
+slope over the band and the cell's match (-12.8 dB at tt) remain, and the
+per-cell match rows stay on the open list.
+
+Series capacitor past the generator's size
+------------------------------------------
+
+*Failed.* With C_s drawn at 30.46 um, LVS found the three trim capacitors of
+each half on a net of their own, away from msp. After the bridge was widened,
+LVS found C_s at 900 um2 against 927.8 um2 in the schematic.
+
+*Cause.* The first metal6 bridge reached only 0.2 um into the series
+capacitor's plate, whose metal the generator draws short of the capacitor's
+edge at that size. Magic's cap_cmim generator also draws no side above 30 um.
+
+*Fix.* The bridge reaches 1.5 um into the plate, and C_s stays under 30 um.
+After the centring on the cascade it is 28.34 um.

@@ -163,33 +163,46 @@ lattice180 is exact by symmetry for any split.
 
 | Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (um square) | deg a code (tt) | Port lines in/out (nH) |
 |---|---|---|---|---|---|---|---|---|
-| lattice45 | 0.382 | 27.44 | 4.05 | 2.00 | 150/150/20/20 | 7.80 | 0.49 | 0.278/0.375 |
-| lattice90 | 0.731 | 15.68 | 3.24 | 5.95 | 150/150/40/40 | 2.83 | 0.53 | 0.219/0.339 |
-| lattice180 | 1.43 | 10.09 | 1.43 | 10.25 | 70/70/70/70 | 1.15 | 0.30 | 0.190/0.098 |
+| lattice45 | 0.234 | 28.34 | 3.32 | 2.00 | 150/150/20/20 | 8.40 | 0.45 | 0.252/0.299 |
+| lattice90 | 0.674 | 15.24 | 3.78 | 6.17 | 150/150/40/40 | 2.83 | 0.63 | 0.196/0.306 |
+| lattice180 | 1.41 | 10.09 | 1.41 | 10.25 | 70/70/70/70 | 1.15 | 0.29 | 0.152/0.081 |
 
-The inductances are the spirals' own. Each arm spiral also sees its leads and the core buses at 1 nH/mm of drawn
+The inductances are each spiral's series branch at 10 GHz (-1/Y21, with the capacitance across it) from the field
+solver, and the trim slopes are the model bench's at tt (`signoff sim signoff/riblattice.toml model --corner tt`). Each arm spiral also sees its leads and the core buses at 1 nH/mm of drawn
 length (0.16 nH on L_s and 0.27 nH on L_x), entered in `spice/cell45.spice`, `cell90.spice` and `cell180.spice`
 beside the spirals. lattice45's are measured on its drawing. lattice90's and lattice180's are estimated from the
 same floorplan until those cores are drawn, with lattice180's two arms alike.
 
-Each cell was solved again on the spiral model by `design/solve_cells.py`: its arm spirals, port lines and arm
-capacitors by least squares on the step over 9, 10 and 11 GHz, the match of both states and their loss difference,
-with each arm's resonance held above 17 GHz. lattice90 and lattice180 are solved on their schematics and lattice45
-on its extraction. lattice45 changed most. Its L_x came down from 5.9 to 4.05 nH on a 3-turn spiral at 8 um spacing,
-which keeps 9 fF across it, and its cross switches from 30 to 20 um, so its arm resonates at 18.2 GHz or more. Left free,
-its C_s ran to 2.6 pF, where a trim unit would need about 220 fF a leg, so C_s is bounded at 1.2 pF. Its C_x and the
-balancing C_b on the cross mid node sit at the 2 um cap_cmim that the layout script draws. The records are in
+Each cell was solved again by `design/solve_cells.py`: its arm spirals, port lines and arm capacitors by least
+squares on the step over 9, 10 and 11 GHz, the match of both states and their loss difference, with each arm's
+resonance held above 17 GHz. lattice90 and lattice180 are solved on their schematics and lattice45 on its
+extraction. The last solve ran with every arm spiral on its own EM elements (see Spirals). While the solve moves
+a spiral, the ratio of its EM elements to its expressions at the recorded geometry stands in for the EM at the new
+one, and the new geometry then gets its own Palace run. With `--hold-spirals` it keeps every spiral and solves the
+capacitors alone. Moving the arms onto their EM elements took lattice45's 10 GHz step at tt from 44.84 to 39.1 deg
+and lattice90's to 87.7 deg, so:
+
+- lattice45 was solved twice with a Palace run of its new spirals after each, then its capacitors alone. Its L_x is
+  now a 3-turn spiral at 5 um spacing (2.68 nH with 18.7 fF across, 3.32 nH at 10 GHz), its L_s 0.23 nH, and its
+  C_s rose to about 1.2 pF at code 2, so the trim unit grew from 7.8 to 8.4 um to keep 0.45 deg a code.
+- lattice90 kept its spirals, whose EM runs exist, and its capacitors were solved again (`--hold-spirals`).
+- lattice180 is exact by symmetry and its match stays at -24.7 dB or better on its EM elements, so it kept its
+  spirals and capacitors.
+
+lattice45's cross arm resonates near 16 GHz with the capacitance across L_x, so its step falls by 4.6 deg from 9 to
+11 GHz and its own match reaches only -12.8 dB at 11 GHz at tt (`doc/failures.rst`). C_x and the balancing C_b
+on its cross mid node sit at the 2 um cap_cmim that the layout script draws. The records are in
 `design/sweeps/solve_*.json`.
 
 `design/center_trim.py` then sets each cell's C_s on the cascade at tt so that code 2 sits on its centre, and with
 the argument `spread` prints each bit's steps at every corner's own temperature and supply (`design/sweeps/centre.json`,
-`spread.json`). lattice45 drifts from -0.64 deg (slow_hot) to +0.60 deg (fast_cold) about tt, against a bank that
-reaches two units up and one down from code 2. lattice90 and lattice180 drift less than 0.1 deg over the corners,
-so the trim gain at the slow and fast corners rests on lattice45 alone. Its unit is 0.49 deg and its code 2 sits
-0.16 deg low at tt, so that at slow_cold and at fast_cold its step lies about 0.13 deg beyond half a unit and the
-procedure moves one code. Code 2 stays the typical optimum. The price is the spare at the top end: at fast_cold
-code 3 reaches the ideal step within 0.02 deg, not half a unit below it (`doc/failures.rst`). lattice90's and
-lattice180's units (0.53 and 0.30 deg) are kept for the mismatch samples and the trim slope rows. Each enable gate has its own rhigh resistor (R_g C_g under 1 ns at tt), and each port node an rppd
+`spread.json`). lattice45 drifts from -0.99 deg (slow_hot) to +0.92 deg (fast_cold) about tt, against a bank that
+reaches two units up and one down from code 2. lattice90 drifts 0.34 deg either way and lattice180 less than
+0.03 deg over the corners. lattice45's unit is 0.49 deg on the cascade and its code 2 sits 0.16 deg low at tt, so
+that the procedure moves a code at slow_cold and fast_cold. Code 2 stays the typical optimum. At slow_hot code 0
+ends 0.16 deg short of the ideal step, so the range no longer covers lattice45's corner spread in full; the
+sparam bench's trim gain there is still 0.84 deg. lattice90's and
+lattice180's units (0.64 and 0.30 deg on the cascade) are kept for the mismatch samples and the trim slope rows. Each enable gate has its own rhigh resistor (R_g C_g under 1 ns at tt), and each port node an rppd
 of about 20 kohm to vss. The rail filter is an rppd of 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF), which holds
 R_f C_g <= 2 ns, C_f >= 20 C_g and R_f C_f >= 40 ns at the worst passive corner.
 
@@ -203,49 +216,157 @@ record of the split and width sweeps and of the match attempts in `design/sweeps
 ## Spirals
 
 Every arm inductor and port line is a symmetric octagonal spiral of the kit's inductor2 PCell on TopMetal2, with
-TopMetal1 cross-unders. The kit ships no inductor model, so `spice/spiral.lib` is the project's own pi model
-(`spiral a b sub`, taking the PCell's turns n, track width w, spacing s and inner diameter d in um):
+TopMetal1 cross-unders. The PCell places its pins 31 um below the winding and reaches the winding through a feed pair,
+which is TopMetal1 running under the turns to the inner one from two turns on, and a pair of TopMetal2 leads 2.1 um
+apart on a one-turn spiral. The kit ships no inductor model, so `spice/spiral.lib` is the project's own pi model
+(`spiral a b sub`, taking the PCell's turns n, track width w, spacing s and inner diameter d in um). Its expressions
+carry coefficients fitted to the field solver (EM check below):
 
-- series L from the current-sheet expression for an octagon (*Simple Accurate Expressions for Planar Spiral
-  Inductances*, IEEE Journal of Solid-State Circuits, 1999);
-- series R for Q = 15 at 10 GHz, as the specification states for the lattice's inductors;
-- the capacitance across the spiral, turn to turn and at the cross-unders, each gap weighted by the square of its
-  share of the voltage in a symmetric spiral;
-- at each end, half the oxide capacitance of the tracks to the substrate, with fringe (*Simple Formulas for Two- and
-  Three-Dimensional Capacitances*, IEEE Transactions on Electron Devices, 1983), in series with the substrate's
-  spreading resistance and capacitance.
+- Series L is k_sheet times the current-sheet expression for an octagon (*Simple Accurate Expressions for Planar
+  Spiral Inductances*, IEEE Journal of Solid-State Circuits, 1999), plus k_feed times the loop inductance of the feed
+  pair. That is twice the flat-strip self-inductance of one conductor (*Radio Engineers' Handbook*, straight
+  conductors) less the mutual inductance of two parallel filaments (*Inductance Calculations*, chapter 2).
+- The physical series R is k_ac R_dc + R_cuts. R_dc is that of the TopMetal2 winding (0.011 ohm/sq) and the feed
+  (0.018 ohm/sq on TopMetal1). From two turns on, the PCell joins TopMetal2 and TopMetal1 at 2n connections, each of
+  floor((w + 0.06) / 1.96)^2 TopVia2 cuts of 1.1 ohm, which gives one cut a connection at w = 2 um, four at 4 um and
+  nine at 6 um. A one-turn spiral has none.
+- The stated series R is 2 pi f0 L / 15, which gives the Q of 15 at 10 GHz that the specification states for the
+  lattice's inductors. The parameter physical selects it at 0, the default, and the physical R at 1. Every row runs
+  at physical=0.
+- The capacitance across the spiral is k_across times the turn-to-turn and cross-under capacitance, each gap
+  weighted by the square of its share of the voltage in a symmetric spiral.
+- At each end, half the oxide capacitance of the tracks to the substrate with fringe (*Simple Formulas for Two- and
+  Three-Dimensional Capacitances*, IEEE Transactions on Electron Devices, 1983), times k_oxide, is in series with
+  the substrate's spreading resistance (times k_substrate) and its capacitance (times k_relaxation).
+
+The parameters l_em (H) and c_em (F) override the series L and the capacitance across. Every arm spiral carries its
+own values from the EM record on its line in `spice/cell45.spice`, `cell90.spice` and `cell180.spice`, and every
+port line runs on the expressions.
 
 The layer stack is that of the *SG13G2 Process Specification* (rev. 1.2): TopMetal2 3.0 um thick, 2.8 um above
 TopMetal1 and 11.23 um above the substrate (section 2.16), oxide er 4.1 and a 50 ohm cm substrate (sections 1.1 and
-2.13). `design/spiral.py` holds the same expressions for choosing a geometry, and a test holds the two copies
-together. The current-sheet expression gives 33.3 pH for the PCell's default one-turn spiral, the PCell's own
-default estimate.
+2.13). Sheet and cut resistances are those of the kit's layer stack file. `design/spiral.py` holds the same
+expressions for choosing a geometry, and a test holds the two copies together. The current-sheet expression alone
+gives 33.3 pH for the PCell's default one-turn spiral, the PCell's own default estimate.
 
 Every spiral is drawn at the least width of 2 um, since a wider track adds end and cross capacitance that the arm
-resonance and the port match cannot take. The skin-effect Q of these geometries at 10 GHz is 2.6 to 6.5, well
-below the 15 that the specification states and the model carries, so the loss rows hold for spirals of Q = 15 and
-a drawn spiral of this width would lose more. The spiral bench prints the table below at tt (L and Q one end
-grounded; the PCell's lEstim is a fixed default string that does not follow the geometry).
+resonance and the port match cannot take. A 2 x 3 um TopMetal2 track at 10 GHz (skin depth 0.91 um) conducts round
+its whole perimeter, so the one-face skin expression does not apply to it, and the field solver puts the AC
+resistance at 1.27 times R_dc (k_ac). The Q of these spirals is limited by the PCell's single TopVia2 cut at each
+connection and by the feed. Their physical Q at 10 GHz from the EM series branch is 1.8 to 5.4 on the port lines
+and the two-turn arm spirals and 5.9 to 8.0 on the three-turn arm spirals, well below the 15 that the specification
+states and the rows carry. The loss rows therefore hold for spirals of Q = 15, and the geometries that reach it are
+still to be chosen. The EM check below gives the physical Q of the candidate geometries.
 
-| Spiral | Turns | s (um) | d (um) | Outer (um) | L (nH) | Q at 10 GHz | Skin Q | Self-resonance (GHz) | Wheeler (nH) | PCell lEstim |
-|---|---|---|---|---|---|---|---|---|---|---|
-| lattice45 port line in | 2 | 3 | 33.04 | 47.0 | 0.279 | 14.8 | 3.5 | 147 | 0.279 | 33.303 pH |
-| lattice45 port line out | 2 | 3 | 42.86 | 56.9 | 0.378 | 14.7 | 3.8 | 116 | 0.376 | 33.303 pH |
-| lattice45 L_s | 2 | 5 | 45.04 | 63.0 | 0.384 | 14.7 | 3.6 | 118 | 0.384 | 33.303 pH |
-| lattice45 L_x | 3 | 8 | 193.29 | 237.3 | 5.99 | 5.9 | 6.4 | 17.3 | 4.02 | 33.303 pH |
-| lattice90 port line in | 2 | 2.1 | 26.38 | 38.6 | 0.220 | 14.9 | 3.4 | 170 | 0.220 | 33.303 pH |
-| lattice90 port line out | 2 | 3 | 39.27 | 53.3 | 0.341 | 14.8 | 3.7 | 125 | 0.340 | 33.303 pH |
-| lattice90 L_s | 2 | 5 | 78.52 | 96.5 | 0.746 | 14.1 | 4.2 | 71 | 0.725 | 33.303 pH |
-| lattice90 L_x | 3 | 5 | 152.39 | 184.4 | 4.31 | 8.1 | 6.5 | 19.9 | 3.20 | 33.303 pH |
-| lattice180 port line in | 1 | 2.1 | 63.55 | 67.6 | 0.191 | 14.9 | 2.9 | 262 | 0.167 | 33.303 pH |
-| lattice180 port line out | 1 | 2.1 | 36.62 | 40.6 | 0.098 | 15.0 | 2.6 | 429 | 0.092 | 33.303 pH |
-| lattice180 L_s, L_x | 3 | 5 | 75.56 | 107.6 | 1.53 | 12.6 | 5.3 | 38.6 | 1.44 | 33.303 pH |
+The spiral bench prints the table below at tt on the model, beside the EM record (the PCell's lEstim is a fixed
+default string that does not follow the geometry).
+
+<!-- spiral table from the CI run -->
 
 With one end grounded, L_x of lattice45 and lattice90 read above their series inductance (4.05 and 3.24 nH) at
 10 GHz because the end capacitance resonates with them at 17 to 20 GHz. In the cell each arm spiral sits across its
 off switch, and the project row `arm_resonance` holds the parallel resonance of each arm (spiral and leads, the
 off switch with its gate behind its own rhigh, and the extracted coupling) at 16.5 GHz or more. The lowest is
 lattice45's L_x at 18.2 GHz at fast_cold.
+
+### EM check
+
+`make em-spirals` runs every cell spiral and the further geometries of `design/em_spirals.toml` through the Palace
+finite-element solver. It runs outside CI, in a venv of its own under `build/em` with the versions pinned in
+`design/em_requirements.txt` (palace-solver 0.18.1.post5, gds2palace 0.9.2, gmsh 4.15.2, scikit-rf 2.3.0). Each
+geometry is drawn by the kit's inductor2 PCell in KLayout, flattened, and meshed by gds2palace on its SG13G2
+stack-up (SG13G2_FEM_200um.xml, shipped with gds2palace). The conductors are meshed as volumes (conductor model
+solve_inside) at FEM order 2 with a 3 um mesh at the metal edges. A lumped via port stands on a PEC ground patch on
+the epitaxial layer (SUBGND, 15 um below the pins) and reaches each PCell pin, which is on TopMetal1, or on TopMetal2
+for a one-turn spiral. Palace runs on 6 MPI ranks, one job at a time, with exact solves at 9, 10 and 11 GHz and no
+adaptive sweep. Its error estimator is skipped (Solver.Linear.EstimatorMaxIts = 0), since it takes about half of
+each run.
+
+The inductance of each port sheet (1.3 to 6.6 pH, from Terman's flat-strip expression) is taken out of Z11 and Z22
+before the branches are formed. The series branch is -1/Y21 (L and R), and each end's shunt is Y11 + Y21 or
+Y22 + Y12 (C and G). The record `design/sweeps/em_spirals.json` is generated and holds these at 9, 10 and 11 GHz,
+with the cut count, mesh, tetrahedra, unknowns, wall time, ranks and peak memory of each run. No mesh, field or
+Touchstone output is committed. `design/em_spirals.py --refresh` rebuilds the entries from the run folders
+without solving.
+
+The flow is checked on three cases, which `design/fit_spiral.py` prints. The octagon is IHP's measured 2-turn test
+coil (w 12, s 3, d 200 um), the openEMS test case of the kit's repository. Volume conductors at a 3 um mesh read its
+Q low, so its differential Q has no band. The single TopVia2 cuts are checked on lattice180's arm spiral at
+0.5 GHz, where its series R is set beside R_dc and its six cuts.
+
+| Check | Palace | Reference | Difference | Band | Result |
+|---|---|---|---|---|---|
+| octagon, differential L at 10 GHz | 2.001 nH | 1.92 nH measured | +4.2% | 10% | pass |
+| octagon, Q with one end grounded | 13.45 | about 15 measured | -10.4% | 20% | pass |
+| octagon, differential Q | 15.1 | 23 measured | -34% | none | |
+| lattice90 input line (n 2, w 2, s 2.1, d 26.38), series L at 10 GHz, 3 um against 1.5 um mesh | 0.1962 nH | 0.1981 nH | -0.95% | 1% | pass |
+| the same, series R | 6.779 ohm | 6.780 ohm | -0.02% | 5% | pass |
+| lattice180 arm spiral (n 3, w 2, s 5, d 75.56), series R at 0.5 GHz | 12.59 ohm | R_dc 5.85 + six cuts 6.60 = 12.45 ohm | +1.1% | none | |
+
+The mesh and the exact points were chosen on lattice45's L_x. At a 2 um mesh with the adaptive 8-12 GHz sweep it
+took 529 s and 7.6 GB. At 3 um with three exact points its series L at 10 GHz moved by +0.28% (5.177 against
+5.162 nH) and its series R by +1.5% (40.6 against 40.0 ohm). The runs:
+
+| Run | Mesh (um) | Solves | Unknowns | Wall time | Peak memory (GB) |
+|---|---|---|---|---|---|
+| lattice45 former L_x, trial | 2 | 8, adaptive 8-12 GHz | 548818 | 529 s | 7.6 |
+| lattice45 former L_x | 3 | 6, at 3 points | 363630 | 344 s | 4.9 |
+| octagon | 3 | 6, at 3 points | 461632 | 257 s | 6.5 |
+| lattice180 output line, the smallest | 3 | 6, at 3 points | 45832 | 26 s | 0.8 |
+| lattice90 input line, half mesh | 1.5 | 6, at 3 points | 131662 | 71 s | 2.0 |
+| first batch, 16 geometries | 3 | 6 each | | about 33 min in all | 6.5 at most |
+
+`design/fit_spiral.py` (`make spiral-fit`) sets the coefficients by least squares, branch by branch, over the 23
+geometries of the record at its 3 um mesh other than the octagon (the first batch of 15 and the 8 spirals of
+lattice45's two re-solves). The octagon checks the flow and is left out of the
+fit, since its 12 um track lies far from the design space. The series branch is fitted first at 9, 10 and 11 GHz,
+L on its relative error and R at a third of that weight, and then each end's shunt on C and G. k_oxide is held at
+its upper bound of three times the hand value, because the ends see the substrate through an oxide reactance of
+about 300 ohm that the branch hardly shows.
+
+| Coefficient | Scales | Value |
+|---|---|---|
+| k_sheet | current-sheet L | 0.8979 |
+| k_feed | L of the feed pair | 0.0631 |
+| k_across | capacitance across | 2.004 |
+| k_ac | R_dc, at 10 GHz | 1.270 |
+| k_oxide | oxide capacitance | 3.0 (upper bound) |
+| k_substrate | substrate resistance | 1.895 |
+| k_relaxation | substrate capacitance | 1.038 |
+
+At 10 GHz the fitted expressions meet the EM series L within -0.7% to +12.9% on the port lines and -9.1% to +2.7%
+on the arm spirals and arm candidates, and miss the one-turn 10 um candidate by -28.3%. The series R is within -37%
+(the 6 um candidate) to +16%, and -52% on the one-turn candidate. The end shunts are met only within -61% to +76%
+in C and -47% to +58% in G (*Design failures*, Shunt branch of the spiral model).
+
+The EM puts about twice the hand capacitance across the large spirals. On lattice45's former L_x (n 3, s 8, d 193.29) it gives
+20.1 fF across and an element L of 3.68 nH, where the hand model had 9.1 fF and 4.12 nH, so its series L at 10 GHz
+is 5.18 nH against the hand model's 4.84 nH. The plot sets the model of lattice45's present L_x against its Palace
+points, both on the fitted expressions and on its own EM elements as the cell carries them, with the physical R.
+
+![lattice45 L_x, model and Palace](doc/spiral_lx.png)
+
+Each spiral's bound comes from its cell's sensitivity (`design/spiral_bounds.py`, record
+`design/sweeps/spiral_bounds.json`). A pair's series L is raised 2% and the cell run again at tt, code 2. The bound
+is the error of series L at 10 GHz that moves the cell's 10 GHz step by a quarter of its trim unit, or its worst
+loss over 9-11 GHz by 0.05 dB, whichever is smaller. The trim unit is half the step from code 1 to code 3. The arm
+spirals come out at 0.26 to 0.98% and the port lines at 5.5 to 198%. No expression meets an arm spiral that closely,
+so the arm spirals carry their own EM elements (L and capacitance across, fitted to their three EM points), and the
+port lines run on the expressions.
+
+The project row spiral_em_agreement on the spiral bench holds each cell spiral's series L at 10 GHz on the physical
+model against the record, in units of its own bound, at 1 or less. A geometry without a record fails it, so a
+changed spiral needs its EM run.
+
+The candidate geometries and the octagon, with their physical Q at 10 GHz from the EM series branch:
+
+| Geometry | Series L at 10 GHz (nH) | Q |
+|---|---|---|
+| n 2, w 6, s 8, d 220 | 2.175 | 15.05 |
+| n 3, w 4, s 10, d 160 | 3.540 | 14.0 |
+| n 1, w 10, d 40 | 0.104 | 9.9 |
+| n 2, w 2, s 12, d 300 | 3.535 | 7.8 |
+| octagon (n 2, w 12, s 3, d 200) | 1.958 | 17.1 |
 
 ## Layout
 
@@ -320,6 +441,8 @@ Other targets, each outside CI:
 | `make flow` | runs the sequencer through the stock OpenROAD flow in `build/flow` |
 | `make crossings` | runs sparam, supply, model, idle and spiral at the four crossings of the specification's ranges, and settle at fast_hot_low (`doc/crossings.rst`) |
 | `make bands` | runs the trim procedure on the model in three temperature bands at each process corner and writes `doc/bands.md` |
+| `make em-spirals` | runs the cell spirals and the geometries of `design/em_spirals.toml` that the record lacks through Palace, in `build/em_spirals`, and updates `design/sweeps/em_spirals.json` (half a minute to six minutes a spiral on six ranks) |
+| `make spiral-fit` | fits the spiral model's coefficients to the record and prints the flow checks and the spirals that must keep their own EM elements |
 | `make vss-resistance` | the resistance of lattice45's vss from each switch ring to its pins |
 | `make layout-plot` | the layout plot `doc/lattice45_layout.png` |
 
@@ -335,7 +458,7 @@ tt, where that row is not held; `signoff run` holds it at slow_hot, slow_cold an
 | settle | `benches/settle.sp`: transient of the whole circuit with the sequencer RTL in d_cosim, 10 GHz carrier, the word 0, 1, 3, 2, 6, 7, 5, 4, 0, 7 changed every 40 ns; `benches/settle_post.py` demodulates | settle_ns, states_half_lsb, states_quarter_lsb, flag_margin_ns |
 | idle | `benches/idle.sp`: transient with the synthesised sequencer as kit standard cells, word held, clock running then stopped | supply_ua, supply_clocked_ua |
 | p1db | `benches/p1db.sp`: stepped 10 GHz power in every state; `benches/p1db_post.py` | ip1db_dbm of the worst state |
-| spiral | `benches/spiral.py`: every spiral of the three cell levels alone on its model, and each arm with its leads and its off switch across it | each spiral's L, Q, skin Q, self-resonance, outer size, Wheeler estimate and the PCell's lEstim; each arm's resonance and arm_resonance_ghz, the least |
+| spiral | `benches/spiral.py`: every spiral of the three cell levels alone on its model and against the Palace record, and each arm with its leads and its off switch across it | each spiral's L, Q, self-resonance, outer size, Wheeler estimate and the PCell's lEstim; its series L, R and Q at 10 GHz and shunt C beside the record's, and em_agreement, the worst series-L error in units of its bound; each arm's resonance and arm_resonance_ghz, the least |
 | model | `benches/model.py`: tables of each cell in state A, state B and BREAK at every code (`benches/tables.py`), made at the corner's own temperature and supply and at 27 C and 1.2 V; `benches/model_tb.sv` runs the trim procedure and the real-number model in Icarus on both; the transistor cascade at 10 GHz at the codes chosen on the corner's own tables | agreement_deg, trim_gain_deg, trim_gain_held_deg, state_diff_deg, each bit's trim_slope, the codes, the model's and the transistors' rms |
 | logic | `benches/logic.py`: tables at tt, then the self-checking testbench `benches/logic_tb.sv` around the sequencer and the model, and the reset test `benches/reset_tb.sv`, in Icarus | failures, unknown_outputs |
 | flow | `benches/flow.py`: the stock OpenROAD flow on the sequencer, `flow/config.mk` | violations, setup and hold slack at the slow and fast corners |
