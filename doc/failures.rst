@@ -409,9 +409,9 @@ capacitors alone stopped with C_s at its 1.2 pF bound and the step still
 1.5 deg high after its spirals had moved once.
 
 *Cause.* The field solver puts about 19 fF across L_x, twice the hand value,
-so the cross arm resonates near 16 GHz with the off switch. The arm's
-inductance then rises steeply over the band, which moves the step and gives it
-a slope of 4.6 deg from 9 to 11 GHz. Each move of a spiral also changes its EM
+so the cross arm with its off switch resonates at 18.2 GHz (spiral bench), and
+its effective inductance rises by about a fifth from 9 to 11 GHz. That moves
+the step and tilts it from 48.0 to 43.2 deg over the band at tt. Each move of a spiral also changes its EM
 elements, so a solve on predicted elements misses by a part of a degree.
 
 *Fix.* The arms and lines were solved twice, each time with the new spirals

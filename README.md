@@ -21,35 +21,41 @@ so each cell sees a 100 ohm low-pass section at its ports.
 
 ## Results
 
-Every figure below is from `signoff run signoff/riblattice.toml` on the tree of commit 54f0a9a (8 cores), on
-2026-12-21, with every spiral on its pi model. The cascade rows simulate lattice45 extracted from its layout
-(capacitance only) and lattice90, lattice180, the rail filter and the sequencer's kit cells as schematics, which
-signoff labels "schematic". The model rows come from the real-number model on cell tables made in the same run, the
-logic rows from the RTL in Icarus and the flow rows from the stock flow's routed netlist. In that run the spiral
-bench failed at fast_cold on a race between corners in the PCell library's temporary files, so arm_resonance is
-from `signoff sim signoff/riblattice.toml spiral` at the four corners after the fix (commit 0e4b3d5, same design).
-The corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C, passives wcs), slow_cold
-(ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). phase_error_rms_mismatch is the worst of eight
-fixed-seed mismatch samples at tt, and trim_lowers_error the worst of three samples at each of its corners. The
-table was made from that run by `doc/results.py`. The logic and flow rows are printed once and stand in the tt
-column; the flow's own slow and fast corners are in the row names. The run took 23 minutes, most of it the settle
-transient at about 21 minutes a corner.
+Every figure below is from the CI run on commit e00de24: `bash .ci/run` on a clean clone of that commit with an
+empty HOME, on 2026-12-21 on 8 cores. The documents commit that follows it changes documents only. In that run the
+pytest suite passed (552 tests), `signoff run signoff/lattice45.toml` ended SIGNOFF PASS and
+`signoff run signoff/riblattice.toml` ended SIGNOFF OPEN, with only the three per-cell match rows of the open list
+failing (cell45_sdd11, cell45_sdd22 and cell90_sdd11) and every planted fault caught. The riblattice run took 23
+minutes 40 seconds. Its benches took 1225 s, most of it the settle transient, which ran for about 20 minutes at each
+corner with the four corners side by side. The runs that sit outside CI (`make crossings`, `make bands`,
+`make em-spirals`, `make vss-resistance` and the switch_current bench) were not run again for this commit, and the
+figures taken from them name their own runs.
+
+Every arm spiral runs on its own EM elements and every port line on the fitted expressions, at the stated Q of 15.
+The cascade rows simulate lattice45 extracted from its layout (capacitance only) and lattice90, lattice180, the rail
+filter and the sequencer's kit cells as schematics, which signoff labels "schematic". The model rows come from the
+real-number model on cell tables made in the same run, the logic rows from the RTL in Icarus and the flow rows from
+the stock flow's routed netlist. The corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V,
+85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs).
+phase_error_rms_mismatch is the worst of eight fixed-seed mismatch samples at tt, and trim_lowers_error the worst of
+three samples at each of its corners. The table was made from that run by `doc/results.py`. The logic and flow rows
+are printed once and stand in the tt column; the flow's own slow and fast corners are in the row names.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| phase_error_rms | <= 8 deg | 0.641 | 0.808 | 0.513 | 1.05 | met |
-| phase_error_rms_mismatch | <= 8 deg | 0.683 (8 samples) |  |  |  | met |
-| insertion_loss_worst | <= 10 dB | 4.38 | 4.98 | 4.43 | 4.15 | met |
-| amplitude_error_rms | <= 1.2 dB | 0.104 | 0.128 | 0.125 | 0.093 | met |
-| s11_worst | <= -9 dB | -18.2 | -16.4 | -17.6 | -18.4 | met |
-| s22_worst | <= -9 dB | -20.6 | -20.9 | -22.1 | -19.8 | met |
-| supply_phase_shift | <= 1 deg | 0.554 | 0.812 | 0.73 | 0.396 | met |
-| settling | <= 20 ns | 9.13 | 9.69 | 9.91 | 8.81 | met |
+| phase_error_rms | <= 8 deg | 1.96 | 1.94 | 1.96 | 2.26 | met |
+| phase_error_rms_mismatch | <= 8 deg | 2.02 (8 samples) |  |  |  | met |
+| insertion_loss_worst | <= 10 dB | 4.73 | 5.36 | 4.83 | 4.44 | met |
+| amplitude_error_rms | <= 1.2 dB | 0.283 | 0.295 | 0.295 | 0.27 | met |
+| s11_worst | <= -9 dB | -12.5 | -12.2 | -11.8 | -13 | met |
+| s22_worst | <= -9 dB | -18.1 | -18.9 | -17.8 | -17.2 | met |
+| supply_phase_shift | <= 1 deg | 0.555 | 0.808 | 0.723 | 0.397 | met |
+| settling | <= 20 ns | 9.15 | 9.72 | 9.95 | 8.82 | met |
 | static_current | <= 5 uA | 0.992 |  |  |  | met |
 | function_typical | >= 8 | 8 |  |  |  | met |
 | function | >= 8 | 8 | 8 | 8 | 8 | met |
-| model_agreement | <= 2 deg | 0.00461 | 5.06e-05 | 0.00452 | 0.0104 | met |
-| trim_lowers_error | >= 0.1 deg |  | 0.626 (3 samples) | 0.407 (3 samples) | 0.279 (3 samples) | met |
+| model_agreement | <= 2 deg | 0.0212 | 0.0144 | 0.0193 | 0.00568 | met |
+| trim_lowers_error | >= 0.1 deg |  | 0.807 (3 samples) | 0.239 (3 samples) | 0.272 (3 samples) | met |
 | logic_bench | <= 0 | 0 |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  | met |
 | flow_violations | <= 0 | 0 |  |  |  | met |
@@ -57,53 +63,69 @@ transient at about 21 minutes a corner.
 | flow_hold_slow | >= 0 ns | 0.182 |  |  |  | met |
 | flow_setup_fast | >= 0 ns | 1.6 |  |  |  | met |
 | flow_hold_fast | >= 0 ns | 0.0669 |  |  |  | met |
-| input_p1db | >= 0 dBm | 9.74 |  |  |  | stretch, met |
-| phase_error_rms_wide | <= 10 deg | 2.14 | 1.58 | 1.71 | 2.77 | stretch, met |
-| cell45_sdd11 | <= -20 dB | -16.5 | -14.3 | -15.5 | -18.9 | missed, pending |
-| cell45_sdd22 | <= -20 dB | -16 | -14.4 | -15.7 | -17.6 | missed, pending |
-| cell90_sdd11 | <= -20 dB | -20.4 | -19.3 | -20.7 | -19.9 | missed, pending |
-| cell90_sdd22 | <= -20 dB | -25.9 | -23.8 | -24.1 | -23.6 | met |
-| cell180_sdd11 | <= -20 dB | -27.4 | -22.1 | -22.4 | -29.3 | met |
-| cell180_sdd22 | <= -20 dB | -27 | -28.7 | -29.3 | -23.4 | met |
-| flag_margin | >= 0 ns | 10.9 | 10.4 | 10.1 | 11.2 | met |
-| trim_binary | <= 0.5 unit | 0.124 | 0.122 | 0.122 | 0.132 | met |
-| trim_gain_own | >= 0.1 deg |  | 0.745 | 0.492 | 0.288 | met |
-| model_state_agreement | <= 0.5 deg | 0.0118 | 0.0141 | 0.016 | 0.0179 | met |
-| trim_slope_45 | >= -0.95 and <= -0.35 deg | -0.424 | -0.401 | -0.404 | -0.432 | met |
-| trim_slope_90 | >= -0.95 and <= -0.35 deg | -0.534 | -0.483 | -0.496 | -0.56 | met |
-| trim_slope_180 | >= -0.5 and <= -0.15 deg | -0.298 | -0.286 | -0.289 | -0.305 | met |
-| arm_resonance | >= 16.5 GHz | 18.3 | 18.4 | 18.3 | 18.2 | met |
+| input_p1db | >= 0 dBm | 10.2 |  |  |  | stretch, met |
+| phase_error_rms_wide | <= 10 deg | 4.65 | 3.77 | 4.4 | 5.15 | stretch, met |
+| cell45_sdd11 | <= -20 dB | -12.8 | -11.4 | -12.2 | -14.3 | missed, pending |
+| cell45_sdd22 | <= -20 dB | -14 | -12.7 | -13.5 | -15.5 | missed, pending |
+| cell90_sdd11 | <= -20 dB | -20.2 | -16.7 | -17.6 | -19.8 | missed, pending |
+| cell90_sdd22 | <= -20 dB | -22.2 | -20 | -20.7 | -23.6 | met |
+| cell180_sdd11 | <= -20 dB | -24.7 | -20.4 | -20.6 | -31.7 | met |
+| cell180_sdd22 | <= -20 dB | -28.7 | -26.2 | -25.3 | -25.4 | met |
+| flag_margin | >= 0 ns | 10.9 | 10.3 | 10.1 | 11.2 | met |
+| trim_binary | <= 0.5 unit | 0.124 | 0.122 | 0.122 | 0.133 | met |
+| trim_gain_own | >= 0.1 deg |  | 0.838 | 0.355 | 0.267 | met |
+| model_state_agreement | <= 0.5 deg | 0.0331 | 0.0375 | 0.0384 | 0.0422 | met |
+| trim_slope_45 | >= -0.95 and <= -0.35 deg | -0.454 | -0.412 | -0.421 | -0.473 | met |
+| trim_slope_90 | >= -0.95 and <= -0.35 deg | -0.632 | -0.575 | -0.594 | -0.655 | met |
+| trim_slope_180 | >= -0.5 and <= -0.15 deg | -0.295 | -0.281 | -0.285 | -0.303 | met |
+| arm_resonance | >= 16.5 GHz | 17.6 | 17.7 | 17.6 | 17.5 | met |
+| spiral_em_agreement | <= 1 bound | 0.554 | 0.554 | 0.554 | 0.554 | met |
 
-The cascade meets every binding row of the specification at every corner on the spiral model, with 7.4 dB of margin
-on the -9 dB match limit (S11 at slow_hot). The closest row is the phase change over supply, 0.81 deg at slow_hot
-against 1 deg. The model's rms phase error at 10 GHz agrees with the transistor cascade's within 0.011 deg at the
-nominal seed, and no state differs by more than 0.018 deg. On the model, the trim procedure at each corner's own
-conditions lowers the 10 GHz error by at least 0.63, 0.41 and 0.28 deg over the samples at slow_hot, slow_cold and
-fast_cold. The logic bench finds no failed check, the reset test no unknown output, and the stock flow routes the
-sequencer with no violation and a worst slack of 0.07 ns (hold at the fast corner).
+The cascade meets every binding row of the specification at every corner and over the eight mismatch samples. The
+match has the least margin in dB, with S11 at -11.8 dB at slow_cold against -9 dB, and the row closest to its limit
+is still the phase change over supply, 0.81 deg at slow_hot against 1 deg. Against the previous documented run
+(commit 54f0a9a), the rms phase error after trim rose from 0.51-1.05 deg to 1.94-2.26 deg over the corners, the
+worst S11 from -16.4 to -11.8 dB and the worst loss from 4.98 to 5.36 dB. The phase error and the match come from
+lattice45's cross arm, whose effective inductance rises over the band with the capacitance that the field solver
+puts across L_x (Design). In the sparam bench at tt (read from its Touchstone output), lattice45 alone steps by 48.0 deg at 9 GHz
+and 43.2 deg at 11 GHz and its Sdd11 reaches -12.8 dB at 11 GHz, and in the cascade the 45 degree state runs from
++2.4 to -2.0 deg of phase error over the band. No trim code takes out a slope. At tt the procedure keeps the default
+codes, so the trimmed and untrimmed errors are equal.
 
-The spiral model against the first model (a lumped L with a series resistance for Q = 15 and 3 fF between its
-leads), each from the sparam bench at tt: the first model's figures are from the same bench on commit 76a8932, with
-the per-cell loss print added.
+The model's rms phase error at 10 GHz agrees with the transistor cascade's within 0.021 deg at the nominal seed,
+and no state differs by more than 0.042 deg. On the model, the trim procedure at each corner's own conditions lowers
+the 10 GHz error by at least 0.81, 0.24 and 0.27 deg over the samples at slow_hot, slow_cold and fast_cold. The logic
+bench finds no failed check, the reset test no unknown output, and the stock flow routes the sequencer with no
+violation and a worst slack of 0.07 ns (hold at the fast corner).
 
-| Figure at tt | First model (76a8932) | Spiral model (54f0a9a) |
-|---|---|---|
-| loss of lattice45 alone, worst state, 9-11 GHz | 1.42 dB | 1.40 dB |
-| loss of lattice90 alone | 1.48 dB | 1.46 dB |
-| loss of lattice180 alone | 1.55 dB | 1.58 dB |
-| worst-state loss of the cascade | 4.31 dB | 4.38 dB |
-| rms phase error after trim, 9-11 GHz | 0.84 deg | 0.64 deg |
-| rms phase error at the default codes | 0.84 deg | 0.64 deg |
-| S11, worst state | -19.2 dB | -18.2 dB |
+The figures of the sparam bench at tt on three inductor models are set side by side below. The first model is a
+lumped L with a series resistance for Q = 15 and 3 fF between its leads, run on commit 76a8932 with the per-cell loss
+print added. The hand spiral model is the pi model before its expressions were fitted to the field solver, from the
+run on commit 54f0a9a. The fitted spiral model, with the arm spirals on their own EM elements, is from the CI run on
+commit e00de24, after lattice45 and lattice90 were solved again.
 
-The per-cell return-loss rows are the project's own budget of -20 dB for each cell alone. lattice45 and lattice90
-miss it and stay on the open list (`doc/failures.rst`). arm_resonance is a project row on the spiral bench, and
-trim_binary and trim_gain_own are project rows on the trim bank, from the transistors: each code step is one unit
-within 0.14 unit, and the production procedure at the corner's own temperature and supply lowers the 10 GHz rms
-phase error of the cascade by 0.75, 0.49 and 0.29 deg at slow_hot, slow_cold and fast_cold. The trim slope rows hold
-each bit's step per code, both words at that code, between bounds around its design value. Input P1dB is 9.7 dBm in
-the worst state. The static current is 1.0 uA with the clock stopped; with the clock running at 250 MHz and the word
-settled the supply draws 25.9 uA, a project figure with no limit.
+| Figure at tt | First model (76a8932) | Hand spiral model (54f0a9a) | Fitted spiral model, EM arms (e00de24) |
+|---|---|---|---|
+| loss of lattice45 alone, worst state, 9-11 GHz | 1.42 dB | 1.40 dB | 1.71 dB |
+| loss of lattice90 alone | 1.48 dB | 1.46 dB | 1.46 dB |
+| loss of lattice180 alone | 1.55 dB | 1.58 dB | 1.58 dB |
+| worst-state loss of the cascade | 4.31 dB | 4.38 dB | 4.73 dB |
+| rms phase error after trim, 9-11 GHz | 0.84 deg | 0.64 deg | 1.96 deg |
+| rms phase error at the default codes | 0.84 deg | 0.64 deg | 1.96 deg |
+| S11, worst state | -19.2 dB | -18.2 dB | -12.5 dB |
+
+The per-cell return-loss rows are the project's own budget of -20 dB for each cell alone. lattice45 misses it at
+both ports at every corner, and lattice90 at its input at slow_hot, slow_cold and fast_cold (-20.2 dB at tt). These
+rows stay on the open list (`doc/failures.rst`). arm_resonance and spiral_em_agreement are project rows on the
+spiral bench. The least arm resonance is that of lattice90's L_x, 17.6 GHz at tt and 17.5 GHz at fast_cold. The
+worst series-L error of a cell spiral against the EM record is 0.554 of its own bound at every corner, on
+lattice45's output port line (+3.07% against 5.53%). trim_binary and trim_gain_own are project rows on the trim
+bank, from the transistors: each code step is one unit within 0.14 unit, and the production procedure at the
+corner's own temperature and supply lowers the 10 GHz rms phase error of the cascade by 0.84, 0.36 and 0.27 deg at
+slow_hot, slow_cold and fast_cold. The trim slope rows hold each bit's step per code, both words at that code,
+between bounds around its design value. Input P1dB is 10.2 dBm in the worst state (word 4). The static current is
+0.99 uA with the clock stopped; with the clock running at 250 MHz and the word settled the supply draws 25.9 uA, a
+project figure with no limit. Both come from the idle bench of the same run.
 
 ![Phase error and loss of the eight states at tt](doc/states_tt.png)
 
@@ -189,8 +211,9 @@ and lattice90's to 87.7 deg, so:
 - lattice180 is exact by symmetry and its match stays at -24.7 dB or better on its EM elements, so it kept its
   spirals and capacitors.
 
-lattice45's cross arm resonates near 16 GHz with the capacitance across L_x, so its step falls by 4.6 deg from 9 to
-11 GHz and its own match reaches only -12.8 dB at 11 GHz at tt (`doc/failures.rst`). C_x and the balancing C_b
+With the capacitance across L_x, lattice45's cross arm resonates at 18.2 GHz (spiral bench) and its effective
+inductance rises by about a fifth from 9 to 11 GHz, so its step falls from 48.0 to 43.2 deg over the band and its
+own match reaches only -12.8 dB at 11 GHz at tt (`doc/failures.rst`). C_x and the balancing C_b
 on its cross mid node sit at the 2 um cap_cmim that the layout script draws. The records are in
 `design/sweeps/solve_*.json`.
 
@@ -258,16 +281,32 @@ and the two-turn arm spirals and 5.9 to 8.0 on the three-turn arm spirals, well 
 states and the rows carry. The loss rows therefore hold for spirals of Q = 15, and the geometries that reach it are
 still to be chosen. The EM check below gives the physical Q of the candidate geometries.
 
-The spiral bench prints the table below at tt on the model, beside the EM record (the PCell's lEstim is a fixed
-default string that does not follow the geometry).
+The table is from the CI run on commit e00de24, and every track is 2 um wide. L with one end grounded is the
+model's at the stated Q. The series L and R are those of the series branch at 10 GHz, from
+the EM record and from the model with the physical R, and the error is the model's against the EM. The port lines
+run on the expressions, so their error is that of the expressions. For the arm spirals the last column gives the
+error of the expressions alone, as `design/fit_spiral.py` prints it.
 
-<!-- spiral table from the CI run -->
+| Spiral | Turns | s (um) | d (um) | Outer (um) | Cuts | L, one end grounded (nH) | EM series L (nH) | Model series L (nH) | Error (%) | Bound (%) | EM series R (ohm) | EM Q | Model | Expressions alone (%) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lattice45 port line in | 2 | 2.1 | 33.21 | 45.41 | 4 | 0.259 | 0.2517 | 0.2583 | +2.65 | 6.18 | 7.10 | 2.23 | expressions |  |
+| lattice45 port line out | 2 | 2.1 | 38.57 | 50.77 | 4 | 0.309 | 0.2985 | 0.3077 | +3.07 | 5.53 | 7.37 | 2.55 | expressions |  |
+| lattice45 L_s | 2 | 3 | 30.69 | 44.69 | 4 | 0.235 | 0.2342 | 0.2341 | -0.03 | 0.98 | 6.99 | 2.10 | own EM elements | -1.21 |
+| lattice45 L_x | 3 | 5 | 141.22 | 173.22 | 6 | 3.577 | 3.3220 | 3.3203 | -0.05 | 0.42 | 26.43 | 7.90 | own EM elements | +1.93 |
+| lattice90 port line in | 2 | 2.1 | 26.38 | 38.58 | 4 | 0.199 | 0.1962 | 0.1985 | +1.14 | 55.7 | 6.78 | 1.82 | expressions |  |
+| lattice90 port line out | 2 | 3 | 39.27 | 53.27 | 4 | 0.308 | 0.3055 | 0.3070 | +0.48 | 20.2 | 7.39 | 2.60 | expressions |  |
+| lattice90 L_s | 2 | 5 | 78.52 | 96.52 | 4 | 0.680 | 0.6740 | 0.6739 | -0.01 | 0.56 | 9.34 | 4.53 | own EM elements | -1.08 |
+| lattice90 L_x | 3 | 5 | 152.39 | 184.39 | 6 | 4.130 | 3.7847 | 3.7826 | -0.06 | 0.62 | 29.95 | 7.94 | own EM elements | +2.72 |
+| lattice180 port line in | 1 | 2.1 | 63.55 | 67.55 | 0 | 0.172 | 0.1524 | 0.1720 | +12.88 | 70.0 | 1.78 | 5.38 | expressions |  |
+| lattice180 port line out | 1 | 2.1 | 36.62 | 40.62 | 0 | 0.089 | 0.0807 | 0.0895 | +10.89 | 198 | 1.22 | 4.16 | expressions |  |
+| lattice180 L_s, L_x | 3 | 5 | 75.56 | 107.56 | 6 | 1.441 | 1.4067 | 1.4064 | -0.02 | 0.26 | 14.93 | 5.92 | own EM elements | -2.82 |
 
-With one end grounded, L_x of lattice45 and lattice90 read above their series inductance (4.05 and 3.24 nH) at
-10 GHz because the end capacitance resonates with them at 17 to 20 GHz. In the cell each arm spiral sits across its
-off switch, and the project row `arm_resonance` holds the parallel resonance of each arm (spiral and leads, the
-off switch with its gate behind its own rhigh, and the extracted coupling) at 16.5 GHz or more. The lowest is
-lattice45's L_x at 18.2 GHz at fast_cold.
+With one end grounded, the L_x of lattice45 and lattice90 read 3.58 and 4.13 nH at 10 GHz, above their series
+inductance of 3.33 and 3.79 nH, because the capacitance at their ends resonates with them at 19.7 and 18.3 GHz. In
+the cell each arm spiral sits across its off switch, and the project row `arm_resonance` holds the parallel
+resonance of each arm (spiral and leads, the off switch with its gate behind its own rhigh, and the extracted
+coupling) at 16.5 GHz or more. In the same run the lowest is lattice90's L_x, at 17.6 GHz at tt and 17.5 GHz at
+fast_cold. lattice45's L_x comes next, at 18.2 GHz at fast_cold.
 
 ### EM check
 
@@ -315,6 +354,7 @@ took 529 s and 7.6 GB. At 3 um with three exact points its series L at 10 GHz mo
 | lattice180 output line, the smallest | 3 | 6, at 3 points | 45832 | 26 s | 0.8 |
 | lattice90 input line, half mesh | 1.5 | 6, at 3 points | 131662 | 71 s | 2.0 |
 | first batch, 16 geometries | 3 | 6 each | | about 33 min in all | 6.5 at most |
+| the whole record, 25 runs | 3 (one at 1.5) | 6 each | | 45 min in all | 6.5 at most |
 
 `design/fit_spiral.py` (`make spiral-fit`) sets the coefficients by least squares, branch by branch, over the 23
 geometries of the record at its 3 um mesh other than the octagon (the first batch of 15 and the 8 spirals of
@@ -410,11 +450,12 @@ over each resistor's pSD. It fails unless every PolyRes shape then lies under EX
 cells as the schematic netlist holds (20 in lattice45, with 4 rppd). The kit's density deck is not run on the cell
 alone; it is run once on the assembled macro.
 
-The cell is 128.5 x 81.7 um, 10498 um2 (it was 8091 um2 before the spirals, with a 21.4 um C_s and 30 um cross
-switches). `signoff run signoff/lattice45.toml` holds it to zero DRC errors in the kit's KLayout deck, an
+The cell is 131.2 x 83.5 um, 10955 um2, in the CI run on commit e00de24 (it was 8091 um2 before the spirals, with a
+21.4 um C_s and 30 um cross switches).
+`signoff run signoff/lattice45.toml` holds it to zero DRC errors in the kit's KLayout deck, an
 LVS match, and the row lattice45_function on the capacitance-only extraction with its spirals on their model
-(step error 0.16 deg at tt, 1.25 deg at slow_hot, 0.73 deg at slow_cold and 0.55 deg at fast_cold, against
-11.25 deg, from that run on commit b5d66b0). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
+(step error 0.53 deg at tt, 0.66 deg at slow_hot, 0.01 deg at slow_cold and 1.26 deg at fast_cold, against
+11.25 deg, in the CI run on commit e00de24). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
 schematics.
 
 ![lattice45 as drawn](doc/lattice45_layout.png)
