@@ -242,17 +242,19 @@ def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False
     return record
 
 
+def inputs(cell):
+    """(SPICE level, netlist without its .end) of a cell, as the solve reads them."""
+    path = CELLS[cell]["netlist"]
+    if not path.exists():
+        raise SystemExit(f"{path} is missing: run make netlists, and signoff extract for lattice45")
+    netlist = "\n".join(line for line in path.read_text().splitlines() if line.strip().lower() != ".end")
+    return (ROOT / "spice" / f"cell{cell.removeprefix('lattice')}.spice").read_text(), netlist
+
+
 def main(chosen, hold_spirals=False):
-    levels, netlists = {}, {}
-    for cell in chosen:
-        path = CELLS[cell]["netlist"]
-        if not path.exists():
-            raise SystemExit(f"{path} is missing: run make netlists, and signoff extract for lattice45")
-        netlists[cell] = "\n".join(line for line in path.read_text().splitlines() if line.strip().lower() != ".end")
-        levels[cell] = (ROOT / "spice" / f"cell{cell.removeprefix('lattice')}.spice").read_text()
+    read = {cell: inputs(cell) for cell in chosen}
     with ProcessPoolExecutor(max_workers=3) as pool:
-        jobs = {cell: pool.submit(solve, cell, levels[cell], netlists[cell], hold_spirals=hold_spirals)
-                for cell in chosen}
+        jobs = {cell: pool.submit(solve, cell, *read[cell], hold_spirals=hold_spirals) for cell in chosen}
         records = {cell: job.result() for cell, job in jobs.items()}
     (HERE / "sweeps").mkdir(exist_ok=True)
     for cell, record in records.items():

@@ -57,9 +57,7 @@ def worst_loss(found):
 
 def bounds(cell):
     name = f"cell{cell.removeprefix('lattice')}"
-    level = (ROOT / "spice" / f"{name}.spice").read_text()
-    netlist = "\n".join(line for line in solve_cells.CELLS[cell]["netlist"].read_text().splitlines()
-                        if line.strip().lower() != ".end")
+    level, netlist = solve_cells.inputs(cell)
     base = solve_cells.evaluate(cell, level, netlist)
     steps = [solve_cells.evaluate(cell, level, netlist, code=code)["step"][1] for code in (1, 3)]
     unit = abs(wrapped(steps[0] - steps[1])) / 2
