@@ -186,30 +186,36 @@ def test_least_bad_input(figures):
 GEOMETRIES = [(2, 2.0, 5.0, 52.94), (3, 2.0, 5.0, 135.91)]
 
 
-@pytest.fixture(scope="module")
-def model_y(tmp_path_factory):
-    """Y11 and Y21 of each geometry, far end grounded, at its Q of 15 and nearly lossless."""
-    folder = tmp_path_factory.mktemp("spiral_model")
+def spiral_y(folder, parameters, frequencies):
+    """{frequency: (hertz, Y11, Y21)} of one spiral a parameter string, far end grounded, from spice/spiral.lib."""
     (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
     lines = ["* spiral model against design/spiral.py", f".include {ROOT / 'spice' / 'spiral.lib'}"]
-    cases = [(shape, q) for shape in GEOMETRIES for q in (15, 1e9)]
-    for index, ((n, w, s, d), q) in enumerate(cases):
+    for index, text in enumerate(parameters):
         lines += [f"vpa{index} a{index} 0 dc 0 ac 1", f"vpb{index} b{index} 0 dc 0",
-                  f"xs{index} a{index} b{index} 0 spiral n={n} w={w} s={s} d={d} q={q:g}"]
-    currents = " ".join(f"vpa{index}#branch vpb{index}#branch" for index in range(len(cases)))
+                  f"xs{index} a{index} b{index} 0 spiral {text}"]
+    currents = " ".join(f"vpa{index}#branch vpb{index}#branch" for index in range(len(parameters)))
     lines += [".control", "set wr_singlescale"]
-    for frequency in ("10meg", "1g", "2g"):
+    for frequency in frequencies:
         lines += [f"ac lin 1 {frequency} {frequency}", f"wrdata y_{frequency}.txt {currents}"]
     lines += [".endc", ".end", ""]
     (folder / "model.sp").write_text("\n".join(lines))
     done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
     assert done.returncode == 0 and "rror" not in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
     found = {}
-    for frequency in ("10meg", "1g", "2g"):
-        scale, values = spiral.read_complex(folder / f"y_{frequency}.txt", 2 * len(cases), 1)
-        for index, case in enumerate(cases):
-            found[case, frequency] = (scale[0], -values[0, 2 * index], -values[0, 2 * index + 1])
+    for frequency in frequencies:
+        scale, values = spiral.read_complex(folder / f"y_{frequency}.txt", 2 * len(parameters), 1)
+        found[frequency] = (scale[0], -values[0, 0::2], -values[0, 1::2])
     return found
+
+
+@pytest.fixture(scope="module")
+def model_y(tmp_path_factory):
+    """Y11 and Y21 of each geometry, far end grounded, at its Q of 15 and nearly lossless."""
+    cases = [(shape, q) for shape in GEOMETRIES for q in (15, 1e9)]
+    parameters = [f"n={n} w={w} s={s} d={d} q={q:g}" for (n, w, s, d), q in cases]
+    swept = spiral_y(tmp_path_factory.mktemp("spiral_model"), parameters, ("10meg", "1g", "2g"))
+    return {(case, frequency): (hertz, y11[index], y21[index])
+            for frequency, (hertz, y11, y21) in swept.items() for index, case in enumerate(cases)}
 
 
 @pytest.mark.parametrize("shape", GEOMETRIES)
@@ -245,20 +251,10 @@ BRANCH_CASES = [((1, 2.0, 2.1, 63.55), ""), ((2, 2.0, 3.0, 33.04), ""), ((3, 2.0
 
 @pytest.fixture(scope="module")
 def branches_10g(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("spiral_branches")
-    (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
-    lines = ["* spiral branches against design/spiral.py", f".include {ROOT / 'spice' / 'spiral.lib'}"]
     cases = [(case, physical) for case in BRANCH_CASES for physical in (0, 1)]
-    for index, (((n, w, s, d), extra), physical) in enumerate(cases):
-        lines += [f"vpa{index} a{index} 0 dc 0 ac 1", f"vpb{index} b{index} 0 dc 0",
-                  f"xs{index} a{index} b{index} 0 spiral n={n} w={w} s={s} d={d} physical={physical}{extra}"]
-    currents = " ".join(f"vpa{index}#branch vpb{index}#branch" for index in range(len(cases)))
-    lines += [".control", "set wr_singlescale", "ac lin 1 10g 10g", f"wrdata y.txt {currents}", ".endc", ".end", ""]
-    (folder / "model.sp").write_text("\n".join(lines))
-    done = subprocess.run(["ngspice", "-b", "model.sp"], cwd=folder, capture_output=True, text=True, timeout=120)
-    assert done.returncode == 0 and "rror" not in done.stdout, done.stdout[-2000:] + done.stderr[-2000:]
-    _, values = spiral.read_complex(folder / "y.txt", 2 * len(cases), 1)
-    return {case: (-values[0, 2 * index], -values[0, 2 * index + 1]) for index, case in enumerate(cases)}
+    parameters = [f"n={n} w={w} s={s} d={d} physical={physical}{extra}" for ((n, w, s, d), extra), physical in cases]
+    _, y11, y21 = spiral_y(tmp_path_factory.mktemp("spiral_branches"), parameters, ("10g",))["10g"]
+    return {case: (y11[index], y21[index]) for index, case in enumerate(cases)}
 
 
 @pytest.mark.parametrize("case", BRANCH_CASES)
