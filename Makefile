@@ -17,9 +17,11 @@ TYPICAL = sparam supply model logic
 TYPICAL_RUN = build/signoff/riblattice.sim.$(subst $(space),+,$(TYPICAL))
 space := $(subst ,, )
 
+# signoff sim exits non-zero while a row stands in signoff/pending, so its figures are judged by measured.py
 typical: all
 	rm -f $(TYPICAL_RUN)/spec/values.csv
-	-signoff sim signoff/riblattice.toml $(TYPICAL) --corner tt --samples 0
+	@signoff sim signoff/riblattice.toml $(TYPICAL) --corner tt --samples 0 \
+	  || echo "typical: signoff sim exit $$?, the figures are judged below"
 	$(PYTHON) benches/measured.py signoff/riblattice.toml $(TYPICAL_RUN)/spec/values.csv \
 	  signoff/pending $(TYPICAL) --corner tt --samples 0
 

@@ -20,6 +20,7 @@ from measure.common import MeasureError  # noqa: E402
 PRODUCTION = {"temp": 27.0, "vdd": 1.2}
 TRIM_HZ = 10e9
 WIDE = (8e9, 12e9, 81)
+SUPPLIES = (1.08, 1.32)
 BAND = (9e9, 11e9)
 CELLS = ("lattice45", "lattice90", "lattice180")
 
@@ -55,10 +56,14 @@ def trim_search(where, folder, name, temp, volts):
     return tuple(chosen), steps
 
 
-def states(where, folder, name, codes, grid=WIDE):
-    """Touchstone files of the eight states at the corner's temperature and supply."""
+def states(where, folder, name, codes, grid=WIDE, physical=False):
+    """Touchstone files of the eight states at the corner's temperature and supply; physical puts every spiral
+    on its physical series R in place of the stated Q."""
     start, stop, points = grid
-    lines = [common.cascade_deck(where, f"sparam states {name}"), ".control"]
+    lines = [common.cascade_deck(where, f"sparam states {name}")]
+    if physical:
+        lines.append(".param spiral_physical = 1")
+    lines.append(".control")
     for word in range(8):
         lines += common.word_lines(word, codes, where["vdd"])
         lines += common.sp_lines(f"{name}{word}", points, start, stop)
@@ -74,9 +79,10 @@ def states(where, folder, name, codes, grid=WIDE):
     return sparams.read_states(paths)
 
 
-def cell_alone(where, folder, cell):
+def cell_alone(where, folder, cell, held):
     """One cell with its arm inductors and port lines: worst Sdd11, Sdd22 and insertion loss of state A and state B
-    at code 2 over 9-11 GHz, and its 10 GHz step at each trim code, both states at that code."""
+    at code 2 over 9-11 GHz, its 10 GHz step at each trim code, both states at that code, and the largest phase
+    change of either state over the supply range at the code held from 27 C."""
     start, stop, points = 9e9, 11e9, 21
     level = f"cell{cell.removeprefix('lattice')}"
     volts = where["vdd"]
@@ -85,16 +91,17 @@ def cell_alone(where, folder, cell):
              *[f"vp{n} p{n} 0 dc 0 ac 1 portnum {n} z0 50" for n in range(1, 5)],
              "va en_a 0 0", "vb en_b 0 0", "vt0 trim0 0 0", "vt1 trim1 0 0",
              f"x1 p1 p2 p3 p4 en_a en_b trim0 trim1 vdd 0 {level}", ".control"]
-    runs = [(f"{state.lower()}{code}", state, code) for state in "AB" for code in trim.CODES]
-    for run, state, code in runs:
-        lines += [f"alter va dc={volts if state == 'A' else 0:g}", f"alter vb dc={volts if state == 'B' else 0:g}",
-                  f"alter vt0 dc={volts if code & 1 else 0:g}", f"alter vt1 dc={volts if code & 2 else 0:g}",
-                  *common.sp_lines(f"{cell}_{run}", points, start, stop)]
+    runs = [(f"{state.lower()}{code}", state, code, volts) for state in "AB" for code in trim.CODES]
+    runs += [(f"{state.lower()}_v{supply * 100:.0f}", state, held, supply) for state in "AB" for supply in SUPPLIES]
+    for run, state, code, supply in runs:
+        lines += [f"alter vvdd dc={supply:g}", f"alter va dc={supply if state == 'A' else 0:g}",
+                  f"alter vb dc={supply if state == 'B' else 0:g}", f"alter vt0 dc={supply if code & 1 else 0:g}",
+                  f"alter vt1 dc={supply if code & 2 else 0:g}", *common.sp_lines(f"{cell}_{run}", points, start, stop)]
     lines.append(".endc")
     common.run(folder, cell, "\n".join(lines))
 
     found = {}
-    for run, _, _ in runs:
+    for run, *_ in runs:
         frequency, s = common.read_sparameters(folder / f"{cell}_{run}.txt", points)
         found[run] = sparams.mixed_mode(s)
     at_trim = int(np.argmin(np.abs(frequency - TRIM_HZ)))
@@ -103,6 +110,9 @@ def cell_alone(where, folder, cell):
     worst["loss"] = max(float(np.max(-20 * np.log10(np.abs(found[run]["sdd21"])))) for run in ("a2", "b2"))
     steps = {code: float(trim.phase_step(found[f"a{code}"]["sdd21"][at_trim], found[f"b{code}"]["sdd21"][at_trim]))
              for code in trim.CODES}
+    low, high = (f"v{supply * 100:.0f}" for supply in SUPPLIES)
+    worst["supply"] = max(sparams.phase_change(found[f"{state}_{low}"]["sdd21"], found[f"{state}_{high}"]["sdd21"])
+                          for state in "ab")
     return worst, steps
 
 
@@ -124,6 +134,8 @@ def main():
     _, plain = states(where, folder, "plain", (2, 2, 2))
     sdd21 = sparams.mode_by_state(trimmed, "sdd21")
     sdd21_plain = sparams.mode_by_state(plain, "sdd21")
+    _, physical = states(where, folder, "physical", held, physical=True)
+    loss_physical = sparams.loss_worst(sparams.mode_by_state(physical, "sdd21"), frequency, *BAND).value
     figures = {
         "phase_rms_trim_deg": sparams.phase_rms(sdd21, frequency, *BAND).value,
         "phase_rms_untrim_deg": sparams.phase_rms(sdd21_plain, frequency, *BAND).value,
@@ -133,6 +145,8 @@ def main():
         "s11_worst_db": sparams.return_worst(sparams.mode_by_state(trimmed, "sdd11"), frequency, *BAND).value,
         "s22_worst_db": sparams.return_worst(sparams.mode_by_state(trimmed, "sdd22"), frequency, *BAND).value,
     }
+    figures["il_physical_db"] = loss_physical
+    figures["loss_physical_excess_db"] = loss_physical - figures["il_worst_db"]
     for bit, code in enumerate(held):
         figures[f"trim_code_{bit}"] = code
     figures["seed"] = int(where["seed"] or 0)
@@ -151,9 +165,10 @@ def main():
     figures["trim_gain_deg"] = rms_plain - rms_own
     figures["trim_gain_held_deg"] = rms_plain - rms_held
 
-    for cell in CELLS:
+    for cell, code in zip(CELLS, held):
         short = cell.removeprefix("lattice")
-        worst, steps = cell_alone(where, folder, cell)
+        worst, steps = cell_alone(where, folder, cell, code)
+        figures[f"cell{short}_supply_deg"] = worst.pop("supply")
         for name, value in worst.items():
             figures[f"cell{short}_{name}_db"] = value
         for code, step in steps.items():

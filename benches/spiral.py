@@ -116,7 +116,8 @@ def arm_deck(where, arms):
             gate, device = f"g_{tag}", arm["switch"]
             lines += [f"vp1_{tag} {first} 0 dc 0", f"vp2_{tag} {second} 0 dc 0 ac 1",
                       arm["arm"].spiral.line(rename, f"xs_{tag}"),
-                      *[f"{lead.name}_{tag} {rename(lead.a)} {rename(lead.b)} {lead.henry:.10g}"
+                      *[lead.line(rename, f"{lead.name}_{tag}") if isinstance(lead, measure.LeadPair)
+                        else f"{lead.name}_{tag} {rename(lead.a)} {rename(lead.b)} {lead.henry:.10g}"
                         for lead in arm["arm"].leads],
                       f"xsw_{tag} {first} {gate} {second} 0 {measure.SWITCH_MODEL} w={device.w * 1e6:.6g}u "
                       f"l={device.l * 1e6:.6g}u ng={device.ng}"]
@@ -213,11 +214,29 @@ def main():
               f"{100 * bounds[name]:8.2f} {ten['series_r_ohm']:7.2f} {series.real:7.2f} {ten['series_q']:6.2f} "
               f"{series.imag / series.real:6.2f} {ten['shunt_a_c_ff']:9.2f} {shunt * 1e15:7.2f}")
         figures |= {f"{tag}_em_l_series_nh": ten["series_l_nh"], f"{tag}_em_error_pct": 100 * error,
-                    f"{tag}_em_bound_pct": 100 * bounds[name], f"{tag}_q_physical": series.imag / series.real,
+                    f"{tag}_em_bound_pct": 100 * bounds[name], f"{tag}_q_series_model": series.imag / series.real,
                     f"{tag}_em_q": ten["series_q"]}
     name, worst = max(ratios.items(), key=lambda item: item[1])
     print(f"worst series-L error against EM, in units of its bound: {name}")
     figures["em_agreement"] = worst
+
+    # physical Q of the recorded series elements at the corner's temperature
+    print(f"physical Q at 10 GHz from the record's series branch at 9, 10 and 11 GHz, reduced to R + jwL with C "
+          f"across, R at {where['temp']:g} C from TopMetal2's {em.METAL_TC * 1e6:.0f} ppm/K")
+    print(f"{'spiral':16} {'n':>2} {'w':>5} {'cuts':>4} {'R 27C':>7} {'L nH':>7} {'C fF':>6} {'Q 27C':>6} {'Q':>6}")
+    quality = {}
+    for cell, spiral in spirals:
+        name = f"{cell}.{spiral.name}"
+        entry = em.record_entry(record, *spiral.geometry)
+        elements, _ = em.series_elements(entry["branches"])
+        quality[name] = em.physical_q(elements, F0, where["temp"])
+        resistance, henry, farad = elements
+        print(f"{name:16} {entry['n']:2.0f} {entry['w']:5.2f} {entry['cuts']:4d} {resistance:7.3f} {henry * 1e9:7.4f} "
+              f"{farad * 1e15:6.2f} {em.physical_q(elements, F0, 27.0):6.2f} {quality[name]:6.2f}")
+        figures |= {f"{cell}_{spiral.name}_r_em_ohm": resistance, f"{cell}_{spiral.name}_q_physical": quality[name]}
+    name, value = measure.least(quality)
+    print(f"least physical Q: {name}")
+    figures["q_physical_min"] = value
 
     # arms in circuit
     arms = collect_arms(where, levels)
@@ -233,7 +252,8 @@ def main():
         grounded = measure.parallel_resonance(frequency, -currents[:, 2 * index + 1])
         tag = f"{arm['level'].name}_{arm['arm'].spiral.name}"
         resonance[tag] = fed / 1e9
-        leads = sum(lead.henry for lead in arm["arm"].leads)
+        leads = sum(geometry.lead_pair(*lead.geometry)["l_loop"] if isinstance(lead, measure.LeadPair) else lead.henry
+                    for lead in arm["arm"].leads)
         device = arm["switch"]
         print(f"{arm['level'].name + '.' + arm['arm'].spiral.name:16} {'-'.join(arm['arm'].pins):10} "
               f"{leads * 1e9:8.3f} {device.w * 1e6:11.2f} {device.ng:4d} {device.l * 1e6:5.2f} {device.devices:7d} "

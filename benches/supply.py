@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
 from benches import common  # noqa: E402
+from measure import sparams  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
 
 SUPPLIES = (1.08, 1.32)
@@ -33,12 +34,10 @@ def main():
     for word in range(8):
         low, high = (common.sdd21(common.read_sparameters(folder / f"v{volts * 100:.0f}w{word}.txt", POINTS)[1])
                      for volts in SUPPLIES)
-        if np.any(low == 0) or np.any(high == 0):
-            raise common.BenchError(f"state {word} passes nothing")
-        change = np.abs(np.degrees(np.angle(high / low)))
-        index = int(np.argmax(change))
-        if change[index] > worst:
-            worst, place = float(change[index]), (word, START + index * (STOP - START) / (POINTS - 1))
+        change = sparams.phase_change(low, high)
+        if change > worst:
+            index = int(np.argmax(np.abs(np.angle(high / low))))
+            worst, place = change, (word, START + index * (STOP - START) / (POINTS - 1))
     print(f"worst state {place[0]} at {place[1] / 1e9:.2f} GHz")
     print(f"phase_shift_deg = {worst:.6g}")
 

@@ -23,8 +23,9 @@ SPICEINIT = "\n".join([
     *[f"osdi {MODELS}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")], ""])
 
 
-def header(corner, vdd=None, models="inductor.lib"):
-    process, res, cap, temp, volts = CORNERS[corner]
+def header(corner, vdd=None, models="inductor.lib", temp=None):
+    process, res, cap, own_temp, volts = CORNERS[corner]
+    temp = own_temp if temp is None else temp
     return "\n".join([
         f".lib {MODELS}/models/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/models/cornerRES.lib res_{res}",

@@ -1,6 +1,7 @@
 """Prints the C_s of each lattice cell that puts its typical step on trim code 2, from the cascade at 10 GHz, tt,
-and with the argument `spread` each bit's steps at every corner's own conditions, for the trim unit and range.
-Both keep their record in design/sweeps/ (centre.json, spread.json).
+27 C and 1.2 V, and with the argument `spread` each bit's steps on every corner's process at 27 C and 1.2 V, where
+production chooses the codes, with the steps at the corner's own temperature and supply beside them, for the trim
+unit and range. Both keep their record in design/sweeps/ (centre.json, spread.json).
 
 The cascade is spice/riblattice_rf.spice on the spiral model, with lattice45 extracted (`signoff extract
 signoff/lattice45.toml lattice45`) and the other cells from the committed schematics (`make netlists`), as
@@ -26,10 +27,10 @@ DRAWN = ("lattice45",)
 RF = ROOT / "spice/riblattice_rf.spice"
 CELLS = ("lattice45", "lattice90", "lattice180")
 TARGET = {"lattice45": 45.0, "lattice90": 90.0, "lattice180": 180.0}
-# lattice45 drifts -0.64 to +0.60 deg about tt over the corners. Its code 2 sits 0.16 deg low at tt, so that
-# the procedure moves it one code at both slow_cold and fast_cold with about 0.15 deg to spare on a unit of
-# 0.46 deg, and the trim lowers the error there; the top end then keeps less than half a unit at fast_cold
-OFFSET = {"lattice45": -0.16}
+# code 2 is set off the ideal step so that the bank covers each cell's process spread at 27 C and 1.2 V
+# (spread.json) as evenly as it can: lattice45's -0.88 to +0.95 deg about tt puts the ideal step near code 1.5 on
+# its 0.8 deg unit, and lattice90's -0.65 to +0.84 deg does the same on its 0.7 deg unit
+OFFSET = {"lattice45": -0.40, "lattice90": -0.45}
 NUDGE = 1.01
 PASSES = 3
 CLOSE_DEG = 0.01
@@ -125,9 +126,11 @@ def read_netlists():
     return netlists
 
 
-def cascade_steps(netlists, corner="tt"):
-    """{cell: [step at code 0..3]} in degrees at 10 GHz at a corner's own temperature and supply, each bit from
-    word 0 at the same codes."""
+def cascade_steps(netlists, corner="tt", production=True):
+    """{cell: [step at code 0..3]} in degrees at 10 GHz on a corner's process, at 27 C and 1.2 V where production
+    chooses the codes, or at the corner's own temperature and supply; each bit from word 0 at the same codes."""
+    *_, temp, volts = cellsim.CORNERS[corner]
+    temp, volts = (27, 1.2) if production else (temp, volts)
     runs = [("w0", 0, (2, 2, 2))] + [(f"b{bit}c{code}", 1 << bit, tuple(code if k == bit else 2 for k in range(3)))
                                       for bit in range(3) for code in range(4)]
     pins = ("ea0", "ea1", "ea2", "eb0", "eb1", "eb2", "t0", "t1", "t2", "t3", "t4", "t5")
@@ -136,21 +139,21 @@ def cascade_steps(netlists, corner="tt"):
         (folder / ".spiceinit").write_text(cellsim.SPICEINIT)
         for cell, text in netlists.items():
             (folder / f"{cell}.spice").write_text(text + "\n")
-        lines = ["* trim centring", cellsim.header(corner, models="spiral.lib"),
+        lines = ["* trim centring", cellsim.header(corner, vdd=volts, models="spiral.lib", temp=temp),
                  *[f".include {folder / cell}.spice" for cell in netlists],
                  f".include {RF}",
                  *[f"vp{n} p{n} 0 dc 0 ac 1 portnum {n} z0 50" for n in range(1, 5)],
                  f"xdut p1 p2 p3 p4 {' '.join(pins)} vdd 0 riblattice_rf",
-                 "vvdd vdd 0 1.2",
+                 f"vvdd vdd 0 {volts:g}",
                  *[f"v{pin} {pin} 0 0" for pin in pins],
                  ".control"]
         for name, word, codes in runs:
             for bit in range(3):
                 high = word >> bit & 1
-                lines += [f"alter vea{bit} dc={0 if high else 1.2}", f"alter veb{bit} dc={1.2 if high else 0}"]
+                lines += [f"alter vea{bit} dc={0 if high else volts:g}", f"alter veb{bit} dc={volts if high else 0:g}"]
             for bit, code in enumerate(codes):
-                lines += [f"alter vt{2 * bit} dc={1.2 if code & 1 else 0}",
-                          f"alter vt{2 * bit + 1} dc={1.2 if code & 2 else 0}"]
+                lines += [f"alter vt{2 * bit} dc={volts if code & 1 else 0:g}",
+                          f"alter vt{2 * bit + 1} dc={volts if code & 2 else 0:g}"]
             lines += ["sp lin 1 10e9 10e9 0", f"wrdata {name}.txt S_3_1 S_3_2 S_4_1 S_4_2"]
         lines += [".endc", ".end", ""]
         (folder / "center.sp").write_text("\n".join(lines))
@@ -211,19 +214,34 @@ def keep(name, record):
     (RECORDS / f"{name}.json").write_text(json.dumps(record, indent=1) + "\n")
 
 
+def reach(steps, target):
+    """(how far code 3's step lies below the target, how far code 0's lies above it) in units of the bank's own
+    mean step; production trims a die within half a unit only while both are at least half a unit."""
+    unit = -np.polyfit(range(len(steps)), steps, 1)[0]
+    return (target - min(steps)) / unit, (max(steps) - target) / unit
+
+
 def spread():
-    """Each bit's steps at codes 0-3 on the cascade at every corner's own conditions, for the trim unit and range."""
+    """Each bit's steps at codes 0-3 on the cascade on every corner's process at 27 C and 1.2 V, with the steps at
+    the corner's own temperature and supply beside them, and the reach of the bank at each."""
     netlists = read_netlists()
-    found = {corner: cascade_steps(netlists, corner) for corner in cellsim.CORNERS}
-    print("steps at codes 0-3 on the cascade at each corner's own temperature and supply, 10 GHz")
+    found = {(corner, label): cascade_steps(netlists, corner, production)
+             for corner in cellsim.CORNERS for label, production in (("27C", True), ("own", False))}
+    print("steps at codes 0-3 on the cascade at 10 GHz, each corner's process at 27 C and 1.2 V, and at its own "
+          "temperature and supply; reach is how far code 3 lies below and code 0 above the ideal step, in units, "
+          "and must be at least 0.5 at 27 C and 1.2 V")
     for cell in CELLS:
-        for corner, steps in found.items():
-            print(f"{cell:<11} {corner:<10} " + " ".join(f"{value:8.3f}" for value in steps[cell]))
-        centres = [steps[cell][2] for steps in found.values()]
-        unit = np.mean([-np.polyfit(range(4), steps[cell], 1)[0] for steps in found.values()])
-        print(f"{cell:<11} code-2 spread {min(centres) - TARGET[cell]:+.3f} to {max(centres) - TARGET[cell]:+.3f} deg, "
-              f"unit {unit:.3f} deg a code")
-    keep("spread", {corner: steps for corner, steps in found.items()})
+        for (corner, label), steps in found.items():
+            below, above = reach(steps[cell], TARGET[cell])
+            print(f"{cell:<11} {corner:<10} {label:<4} " + " ".join(f"{value:8.3f}" for value in steps[cell])
+                  + f"   reach {below:+.2f} {above:+.2f} units")
+        for label in ("27C", "own"):
+            centres = [found[corner, label][cell][2] for corner in cellsim.CORNERS]
+            units = [-np.polyfit(range(4), found[corner, label][cell], 1)[0] for corner in cellsim.CORNERS]
+            print(f"{cell:<11} {label:<4} code-2 spread {min(centres) - TARGET[cell]:+.3f} to "
+                  f"{max(centres) - TARGET[cell]:+.3f} deg ({max(centres) - min(centres):.3f} deg), "
+                  f"unit {min(units):.3f} to {max(units):.3f} deg a code")
+    keep("spread", {f"{corner} {label}": steps for (corner, label), steps in found.items()})
 
 
 if __name__ == "__main__":

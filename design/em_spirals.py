@@ -22,6 +22,7 @@ import numpy as np
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from design import spiral as shapes  # noqa: E402
 from measure import em  # noqa: E402
 from measure import spiral as parse  # noqa: E402
 from measure.common import MeasureError  # noqa: E402
@@ -94,6 +95,11 @@ def plan():
     runs = {}
     for geometry in wanted:
         geometry.setdefault("mesh_um", solver["mesh_um"])
+
+        # the PCell quietly draws its least diameter in place of a smaller one
+        least = shapes.d_min(geometry["n"], geometry["w"], geometry["s"])
+        if geometry["d"] < least - 0.005:
+            raise SystemExit(f"{geometry['name']}: d = {geometry['d']:g} um is under the PCell's least, {least:.2f} um")
         run = runs.setdefault(key(geometry), {**geometry, "names": []})
         name = geometry.pop("name")
         if name not in run["names"]:

@@ -20,6 +20,7 @@ import spiral
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 
+from measure import em  # noqa: E402
 from measure import spiral as parse  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -30,25 +31,6 @@ OCTAGON = {"l_differential": 1.92, "q_grounded": 15.0}
 OCTAGON_BAND = {"l_differential": 0.10, "q_grounded": 0.20}
 HALF_MESH_BAND = {"series_l_nh": 0.01, "series_r_ohm": 0.05}
 SERIES_R_WEIGHT = 1 / 3
-
-
-def series_elements(rows):
-    """(R, L, C across) whose (R + jwL) || 1/(jwC) best meets the recorded series branch."""
-    omega = np.array([2 * math.pi * row["f_ghz"] * 1e9 for row in rows])
-    wanted = np.array([complex(row["series_r_ohm"], omega_k * row["series_l_nh"] * 1e-9)
-                       for row, omega_k in zip(rows, omega)])
-    start = np.array([rows[1]["series_r_ohm"], rows[1]["series_l_nh"] * 1e-9, 5e-15])
-
-    def model(x):
-        resistance, inductance, capacitance = start * np.exp(x)
-        return 1 / (1 / (resistance + 1j * omega * inductance) + 1j * omega * capacitance)
-
-    def residual(x):
-        error = (model(x) - wanted) / abs(wanted)
-        return np.concatenate([error.real, error.imag])
-
-    found = least_squares(residual, np.zeros(3), x_scale=0.5)
-    return start * np.exp(found.x), float(np.max(np.abs(residual(found.x))))
 
 
 def shunt_elements(rows, end):
@@ -153,11 +135,12 @@ def main():
     rows = []
     for entry in entries:
         shape = (entry["n"], entry["w"], entry["s"], entry["d"])
-        (resistance, inductance, across), series_misfit = series_elements(entry["branches"])
+        (resistance, inductance, across), series_misfit = em.series_elements(entry["branches"])
         ends = [shunt_elements(entry["branches"], end) for end in "ab"]
         rows.append({"entry": entry, "shape": shape, "expression": spiral.values(*shape, fit=base),
                      "r": resistance, "l": inductance, "c": across, "series_misfit": series_misfit,
                      "c_ox": sum(end[0][0] for end in ends), "r_sub": np.mean([end[0][1] for end in ends]),
+                     "c_sub": np.mean([end[0][2] for end in ends]),
                      "shunt_misfit": max(end[1] for end in ends)})
 
     # the series branch at every recorded frequency: L to its relative error, R at a third of that weight
@@ -220,8 +203,9 @@ def main():
     print()
     bounds_path = ROOT / "design/sweeps/spiral_bounds.json"
     bounds = json.loads(bounds_path.read_text())["bounds"] if bounds_path.exists() else {}
-    print("cell spirals that the expressions miss by more than their bound (design/sweeps/spiral_bounds.json) keep "
-          "their own EM elements, as l_em and c_em on their lines in spice/cellNN.spice")
+    print("each cell spiral's EM elements for its line in spice/cellNN.spice, and its series-L error on the "
+          "expressions against its bound (design/sweeps/spiral_bounds.json); the wide spirals' R and ends are "
+          "beyond the expressions, so every cell spiral carries all six")
     for level in LEVELS:
         for item in parse.read_level(ROOT / "spice" / f"{level}.spice").spirals:
             row = next((row for row in rows if all(math.isclose(a, b) for a, b in zip(row["shape"], item.geometry))),
@@ -232,9 +216,9 @@ def main():
             model = spiral.values(*row["shape"], fit=fitted)
             error = spiral.series_inductance(model, 10e9) * 1e9 / row["entry"]["branches"][1]["series_l_nh"] - 1
             bound = bounds.get(f"{level}.{item.name}")
-            if bound is None or abs(error) > bound:
-                print(f"  {level}.{item.name}: {100 * error:+.2f}% against "
-                      f"{'no bound' if bound is None else f'{100 * bound:.2f}%'}: l_em={row['l']:.5g} c_em={row['c']:.5g}")
+            print(f"  {level}.{item.name}: {100 * error:+.2f}% against "
+                  f"{'no bound' if bound is None else f'{100 * bound:.2f}%'}: l_em={row['l']:.5g} c_em={row['c']:.5g} "
+                  f"r_em={row['r']:.5g} cox_em={row['c_ox']:.5g} rsub_em={row['r_sub']:.5g} csub_em={row['c_sub']:.5g}")
     print()
     if "--plot" in sys.argv:
         plot(record)

@@ -34,9 +34,12 @@ from measure import spiral as parse  # noqa: E402
 HERE = ROOT / "design"
 BAND = (9e9, 10e9, 11e9)
 CELLS = {
-    # an unbounded C_s of lattice45 went to 2.6 pF, where a trim unit of 0.6 deg would need about 220 fF; with the
-    # arms on their EM elements it needs 1.3 pF or so, and the unit grew to 8.4 um
-    "lattice45": {"target": 45.0, "netlist": ROOT / "build/extracted/lattice45.spice", "cs_max": 1.45e-12},
+    # an unbounded C_s of lattice45 went to 2.6 pF, where a trim unit of 0.6 deg would need about 220 fF; it is
+    # held at a 30 um cap_cmim, the largest that Magic's generator draws. Its C_B went to the kit's least
+    # cap_cmim and did nothing there (0.02 deg of step, 0.05 to 0.14 dB of match), so it was removed. Its layout
+    # draws C_x no smaller than 1.7 um
+    "lattice45": {"target": 45.0, "netlist": ROOT / "build/extracted/lattice45.spice", "cs_max": 1.355e-12,
+                  "caps": ["cs", "cx"], "least_cap": 4.61e-15},
     "lattice90": {"target": 90.0, "netlist": ROOT / "build/xschem/lattice90.subckt.spice"},
     "lattice180": {"target": 180.0, "netlist": ROOT / "build/xschem/lattice180.subckt.spice", "symmetric": True},
 }
@@ -44,13 +47,14 @@ CELLS = {
 # spiral instances of each role, p half first
 ROLES = {"ls": ("xlsp", "xlsn"), "lx": ("xlxp", "xlxn"), "line_in": ("xlcip", "xlcin"),
          "line_out": ("xlcop", "xlcon")}
-# the plain inductors in series with each arm spiral (its lead and the core buses of both pins), and the core
-# nets of its switch
-ARMS = {"ls": (("llsp", "lbip", "lbsp"), ("inp", "msp")), "lx": (("llxp", "lbip", "lbxp"), ("inp", "mxp"))}
+# the leads in series with each arm spiral (its lead pair, a track across the core where it has one, and the core
+# buses of both pins), and the core nets of its switch
+ARMS = {"ls": (("xlpsp", "llsp", "lbip", "lbsp"), ("inp", "msp")),
+        "lx": (("xlpxp", "llxp", "lbip", "lbxp"), ("inp", "mxp"))}
 
 RESONANCE_HZ = 17.0e9
-# a 2 um cap_cmim, the least that the layout script draws clean
-LEAST_CAP_F = 6.3e-15
+# a 1.14 um cap_cmim, the kit's least
+LEAST_CAP_F = 2.13e-15
 LEAST_SPIRAL_H = 34e-12
 # off switch across an arm with its gate floating behind its rhigh, and the gate net's own wiring, from the
 # arm resonance bench on the extracted lattice45
@@ -66,10 +70,14 @@ def spirals(level):
     return found
 
 
+# EM elements that a spiral line may carry, each with the expression that it stands for
+EM_ELEMENTS = {"l_em": "l", "c_em": "c_across", "cox_em": "c_ox", "rsub_em": "r_sub", "csub_em": "c_sub"}
+
+
 def corrections(level):
-    """{role: (L ratio, C ratio)} of the EM elements that a role's spirals carry as l_em and c_em over their
-    expressions, 1 where they carry none. While the solve moves a spiral, the ratios at its recorded geometry
-    stand for the EM at the new one, which its own EM run then replaces."""
+    """{role: {element: EM value over its expression}} of the EM elements that a role's spirals carry, 1 where
+    they carry none. While the solve moves a spiral, the ratios at its recorded geometry stand for the EM at the
+    new one, which its own EM run then replaces."""
     found = {}
     for item in level.spirals:
         role = next((role for role, names in ROLES.items() if item.name == names[0]), None)
@@ -77,13 +85,24 @@ def corrections(level):
             continue
         values = dict(item.parameters)
         plain = spiral.values(*item.geometry)
-        across = values.get("c_em", plain["c_across"]) / plain["c_across"] if plain["c_across"] else 1.0
-        found[role] = (values.get("l_em", plain["l"]) / plain["l"], across)
+        found[role] = {key: values[key] / plain[expression] if key in values and plain[expression] else 1.0
+                       for key, expression in EM_ELEMENTS.items()}
     return found
 
 
 def inductors(level):
-    return {item.name: item.henry for item in level.inductors}
+    """{name: (series L, capacitance across)} of a level's plain inductors and lead pairs."""
+    found = {item.name: (item.henry, 0.0) for item in level.inductors}
+    for pair in level.pairs:
+        values = spiral.lead_pair(*pair.geometry)
+        found[pair.name] = (values["l_loop"], values["c_pair"])
+    return found
+
+
+def lead_sum(leads, names):
+    """(series L, capacitance across) of the leads of an arm that its level holds."""
+    present = [leads[name] for name in names if name in leads]
+    return sum(henry for henry, _ in present), sum(farad for _, farad in present)
 
 
 def with_spirals(level, geometry):
@@ -94,7 +113,8 @@ def with_spirals(level, geometry):
             if name in names and role in geometry:
                 shape = geometry[role]
                 params = f"n={shape['n']:g} w={shape['w']:g} s={shape['s']:g} d={shape['d']:.2f}"
-                params += "".join(f" {key}={shape[key]:.5g}" for key in ("l_em", "c_em") if shape.get(key))
+                params += "".join(f" {key}={shape[key]:.5g}" for key in ("l_em", "c_em", "r_em", "cox_em", "rsub_em",
+                                                                          "csub_em") if shape.get(key))
                 return f"{found.group(1)} {found.group(2)} {found.group(3)} {found.group(4)} spiral {params}"
         return found.group(0)
     return SPIRAL.sub(replace, level)
@@ -106,20 +126,18 @@ def across(netlist, cell, nets):
     return parse.switch(body, *nets).w * 1e6, parse.coupling(body, *nets)
 
 
-def shape_for(role, henries, correction=(1.0, 1.0)):
-    """The spiral of least capacitance for an inductance; the arms weigh the capacitance across them more,
-    since it sets their resonance. A role with EM elements is chosen on its expressions scaled by their
-    ratios, and keeps the scaled L and C as l_em and c_em."""
-    l_ratio, c_ratio = correction
-    least = spiral.values(1, spiral.W_MIN, spiral.S_MIN, spiral.d_min(1, spiral.W_MIN, spiral.S_MIN))
-    if henries / l_ratio <= least["l"]:
-        found = least
-    else:
-        found = spiral.choose(henries / l_ratio, spacings=(2.1, 3.0, 5.0, 8.0, 12.0),
-                              across_weight=3.0 if role in ARMS else 1.0)
-    shape = {key: found[key] for key in ("n", "w", "s", "d")}
-    if correction != (1.0, 1.0):
-        shape.update(l_em=found["l"] * l_ratio, c_em=found["c_across"] * c_ratio)
+def shape_for(family, henries, correction=None):
+    """The spiral of a family (turns, width, spacing) whose inner diameter gives an inductance, at least the
+    PCell's least diameter. A role with EM elements is chosen on its expressions scaled by their ratios, and
+    keeps the scaled elements."""
+    turns, width, spacing = family
+    correction = correction or {}
+    diameter = (spiral.d_for(henries / correction.get("l_em", 1.0), turns, width, spacing)
+                or spiral.d_min(turns, width, spacing))
+    found = spiral.values(turns, width, spacing, diameter)
+    shape = {"n": turns, "w": width, "s": spacing, "d": diameter}
+    shape.update({key: found[expression] * correction[key] for key, expression in EM_ELEMENTS.items()
+                  if correction.get(key, 1.0) != 1.0})
     return shape
 
 
@@ -127,19 +145,21 @@ def resonance(shape, lead, width, coupling):
     """Parallel resonance of an arm spiral and its leads with the off switch and the wiring across it."""
     found = spiral.values(shape["n"], shape["w"], shape["s"], shape["d"], l_em=shape.get("l_em"),
                           c_em=shape.get("c_em"))
-    capacitance = found["c_across"] + COFF_PER_UM * width + coupling
-    return 1 / (2 * math.pi * math.sqrt((found["l"] + lead) * capacitance))
+    henry, pair = lead
+    capacitance = found["c_across"] + pair + COFF_PER_UM * width + coupling
+    return 1 / (2 * math.pi * math.sqrt((found["l"] + henry) * capacitance))
 
 
-def evaluate(cell, level, netlist, corner="tt", code=2):
-    """Step, match and loss of the cell level in state A and state B at one trim code over the band."""
+def evaluate(cell, level, netlist, corner="tt", code=2, vdd=None):
+    """Step, match, loss and Sdd21 of the cell level in state A and state B at one trim code over the band, at
+    the corner's supply or at vdd."""
     with tempfile.TemporaryDirectory(prefix="solve") as folder:
         folder = pathlib.Path(folder)
         (folder / ".spiceinit").write_text(cellsim.SPICEINIT)
         (folder / "core.spice").write_text(netlist)
         (folder / "level.spice").write_text(level)
         name = f"cell{cell.removeprefix('lattice')}"
-        lines = [f"solve {cell}", cellsim.header(corner, models="spiral.lib"), ".include core.spice",
+        lines = [f"solve {cell}", cellsim.header(corner, vdd, models="spiral.lib"), ".include core.spice",
                  ".include level.spice", "vdrv vdrv 0 {vdd}"]
         for index, state in enumerate("AB"):
             ports = [f"p{4 * index + n}" for n in range(1, 5)]
@@ -165,6 +185,7 @@ def evaluate(cell, level, netlist, corner="tt", code=2):
         "step": np.degrees(np.angle(b["sdd21"] / a["sdd21"])),
         "loss_a": -20 * np.log10(abs(a["sdd21"])), "loss_b": -20 * np.log10(abs(b["sdd21"])),
         "match": 20 * np.log10(np.max([abs(a["sdd11"]), abs(a["sdd22"]), abs(b["sdd11"]), abs(b["sdd22"])], axis=0)),
+        "sdd21": {"A": a["sdd21"], "B": b["sdd21"]},
     }
 
 
@@ -177,11 +198,14 @@ def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False
                                     ["ls", "lx", "line_in", "line_out"]))
     caps = list(plan.get("caps", ["cs"] if plan.get("symmetric") else ["cs", "cx", "cb"]))
     held = {role: {**shapes[names[0]], **{key: value for key, value in dict(item.parameters).items()
-                                          if key in ("l_em", "c_em")}}
+                                          if key in ("r_em", *EM_ELEMENTS)}}
             for role, names in ROLES.items() for item in parsed.spirals if item.name == names[0]}
+
+    # each role moves within the family of its present spiral: turns, width and spacing stay, d moves
+    families = {role: (shape["n"], shape["w"], shape["s"]) for role, shape in held.items()}
     offset = center_trim.drawn_cs(netlist, "cx") - center_trim.drawn_cs(netlist, "cs")
     scales = corrections(parsed)
-    inductance = {role: spiral.values(**{key: shapes[ROLES[role][0]][key] for key in "nwsd"})["l"] * scales[role][0]
+    inductance = {role: spiral.values(**{key: shapes[ROLES[role][0]][key] for key in "nwsd"})["l"] * scales[role]["l_em"]
                   for role in roles}
     # variables are one plus the log of each value over its start: scipy takes its finite-difference step
     # relative to the variable, so this gives each value a step of about 2%
@@ -190,7 +214,7 @@ def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False
 
     def unpack(x):
         values = start * np.exp(x - 1)
-        geometry = {role: shape_for(role, henries, scales[role]) for role, henries in zip(roles, values)}
+        geometry = {role: shape_for(families[role], henries, scales[role]) for role, henries in zip(roles, values)}
         geometry = {**{role: shape for role, shape in held.items() if role not in roles}, **geometry}
         if plan.get("symmetric"):
             geometry["lx"] = dict(geometry["ls"])
@@ -209,7 +233,7 @@ def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False
         out.append((got["loss_a"][1] - got["loss_b"][1]) / 0.3)
         for arm, (lead, _) in ARMS.items():
             width, coupling = arms[arm]
-            hertz = resonance(geometry[arm], sum(leads[name] for name in lead), width, coupling)
+            hertz = resonance(geometry[arm], lead_sum(leads, lead), width, coupling)
             out.append(max(0.0, RESONANCE_HZ - hertz) / 0.2e9)
         if verbose:
             print(cell, " ".join(f"{role} {henries * 1e9:.3f}n" for role, henries in zip(roles, start * np.exp(x - 1))),
@@ -219,7 +243,8 @@ def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False
         return out
 
     # the least cap_cmim and the least spiral bound the search
-    lower = 1 + np.log(np.array([LEAST_SPIRAL_H] * len(roles) + [LEAST_CAP_F] * len(caps)) / start)
+    least_cap = plan.get("least_cap", LEAST_CAP_F)
+    lower = 1 + np.log(np.array([LEAST_SPIRAL_H] * len(roles) + [least_cap] * len(caps)) / start)
     upper = np.full(len(start), np.inf)
     if "cs_max" in plan:
         upper[len(roles)] = 1 + np.log(plan["cs_max"] / start[len(roles)])
@@ -227,17 +252,17 @@ def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False
                            max_nfev=evaluations, x_scale=0.3)
     geometry, trial = unpack(result.x)
     got = evaluate(cell, with_spirals(level, geometry), trial)
-    drawn_caps = ("cs", "cx") if plan.get("symmetric") else ("cs", "cx", "cb")
+    drawn_caps = ("cs", "cx") if plan.get("symmetric") else tuple(caps)
     sizes = {cap: next(iter(center_trim.arm_caps(trial, cap).values())) for cap in drawn_caps}
     record = {
         "cell": cell, "spirals": geometry,
         "caps_f": {cap: center_trim.drawn_cs(trial, cap) for cap in drawn_caps},
         "caps_side_um": {cap: math.sqrt(width * length) * 1e6 for cap, (width, length, _) in sizes.items()},
-        "resonance_ghz": {arm: resonance(geometry[arm], sum(leads[name] for name in lead), *arms[arm]) / 1e9
+        "resonance_ghz": {arm: resonance(geometry[arm], lead_sum(leads, lead), *arms[arm]) / 1e9
                           for arm, (lead, _) in ARMS.items()},
         "inductance_nh": {role: spiral.values(shape["n"], shape["w"], shape["s"], shape["d"], l_em=shape.get("l_em"),
                                               c_em=shape.get("c_em"))["l"] * 1e9 for role, shape in geometry.items()},
-        "figures": {key: np.round(value, 3).tolist() for key, value in got.items()},
+        "figures": {key: np.round(value, 3).tolist() for key, value in got.items() if key != "sdd21"},
     }
     return record
 
@@ -261,7 +286,7 @@ def main(chosen, hold_spirals=False):
         (HERE / "sweeps" / f"solve_{cell}.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
         print(f"\n{cell}")
         for role, shape in record["spirals"].items():
-            predicted = "".join(f" {key}={shape[key]:.4g}" for key in ("l_em", "c_em") if shape.get(key))
+            predicted = "".join(f" {key}={shape[key]:.4g}" for key in ("l_em", "c_em", "r_em", "cox_em", "rsub_em", "csub_em") if shape.get(key))
             print(f"  {role:<9} n={shape['n']:g} w={shape['w']:g} s={shape['s']:g} d={shape['d']:.2f}{predicted}  "
                   f"{record['inductance_nh'][role]:.3f} nH")
         for cap, farads in record["caps_f"].items():

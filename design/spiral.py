@@ -15,6 +15,8 @@ RHO_SUB = 0.5
 SHEET_TM2 = 0.011
 SHEET_TM1 = 0.018
 CUT_OHM = 1.1
+# TopMetal2's sheet resistance, per kelvin ("SG13G2 Process Specification" rev. 1.2, section 2.13)
+METAL_TC = 3.8e-3
 GRID_UM = 0.01
 RING = 8 * math.tan(math.pi / 8)
 
@@ -27,7 +29,7 @@ W_MIN = 2.0
 S_MIN = 2.1
 
 # coefficients of the expressions, by least squares over the EM record (design/fit_spiral.py)
-FIT = {"sheet": 0.8979, "feed": 0.0631, "across": 2.0041, "ac": 1.27, "oxide": 3.0, "substrate": 1.8953, "relaxation": 1.0377}
+FIT = {"sheet": 0.9019, "feed": 0.0000, "across": 1.8498, "ac": 1.8699, "oxide": 3.0000, "substrate": 2.3483, "relaxation": 1.0278}
 
 
 def grid_fix(value):
@@ -71,9 +73,23 @@ def filament_mutual(length, distance):
     return 2e-7 * length * (math.asinh(ratio) - math.sqrt(1 + 1 / ratio ** 2) + 1 / ratio)
 
 
-def values(n, w, s, d, q=15.0, f0=10e9, fit=None, l_em=None, c_em=None):
-    """Model values and printed figures of one spiral; lengths in um, results in SI units. l_em and c_em stand
-    for the expressions' series L and capacitance across, as in the model file."""
+def lead_pair(length, w, gap):
+    """Loop inductance, series R, capacitance between the tracks and of each track to the substrate of two
+    TopMetal2 leads side by side (spice/spiral.lib's leadpair); lengths in um."""
+    self_l = strip_self(length * 1e-6, (w + THICK_UM) * 1e-6)
+    mutual = filament_mutual(length * 1e-6, (w + gap) * 1e-6)
+    return {
+        "l_loop": 2 * (self_l - mutual), "coupling": mutual / self_l, "r": 2 * SHEET_TM2 * length / w,
+        "c_pair": length * 1e-6 * EPS_OX * (THICK_UM / gap + 2 / math.pi * math.log(1 + 2 * w / gap)),
+        "c_ground": length * 1e-6 * EPS_OX * (1.15 * w / HEIGHT_UM + 2.80 * (THICK_UM / HEIGHT_UM) ** 0.222),
+    }
+
+
+def values(n, w, s, d, q=15.0, f0=10e9, fit=None, l_em=None, c_em=None, r_em=None, temp=27.0, cox_em=None,
+           rsub_em=None, csub_em=None):
+    """Model values and printed figures of one spiral; lengths in um, results in SI units. l_em, c_em and r_em
+    stand for the expressions' series L, capacitance across and physical R at 27 C, as in the model file; the
+    physical R is taken at temp."""
     fit = FIT if fit is None else fit
     d_out = d + 2 * n * w + 2 * (n - 1) * s
     d_avg = (d + d_out) / 2
@@ -92,19 +108,20 @@ def values(n, w, s, d, q=15.0, f0=10e9, fit=None, l_em=None, c_em=None):
     r_dc = SHEET_TM2 * n * ring / w + feed_sheet * 2 * feed_length / w
     connections = 2 * n if n > 1 else 0
     r_cuts = connections * CUT_OHM / cuts_per_connection(w) if connections else 0.0
-    r_physical = fit["ac"] * r_dc + r_cuts
+    r_physical = (r_em or fit["ac"] * r_dc + r_cuts) * (1 + METAL_TC * (temp - 27.0))
     weight = (n - 1) * (2 * n - 1) / (6 * n)
     c_across = c_em or fit["across"] * (weight * ring * 1e-6 * EPS_OX * (THICK_UM / s + 2 / math.pi * math.log(1 + 2 * w / s))
                                 + weight * w * w * 1e-12 * EPS_OX / (UNDER_UM * 1e-6))
 
     # each end
-    c_ox = fit["oxide"] * ring * 1e-6 * EPS_OX * (1.15 * lane / HEIGHT_UM + 2.80 * (THICK_UM / HEIGHT_UM) ** 0.222)
-    r_sub = fit["substrate"] * 2 * RHO_SUB / (4e-6 * math.sqrt(ring * lane / math.pi))
+    c_ox = cox_em or fit["oxide"] * ring * 1e-6 * EPS_OX * (1.15 * lane / HEIGHT_UM + 2.80 * (THICK_UM / HEIGHT_UM) ** 0.222)
+    r_sub = rsub_em or fit["substrate"] * 2 * RHO_SUB / (4e-6 * math.sqrt(ring * lane / math.pi))
     return {
         "n": n, "w": w, "s": s, "d": d, "d_out": d_out, "l": inductance, "l_sheet": sheet, "l_feed": feed_pair,
         "l_wheeler": wheeler, "r": omega * inductance / q, "r_physical": r_physical, "r_dc": r_dc,
         "r_cuts": r_cuts, "cuts": connections * cuts_per_connection(w), "q_physical": omega * inductance / r_physical,
-        "c_across": c_across, "c_ox": c_ox, "r_sub": r_sub, "c_sub": fit["relaxation"] * EPS_SI * RHO_SUB / r_sub,
+        "c_across": c_across, "c_ox": c_ox, "r_sub": r_sub,
+        "c_sub": csub_em or fit["relaxation"] * EPS_SI * RHO_SUB / r_sub,
     }
 
 

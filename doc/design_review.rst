@@ -334,22 +334,111 @@ reviewer then read the changed plan.
        L_x near 12. With each spiral's R so set, the cascade at tt loses
        7.68 dB in place of 4.38 dB, and the 10 dB loss row could not fail
        (about 9.5 dB at slow_hot).
-     - Each geometry is chosen for a physical Q of at least 15 at every
-       corner's temperature, counting the conductor's AC factor, the PCell's
-       cuts, the feed and the cross-unders. Small lines take one wide turn.
-       The rows keep Q = 15.
-     - Open: the geometries for Q = 15 are chosen in the next work. The EM
-       record gives each spiral's physical Q (README, EM check).
+     - Each geometry is chosen again for a physical Q of at least 15 at
+       85 C, from the EM record with TopMetal2's 3800 ppm/K. The lines and
+       the small arm spirals take one 24 um turn, which has no cuts, the
+       45 and 90 degree L_x two 9 um turns and three 6 um turns, and
+       lattice180's arms two 10 um turns. The rows keep Q = 15.
+     - ``spiral_q_physical`` (least physical Q of any cell spiral, at least
+       15 at every corner) and ``loss_physical_excess`` (the cascade's
+       worst loss with every spiral's physical R, at most 0.1 dB over the
+       stated-Q figure), both on the EM record through ``r_em``. Candidates
+       and the three rounds in ``design/em_spirals.toml`` and
+       ``doc/failures.rst``.
    * - DR26
      - high
      - inductor2 places its pins about 30 um below the winding on a
        TopMetal1 pair, which the pi model left out. L_s's feed loop moved
        lattice45's step from 44.84 to 46.04 deg, and with the feed on every
        spiral the untrimmed rms error rose from 0.64 to 1.54 deg.
-     - The pi model carries the feed pair's L and R. Its capacitance has no
-       element of its own.
-     - The feed pair is in ``spice/spiral.lib``, and the EM record includes
-       it, since the ports sit at the PCell's pins.
+     - The pi model carries the feed pair's L and R, and every cell spiral
+       now carries its own EM elements (series L, capacitance across,
+       physical R and both ends), in which the feed is included.
+     - The EM record's ports sit at the PCell's pins, so each cell spiral's
+       elements include its feed; ``spiral_em_agreement`` and the cells
+       solved again on them.
+   * - DR27
+     - high
+     - L_s's lead was counted as two independent 40 um wires (80 pH); as the
+       pair it is drawn as it is about 35 pH. The input bus was lumped at
+       50 pH, but it feeds S1 at 24 um and S3 at 111 um. Lead capacitance
+       (0.087 fF/um) moved the step -0.23 deg and the match by 1.5 to
+       2 dB, and the lead pair's capacitance across L_x takes its arm
+       resonance to about 16 GHz, which a row counting only the spiral and
+       switch does not see.
+     - Each arm spiral's leads are a ``leadpair`` in ``spice/spiral.lib``:
+       two TopMetal2 tracks side by side with their self and mutual
+       inductance, R, the capacitance between them and to the substrate.
+       ``arm_resonance`` counts the pair. The core buses are still lumped
+       at one point each.
+     - ``arm_resonance`` on the spiral bench with the lead pairs; the cells
+       solved again. Open: splitting the buses at the devices needs a core
+       pin at each device (``signoff/pending``).
+   * - DR28
+     - medium
+     - ``design/center_trim.py`` ran every corner at 1.2 V, while its
+       docstring, the README and the datasheet said "own supply". At
+       slow_hot's own 1.08 V lattice45's code-2 step was 43.80 deg, and
+       code 0 reached only 44.75 deg.
+     - The range is set from the spread at 27 C and 1.2 V on each corner's
+       process, and the spread at each corner's own temperature and supply
+       is printed beside it. lattice45's unit grew to 13.68 um (about
+       0.85 deg a code) and lattice90's to 3.64 um (about 0.75 deg).
+     - ``center_trim.py spread`` (``design/sweeps/spread.json``);
+       ``trim_binary``, ``trim_gain_own`` and the slope rows. lattice45's
+       27 C spread (1.95 deg, most of it the MIM corners on its 1.6 pF
+       series arm) needs a unit of 0.98 deg, past the slope row's 0.95, so
+       its bank keeps less than half a unit to spare (``doc/failures.rst``).
+   * - DR29
+     - medium
+     - The supply row read 0.81 deg at slow_hot against 1 deg, and
+       lattice45's step alone moved 0.4 deg from 1.2 to 1.08 V. The trim
+       cannot take this up, since the binding rows hold the 27 C codes.
+     - A project row per cell at 0.3 deg, and a sweep of the switch widths
+       at slow_hot (``design/supply_widths.py``).
+     - ``cell45_supply``, ``cell90_supply`` and ``cell180_supply`` on the
+       sparam bench. lattice45 reaches 0.41 deg at slow_hot with all four
+       switches 1.5 times wider and lattice90 0.22 deg at 1.25 times, both
+       at a cost in match; those rows stay open with their figures
+       (``design/sweeps/supply_widths.json``).
+   * - DR30
+     - medium
+     - The 2.9 kohm rhigh on every gate shunts the switch node; the 150 um
+       switch already has R_g C_g = 0.70 ns.
+     - Each R_g is sized for R_g C_g of 1.0 ns at tt from its switch's
+       on-state C_g, with its figure in its note. lattice45's trim gates
+       had 65.1 kohm (1.57 ns) and now have 41.3 kohm.
+     - A sparam run at tt against the same benches with the old
+       resistors: worst cascade loss 4.63 to 4.31 dB, settling 9.17 to
+       9.44 ns. ``settling`` at every corner.
+   * - DR31
+     - medium
+     - lattice90's C_B (1.38 um) and lattice180's trim unit (1.15 um) are
+       under the 2 um that the layout script drew, and lattice45's C_B sat
+       at its lower bound on a node that L_x's end already loads.
+     - The layout script passes the kit's least side to Magic's
+       generator. Removing lattice45's C_B moved its step 0.02 deg and
+       bettered its match by 0.05 to 0.14 dB, so it was removed.
+       lattice45's C_x is drawn at 1.7 um, the least that passes DRC beside
+       its strap.
+     - DRC and LVS of lattice45; the trim slope rows. lattice90 and
+       lattice180 are drawn in the next work.
+   * - DR32
+     - low
+     - The band codes set each bit on its own 10 GHz step, and in the hot
+       bands they raised the 9-11 GHz error by 0.2 to 0.4 deg over the
+       single 27 C set.
+     - Each band's set is the one of the 64 with the least 9-11 GHz rms
+       on the model at the worse end of the band.
+     - ``make bands`` (``doc/bands.md``), with tests in
+       ``tests/test_bands.py``.
+   * - DR33
+     - low
+     - The datasheet gave 20 kohm of port bias where a port sees 10 kohm,
+       and several schematic notes were stale (trim units, the C_B note,
+       one gate-resistor note for every switch).
+     - Notes and datasheet follow the design.
+     - Reading.
 
 Fifth round: the EM check
 -------------------------

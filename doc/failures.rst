@@ -434,3 +434,99 @@ edge at that size. Magic's cap_cmim generator also draws no side above 30 um.
 
 *Fix.* The bridge reaches 1.5 um into the plate, and C_s stays under 30 um.
 After the centring on the cascade it is 28.34 um.
+
+Spirals below the stated Q
+--------------------------
+
+*Failed.* Taken from the Palace record, the physical Q at 10 GHz of the 2 um
+spirals was 1.8 to 2.6 on the two-turn port lines and L_s, 4.2 to 5.4 on
+lattice180's one-turn lines and 5.9 to 10.4 on the arm spirals, against the
+Q of 15 that every row carries. TopMetal2's resistance rises by 22% from 27 to
+85 C, so every spiral needs about 18.3 at 27 C.
+
+*Cause.* At w = 2 um the PCell joins the turns through one TopVia2 cut of
+1.1 ohm at each of its 2n connections, which is most of a small spiral's R.
+A narrow one-turn spiral has no cuts, but its 31 um leads and its winding
+give about 1 ohm for 0.1 to 0.2 nH. On the large arm spirals the capacitance
+across takes a further fifth off the series branch's Q.
+
+*Fix.* The lines and the small arm spirals take one turn of 24 um, which has
+no cuts: at the PCell's least diameter (121 um) it gives 0.231 nH at Q 19.6.
+Narrower single turns (6 to 16 um) stayed at Q 8.8 to 17.4, and a 12 um turn
+at half the mesh read only 3.6% less R. The 45 and 90 degree L_x take three
+turns of 6 um at 10 um spacing (nine cuts a connection, Q 21.4), and
+lattice180's arms two turns of 10 um (Q 19.8). The least physical Q is 16.1
+at 85 C. The record keeps every candidate (``design/em_spirals.toml``).
+
+Spiral drawn at the PCell's least diameter
+------------------------------------------
+
+*Failed.* Three EM runs were recorded under an inner diameter smaller than
+the one drawn: the record's one-turn 10 um line at d = 40 um and two 3-turn
+candidates at 150 and 130 um.
+
+*Cause.* inductor2 draws its least diameter (53.38, 170.82 and 196.95 um
+there) in place of a smaller one, and says nothing.
+
+*Fix.* ``design/em_spirals.py`` refuses a geometry under the PCell's least
+diameter, and the three entries were relabelled to the diameter drawn. The
+fit of the model's coefficients had used the mislabelled line and was run
+again.
+
+Wider spacing on a wide arm spiral
+----------------------------------
+
+*Failed.* A two-turn 8 um L_x at 16 um spacing (2.68 nH) carried 19.7 fF
+across it in the field solver, no less than at 10 um, and its Q fell from
+18.7 to 17.2.
+
+*Cause.* On a wide track most of the capacitance across runs through the
+oxide and substrate and the crossing, which the spacing hardly touches, while
+the wider spacing loses mutual inductance between the turns.
+
+*Fix.* None at that spacing. lattice45's L_x went to three 6 um turns at
+10 um spacing first and then, for its arm resonance, to two 8 um turns at
+10 um (see the next entry).
+
+Arm resonance of lattice45's L_x with its lead pair
+---------------------------------------------------
+
+*Failed.* With L_x on three 6 um turns (2.97 nH, 20.9 fF across) and its
+leads modelled as a drawn pair, lattice45's cross arm resonated at
+16.19 GHz at tt, under the 16.5 GHz row.
+
+*Cause.* The lead pair adds 2.1 fF across the arm, and the 3-turn spiral
+at the PCell's least diameter for its width and spacing could not be made
+smaller than 2.97 nH, above the 2.7 to 2.95 nH that the cell needs.
+
+*Fix.* L_x takes two 8 um turns at 10 um spacing, which reach the cell's
+value at less capacitance across.
+
+Trim centring at 1.2 V
+----------------------
+
+*Failed.* ``design/center_trim.py`` said it took each corner's own supply,
+but ran every corner at 1.2 V. At slow_hot's own 1.08 V, lattice45's code-2
+step was 43.80 deg and code 0 reached only 44.75 deg.
+
+*Cause.* The cascade deck wrote 1.2 V into its supply and its enables.
+
+*Fix.* The spread is taken where production chooses the codes, at 27 C and
+1.2 V on every corner's process, and the steps at each corner's own
+temperature and supply are printed beside it. The range is set from the
+first, with half a unit to spare at both ends.
+
+Cap_cmim under 1.7 um in the layout script
+------------------------------------------
+
+*Failed.* Magic's cap_cmim generator draws no side under 2 um by default.
+Given the kit's least of 1.14 um, a 1.14 um capacitor broke MIM.f (least
+area 1.30 um2), and a 1.5 um one broke MIM.h (TopVia1 must be over MIM) at
+lattice45's cross capacitor.
+
+*Cause.* The generator's own limit is a default, not the kit's rule, and its
+top contact and the strap's TopVia1 at the cross capacitor do not fit a plate
+under 1.7 um.
+
+*Fix.* The layout script passes the kit's least side to the generator, and
+lattice45's C_x is drawn at 1.7 um, the least that passes DRC there.

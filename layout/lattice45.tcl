@@ -1,15 +1,16 @@
-# device sizes (um)
+# device sizes (um). gate_l, the cross switches' gate resistor, keeps its short name, as
+# the planted LVS fault's patch matches the lines that use it.
 array set size {
     series_w 150   series_nf 30
     cross_w 20     cross_nf 16
     trim_w 14      trim_nf 3
-    cs 28.34
-    cx 2.0
-    cb 2.0
-    ct 8.4
+    cs 29.33
+    cx 1.7
+    ct 15.11
     res_w 0.5
-    gate_l 0.8
-    trim_gate_l 20
+    series_gate_l 1.18
+    gate_l 9.38
+    trim_gate_l 12.66
     trim_bias_l 4
     port_bias_l 40
     inv1_n 0.5     inv1_p 1
@@ -166,8 +167,9 @@ proc branch {x y net} {
     stack 4 5 [expr {$x - 0.25}] [expr {$level - 0.25}] [expr {$x + 0.25}] [expr {$level + 0.25}]
 }
 
+# the generator's own least side is 2 um; the kit's rules allow 1.14 um (MIM.a)
 proc cap {x y side} {
-    device cap_cmim $x $y 0 w $side l $side
+    device cap_cmim $x $y 0 w $side l $side wmin 1.14 lmin 1.14
 }
 
 # rows of the arm: outp bus, crossout strap, lower and upper switch centres
@@ -211,10 +213,9 @@ set rg4 [expr {$rg3 + 1.5}]
 set cross_x [expr {$rg4 + 1.4 + $cross_span + 0.66}]
 set cross_rail [expr {$cross_x + $cross_span + 0.43 + $rail_w}]
 set cx_x [expr {$cross_rail + 0.8 + $size(cx) / 2.0}]
-set cb_x [expr {$cx_x + $size(cx) / 2.0 + $size(cb) / 2.0 + 2.7}]
 set cap_bottom [expr {$low_strap + $strap + 1.8}]
 array set crossover [list 1 $cross_x -1 [expr {$cross_x + 5.5}]]
-set width [expr {$cb_x + $size(cb) / 2.0 + 3.0}]
+set width [expr {$cx_x + $size(cx) / 2.0 + 3.0}]
 set out_bias_x [expr {$width - 1.6 - $size(port_bias_l) / 2.0 - 0.24}]
 
 # one trim leg: cap on top, switch, bias resistor, gate resistor; the switch gate faces down
@@ -253,7 +254,7 @@ proc trim_leg {x net} {
 # one half; mirror -1 draws the n half
 proc half {} {
     global size cover mirror band strap outp_bus low_strap y_low y_high mid_strap top_strap top
-    global inp_bus in_bias_x rg1 rg2 series_x cs_x cs_bottom legs rg3 rg4 cross_x cx_x cb_x
+    global inp_bus in_bias_x rg1 rg2 series_x cs_x cs_bottom legs rg3 rg4 cross_x cx_x
     global cap_bottom crossover width out_bias_x series_span cross_span ct_bottom vss_half
     global left_rail tie_top row_finger
 
@@ -262,8 +263,8 @@ proc half {} {
     set g1 [arm_switch $series_x $y_high $size(series_w) $size(series_nf) $cover(S1) 0 6 6 $row_finger]
     set g2 [arm_switch $series_x $y_low $size(series_w) $size(series_nf) $cover(S2) 0 6 6 $row_finger]
     column_ties $series_x $series_span $finger $y_low $y_high $left_rail
-    branch $rg1 [gate_res [expr {$series_x - $series_span}] $g1 $rg1 $size(gate_l) -1] en_b_d
-    branch $rg2 [gate_res [expr {$series_x - $series_span}] $g2 $rg2 $size(gate_l) -1] en_a_d
+    branch $rg1 [gate_res [expr {$series_x - $series_span}] $g1 $rg1 $size(series_gate_l) -1] en_b_d
+    branch $rg2 [gate_res [expr {$series_x - $series_span}] $g2 $rg2 $size(series_gate_l) -1] en_a_d
     lassign $mid_strap strap_low strap_high
     rect m6 0 $strap_low [expr {$cs_x - $size(cs) / 2.0 + 1.0}] $strap_high
     rect m6 [expr {$series_x - 3}] [lindex $outp_bus 0] [expr {$series_x + 3}] [expr {$low_strap + 0.5}]
@@ -305,9 +306,9 @@ proc half {} {
     set cx_plate [expr {$size(cx) / 2.0 + 0.6}]
     rect m6 [expr {$cross_x - 2}] $low_strap [expr {$cx_x + $cx_plate}] [expr {$low_strap + $strap}]
 
-    # cross and base caps hang from the mx strap. A cap whose top would end less than
+    # the cross cap hangs from the mx strap. A cap whose top would end less than
     # 0.6 um under the strap (MIM.e) is raised to reach 0.3 um into it instead.
-    foreach name {cx cb} x [list $cx_x $cb_x] {
+    foreach name {cx} x [list $cx_x] {
         set bottom($name) $cap_bottom
         if {$cap_bottom + $size($name) > $strap_low - 0.7} {
             set bottom($name) [expr {max($cap_bottom, $strap_low + 0.3 - $size($name))}]
@@ -318,9 +319,6 @@ proc half {} {
     }
     rect m5 [expr {$cx_x - $cx_plate}] $low_strap [expr {$cx_x + $cx_plate}] [expr {$bottom(cx) - 0.5}]
     rect via5 [expr {$cx_x - $cx_plate + 0.35}] [expr {$low_strap + 0.35}] [expr {$cx_x + $cx_plate - 0.35}] [expr {$low_strap + $strap - 0.35}]
-    rect m5 [expr {$cb_x - 1}] [expr {$low_strap + 0.4}] [expr {$cb_x + 1}] [expr {$bottom(cb) - 0.5}]
-    stack 1 5 [expr {$cb_x - 1}] [expr {$low_strap + 0.4}] [expr {$cb_x + 1}] [expr {$low_strap + 2.2}]
-    rect m1 [expr {$cb_x - 1}] [expr {$vss_half - 0.5}] [expr {$cb_x + 1}] [expr {$low_strap + 2.2}]
 
     # the cross arm leaves on metal7 for the other half's out bus
     set x $crossover($mirror)

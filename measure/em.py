@@ -6,6 +6,7 @@ import os
 import re
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from measure.common import MeasureError, finite_array, finite_number, increasing
 from measure.spiral import impedance, inductance, quality, self_resonance
@@ -20,6 +21,8 @@ MEMORY_TABLE = re.compile(r"^Peak Memory\s+Per-Node\s+Total\s+Total HWM\s*$")
 BYTES = re.compile(r"(\d+\.?\d*)([KMGT])")
 UNIT = {"K": 2 ** 10, "M": 2 ** 20, "G": 2 ** 30, "T": 2 ** 40}
 NOT_CONVERGED = "GMRES solver did NOT converge"
+# TopMetal2's sheet resistance, per kelvin ("SG13G2 Process Specification" rev. 1.2, section 2.13)
+METAL_TC = 3.8e-3
 
 
 def _number(text, name):
@@ -323,3 +326,42 @@ def agreement(model, recorded, bound):
         raise MeasureError(f"recorded value {recorded:g} and bound {bound:g} must be positive")
     error = model / recorded - 1
     return error, abs(error) / bound
+
+
+def series_elements(rows):
+    """((R, L, C across), worst relative misfit) whose (R + jwL) || 1/(jwC) best meets a recorded series branch
+    at three or more frequencies."""
+    if not isinstance(rows, list) or len(rows) < 3:
+        raise MeasureError("a series branch needs three frequencies or more")
+    for key in ("f_ghz", "series_r_ohm", "series_l_nh"):
+        for row in rows:
+            if not isinstance(row, dict) or finite_number(row.get(key), f"series branch {key}") <= 0:
+                raise MeasureError(f"series branch {key} must be positive")
+    increasing(np.array([row["f_ghz"] for row in rows]), "series branch frequencies")
+    omega = np.array([2 * math.pi * row["f_ghz"] * 1e9 for row in rows])
+    wanted = np.array([complex(row["series_r_ohm"], omega_k * row["series_l_nh"] * 1e-9)
+                       for row, omega_k in zip(rows, omega)])
+    middle = rows[len(rows) // 2]
+    start = np.array([middle["series_r_ohm"], middle["series_l_nh"] * 1e-9, 5e-15])
+
+    def model(x):
+        resistance, henry, farad = start * np.exp(x)
+        return 1 / (1 / (resistance + 1j * omega * henry) + 1j * omega * farad)
+
+    def residual(x):
+        error = (model(x) - wanted) / abs(wanted)
+        return np.concatenate([error.real, error.imag])
+
+    found = least_squares(residual, np.zeros(3), x_scale=0.5)
+    return tuple(float(value) for value in start * np.exp(found.x)), float(np.max(np.abs(residual(found.x))))
+
+
+def physical_q(elements, frequency, temp):
+    """wL / R of a spiral's series elements at a frequency, with R taken from 27 C to temp at the metal's
+    coefficient; the capacitance across is the spiral's own element and does not enter."""
+    resistance, henry, _ = (finite_number(value, "series element") for value in elements)
+    temp = finite_number(temp, "temperature")
+    scaled = resistance * (1 + METAL_TC * (temp - 27.0))
+    if henry <= 0 or scaled <= 0:
+        raise MeasureError(f"series R {scaled:g} and L {henry:g} must be positive")
+    return 2 * math.pi * finite_number(frequency, "frequency") * henry / scaled

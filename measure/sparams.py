@@ -202,3 +202,15 @@ def return_worst(reflection_by_state, frequency, low, high):
     if not np.isfinite(worst.value):
         raise MeasureError("reflection: every state is exactly zero over the band")
     return worst
+
+
+def phase_change(before, after):
+    """Largest phase change (deg, positive) between two responses on the same grid, such as one state's Sdd21 at
+    the two ends of the supply range."""
+    before = finite_array(before, "before", ndim=1, dtype=complex)
+    after = finite_array(after, "after", ndim=1, dtype=complex)
+    if before.shape != after.shape:
+        raise MeasureError(f"{before.size} points before against {after.size} after")
+    if np.any(before == 0) or np.any(after == 0):
+        raise MeasureError("a response passes nothing, so its phase is undefined")
+    return float(np.max(np.abs(np.degrees(np.angle(after / before)))))

@@ -13,7 +13,8 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
 GEOMETRY = ("n", "w", "s", "d")
-SPIRAL_KEYS = set(GEOMETRY) | {"q", "f0", "l_em", "c_em"}
+SPIRAL_KEYS = set(GEOMETRY) | {"q", "f0", "l_em", "c_em", "r_em", "cox_em", "rsub_em", "csub_em"}
+LEAD_KEYS = ("length", "w", "gap")
 SWITCH_MODEL = "sg13_lv_nmos"
 WIRE_LOAD = "cparasitic"
 RESISTORS = {"rhigh", "rppd", "rsil"}
@@ -83,6 +84,24 @@ class Spiral:
 
 
 @dataclass(frozen=True)
+class LeadPair:
+    name: str
+    core: tuple
+    ends: tuple
+    sub: str
+    parameters: tuple
+
+    @property
+    def geometry(self):
+        return tuple(dict(self.parameters)[key] for key in LEAD_KEYS)
+
+    def line(self, rename, name=None):
+        nodes = " ".join(rename(node) for node in (*self.core, *self.ends, self.sub))
+        values = " ".join(f"{key}={value:.10g}" for key, value in self.parameters)
+        return f"{name or self.name} {nodes} leadpair {values}"
+
+
+@dataclass(frozen=True)
 class Inductor:
     name: str
     a: str
@@ -96,6 +115,7 @@ class Level:
     ports: list
     spirals: list = field(default_factory=list)
     inductors: list = field(default_factory=list)
+    pairs: list = field(default_factory=list)
     core: str = ""
     core_nets: list = field(default_factory=list)
 
@@ -132,6 +152,15 @@ def read_level(source):
                 raise MeasureError(f"{origin}: spiral {words[0]}: missing {missing}, unknown {sorted(unknown)}")
             values = tuple((key, spice_number(parameters[key], f"{words[0]} {key}")) for key in parameters)
             level.spirals.append(Spiral(words[0], *words[1:4], values))
+        elif kind == "x" and "leadpair" in words:
+            if len(words) != 7 or words[6] != "leadpair":
+                raise MeasureError(f"{origin}: a lead pair needs five nodes before 'leadpair': {line}")
+            if set(parameters) != set(LEAD_KEYS):
+                raise MeasureError(f"{origin}: lead pair {words[0]} needs exactly {', '.join(LEAD_KEYS)}")
+            values = tuple((key, spice_number(parameters[key], f"{words[0]} {key}")) for key in LEAD_KEYS)
+            if min(value for _, value in values) <= 0:
+                raise MeasureError(f"{origin}: lead pair {words[0]}: length, width and gap must be positive")
+            level.pairs.append(LeadPair(words[0], tuple(words[1:3]), tuple(words[3:5]), words[5], values))
         elif kind == "x":
             cores.append(words)
         elif kind == "l":
@@ -143,6 +172,9 @@ def read_level(source):
 
     if not level.spirals:
         raise MeasureError(f"{origin}: no spiral line")
+    for pair in level.pairs:
+        if not any(set(pair.ends) == {item.a, item.b} for item in level.spirals):
+            raise MeasureError(f"{origin}: lead pair {pair.name} does not end on the two ends of one spiral")
     if len(cores) != 1:
         raise MeasureError(f"{origin}: expected one core instance, found {len(cores)}")
     level.core = cores[0][-1]
@@ -150,22 +182,33 @@ def read_level(source):
     return level
 
 
+def _onward(level, node, found):
+    """[(element, far node)] that continue a lead chain from a node: a plain inductor from either end, or a lead
+    pair from its spiral end to the core end of the same conductor."""
+    steps = [(item, item.b if item.a == node else item.a) for item in level.inductors
+             if node in (item.a, item.b) and item not in found]
+    for pair in level.pairs:
+        if node in pair.ends:
+            steps.append((pair, pair.core[pair.ends.index(node)]))
+    return steps
+
+
 def chain(level, spiral, end):
-    """(core net, [inductors]) that the plain inductors in series lead to from one end of a spiral, or
+    """(core net, [inductors and lead pairs]) that the leads in series lead to from one end of a spiral, or
     (None, [...]) where the end reaches no core net (a port line's outer end)."""
     node = end
     found = []
-    for _ in range(len(level.inductors) + 1):
+    for _ in range(len(level.inductors) + len(level.pairs) + 1):
         if node in level.core_nets:
             return node, found
-        onward = [item for item in level.inductors if node in (item.a, item.b) and item not in found]
+        onward = _onward(level, node, found)
         if not onward:
             return None, found
         if len(onward) > 1:
-            names = ", ".join(item.name for item in onward)
+            names = ", ".join(item.name for item, _ in onward)
             raise MeasureError(f"{level.name}: {spiral.name} meets {names} at {node}; its leads are not one chain")
-        found.append(onward[0])
-        node = onward[0].b if onward[0].a == node else onward[0].a
+        found.append(onward[0][0])
+        node = onward[0][1]
     raise MeasureError(f"{level.name}: the leads of {spiral.name} form a loop")
 
 
@@ -191,7 +234,8 @@ def arms(level, ports):
             continue
         if first == second:
             raise MeasureError(f"{level.name}: both ends of {spiral.name} lead to {first}")
-        found.append(Arm(spiral, leads_a + leads_b, (first, second), (pin[first], pin[second])))
+        leads = list(dict.fromkeys(leads_a + leads_b))
+        found.append(Arm(spiral, leads, (first, second), (pin[first], pin[second])))
     return found
 
 

@@ -10,6 +10,7 @@ import numpy as np
 import pytest
 
 from benches import bands as bench
+from benches import tables
 from measure import MeasureError
 from measure import model as figures
 
@@ -156,7 +157,132 @@ def test_bench_refuses_tables_made_across_an_edit(tmp_path, monkeypatch):
                         lambda folder, parameters=(): pytest.fail("the run went on after the edit"))
     with pytest.raises(bench.common.BenchError, match="spice/ changed"):
         bench.main()
-    assert len(made) == 8
+    assert len(made) == 5
+
+
+# the choice of a band's codes
+
+def rms_of(values, rest=9.0):
+    """Every code set at rest, except those given."""
+    return {codes: values.get(codes, rest) for codes in bench.CODE_SETS}
+
+
+@pytest.mark.parametrize("low, high", [((1.0, 2.0), (3.0, 2.0)), ((3.0, 2.0), (1.0, 2.0))])
+def test_band_set_takes_the_worse_end(low, high):
+    chosen = bench.band_set(rms_of({(0, 1, 2): low[0], (3, 2, 1): low[1]}),
+                            rms_of({(0, 1, 2): high[0], (3, 2, 1): high[1]}), (2, 2, 2))
+    assert chosen == (3, 2, 1)
+
+
+@pytest.mark.parametrize("first, second, chosen", [(1.5, 1.6, (0, 1, 2)), (1.6, 1.5, (3, 2, 1))])
+def test_band_set_takes_the_least(first, second, chosen):
+    rms = rms_of({(0, 1, 2): first, (3, 2, 1): second})
+    assert bench.band_set(rms, rms, (2, 2, 2)) == chosen
+
+
+def test_band_set_is_not_the_rms_of_the_ends():
+    low = rms_of({(1, 1, 1): 0.1, (2, 2, 2): 2.0})
+    high = rms_of({(1, 1, 1): 2.1, (2, 2, 2): 2.0})
+    assert bench.band_set(low, high, (0, 0, 0)) == (2, 2, 2)
+
+
+@pytest.mark.parametrize("held, chosen", [((3, 0, 3), (3, 0, 3)), ((2, 2, 2), (1, 3, 0))])
+def test_band_set_gives_a_tie_to_the_27_c_set_then_the_lowest_codes(held, chosen):
+    rms = rms_of({(3, 0, 3): 1.0, (1, 3, 0): 1.0, (2, 1, 1): 1.0 + 1e-12})
+    assert bench.band_set(rms, rms, held) == chosen
+
+
+@pytest.mark.parametrize("low, held, message", [
+    ({codes: 1.0 for codes in bench.CODE_SETS[1:]}, (2, 2, 2),
+     r"low end gives no rms for 1 code sets, the first \(0, 0, 0\)"),
+    (rms_of({(1, 2, 3): math.nan}), (2, 2, 2), r"low end gives code set \(1, 2, 3\) an rms of nan"),
+    (rms_of({(1, 2, 3): -0.5}), (2, 2, 2), "an rms of -0.5"),
+    ([1.0] * 64, (2, 2, 2), "low end gives no rms by code set"),
+    (rms_of({}), (2, 4, 2), r"27 C codes \(2, 4, 2\) are not a code set"),
+])
+def test_band_set_refuses_a_missing_or_garbled_rms(low, held, message):
+    with pytest.raises(bench.common.BenchError, match=message):
+        bench.band_set(low, rms_of({}), held)
+
+
+# the bench on made-up tables
+
+LAG_DEG = (20.0, 40.0, 80.0)
+UNIT_DEG = (1.0, 0.8, 0.6)
+OPTIMUM_CODE = (1.3, 2.2, 1.6)
+DRIFT_CODE = (-1.0, 0.5, -1.5)
+
+
+def step_error_deg(bit, code, temp):
+    """Each step misses its ideal by UNIT_DEG a code from an optimum code that drifts DRIFT_CODE per 100 C."""
+    return UNIT_DEG[bit] * (code - OPTIMUM_CODE[bit] - DRIFT_CODE[bit] * temp / 100.0)
+
+
+def cascade_rms_deg(codes, temp):
+    """Matched cells add their phases, so word k misses k x 45 deg by the sum of its bits' step errors."""
+    errors = [sum(step_error_deg(bit, codes[bit], temp) for bit in range(3) if word >> bit & 1)
+              for word in range(1, 8)]
+    return math.sqrt(sum(error ** 2 for error in errors) / len(errors))
+
+
+def made_up_tables(where, folder, label, temp, volts, frequencies):
+    """Matched cells of gain 0.9, flat over 9 to 11 GHz: lagging state, leading state with its step, BREAK."""
+    frequency = np.array([9e9, 11e9])
+    entries = {}
+    for bit in range(3):
+        for code in range(4):
+            phases = (-LAG_DEG[bit], -LAG_DEG[bit] + 45.0 * (1 << bit) + step_error_deg(bit, code, temp), -90.0)
+            for state, phase in enumerate(phases):
+                through = np.full(frequency.size, 0.9 * np.exp(1j * np.radians(phase)))
+                entries[(bit, state, code)] = (np.zeros_like(through), through, through, np.zeros_like(through))
+    tables.write(folder / f"{label}.tab", frequency, entries)
+
+
+@pytest.fixture(scope="module")
+def bench_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("bands")
+    printed = {}
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(bench.common, "conditions", lambda: {"folder": folder, "seed": ""})
+        patch.setattr(bench.tables, "make", made_up_tables)
+        patch.setattr(bench.common, "print_figures", printed.update)
+        bench.main()
+    return printed
+
+
+def test_bench_holds_the_procedure_codes_at_27_c(bench_run):
+    assert [bench_run[f"held_code_{cell}"] for cell in ("45", "90", "180")] == [1, 2, 1]
+    assert bench_run["seed"] == 0
+
+
+# none is an end's nearest codes bit by bit: -40 C (2, 2, 2), 0 C (1, 2, 2), 45 C (1, 2, 1), 85 C (0, 3, 0)
+@pytest.mark.parametrize("band, low, high, codes", [
+    ("cold", -40.0, 0.0, (2, 2, 1)),
+    ("room", 0.0, 45.0, (1, 3, 1)),
+    ("hot", 45.0, 85.0, (1, 3, 0)),
+])
+def test_bench_finds_the_known_band_codes(bench_run, band, low, high, codes):
+    assert (bench_run[f"{band}_low_c"], bench_run[f"{band}_high_c"]) == (low, high)
+    assert tuple(bench_run[f"{band}_code_{cell}"] for cell in ("45", "90", "180")) == codes
+    for end, temp in (("low", low), ("high", high)):
+        assert bench_run[f"{band}_rms_{end}_deg"] == pytest.approx(cascade_rms_deg(codes, temp), abs=1e-6)
+        assert bench_run[f"{band}_rms_{end}_held_deg"] == pytest.approx(cascade_rms_deg((1, 2, 1), temp), abs=1e-6)
+    worst = max(cascade_rms_deg(codes, low), cascade_rms_deg(codes, high))
+    others = [max(cascade_rms_deg(other, low), cascade_rms_deg(other, high)) for other in bench.CODE_SETS
+              if other != codes]
+    assert worst < min(others) - 0.01
+
+
+def test_bench_stops_on_a_missing_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(bench.common, "conditions", lambda: {"folder": tmp_path, "seed": ""})
+
+    def make(where, folder, label, temp, volts, frequencies):
+        if temp != -40.0:
+            made_up_tables(where, folder, label, temp, volts, frequencies)
+
+    monkeypatch.setattr(bench.tables, "make", make)
+    with pytest.raises(bench.common.BenchError, match="the model bench on the tm40 tables failed"):
+        bench.main()
 
 
 def test_configuration_has_one_corner_a_process():
@@ -185,15 +311,15 @@ def test_report_gives_every_process_and_band(folder):
                                "at commit 0123456789ab")
     rows = [line for line in lines if line.startswith("| ") and line[2].islower()]
     assert rows == [
-        "| tt | -40 to 0 | -20 | 3, 2, 1 | 2, 1, 3 | 1.01 | 1.02 | 1.03 | 1.04 |",
-        "| tt | 0 to 45 | 22.5 | 2, 2, 2 | 2, 1, 3 | 1.11 | 1.12 | 1.13 | 1.14 |",
-        "| tt | 45 to 85 | 65 | 1, 0, 2 | 2, 1, 3 | 1.21 | 1.22 | 1.23 | 1.24 |",
-        "| ss, wcs | -40 to 0 | -20 | 3, 2, 1 | 2, 1, 3 | 2.01 | 2.02 | 2.03 | 2.04 |",
-        "| ss, wcs | 0 to 45 | 22.5 | 2, 2, 2 | 2, 1, 3 | 2.11 | 2.12 | 2.13 | 2.14 |",
-        "| ss, wcs | 45 to 85 | 65 | 1, 0, 2 | 2, 1, 3 | 2.21 | 2.22 | 2.23 | 2.24 |",
-        "| ff, bcs | -40 to 0 | -20 | 3, 2, 1 | 2, 1, 3 | 3.01 | 3.02 | 3.03 | 3.04 |",
-        "| ff, bcs | 0 to 45 | 22.5 | 2, 2, 2 | 2, 1, 3 | 3.11 | 3.12 | 3.13 | 3.14 |",
-        "| ff, bcs | 45 to 85 | 65 | 1, 0, 2 | 2, 1, 3 | 3.21 | 3.22 | 3.23 | 3.24 |",
+        "| tt | -40 to 0 | 3, 2, 1 | 2, 1, 3 | 1.01 | 1.02 | 1.03 | 1.04 |",
+        "| tt | 0 to 45 | 2, 2, 2 | 2, 1, 3 | 1.11 | 1.12 | 1.13 | 1.14 |",
+        "| tt | 45 to 85 | 1, 0, 2 | 2, 1, 3 | 1.21 | 1.22 | 1.23 | 1.24 |",
+        "| ss, wcs | -40 to 0 | 3, 2, 1 | 2, 1, 3 | 2.01 | 2.02 | 2.03 | 2.04 |",
+        "| ss, wcs | 0 to 45 | 2, 2, 2 | 2, 1, 3 | 2.11 | 2.12 | 2.13 | 2.14 |",
+        "| ss, wcs | 45 to 85 | 1, 0, 2 | 2, 1, 3 | 2.21 | 2.22 | 2.23 | 2.24 |",
+        "| ff, bcs | -40 to 0 | 3, 2, 1 | 2, 1, 3 | 3.01 | 3.02 | 3.03 | 3.04 |",
+        "| ff, bcs | 0 to 45 | 2, 2, 2 | 2, 1, 3 | 3.11 | 3.12 | 3.13 | 3.14 |",
+        "| ff, bcs | 45 to 85 | 1, 0, 2 | 2, 1, 3 | 3.21 | 3.22 | 3.23 | 3.24 |",
     ]
     assert "lattice45 extracted and lattice90 and lattice180 as schematics" in text
     assert "uncommitted" not in text and "changed while" not in text
@@ -216,6 +342,15 @@ def edit_log(folder, corner, old, new):
     path.write_text(text.replace(old, new, 1))
 
 
+@pytest.mark.parametrize("old, new, figures", [
+    ("room_rms_low_deg = 2.11", "room_rms_low_deg = 2.91", "2.91 | 2.12"),
+    ("room_rms_high_deg = 2.12", "room_rms_high_deg = 2.92", "2.11 | 2.92"),
+])
+def test_report_takes_band_codes_worse_at_one_end(folder, old, new, figures):
+    edit_log(folder, "bands_ss", old, new)
+    assert f"| ss, wcs | 0 to 45 | 2, 2, 2 | 2, 1, 3 | {figures} | 2.13 | 2.14 |" in report(folder).splitlines()
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda folder: (folder / "sim/spec/bands/bands_ss/command.log").unlink(), "is missing"),
     (lambda folder: edit_log(folder, "bands_ff", "cold_rms_low_deg = 3.01", "cold_rms_low_deg = 3.O1"),
@@ -227,7 +362,10 @@ def edit_log(folder, corner, old, new):
     (lambda folder: edit_log(folder, "bands_ss", "held_code_45 = 2", "held_code_45 = 2\nheld_code_45 = 1"),
      "twice"),
     (lambda folder: edit_log(folder, "bands_ff", "seed = 0", "seed = 3"), "not the nominal one"),
-    (lambda folder: edit_log(folder, "bands_tt", "hot_centre_c = 65", "hot_centre_c = 95"), "centre"),
+    (lambda folder: edit_log(folder, "bands_tt", "hot_high_c = 85", "hot_high_c = 25"), "not above its low end"),
+    (lambda folder: (edit_log(folder, "bands_ss", "room_rms_low_deg = 2.11", "room_rms_low_deg = 2.16"),
+                     edit_log(folder, "bands_ss", "room_rms_high_deg = 2.12", "room_rms_high_deg = 2.15")),
+     "worse than the 27 C codes at both ends"),
     (lambda folder: edit_log(folder, "bands_tt", "cold_rms_high_deg = 1.02", "cold_rms_high_deg = nan"),
      "not finite"),
     (lambda folder: (folder / "exit").write_text("1\n"), "exited with 1"),

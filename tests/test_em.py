@@ -329,3 +329,57 @@ def test_agreement_keeps_the_sign(model, recorded, error, ratio):
 def test_agreement_bad_input(values):
     with pytest.raises(MeasureError):
         em.agreement(*values)
+
+
+# series elements and physical Q
+
+def branch_rows(resistance, henry, farad, points=(9.0, 10.0, 11.0)):
+    rows = []
+    for f_ghz in points:
+        omega = 2 * math.pi * f_ghz * 1e9
+        series = 1 / (1 / complex(resistance, omega * henry) + 1j * omega * farad)
+        rows.append({"f_ghz": f_ghz, "series_r_ohm": series.real, "series_l_nh": series.imag / omega * 1e9})
+    return rows
+
+
+def test_series_elements_of_a_known_branch():
+    (resistance, henry, farad), misfit = em.series_elements(branch_rows(9.0, 2.7e-9, 18e-15))
+    assert resistance == pytest.approx(9.0, rel=1e-4)
+    assert henry == pytest.approx(2.7e-9, rel=1e-4)
+    assert farad == pytest.approx(18e-15, rel=1e-3)
+    assert misfit < 1e-6
+
+
+def test_series_elements_take_the_capacitance_out():
+    rows = branch_rows(9.0, 2.7e-9, 18e-15)
+    assert rows[1]["series_l_nh"] > 3.2 and rows[1]["series_r_ohm"] > 13
+    (resistance, henry, _), _ = em.series_elements(rows)
+    assert 2 * math.pi * 1e10 * henry / resistance == pytest.approx(18.85, rel=1e-3)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    branch_rows(9.0, 2.7e-9, 18e-15)[:2],
+    [{**row, "series_r_ohm": float("nan")} for row in branch_rows(9.0, 2.7e-9, 18e-15)],
+    [{"f_ghz": row["f_ghz"], "series_l_nh": row["series_l_nh"]} for row in branch_rows(9.0, 2.7e-9, 18e-15)],
+    list(reversed(branch_rows(9.0, 2.7e-9, 18e-15))),
+    [{**row, "series_r_ohm": -1.0} for row in branch_rows(9.0, 2.7e-9, 18e-15)],
+    "9 10 11",
+])
+def test_series_elements_bad_input(rows):
+    with pytest.raises(MeasureError):
+        em.series_elements(rows)
+
+
+@pytest.mark.parametrize("temp, expected", [(27.0, 20.0), (85.0, 20.0 / 1.2204), (-40.0, 20.0 / 0.7454)])
+def test_physical_q_follows_the_metal(temp, expected):
+    henry = 2e-9
+    resistance = 2 * math.pi * 1e10 * henry / 20.0
+    assert em.physical_q((resistance, henry, 1e-15), 10e9, temp) == pytest.approx(expected, rel=1e-4)
+
+
+@pytest.mark.parametrize("elements, temp", [((0.0, 2e-9, 0.0), 27.0), ((1.0, -2e-9, 0.0), 27.0),
+                                            ((1.0, 2e-9, 0.0), float("nan")), ((1.0, 2e-9), 27.0)])
+def test_physical_q_bad_input(elements, temp):
+    with pytest.raises((MeasureError, ValueError)):
+        em.physical_q(elements, 10e9, temp)

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 import skrf
 
-from measure import MeasureError, wrap_deg
+from measure import MeasureError, sparams, wrap_deg
 from measure.sparams import (amplitude_rms, band, loss_worst, mixed_mode, mode_by_state,
                              phase_errors, phase_rms, read_s4p, read_states, return_worst)
 
@@ -261,3 +261,31 @@ def test_two_port_file_raises(tmp_path):
     network.write_touchstone(str(path), form="ri")
     with pytest.raises(MeasureError, match="expected 4 ports"):
         read_s4p(path)
+
+
+# phase change between two supplies
+
+@pytest.mark.parametrize("late", (False, True))
+def test_phase_change_known_answer_and_worst_point(late):
+    before = np.exp(1j * np.radians([10.0, 20.0, 30.0]))
+    shift = [0.1, -0.4, 0.2] if late else [0.4, -0.1, 0.2]
+    after = 0.5 * before * np.exp(1j * np.radians(shift))
+    assert sparams.phase_change(before, after) == pytest.approx(0.4, rel=1e-9)
+    assert sparams.phase_change(after, before) == pytest.approx(0.4, rel=1e-9)
+
+
+def test_phase_change_wraps():
+    before = np.exp(1j * np.radians([179.9]))
+    after = np.exp(1j * np.radians([-179.9]))
+    assert sparams.phase_change(before, after) == pytest.approx(0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("before, after", [
+    ([1, 1j], [1, 0]),
+    ([1, 1j], [1]),
+    ([1, np.nan], [1, 1]),
+    ([], []),
+])
+def test_phase_change_bad_input(before, after):
+    with pytest.raises(MeasureError):
+        sparams.phase_change(np.array(before, dtype=complex), np.array(after, dtype=complex))

@@ -80,6 +80,41 @@ def test_garbled_levels(old, new):
         spiral.arms(level, ["inp", "msp", "mxp", "outp", "en", "vss"])
 
 
+def test_level_with_lead_pairs():
+    level = spiral.read_level(CASES / "spiral_level_pairs.spice")
+    assert [pair.name for pair in level.pairs] == ["xlpsp", "xlpxp"]
+    assert level.pairs[1].geometry == (40, 4, 6)
+    assert dict(level.spirals[0].parameters)["r_em"] == 1.2
+
+    arms = spiral.arms(level, ["inp", "msp", "mxp", "outp", "en", "vss"])
+    assert [arm.spiral.name for arm in arms] == ["xlsp", "xlxp"]
+    assert arms[0].pins == ("inp", "msp") and arms[1].pins == ("inp", "mxp")
+    assert [lead.name for lead in arms[0].leads] == ["xlpsp", "lbip", "lbsp"]
+    assert [lead.name for lead in arms[1].leads] == ["xlpxp", "lbip", "llxp", "lbxp"]
+
+
+def test_lead_pair_line_keeps_geometry():
+    level = spiral.read_level(CASES / "spiral_level_pairs.spice")
+    line = level.pairs[0].line(lambda node: "0" if node == "vss" else node + "_1", "xp1")
+    assert line == "xp1 ip_1 msp_1 lspa_1 lspb_1 0 leadpair length=40 w=4 gap=4"
+
+
+@pytest.mark.parametrize("old, new", [
+    ("length=40 w=4 gap=4", "length=40 w=4"),
+    ("length=40 w=4 gap=4", "length=40 w=4 gap=4 t=3"),
+    ("length=40 w=4 gap=4", "length=0 w=4 gap=4"),
+    ("xlpsp ip msp lspa lspb vss leadpair", "xlpsp ip msp lspa vss leadpair"),
+    ("xlpsp ip msp lspa lspb vss leadpair", "xlpsp ip msp lspa lspb vss leadpair extra"),
+    ("xlpsp ip msp lspa lspb", "xlpsp ip msp lspa lspq"),
+])
+def test_garbled_lead_pairs(old, new):
+    text = (CASES / "spiral_level_pairs.spice").read_text().replace(old, new, 1)
+    with pytest.raises(MeasureError):
+        level = spiral.read_level(text)
+        arms = spiral.arms(level, ["inp", "msp", "mxp", "outp", "en", "vss"])
+        assert len(arms) == 2
+
+
 # switches and capacitance from a netlist
 
 def test_drawn_switch_sums_its_fingers():
@@ -186,10 +221,10 @@ def test_least_bad_input(figures):
 GEOMETRIES = [(2, 2.0, 5.0, 52.94), (3, 2.0, 5.0, 135.91)]
 
 
-def spiral_y(folder, parameters, frequencies):
+def spiral_y(folder, parameters, frequencies, temp=27):
     """{frequency: (hertz, Y11, Y21)} of one spiral a parameter string, far end grounded, from spice/spiral.lib."""
     (folder / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
-    lines = ["* spiral model against design/spiral.py", f".include {ROOT / 'spice' / 'spiral.lib'}"]
+    lines = ["* spiral model against design/spiral.py", f".include {ROOT / 'spice' / 'spiral.lib'}", f".temp {temp}"]
     for index, text in enumerate(parameters):
         lines += [f"vpa{index} a{index} 0 dc 0 ac 1", f"vpb{index} b{index} 0 dc 0",
                   f"xs{index} a{index} b{index} 0 spiral {text}"]
@@ -246,7 +281,8 @@ def test_model_capacitance_matches_python(model_y, shape):
 # the model file against design/spiral.py at 10 GHz, branch by branch
 
 BRANCH_CASES = [((1, 2.0, 2.1, 63.55), ""), ((2, 2.0, 3.0, 33.04), ""), ((3, 2.0, 8.0, 193.29), ""),
-                ((3, 4.0, 10.0, 160.0), ""), ((3, 2.0, 8.0, 193.29), " l_em=3.5n c_em=21f")]
+                ((3, 4.0, 10.0, 160.0), ""), ((3, 2.0, 8.0, 193.29), " l_em=3.5n c_em=21f"),
+                ((2, 8.0, 10.0, 260.0), " l_em=2.2n c_em=19f r_em=7.4 cox_em=12f rsub_em=900 csub_em=3f")]
 
 
 @pytest.fixture(scope="module")
@@ -262,7 +298,53 @@ def branches_10g(tmp_path_factory):
 def test_model_branches_match_python(branches_10g, case, physical):
     (n, w, s, d), extra = case
     y11, y21 = branches_10g[case, physical]
-    found = geometry.values(n, w, s, d, **({"l_em": 3.5e-9, "c_em": 21e-15} if extra else {}))
+    overrides = {key: spiral.spice_number(value) for key, value in (word.split("=") for word in extra.split())}
+    found = geometry.values(n, w, s, d, **overrides)
     series, shunt = geometry.branches(found, 10e9, physical=bool(physical))
     assert -1 / y21 == pytest.approx(series, rel=1e-4)
     assert y11 + y21 == pytest.approx(shunt, rel=1e-4)
+
+
+# EM series R and the metal's temperature coefficient
+
+@pytest.mark.parametrize("temp", (27, 85, -40))
+def test_physical_r_follows_the_metal(tmp_path, temp):
+    shape = (3, 4.0, 10.0, 160.0)
+    text = "n=3 w=4 s=10 d=160 l_em=2.86n c_em=17f r_em=10.3"
+    swept = spiral_y(tmp_path, [text + " physical=1", text], ("10g",), temp)
+    _, y11, y21 = swept["10g"]
+    physical = geometry.values(*shape, l_em=2.86e-9, c_em=17e-15, r_em=10.3, temp=temp)
+    series, _ = geometry.branches(physical, 10e9, physical=True)
+    assert -1 / y21[0] == pytest.approx(series, rel=1e-4)
+    assert physical["r_physical"] == pytest.approx(10.3 * (1 + 3.8e-3 * (temp - 27)), rel=1e-9)
+
+    # the stated R keeps Q = 15 at every temperature
+    stated, _ = geometry.branches(physical, 10e9, physical=False)
+    assert -1 / y21[1] == pytest.approx(stated, rel=1e-4)
+
+
+def test_lead_pair_model_matches_python(tmp_path):
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\nset numdgt=15\n")
+    deck = [
+        "* lead pair against design/spiral.py", f".include {ROOT / 'spice' / 'spiral.lib'}",
+        "xp c1 c2 s1 s2 0 leadpair length=155 w=4 gap=4",
+        "vshort s1 s2 dc 0", "vd c1 c2 dc 0 ac 1",
+        "xq d1 d2 t1 t2 0 leadpair length=155 w=4 gap=4", "vq d1 0 dc 0 ac 1", "rq d2 0 1e12",
+        ".control", "set wr_singlescale", "ac lin 1 1g 1g", "wrdata pair.txt vd#branch vq#branch", ".endc", ".end", "",
+    ]
+    (tmp_path / "pair.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", "pair.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout[-2000:]
+    frequency, values = spiral.read_complex(tmp_path / "pair.txt", 2, 1)
+    expected = geometry.lead_pair(155, 4, 4)
+    omega = 2 * math.pi * frequency[0]
+
+    # far ends shorted: the loop L of both tracks with their mutual taken off
+    loop = -1 / values[0, 0]
+    assert loop.imag / omega == pytest.approx(expected["l_loop"], rel=0.01)
+    assert loop.real == pytest.approx(expected["r"], rel=0.01)
+
+    # far ends open: the capacitance of one track to ground and through the pair
+    open_c = (-values[0, 1]).imag / omega
+    assert open_c == pytest.approx(expected["c_ground"] + expected["c_pair"] * expected["c_ground"]
+                                   / (expected["c_pair"] + expected["c_ground"]), rel=0.02)

@@ -62,14 +62,14 @@ N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=10.090e-6 l=10.090e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=9.660e-6 l=9.660e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
 C {lab_pin.sym} 1980 60 0 0 {name=p32 sig_type=std_logic lab=outp}
 T {C_s less the Coff of S2, typical optimum at
 trim code 2} 1920 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=10.250e-6 l=10.250e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=9.830e-6 l=9.830e-6 m=1 spiceprefix=X}
 N 2400 -30 2400 -60 {lab=mxp}
 C {lab_pin.sym} 2400 -60 0 0 {name=p33 sig_type=std_logic lab=mxp}
 N 2400 30 2400 60 {lab=outn}
@@ -119,75 +119,83 @@ N 1580 680 1670 680 {lab=vss}
 C {lab_pin.sym} 1670 680 0 1 {name=p66 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 680 0 0 {name=CSn model=cap_cmim w=10.090e-6 l=10.090e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 680 0 0 {name=CSn model=cap_cmim w=9.660e-6 l=9.660e-6 m=1 spiceprefix=X}
 N 1980 650 1980 620 {lab=msn}
 C {lab_pin.sym} 1980 620 0 0 {name=p67 sig_type=std_logic lab=msn}
 N 1980 710 1980 740 {lab=outn}
 C {lab_pin.sym} 1980 740 0 0 {name=p68 sig_type=std_logic lab=outn}
 T {C_s less the Coff of S2, typical optimum at
 trim code 2} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CXn model=cap_cmim w=10.250e-6 l=10.250e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CXn model=cap_cmim w=9.830e-6 l=9.830e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=mxn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=mxn}
 N 2400 710 2400 740 {lab=outp}
 C {lab_pin.sym} 2400 740 0 0 {name=p70 sig_type=std_logic lab=outp}
 T {C_x less the Coff of S4} 2340 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 300 1360 0 0 {name=RG2p model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 300 1360 0 0 {name=RG2p model=rhigh w=0.5e-6 l=2.61e-6 b=0 m=1 body=vss spiceprefix=X}
 N 300 1330 300 1300 {lab=en_a_d}
 C {lab_pin.sym} 300 1300 0 0 {name=p87 sig_type=std_logic lab=en_a_d}
 N 300 1390 300 1420 {lab=g2p}
 C {lab_pin.sym} 300 1420 0 0 {name=p88 sig_type=std_logic lab=g2p}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 240 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 720 1360 0 0 {name=RG2n model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 114 fF on, R_g 8.77 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 240 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 720 1360 0 0 {name=RG2n model=rhigh w=0.5e-6 l=2.61e-6 b=0 m=1 body=vss spiceprefix=X}
 N 720 1330 720 1300 {lab=en_a_d}
 C {lab_pin.sym} 720 1300 0 0 {name=p89 sig_type=std_logic lab=en_a_d}
 N 720 1390 720 1420 {lab=g2n}
 C {lab_pin.sym} 720 1420 0 0 {name=p90 sig_type=std_logic lab=g2n}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 660 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1140 1360 0 0 {name=RG3p model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 114 fF on, R_g 8.77 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 660 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1140 1360 0 0 {name=RG3p model=rhigh w=0.5e-6 l=2.61e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 1330 1140 1300 {lab=en_a_d}
 C {lab_pin.sym} 1140 1300 0 0 {name=p91 sig_type=std_logic lab=en_a_d}
 N 1140 1390 1140 1420 {lab=g3p}
 C {lab_pin.sym} 1140 1420 0 0 {name=p92 sig_type=std_logic lab=g3p}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 1080 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 1360 0 0 {name=RG3n model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 114 fF on, R_g 8.77 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 1080 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1560 1360 0 0 {name=RG3n model=rhigh w=0.5e-6 l=2.61e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 1330 1560 1300 {lab=en_a_d}
 C {lab_pin.sym} 1560 1300 0 0 {name=p93 sig_type=std_logic lab=en_a_d}
 N 1560 1390 1560 1420 {lab=g3n}
 C {lab_pin.sym} 1560 1420 0 0 {name=p94 sig_type=std_logic lab=g3n}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 1500 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1980 1360 0 0 {name=RG1p model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 114 fF on, R_g 8.77 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 1500 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1980 1360 0 0 {name=RG1p model=rhigh w=0.5e-6 l=2.61e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1980 1330 1980 1300 {lab=en_b_d}
 C {lab_pin.sym} 1980 1300 0 0 {name=p95 sig_type=std_logic lab=en_b_d}
 N 1980 1390 1980 1420 {lab=g1p}
 C {lab_pin.sym} 1980 1420 0 0 {name=p96 sig_type=std_logic lab=g1p}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 1920 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 2400 1360 0 0 {name=RG1n model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 114 fF on, R_g 8.77 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 1920 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 2400 1360 0 0 {name=RG1n model=rhigh w=0.5e-6 l=2.61e-6 b=0 m=1 body=vss spiceprefix=X}
 N 2400 1330 2400 1300 {lab=en_b_d}
 C {lab_pin.sym} 2400 1300 0 0 {name=p97 sig_type=std_logic lab=en_b_d}
 N 2400 1390 2400 1420 {lab=g1n}
 C {lab_pin.sym} 2400 1420 0 0 {name=p98 sig_type=std_logic lab=g1n}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 2340 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 300 1700 0 0 {name=RG4p model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 114 fF on, R_g 8.77 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 2340 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 300 1700 0 0 {name=RG4p model=rhigh w=0.5e-6 l=2.61e-6 b=0 m=1 body=vss spiceprefix=X}
 N 300 1670 300 1640 {lab=en_b_d}
 C {lab_pin.sym} 300 1640 0 0 {name=p99 sig_type=std_logic lab=en_b_d}
 N 300 1730 300 1760 {lab=g4p}
 C {lab_pin.sym} 300 1760 0 0 {name=p100 sig_type=std_logic lab=g4p}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 240 1790 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 720 1700 0 0 {name=RG4n model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 114 fF on, R_g 8.77 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 240 1790 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 720 1700 0 0 {name=RG4n model=rhigh w=0.5e-6 l=2.61e-6 b=0 m=1 body=vss spiceprefix=X}
 N 720 1670 720 1640 {lab=en_b_d}
 C {lab_pin.sym} 720 1640 0 0 {name=p101 sig_type=std_logic lab=en_b_d}
 N 720 1730 720 1760 {lab=g4n}
 C {lab_pin.sym} 720 1760 0 0 {name=p102 sig_type=std_logic lab=g4n}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 660 1790 0 0 0.25 0.25 {layer=8}
+T {C_g 114 fF on, R_g 8.77 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 660 1790 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 2040 0 0 {name=BENA1N model=sg13_lv_nmos w=0.500u l=0.13u ng=1 m=1 spiceprefix=X}
 N 320 2010 320 1980 {lab=en_a_b}
 C {lab_pin.sym} 320 1980 0 1 {name=p111 sig_type=std_logic lab=en_a_b}
@@ -435,13 +443,15 @@ N 1140 3770 1140 3800 {lab=vss}
 C {lab_pin.sym} 1140 3800 0 0 {name=p1028 sig_type=std_logic lab=vss}
 T {DC bias of the inner node; short, so its
 plate capacitance stays off the port node} 1080 3830 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 3740 0 0 {name=RGt0p model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 3740 0 0 {name=RGt0p model=rhigh w=0.5e-6 l=60e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 3710 1560 3680 {lab=trim0_d}
 C {lab_pin.sym} 1560 3680 0 0 {name=p1029 sig_type=std_logic lab=trim0_d}
 N 1560 3770 1560 3800 {lab=gt0p}
 C {lab_pin.sym} 1560 3800 0 0 {name=p1030 sig_type=std_logic lab=gt0p}
-T {floats the trim gate at RF, so its channel
-capacitance does not load the port node} 1500 3830 0 0 0.25 0.25 {layer=8}
+T {floats the trim gate at RF; C_g 2.0 fF on,
+R_g 195 kohm, R_g C_g 0.39 ns. The rhigh's own
+capacitance slows the gate to 0.93 ns, so it is
+no longer than this} 1500 3830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=1.150e-6 l=1.150e-6 m=1 spiceprefix=X}
 N 300 4050 300 4020 {lab=msp}
 C {lab_pin.sym} 300 4020 0 0 {name=p1031 sig_type=std_logic lab=msp}
@@ -467,7 +477,7 @@ N 1140 4110 1140 4140 {lab=vss}
 C {lab_pin.sym} 1140 4140 0 0 {name=p1038 sig_type=std_logic lab=vss}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1080 4170 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 4080 0 0 {name=RGt1ap model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 4080 0 0 {name=RGt1ap model=rhigh w=0.5e-6 l=60e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 4050 1560 4020 {lab=trim1_d}
 C {lab_pin.sym} 1560 4020 0 0 {name=p1039 sig_type=std_logic lab=trim1_d}
 N 1560 4110 1560 4140 {lab=gt1ap}
@@ -499,7 +509,7 @@ N 1140 4450 1140 4480 {lab=vss}
 C {lab_pin.sym} 1140 4480 0 0 {name=p1048 sig_type=std_logic lab=vss}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1080 4510 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 4420 0 0 {name=RGt1bp model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 4420 0 0 {name=RGt1bp model=rhigh w=0.5e-6 l=60e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 4390 1560 4360 {lab=trim1_d}
 C {lab_pin.sym} 1560 4360 0 0 {name=p1049 sig_type=std_logic lab=trim1_d}
 N 1560 4450 1560 4480 {lab=gt1bp}
@@ -529,13 +539,15 @@ N 1140 4790 1140 4820 {lab=vss}
 C {lab_pin.sym} 1140 4820 0 0 {name=p1058 sig_type=std_logic lab=vss}
 T {DC bias of the inner node; short, so its
 plate capacitance stays off the port node} 1080 4850 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 4760 0 0 {name=RGt0n model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 4760 0 0 {name=RGt0n model=rhigh w=0.5e-6 l=60e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 4730 1560 4700 {lab=trim0_d}
 C {lab_pin.sym} 1560 4700 0 0 {name=p1059 sig_type=std_logic lab=trim0_d}
 N 1560 4790 1560 4820 {lab=gt0n}
 C {lab_pin.sym} 1560 4820 0 0 {name=p1060 sig_type=std_logic lab=gt0n}
-T {floats the trim gate at RF, so its channel
-capacitance does not load the port node} 1500 4850 0 0 0.25 0.25 {layer=8}
+T {floats the trim gate at RF; C_g 2.0 fF on,
+R_g 195 kohm, R_g C_g 0.39 ns. The rhigh's own
+capacitance slows the gate to 0.93 ns, so it is
+no longer than this} 1500 4850 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=1.150e-6 l=1.150e-6 m=1 spiceprefix=X}
 N 300 5070 300 5040 {lab=msn}
 C {lab_pin.sym} 300 5040 0 0 {name=p1061 sig_type=std_logic lab=msn}
@@ -561,7 +573,7 @@ N 1140 5130 1140 5160 {lab=vss}
 C {lab_pin.sym} 1140 5160 0 0 {name=p1068 sig_type=std_logic lab=vss}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1080 5190 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 5100 0 0 {name=RGt1an model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 5100 0 0 {name=RGt1an model=rhigh w=0.5e-6 l=60e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 5070 1560 5040 {lab=trim1_d}
 C {lab_pin.sym} 1560 5040 0 0 {name=p1069 sig_type=std_logic lab=trim1_d}
 N 1560 5130 1560 5160 {lab=gt1an}
@@ -593,7 +605,7 @@ N 1140 5470 1140 5500 {lab=vss}
 C {lab_pin.sym} 1140 5500 0 0 {name=p1078 sig_type=std_logic lab=vss}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1080 5530 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 5440 0 0 {name=RGt1bn model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 5440 0 0 {name=RGt1bn model=rhigh w=0.5e-6 l=60e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 5410 1560 5380 {lab=trim1_d}
 C {lab_pin.sym} 1560 5380 0 0 {name=p1079 sig_type=std_logic lab=trim1_d}
 N 1560 5470 1560 5500 {lab=gt1bn}

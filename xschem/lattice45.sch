@@ -62,29 +62,21 @@ N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=28.34e-6 l=28.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=29.330e-6 l=29.330e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
 C {lab_pin.sym} 1980 60 0 0 {name=p32 sig_type=std_logic lab=outp}
-T {C_s less the Coff of S2, the two units of
-code 2 and the drawn msp-outp coupling;
-typical optimum at trim code 2} 1920 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+T {near the 30 um that Magic's generator draws;
+with the bank it puts the ideal step between
+codes 1 and 2 at typical} 1920 90 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
 N 2400 -30 2400 -60 {lab=mxp}
 C {lab_pin.sym} 2400 -60 0 0 {name=p33 sig_type=std_logic lab=mxp}
 N 2400 30 2400 60 {lab=outn}
 C {lab_pin.sym} 2400 60 0 0 {name=p34 sig_type=std_logic lab=outn}
-T {C_x less the Coff of S4 and the drawn
-mxp-outn coupling} 2340 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 340 0 0 {name=CBp model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-N 300 310 300 280 {lab=mxp}
-C {lab_pin.sym} 300 280 0 0 {name=p35 sig_type=std_logic lab=mxp}
-N 300 370 300 400 {lab=vss}
-C {lab_pin.sym} 300 400 0 0 {name=p36 sig_type=std_logic lab=vss}
-T {evens the cross mid node with the series
-one, so the port load is the same in both
-states} 240 430 0 0 0.25 0.25 {layer=8}
+T {the least cap_cmim drawn beside the mx
+strap; S4's Coff is most of C_x} 2340 90 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 680 0 0 {name=S1n model=sg13_lv_nmos w=150u l=0.13u ng=30 m=1 spiceprefix=X}
 N 740 650 740 620 {lab=inn}
 C {lab_pin.sym} 740 620 0 1 {name=p53 sig_type=std_logic lab=inn}
@@ -129,85 +121,85 @@ N 2000 680 2090 680 {lab=vss}
 C {lab_pin.sym} 2090 680 0 1 {name=p68 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=28.34e-6 l=28.34e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=29.330e-6 l=29.330e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=msn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=msn}
 N 2400 710 2400 740 {lab=outn}
 C {lab_pin.sym} 2400 740 0 0 {name=p70 sig_type=std_logic lab=outn}
-T {C_s less the Coff of S2, the two units of
-code 2 and the drawn msp-outp coupling;
-typical optimum at trim code 2} 2340 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
+T {near the 30 um that Magic's generator draws;
+with the bank it puts the ideal step between
+codes 1 and 2 at typical} 2340 770 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
 N 300 990 300 960 {lab=mxn}
 C {lab_pin.sym} 300 960 0 0 {name=p71 sig_type=std_logic lab=mxn}
 N 300 1050 300 1080 {lab=outp}
 C {lab_pin.sym} 300 1080 0 0 {name=p72 sig_type=std_logic lab=outp}
-T {C_x less the Coff of S4 and the drawn
-mxp-outn coupling} 240 1110 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 720 1020 0 0 {name=CBn model=cap_cmim w=2.0e-6 l=2.0e-6 m=1 spiceprefix=X}
-N 720 990 720 960 {lab=mxn}
-C {lab_pin.sym} 720 960 0 0 {name=p73 sig_type=std_logic lab=mxn}
-N 720 1050 720 1080 {lab=vss}
-C {lab_pin.sym} 720 1080 0 0 {name=p74 sig_type=std_logic lab=vss}
-T {evens the cross mid node with the series
-one, so the port load is the same in both
-states} 660 1110 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1140 1360 0 0 {name=RG2p model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {the least cap_cmim drawn beside the mx
+strap; S4's Coff is most of C_x} 240 1110 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1140 1360 0 0 {name=RG2p model=rhigh w=0.5e-6 l=1.18e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 1330 1140 1300 {lab=en_a_d}
 C {lab_pin.sym} 1140 1300 0 0 {name=p91 sig_type=std_logic lab=en_a_d}
 N 1140 1390 1140 1420 {lab=g2p}
 C {lab_pin.sym} 1140 1420 0 0 {name=p92 sig_type=std_logic lab=g2p}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 1080 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 1360 0 0 {name=RG2n model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 241 fF on, R_g 4.14 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 1080 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1560 1360 0 0 {name=RG2n model=rhigh w=0.5e-6 l=1.18e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 1330 1560 1300 {lab=en_a_d}
 C {lab_pin.sym} 1560 1300 0 0 {name=p93 sig_type=std_logic lab=en_a_d}
 N 1560 1390 1560 1420 {lab=g2n}
 C {lab_pin.sym} 1560 1420 0 0 {name=p94 sig_type=std_logic lab=g2n}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 1500 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1980 1360 0 0 {name=RG3p model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 241 fF on, R_g 4.14 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 1500 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1980 1360 0 0 {name=RG3p model=rhigh w=0.5e-6 l=9.38e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1980 1330 1980 1300 {lab=en_a_d}
 C {lab_pin.sym} 1980 1300 0 0 {name=p95 sig_type=std_logic lab=en_a_d}
 N 1980 1390 1980 1420 {lab=g3p}
 C {lab_pin.sym} 1980 1420 0 0 {name=p96 sig_type=std_logic lab=g3p}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 1920 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 2400 1360 0 0 {name=RG3n model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 32.6 fF on, R_g 30.7 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 1920 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 2400 1360 0 0 {name=RG3n model=rhigh w=0.5e-6 l=9.38e-6 b=0 m=1 body=vss spiceprefix=X}
 N 2400 1330 2400 1300 {lab=en_a_d}
 C {lab_pin.sym} 2400 1300 0 0 {name=p97 sig_type=std_logic lab=en_a_d}
 N 2400 1390 2400 1420 {lab=g3n}
 C {lab_pin.sym} 2400 1420 0 0 {name=p98 sig_type=std_logic lab=g3n}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 2340 1450 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 300 1700 0 0 {name=RG1p model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 32.6 fF on, R_g 30.7 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 2340 1450 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 300 1700 0 0 {name=RG1p model=rhigh w=0.5e-6 l=1.18e-6 b=0 m=1 body=vss spiceprefix=X}
 N 300 1670 300 1640 {lab=en_b_d}
 C {lab_pin.sym} 300 1640 0 0 {name=p99 sig_type=std_logic lab=en_b_d}
 N 300 1730 300 1760 {lab=g1p}
 C {lab_pin.sym} 300 1760 0 0 {name=p100 sig_type=std_logic lab=g1p}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 240 1790 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 720 1700 0 0 {name=RG1n model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 241 fF on, R_g 4.14 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 240 1790 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 720 1700 0 0 {name=RG1n model=rhigh w=0.5e-6 l=1.18e-6 b=0 m=1 body=vss spiceprefix=X}
 N 720 1670 720 1640 {lab=en_b_d}
 C {lab_pin.sym} 720 1640 0 0 {name=p101 sig_type=std_logic lab=en_b_d}
 N 720 1730 720 1760 {lab=g1n}
 C {lab_pin.sym} 720 1760 0 0 {name=p102 sig_type=std_logic lab=g1n}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 660 1790 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1140 1700 0 0 {name=RG4p model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 241 fF on, R_g 4.14 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 660 1790 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1140 1700 0 0 {name=RG4p model=rhigh w=0.5e-6 l=9.38e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 1670 1140 1640 {lab=en_b_d}
 C {lab_pin.sym} 1140 1640 0 0 {name=p103 sig_type=std_logic lab=en_b_d}
 N 1140 1730 1140 1760 {lab=g4p}
 C {lab_pin.sym} 1140 1760 0 0 {name=p104 sig_type=std_logic lab=g4p}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 1080 1790 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 1700 0 0 {name=RG4n model=rhigh w=0.5e-6 l=0.800e-6 b=0 m=1 body=vss spiceprefix=X}
+T {C_g 32.6 fF on, R_g 30.7 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 1080 1790 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1560 1700 0 0 {name=RG4n model=rhigh w=0.5e-6 l=9.38e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 1670 1560 1640 {lab=en_b_d}
 C {lab_pin.sym} 1560 1640 0 0 {name=p105 sig_type=std_logic lab=en_b_d}
 N 1560 1730 1560 1760 {lab=g4n}
 C {lab_pin.sym} 1560 1760 0 0 {name=p106 sig_type=std_logic lab=g4n}
-T {R_g C_g under 1 ns at typical; isolates the
-gate at RF} 1500 1790 0 0 0.25 0.25 {layer=8}
+T {C_g 32.6 fF on, R_g 30.7 kohm, R_g C_g 1.00 ns
+at typical: the largest R_g, for loss, within
+the settle budget} 1500 1790 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1140 2040 0 0 {name=BENA1N model=sg13_lv_nmos w=0.500u l=0.13u ng=1 m=1 spiceprefix=X}
 N 1160 2010 1160 1980 {lab=en_a_b}
 C {lab_pin.sym} 1160 1980 0 1 {name=p115 sig_type=std_logic lab=en_a_b}
@@ -384,13 +376,13 @@ C {lab_pin.sym} 300 3340 0 0 {name=p191 sig_type=std_logic lab=outn}
 N 300 3430 300 3460 {lab=vss}
 C {lab_pin.sym} 300 3460 0 0 {name=p192 sig_type=std_logic lab=vss}
 T {DC path to vss, >= 10 kohm} 240 3490 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
 N 300 3710 300 3680 {lab=msp}
 C {lab_pin.sym} 300 3680 0 0 {name=p901 sig_type=std_logic lab=msp}
 N 300 3770 300 3800 {lab=t0p}
 C {lab_pin.sym} 300 3800 0 0 {name=p902 sig_type=std_logic lab=t0p}
-T {one trim unit, about 107 fF: C_s is large here,
-so a unit this size moves the step about 0.45 deg} 240 3830 0 0 0.25 0.25 {layer=8}
+T {one trim unit, about 345 fF: on the 1.6 pF series
+arm it moves the step 0.53 to 0.84 deg a code} 240 3830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 3740 0 0 {name=ST0p model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 3710 740 3680 {lab=t0p}
 C {lab_pin.sym} 740 3680 0 1 {name=p903 sig_type=std_logic lab=t0p}
@@ -400,8 +392,8 @@ N 740 3770 740 3800 {lab=outp}
 C {lab_pin.sym} 740 3800 0 1 {name=p905 sig_type=std_logic lab=outp}
 N 740 3740 830 3740 {lab=vss}
 C {lab_pin.sym} 830 3740 0 1 {name=p906 sig_type=std_logic lab=vss}
-T {Ron of 4.7 um fingers well under the
-260 ohm reactance of the unit} 660 3830 0 0 0.25 0.25 {layer=8}
+T {Ron of 4.7 um fingers near the 46 ohm
+reactance of the unit at 10 GHz} 660 3830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rhigh.sym} 1140 3740 0 0 {name=RT0p model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 3710 1140 3680 {lab=t0p}
 C {lab_pin.sym} 1140 3680 0 0 {name=p907 sig_type=std_logic lab=t0p}
@@ -409,14 +401,15 @@ N 1140 3770 1140 3800 {lab=vss}
 C {lab_pin.sym} 1140 3800 0 0 {name=p908 sig_type=std_logic lab=vss}
 T {DC bias of the inner node; short, so its
 plate capacitance stays off the port node} 1080 3830 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 3740 0 0 {name=RGt0p model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 3740 0 0 {name=RGt0p model=rhigh w=0.5e-6 l=12.66e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 3710 1560 3680 {lab=trim0_d}
 C {lab_pin.sym} 1560 3680 0 0 {name=p909 sig_type=std_logic lab=trim0_d}
 N 1560 3770 1560 3800 {lab=gt0p}
 C {lab_pin.sym} 1560 3800 0 0 {name=p910 sig_type=std_logic lab=gt0p}
-T {floats the trim gate at RF, so its channel
-capacitance does not load the port node} 1500 3830 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
+T {floats the trim gate at RF; C_g 24.2 fF on,
+R_g 41.3 kohm, R_g C_g 1.00 ns at typical: the
+largest R_g within the settle budget} 1500 3830 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
 N 300 4050 300 4020 {lab=msp}
 C {lab_pin.sym} 300 4020 0 0 {name=p911 sig_type=std_logic lab=msp}
 N 300 4110 300 4140 {lab=t1ap}
@@ -441,14 +434,14 @@ N 1140 4110 1140 4140 {lab=vss}
 C {lab_pin.sym} 1140 4140 0 0 {name=p918 sig_type=std_logic lab=vss}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1080 4170 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 4080 0 0 {name=RGt1ap model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 4080 0 0 {name=RGt1ap model=rhigh w=0.5e-6 l=12.66e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 4050 1560 4020 {lab=trim1_d}
 C {lab_pin.sym} 1560 4020 0 0 {name=p919 sig_type=std_logic lab=trim1_d}
 N 1560 4110 1560 4140 {lab=gt1ap}
 C {lab_pin.sym} 1560 4140 0 0 {name=p920 sig_type=std_logic lab=gt1ap}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4170 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
 N 300 4390 300 4360 {lab=msp}
 C {lab_pin.sym} 300 4360 0 0 {name=p921 sig_type=std_logic lab=msp}
 N 300 4450 300 4480 {lab=t1bp}
@@ -473,20 +466,20 @@ N 1140 4450 1140 4480 {lab=vss}
 C {lab_pin.sym} 1140 4480 0 0 {name=p928 sig_type=std_logic lab=vss}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1080 4510 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 4420 0 0 {name=RGt1bp model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 4420 0 0 {name=RGt1bp model=rhigh w=0.5e-6 l=12.66e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 4390 1560 4360 {lab=trim1_d}
 C {lab_pin.sym} 1560 4360 0 0 {name=p929 sig_type=std_logic lab=trim1_d}
 N 1560 4450 1560 4480 {lab=gt1bp}
 C {lab_pin.sym} 1560 4480 0 0 {name=p930 sig_type=std_logic lab=gt1bp}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4510 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
 N 300 4730 300 4700 {lab=msn}
 C {lab_pin.sym} 300 4700 0 0 {name=p931 sig_type=std_logic lab=msn}
 N 300 4790 300 4820 {lab=t0n}
 C {lab_pin.sym} 300 4820 0 0 {name=p932 sig_type=std_logic lab=t0n}
-T {one trim unit, about 107 fF: C_s is large here,
-so a unit this size moves the step about 0.45 deg} 240 4850 0 0 0.25 0.25 {layer=8}
+T {one trim unit, about 345 fF: on the 1.6 pF series
+arm it moves the step 0.53 to 0.84 deg a code} 240 4850 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 4760 0 0 {name=ST0n model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 4730 740 4700 {lab=t0n}
 C {lab_pin.sym} 740 4700 0 1 {name=p933 sig_type=std_logic lab=t0n}
@@ -496,8 +489,8 @@ N 740 4790 740 4820 {lab=outn}
 C {lab_pin.sym} 740 4820 0 1 {name=p935 sig_type=std_logic lab=outn}
 N 740 4760 830 4760 {lab=vss}
 C {lab_pin.sym} 830 4760 0 1 {name=p936 sig_type=std_logic lab=vss}
-T {Ron of 4.7 um fingers well under the
-260 ohm reactance of the unit} 660 4850 0 0 0.25 0.25 {layer=8}
+T {Ron of 4.7 um fingers near the 46 ohm
+reactance of the unit at 10 GHz} 660 4850 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rhigh.sym} 1140 4760 0 0 {name=RT0n model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 4730 1140 4700 {lab=t0n}
 C {lab_pin.sym} 1140 4700 0 0 {name=p937 sig_type=std_logic lab=t0n}
@@ -505,14 +498,15 @@ N 1140 4790 1140 4820 {lab=vss}
 C {lab_pin.sym} 1140 4820 0 0 {name=p938 sig_type=std_logic lab=vss}
 T {DC bias of the inner node; short, so its
 plate capacitance stays off the port node} 1080 4850 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 4760 0 0 {name=RGt0n model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 4760 0 0 {name=RGt0n model=rhigh w=0.5e-6 l=12.66e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 4730 1560 4700 {lab=trim0_d}
 C {lab_pin.sym} 1560 4700 0 0 {name=p939 sig_type=std_logic lab=trim0_d}
 N 1560 4790 1560 4820 {lab=gt0n}
 C {lab_pin.sym} 1560 4820 0 0 {name=p940 sig_type=std_logic lab=gt0n}
-T {floats the trim gate at RF, so its channel
-capacitance does not load the port node} 1500 4850 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
+T {floats the trim gate at RF; C_g 24.2 fF on,
+R_g 41.3 kohm, R_g C_g 1.00 ns at typical: the
+largest R_g within the settle budget} 1500 4850 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
 N 300 5070 300 5040 {lab=msn}
 C {lab_pin.sym} 300 5040 0 0 {name=p941 sig_type=std_logic lab=msn}
 N 300 5130 300 5160 {lab=t1an}
@@ -537,14 +531,14 @@ N 1140 5130 1140 5160 {lab=vss}
 C {lab_pin.sym} 1140 5160 0 0 {name=p948 sig_type=std_logic lab=vss}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1080 5190 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 5100 0 0 {name=RGt1an model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 5100 0 0 {name=RGt1an model=rhigh w=0.5e-6 l=12.66e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 5070 1560 5040 {lab=trim1_d}
 C {lab_pin.sym} 1560 5040 0 0 {name=p949 sig_type=std_logic lab=trim1_d}
 N 1560 5130 1560 5160 {lab=gt1an}
 C {lab_pin.sym} 1560 5160 0 0 {name=p950 sig_type=std_logic lab=gt1an}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 5190 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=8.400e-6 l=8.400e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
 N 300 5410 300 5380 {lab=msn}
 C {lab_pin.sym} 300 5380 0 0 {name=p951 sig_type=std_logic lab=msn}
 N 300 5470 300 5500 {lab=t1bn}
@@ -569,7 +563,7 @@ N 1140 5470 1140 5500 {lab=vss}
 C {lab_pin.sym} 1140 5500 0 0 {name=p958 sig_type=std_logic lab=vss}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1080 5530 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/rhigh.sym} 1560 5440 0 0 {name=RGt1bn model=rhigh w=0.5e-6 l=20e-6 b=0 m=1 body=vss spiceprefix=X}
+C {sg13g2_pr/rhigh.sym} 1560 5440 0 0 {name=RGt1bn model=rhigh w=0.5e-6 l=12.66e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1560 5410 1560 5380 {lab=trim1_d}
 C {lab_pin.sym} 1560 5380 0 0 {name=p959 sig_type=std_logic lab=trim1_d}
 N 1560 5470 1560 5500 {lab=gt1bn}

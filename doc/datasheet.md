@@ -27,7 +27,7 @@ drawn spirals.
 
 | Pin | Direction | Function |
 |---|---|---|
-| rf_in_p, rf_in_n | in | RF input, 100 ohm differential, 0 V DC through 20 kohm to vss |
+| rf_in_p, rf_in_n | in | RF input, 100 ohm differential, 0 V DC through 10 kohm to vss (the pin's rppd beside the cell's) |
 | rf_out_p, rf_out_n | out | RF output, as the input; every state is reciprocal |
 | phase[2:0] | in | phase word, sampled on the rising edge of clk; bit 0 selects the 45 degree cell |
 | trim45[1:0], trim90[1:0], trim180[1:0] | in | static trim codes; 2 (binary 10) is the untrimmed default |
