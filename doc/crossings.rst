@@ -70,332 +70,479 @@ Results
 
 .. printed by doc/crossings.py from here
 
-The runs started on 2026-12-21 06:38 UTC at commit 0e4b3d525303. The work tree was dirty: doc/datasheet.md. Tracked files changed while the runs were made (they ended on 2026-12-21 07:03 UTC), so a figure may come from a state between the two. Paths whose status changed while the runs were made: README.md, doc/bands.md, doc/design_review.rst, doc/failures.rst, doc/lattice45_layout.png, doc/match_tt.png, doc/settle_tt.png, doc/states_tt.png, doc/trim_steps.png, signoff/pending. lattice45 was simulated from a netlist that is not its schematic (lattice45, extracted by Magic) in 21 of 21 runs: sparam at slow_cold_high, sparam at fast_hot_low, sparam at slow_bcs, sparam at fast_wcs, supply at slow_cold_high, supply at fast_hot_low, supply at slow_bcs, supply at fast_wcs, model at slow_cold_high, model at fast_hot_low, model at slow_bcs, model at fast_wcs, settle at fast_hot_low, idle at slow_cold_high, idle at fast_hot_low, idle at slow_bcs, idle at fast_wcs, spiral at slow_cold_high, spiral at fast_hot_low, spiral at slow_bcs, spiral at fast_wcs. Every other cell was simulated from its schematic.
+The runs started on 2026-12-21 15:45 UTC at commit d4438bcce84d. Tracked files changed while the runs were made (they ended on 2026-12-21 16:11 UTC), so a figure may come from a state between the two. Paths whose status changed while the runs were made: README.md, design/fit_spiral.py, design/sweeps/centre.json, design/sweeps/spread.json, doc/bands.md, doc/datasheet.md, doc/design_review.rst, doc/failures.rst, doc/spiral_lx.png, signoff/pending. lattice45 was simulated from a netlist that is not its schematic (lattice45, extracted by Magic) in 21 of 21 runs: sparam at slow_cold_high, sparam at fast_hot_low, sparam at slow_bcs, sparam at fast_wcs, supply at slow_cold_high, supply at fast_hot_low, supply at slow_bcs, supply at fast_wcs, model at slow_cold_high, model at fast_hot_low, model at slow_bcs, model at fast_wcs, settle at fast_hot_low, idle at slow_cold_high, idle at fast_hot_low, idle at slow_bcs, idle at fast_wcs, spiral at slow_cold_high, spiral at fast_hot_low, spiral at slow_bcs, spiral at fast_wcs. Every other cell was simulated from its schematic.
 
-======  ==================================  =====================  =========================  ==============  ============  ==========  ==========  ======================  =============================================================================================
-Bench   Figure                              Row                    Limit                      slow_cold_high  fast_hot_low  slow_bcs    fast_wcs    Least margin            Status
-======  ==================================  =====================  =========================  ==============  ============  ==========  ==========  ======================  =============================================================================================
-sparam  phase_rms_trim_deg                  phase_error_rms        <= 8 deg                   0.9131          0.6896        0.6799      0.8645      7.09 (slow_cold_high)   met
-sparam  phase_rms_untrim_deg                                                                  0.5664          0.7508        0.7172      0.5325
-sparam  phase_rms_trim_wide_deg             phase_error_rms_wide   <= 10 deg                  2.247           2.109         2.091       2.081       7.75 (slow_cold_high)   met, stretch
-sparam  il_worst_db                         insertion_loss_worst   <= 10 dB                   3.865           5.163         5.382       3.91        4.62 (slow_bcs)         met
-sparam  amp_rms_db                          amplitude_error_rms    <= 1.2 dB                  0.09817         0.107         0.07725     0.107       1.09 (fast_wcs)         met
-sparam  s11_worst_db                        s11_worst              <= -9 dB                   -17.23          -17.82        -16.05      -15.35      6.35 (fast_wcs)         met
-sparam  s22_worst_db                        s22_worst              <= -9 dB                   -21.01          -18.44        -15.95      -17.88      6.95 (slow_bcs)         met
-sparam  trim_code_0                                                                           1               3             2           1
-sparam  trim_code_1                                                                           2               2             3           2
+======  ==================================  =====================  =========================  ==============  ============  ==========  ==========  =======================  =============================================================================
+Bench   Figure                              Row                    Limit                      slow_cold_high  fast_hot_low  slow_bcs    fast_wcs    Least margin             Status
+======  ==================================  =====================  =========================  ==============  ============  ==========  ==========  =======================  =============================================================================
+sparam  phase_rms_trim_deg                  phase_error_rms        <= 8 deg                   3.562           2.438         2.222       3.24        4.44 (slow_cold_high)    met
+sparam  phase_rms_untrim_deg                                                                  2.237           2.489         2.255       2.185
+sparam  phase_rms_trim_wide_deg             phase_error_rms_wide   <= 10 deg                  6.583           3.978         4.372       6.099       3.42 (slow_cold_high)    met, stretch
+sparam  il_worst_db                         insertion_loss_worst   <= 10 dB                   4.487           5.907         6.065       4.622       3.93 (slow_bcs)          met
+sparam  amp_rms_db                          amplitude_error_rms    <= 1.2 dB                  0.2652          0.4332        0.3883      0.3549      0.767 (fast_hot_low)     met
+sparam  s11_worst_db                        s11_worst              <= -9 dB                   -10.65          -9.975        -9.516      -10.86      0.516 (slow_bcs)         met
+sparam  s22_worst_db                        s22_worst              <= -9 dB                   -14.18          -13.26        -12.71      -14.01      3.71 (slow_bcs)          met
+sparam  il_physical_db                                                                        3.775           5.772         5.927       3.93
+sparam  loss_physical_excess_db             loss_physical_excess   <= 0.1 dB                  -0.7119         -0.135        -0.1384     -0.692      0.235 (fast_hot_low)     met
+sparam  trim_code_0                                                                           0               3             2           1
+sparam  trim_code_1                                                                           1               3             3           0
 sparam  trim_code_2                                                                           2               2             2           2
 sparam  seed                                                                                  0               0             0           0
-sparam  trim_departure_units                trim_binary            <= 0.5 unit                0.1314          0.1235        0.1241      0.1293      0.369 (slow_cold_high)  met
-sparam  trim_unit_45_deg                                                                      -0.4089         -0.4451       -0.46       -0.3918
-sparam  trim_unit_90_deg                                                                      -0.5183         -0.5435       -0.5422     -0.5098
-sparam  trim_unit_180_deg                                                                     -0.295          -0.2973       -0.2895     -0.3021
-sparam  trim_code_own_0                                                                       2               1             1           2
-sparam  trim_code_own_1                                                                       2               2             2           2
+sparam  trim_departure_units                trim_binary            <= 0.5 unit                0.1902          0.1683        0.1647      0.186       0.31 (slow_cold_high)    met
+sparam  trim_unit_45_deg                                                                      -0.7427         -0.7152       -0.6982     -0.7203
+sparam  trim_unit_90_deg                                                                      -0.7208         -0.7432       -0.7216     -0.7155
+sparam  trim_unit_180_deg                                                                     -0.2974         -0.306        -0.3017     -0.3018
+sparam  trim_code_own_0                                                                       1               2             1           1
+sparam  trim_code_own_1                                                                       1               3             3           0
 sparam  trim_code_own_2                                                                       2               2             2           2
-sparam  trim_rms_default_deg                                                                  0.1212          0.1668        0.3137      0.1006
-sparam  trim_gain_deg                       trim_gain_own          >= 0.1 deg                 0               -0.02354      0.1485      0           -0.124 (fast_hot_low)   missed at slow_cold_high, fast_hot_low, fast_wcs, held at slow_hot, slow_cold, fast_cold only
-sparam  trim_gain_held_deg                                                                    -0.1389         -0.3133       -0.2156     -0.1761
-sparam  cell45_sdd11_db                     cell45_sdd11           <= -20 dB                  -15.98          -16.86        -14.68      -18.3       -5.32 (slow_bcs)        missed at every crossing, pending
-sparam  cell45_sdd22_db                     cell45_sdd22           <= -20 dB                  -15.72          -16.23        -13.94      -18.46      -6.06 (slow_bcs)        missed at every crossing, pending
-sparam  cell45_loss_db                                                                        1.271           1.611         1.724       1.219
-sparam  cell45_step_code0_deg                                                                 45.66           45.69         45.38       45.73
-sparam  cell45_step_code1_deg                                                                 45.23           45.2          44.88       45.31
-sparam  cell45_step_code2_deg                                                                 44.85           44.77         44.44       44.95
-sparam  cell45_step_code3_deg                                                                 44.52           44.38         44.04       44.62
-sparam  cell90_sdd11_db                     cell90_sdd11           <= -20 dB                  -20.33          -20.12        -19.5       -19.47      -0.532 (fast_wcs)       missed at slow_bcs, fast_wcs, pending
-sparam  cell90_sdd22_db                     cell90_sdd22           <= -20 dB                  -23.67          -24.48        -21.36      -21.97      1.36 (slow_bcs)         met
-sparam  cell90_loss_db                                                                        1.306           1.702         1.754       1.296
-sparam  cell90_step_code0_deg                                                                 91.39           90.98         90.88       91.44
-sparam  cell90_step_code1_deg                                                                 90.9            90.43         90.33       90.95
-sparam  cell90_step_code2_deg                                                                 90.42           89.9          89.81       90.48
-sparam  cell90_step_code3_deg                                                                 89.98           89.39         89.3        90.03
-sparam  cell180_sdd11_db                    cell180_sdd11          <= -20 dB                  -22.93          -33.77        -33.07      -22.85      2.85 (fast_wcs)         met
-sparam  cell180_sdd22_db                    cell180_sdd22          <= -20 dB                  -27.47          -22.06        -20.63      -26.89      0.634 (slow_bcs)        met
-sparam  cell180_loss_db                                                                       1.39            1.88          1.972       1.384
-sparam  cell180_step_code0_deg                                                                -179.4          -179.3        -179.3      -179.4
-sparam  cell180_step_code1_deg                                                                -179.7          -179.6        -179.6      -179.7
-sparam  cell180_step_code2_deg                                                                -180            -179.9        -179.9      -180
+sparam  trim_rms_default_deg                                                                  0.7435          0.2833        0.5445      0.775
+sparam  trim_gain_deg                       trim_gain_own          >= 0.1 deg                 0.2824          -0.04202      0.2458      -0.07812    -0.178 (fast_wcs)        missed at fast_hot_low, fast_wcs, held at slow_hot, slow_cold, fast_cold only
+sparam  trim_gain_held_deg                                                                    -0.2808         -0.4187       0.1628      -0.07812
+sparam  cell45_supply_deg                   cell45_supply          <= 0.3 deg                 0.6755          0.2195        0.3906      0.2848      -0.375 (slow_cold_high)  missed at slow_cold_high, slow_bcs, pending
+sparam  cell45_sdd11_db                     cell45_sdd11           <= -20 dB                  -11.05          -11.57        -10.48      -12.09      -9.52 (slow_bcs)         missed at every crossing, pending
+sparam  cell45_sdd22_db                     cell45_sdd22           <= -20 dB                  -11.33          -12.17        -11.12      -12.38      -8.88 (slow_bcs)         missed at every crossing, pending
+sparam  cell45_loss_db                                                                        1.736           2.211         2.296       1.755
+sparam  cell45_step_code0_deg                                                                 46.73           46.73         46.25       46.92
+sparam  cell45_step_code1_deg                                                                 45.9            45.94         45.5        46.12
+sparam  cell45_step_code2_deg                                                                 45.19           45.21         44.79       45.43
+sparam  cell45_step_code3_deg                                                                 44.61           44.57         44.16       44.86
+sparam  cell90_supply_deg                   cell90_supply          <= 0.3 deg                 0.1683          0.09547       0.1544      0.0977      0.132 (slow_cold_high)   met
+sparam  cell90_sdd11_db                     cell90_sdd11           <= -20 dB                  -19.8           -20.08        -19.69      -18.48      -1.52 (fast_wcs)         missed at slow_cold_high, slow_bcs, fast_wcs, pending
+sparam  cell90_sdd22_db                     cell90_sdd22           <= -20 dB                  -22.49          -19.54        -20.46      -19.9       -0.459 (fast_hot_low)    missed at fast_hot_low, fast_wcs, pending
+sparam  cell90_loss_db                                                                        1.429           1.787         1.819       1.436
+sparam  cell90_step_code0_deg                                                                 91.65           91.15         91.23       91.55
+sparam  cell90_step_code1_deg                                                                 91              90.46         90.56       90.92
+sparam  cell90_step_code2_deg                                                                 90.41           89.81         89.93       90.32
+sparam  cell90_step_code3_deg                                                                 89.85           89.2          89.33       89.77
+sparam  cell180_supply_deg                  cell180_supply         <= 0.3 deg                 0.06329         0.02599       0.0331      0.04308     0.237 (slow_cold_high)   met
+sparam  cell180_sdd11_db                    cell180_sdd11          <= -20 dB                  -22.66          -27.84        -28.03      -22.72      2.66 (slow_cold_high)    met
+sparam  cell180_sdd22_db                    cell180_sdd22          <= -20 dB                  -27.76          -20.64        -19.62      -27.56      -0.383 (slow_bcs)        missed at slow_bcs
+sparam  cell180_loss_db                                                                       1.48            1.853         1.941       1.472
+sparam  cell180_step_code0_deg                                                                -179.2          -179.1        -179.2      -179.2
+sparam  cell180_step_code1_deg                                                                -179.6          -179.5        -179.5      -179.6
+sparam  cell180_step_code2_deg                                                                -179.9          -179.9        -179.9      -179.9
 sparam  cell180_step_code3_deg                                                                179.7           179.8         179.8       179.7
-supply  phase_shift_deg                     supply_phase_shift     <= 1 deg                   0.7296          0.4567        0.6984      0.4715      0.27 (slow_cold_high)   met
-model   agreement_deg                       model_agreement        <= 2 deg                   0.001306        0.00654       0.007098    0.00147     1.99 (slow_bcs)         met
-model   trim_gain_deg                                                                         0               -0.0361       0.1409      0
-model   trim_gain_held_deg                                                                    -0.1416         -0.3126       -0.2107     -0.1825
-model   state_diff_deg                      model_state_agreement  <= 0.5 deg                 0.01158         0.01675       0.01589     0.01829     0.482 (fast_wcs)        met
-model   trim_slope_45_deg                   trim_slope_45          >= -0.95 and <= -0.35 deg  -0.4074         -0.4437       -0.4588     -0.3902     0.0402 (fast_wcs)       met
-model   trim_slope_90_deg                   trim_slope_90          >= -0.95 and <= -0.35 deg  -0.5205         -0.5454       -0.5441     -0.5119     0.162 (fast_wcs)        met
-model   trim_slope_180_deg                  trim_slope_180         >= -0.5 and <= -0.15 deg   -0.2953         -0.2978       -0.2899     -0.3025     0.14 (slow_bcs)         met
-model   model_rms_default_deg                                                                 0.1225          0.1608        0.3131      0.102
-model   model_rms_trim_deg                                                                    0.1225          0.1968        0.1722      0.102
-model   model_rms_held_deg                                                                    0.2641          0.4733        0.5239      0.2845
-model   transistor_rms_trim_deg                                                               0.1212          0.1903        0.1651      0.1006
-model   trim_code_own_0                                                                       2               1             1           2
-model   trim_code_held_0                                                                      1               3             2           1
-model   trim_code_own_1                                                                       2               2             2           2
-model   trim_code_held_1                                                                      2               2             3           2
+supply  phase_shift_deg                     supply_phase_shift     <= 1 deg                   0.548           0.3609        0.5514      0.3569      0.449 (slow_bcs)         met
+model   agreement_deg                       model_agreement        <= 2 deg                   0.01405         0.003731      0.01371     0.01664     1.98 (fast_wcs)          met
+model   trim_gain_deg                                                                         0.272           -0.03016      0.1679      -0.09466
+model   trim_gain_held_deg                                                                    -0.6534         -0.394        0.1679      -0.09466
+model   state_diff_deg                      model_state_agreement  <= 0.5 deg                 0.02492         0.02832       0.02162     0.03114     0.469 (fast_wcs)         met
+model   trim_slope_45_deg                   trim_slope_45          >= -0.95 and <= -0.35 deg  -0.7412         -0.715        -0.6984     -0.7187     0.209 (slow_cold_high)   met
+model   trim_slope_90_deg                   trim_slope_90          >= -0.95 and <= -0.35 deg  -0.7229         -0.7454       -0.7235     -0.7177     0.205 (fast_hot_low)     met
+model   trim_slope_180_deg                  trim_slope_180         >= -0.5 and <= -0.15 deg   -0.2975         -0.3062       -0.3018     -0.3019     0.147 (slow_cold_high)   met
+model   model_rms_default_deg                                                                 0.7471          0.2914        0.5358      0.7751
+model   model_rms_trim_deg                                                                    0.4752          0.3216        0.368       0.8698
+model   model_rms_held_deg                                                                    1.401           0.6854        0.368       0.8698
+model   transistor_rms_trim_deg                                                               0.4611          0.3253        0.3817      0.8531
+model   trim_code_own_0                                                                       1               2             2           1
+model   trim_code_held_0                                                                      0               3             2           1
+model   trim_code_own_1                                                                       1               3             3           0
+model   trim_code_held_1                                                                      0               3             3           0
 model   trim_code_own_2                                                                       2               2             2           2
 model   trim_code_held_2                                                                      2               2             2           2
 model   seed                                                                                  0               0             0           0
-settle  settle_ns                           settling               <= 20 ns                                   8.991                                 11 (fast_hot_low)       met
-settle  states_half_lsb                     function               >= 8                                       8                                     0 (fast_hot_low)        met
-settle  states_quarter_lsb                  function_typical       >= 8                                       8                                     0 (fast_hot_low)        met, held at tt only
-settle  flag_margin_ns                      flag_margin            >= 0 ns                                    11.04                                 11 (fast_hot_low)       met
+settle  settle_ns                           settling               <= 20 ns                                   9.331                                 10.7 (fast_hot_low)      met
+settle  states_half_lsb                     function               >= 8                                       8                                     0 (fast_hot_low)         met
+settle  states_quarter_lsb                  function_typical       >= 8                                       8                                     0 (fast_hot_low)         met, held at tt only
+settle  flag_margin_ns                      flag_margin            >= 0 ns                                    10.7                                  10.7 (fast_hot_low)      met
 idle    word_made                                                                             1.32            1.08          1.08        1.32
 idle    delayed_level                                                                         2.801e-09       4.706e-06     8.968e-08   5.344e-08
-idle    current_running                                                                       -2.711e-05      -2.471e-05    -2.26e-05   -2.904e-05
-idle    current_stopped                                                                       -1.469e-06      -1.236e-06    -5.024e-07  -1.768e-06
-idle    supply_clocked_ua                                                                     27.11           24.71         22.6        29.04
-idle    supply_ua                           static_current         <= 5 uA                    1.469           1.236         0.5025      1.768       3.23 (fast_wcs)         met, held at tt only
-spiral  cell45_xlcip_l_nh                                                                     0.2789          0.2789        0.2789      0.2789
-spiral  cell45_xlcip_l_series_nh                                                              0.2782          0.2782        0.2782      0.2782
-spiral  cell45_xlcip_q                                                                        14.82           14.82         14.82       14.82
-spiral  cell45_xlcip_q_skin                                                                   3.506           3.506         3.506       3.506
-spiral  cell45_xlcip_srf_ghz                                                                  146.9           146.9         146.9       146.9
-spiral  cell45_xlcip_d_out_um                                                                 47.04           47.04         47.04       47.04
-spiral  cell45_xlcip_l_wheeler_nh                                                             0.2794          0.2794        0.2794      0.2794
+idle    current_running                                                                       -2.734e-05      -2.486e-05    -2.274e-05  -2.928e-05
+idle    current_stopped                                                                       -1.493e-06      -1.242e-06    -5.085e-07  -1.793e-06
+idle    supply_clocked_ua                                                                     27.34           24.86         22.74       29.28
+idle    supply_ua                           static_current         <= 5 uA                    1.493           1.242         0.5085      1.793       3.21 (fast_wcs)          met, held at tt only
+spiral  cell45_xlcip_l_nh                                                                     0.2329          0.2329        0.2329      0.2329
+spiral  cell45_xlcip_l_series_nh                                                              0.2315          0.2315        0.2315      0.2315
+spiral  cell45_xlcip_q                                                                        14.57           14.57         14.57       14.57
+spiral  cell45_xlcip_srf_ghz                                                                  128.4           128.4         128.4       128.4
+spiral  cell45_xlcip_d_out_um                                                                 169             169           169         169
+spiral  cell45_xlcip_l_wheeler_nh                                                             0.2582          0.2582        0.2582      0.2582
 spiral  cell45_xlcip_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell45_xlcin_l_nh                                                                     0.2789          0.2789        0.2789      0.2789
-spiral  cell45_xlcin_l_series_nh                                                              0.2782          0.2782        0.2782      0.2782
-spiral  cell45_xlcin_q                                                                        14.82           14.82         14.82       14.82
-spiral  cell45_xlcin_q_skin                                                                   3.506           3.506         3.506       3.506
-spiral  cell45_xlcin_srf_ghz                                                                  146.9           146.9         146.9       146.9
-spiral  cell45_xlcin_d_out_um                                                                 47.04           47.04         47.04       47.04
-spiral  cell45_xlcin_l_wheeler_nh                                                             0.2794          0.2794        0.2794      0.2794
+spiral  cell45_xlcin_l_nh                                                                     0.2329          0.2329        0.2329      0.2329
+spiral  cell45_xlcin_l_series_nh                                                              0.2315          0.2315        0.2315      0.2315
+spiral  cell45_xlcin_q                                                                        14.57           14.57         14.57       14.57
+spiral  cell45_xlcin_srf_ghz                                                                  128.4           128.4         128.4       128.4
+spiral  cell45_xlcin_d_out_um                                                                 169             169           169         169
+spiral  cell45_xlcin_l_wheeler_nh                                                             0.2582          0.2582        0.2582      0.2582
 spiral  cell45_xlcin_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell45_xlcop_l_nh                                                                     0.3776          0.3776        0.3776      0.3776
-spiral  cell45_xlcop_l_series_nh                                                              0.3761          0.3761        0.3761      0.3761
-spiral  cell45_xlcop_q                                                                        14.71           14.71         14.71       14.71
-spiral  cell45_xlcop_q_skin                                                                   3.801           3.801         3.801       3.801
-spiral  cell45_xlcop_srf_ghz                                                                  115.6           115.6         115.6       115.6
-spiral  cell45_xlcop_d_out_um                                                                 56.86           56.86         56.86       56.86
-spiral  cell45_xlcop_l_wheeler_nh                                                             0.3763          0.3763        0.3763      0.3763
+spiral  cell45_xlcop_l_nh                                                                     0.2329          0.2329        0.2329      0.2329
+spiral  cell45_xlcop_l_series_nh                                                              0.2315          0.2315        0.2315      0.2315
+spiral  cell45_xlcop_q                                                                        14.57           14.57         14.57       14.57
+spiral  cell45_xlcop_srf_ghz                                                                  128.4           128.4         128.4       128.4
+spiral  cell45_xlcop_d_out_um                                                                 169             169           169         169
+spiral  cell45_xlcop_l_wheeler_nh                                                             0.2582          0.2582        0.2582      0.2582
 spiral  cell45_xlcop_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell45_xlcon_l_nh                                                                     0.3776          0.3776        0.3776      0.3776
-spiral  cell45_xlcon_l_series_nh                                                              0.3761          0.3761        0.3761      0.3761
-spiral  cell45_xlcon_q                                                                        14.71           14.71         14.71       14.71
-spiral  cell45_xlcon_q_skin                                                                   3.801           3.801         3.801       3.801
-spiral  cell45_xlcon_srf_ghz                                                                  115.6           115.6         115.6       115.6
-spiral  cell45_xlcon_d_out_um                                                                 56.86           56.86         56.86       56.86
-spiral  cell45_xlcon_l_wheeler_nh                                                             0.3763          0.3763        0.3763      0.3763
+spiral  cell45_xlcon_l_nh                                                                     0.2329          0.2329        0.2329      0.2329
+spiral  cell45_xlcon_l_series_nh                                                              0.2315          0.2315        0.2315      0.2315
+spiral  cell45_xlcon_q                                                                        14.57           14.57         14.57       14.57
+spiral  cell45_xlcon_srf_ghz                                                                  128.4           128.4         128.4       128.4
+spiral  cell45_xlcon_d_out_um                                                                 169             169           169         169
+spiral  cell45_xlcon_l_wheeler_nh                                                             0.2582          0.2582        0.2582      0.2582
 spiral  cell45_xlcon_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell45_xlsp_l_nh                                                                      0.3844          0.3844        0.3844      0.3844
-spiral  cell45_xlsp_l_series_nh                                                               0.3826          0.3826        0.3826      0.3826
-spiral  cell45_xlsp_q                                                                         14.67           14.67         14.67       14.67
-spiral  cell45_xlsp_q_skin                                                                    3.571           3.571         3.571       3.571
-spiral  cell45_xlsp_srf_ghz                                                                   117.5           117.5         117.5       117.5
-spiral  cell45_xlsp_d_out_um                                                                  63.04           63.04         63.04       63.04
-spiral  cell45_xlsp_l_wheeler_nh                                                              0.3841          0.3841        0.3841      0.3841
+spiral  cell45_xlsp_l_nh                                                                      0.2884          0.2884        0.2884      0.2884
+spiral  cell45_xlsp_l_series_nh                                                               0.2862          0.2862        0.2862      0.2862
+spiral  cell45_xlsp_q                                                                         14.4            14.4          14.4        14.4
+spiral  cell45_xlsp_srf_ghz                                                                   94.76           94.76         94.76       94.76
+spiral  cell45_xlsp_d_out_um                                                                  194             194           194         194
+spiral  cell45_xlsp_l_wheeler_nh                                                              0.3202          0.3202        0.3202      0.3202
 spiral  cell45_xlsp_pcell_default_nh                                                          0.0333          0.0333        0.0333      0.0333
-spiral  cell45_xlsn_l_nh                                                                      0.3844          0.3844        0.3844      0.3844
-spiral  cell45_xlsn_l_series_nh                                                               0.3826          0.3826        0.3826      0.3826
-spiral  cell45_xlsn_q                                                                         14.67           14.67         14.67       14.67
-spiral  cell45_xlsn_q_skin                                                                    3.571           3.571         3.571       3.571
-spiral  cell45_xlsn_srf_ghz                                                                   117.5           117.5         117.5       117.5
-spiral  cell45_xlsn_d_out_um                                                                  63.04           63.04         63.04       63.04
-spiral  cell45_xlsn_l_wheeler_nh                                                              0.3841          0.3841        0.3841      0.3841
+spiral  cell45_xlsn_l_nh                                                                      0.2884          0.2884        0.2884      0.2884
+spiral  cell45_xlsn_l_series_nh                                                               0.2862          0.2862        0.2862      0.2862
+spiral  cell45_xlsn_q                                                                         14.4            14.4          14.4        14.4
+spiral  cell45_xlsn_srf_ghz                                                                   94.76           94.76         94.76       94.76
+spiral  cell45_xlsn_d_out_um                                                                  194             194           194         194
+spiral  cell45_xlsn_l_wheeler_nh                                                              0.3202          0.3202        0.3202      0.3202
 spiral  cell45_xlsn_pcell_default_nh                                                          0.0333          0.0333        0.0333      0.0333
-spiral  cell45_xlxp_l_nh                                                                      5.988           5.988         5.988       5.988
-spiral  cell45_xlxp_l_series_nh                                                               4.743           4.743         4.743       4.743
-spiral  cell45_xlxp_q                                                                         5.919           5.919         5.919       5.919
-spiral  cell45_xlxp_q_skin                                                                    6.346           6.346         6.346       6.346
-spiral  cell45_xlxp_srf_ghz                                                                   17.25           17.25         17.25       17.25
-spiral  cell45_xlxp_d_out_um                                                                  237.3           237.3         237.3       237.3
-spiral  cell45_xlxp_l_wheeler_nh                                                              4.02            4.02          4.02        4.02
+spiral  cell45_xlxp_l_nh                                                                      3.225           3.225         3.225       3.225
+spiral  cell45_xlxp_l_series_nh                                                               3.016           3.016         3.016       3.016
+spiral  cell45_xlxp_q                                                                         8.891           8.891         8.891       8.891
+spiral  cell45_xlxp_srf_ghz                                                                   19.56           19.56         19.56       19.56
+spiral  cell45_xlxp_d_out_um                                                                  341.5           341.5         341.5       341.5
+spiral  cell45_xlxp_l_wheeler_nh                                                              2.692           2.692         2.692       2.692
 spiral  cell45_xlxp_pcell_default_nh                                                          0.0333          0.0333        0.0333      0.0333
-spiral  cell45_xlxn_l_nh                                                                      5.988           5.988         5.988       5.988
-spiral  cell45_xlxn_l_series_nh                                                               4.743           4.743         4.743       4.743
-spiral  cell45_xlxn_q                                                                         5.919           5.919         5.919       5.919
-spiral  cell45_xlxn_q_skin                                                                    6.346           6.346         6.346       6.346
-spiral  cell45_xlxn_srf_ghz                                                                   17.25           17.25         17.25       17.25
-spiral  cell45_xlxn_d_out_um                                                                  237.3           237.3         237.3       237.3
-spiral  cell45_xlxn_l_wheeler_nh                                                              4.02            4.02          4.02        4.02
+spiral  cell45_xlxn_l_nh                                                                      3.225           3.225         3.225       3.225
+spiral  cell45_xlxn_l_series_nh                                                               3.016           3.016         3.016       3.016
+spiral  cell45_xlxn_q                                                                         8.891           8.891         8.891       8.891
+spiral  cell45_xlxn_srf_ghz                                                                   19.56           19.56         19.56       19.56
+spiral  cell45_xlxn_d_out_um                                                                  341.5           341.5         341.5       341.5
+spiral  cell45_xlxn_l_wheeler_nh                                                              2.692           2.692         2.692       2.692
 spiral  cell45_xlxn_pcell_default_nh                                                          0.0333          0.0333        0.0333      0.0333
-spiral  cell90_xlcip_l_nh                                                                     0.2198          0.2198        0.2198      0.2198
-spiral  cell90_xlcip_l_series_nh                                                              0.2194          0.2194        0.2194      0.2194
-spiral  cell90_xlcip_q                                                                        14.88           14.88         14.88       14.88
-spiral  cell90_xlcip_q_skin                                                                   3.409           3.409         3.409       3.409
-spiral  cell90_xlcip_srf_ghz                                                                  169.9           169.9         169.9       169.9
-spiral  cell90_xlcip_d_out_um                                                                 38.58           38.58         38.58       38.58
-spiral  cell90_xlcip_l_wheeler_nh                                                             0.2204          0.2204        0.2204      0.2204
+spiral  cell90_xlcip_l_nh                                                                     0.2329          0.2329        0.2329      0.2329
+spiral  cell90_xlcip_l_series_nh                                                              0.2315          0.2315        0.2315      0.2315
+spiral  cell90_xlcip_q                                                                        14.57           14.57         14.57       14.57
+spiral  cell90_xlcip_srf_ghz                                                                  128.4           128.4         128.4       128.4
+spiral  cell90_xlcip_d_out_um                                                                 169             169           169         169
+spiral  cell90_xlcip_l_wheeler_nh                                                             0.2582          0.2582        0.2582      0.2582
 spiral  cell90_xlcip_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell90_xlcin_l_nh                                                                     0.2198          0.2198        0.2198      0.2198
-spiral  cell90_xlcin_l_series_nh                                                              0.2194          0.2194        0.2194      0.2194
-spiral  cell90_xlcin_q                                                                        14.88           14.88         14.88       14.88
-spiral  cell90_xlcin_q_skin                                                                   3.409           3.409         3.409       3.409
-spiral  cell90_xlcin_srf_ghz                                                                  169.9           169.9         169.9       169.9
-spiral  cell90_xlcin_d_out_um                                                                 38.58           38.58         38.58       38.58
-spiral  cell90_xlcin_l_wheeler_nh                                                             0.2204          0.2204        0.2204      0.2204
+spiral  cell90_xlcin_l_nh                                                                     0.2329          0.2329        0.2329      0.2329
+spiral  cell90_xlcin_l_series_nh                                                              0.2315          0.2315        0.2315      0.2315
+spiral  cell90_xlcin_q                                                                        14.57           14.57         14.57       14.57
+spiral  cell90_xlcin_srf_ghz                                                                  128.4           128.4         128.4       128.4
+spiral  cell90_xlcin_d_out_um                                                                 169             169           169         169
+spiral  cell90_xlcin_l_wheeler_nh                                                             0.2582          0.2582        0.2582      0.2582
 spiral  cell90_xlcin_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell90_xlcop_l_nh                                                                     0.3408          0.3408        0.3408      0.3408
-spiral  cell90_xlcop_l_series_nh                                                              0.3396          0.3396        0.3396      0.3396
-spiral  cell90_xlcop_q                                                                        14.75           14.75         14.75       14.75
-spiral  cell90_xlcop_q_skin                                                                   3.7             3.7           3.7         3.7
-spiral  cell90_xlcop_srf_ghz                                                                  125.4           125.4         125.4       125.4
-spiral  cell90_xlcop_d_out_um                                                                 53.27           53.27         53.27       53.27
-spiral  cell90_xlcop_l_wheeler_nh                                                             0.3405          0.3405        0.3405      0.3405
+spiral  cell90_xlcop_l_nh                                                                     0.407           0.407         0.407       0.407
+spiral  cell90_xlcop_l_series_nh                                                              0.4027          0.4027        0.4027      0.4027
+spiral  cell90_xlcop_q                                                                        14.04           14.04         14.04       14.04
+spiral  cell90_xlcop_srf_ghz                                                                  67.65           67.65         67.65       67.65
+spiral  cell90_xlcop_d_out_um                                                                 244.5           244.5         244.5       244.5
+spiral  cell90_xlcop_l_wheeler_nh                                                             0.4496          0.4496        0.4496      0.4496
 spiral  cell90_xlcop_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell90_xlcon_l_nh                                                                     0.3408          0.3408        0.3408      0.3408
-spiral  cell90_xlcon_l_series_nh                                                              0.3396          0.3396        0.3396      0.3396
-spiral  cell90_xlcon_q                                                                        14.75           14.75         14.75       14.75
-spiral  cell90_xlcon_q_skin                                                                   3.7             3.7           3.7         3.7
-spiral  cell90_xlcon_srf_ghz                                                                  125.4           125.4         125.4       125.4
-spiral  cell90_xlcon_d_out_um                                                                 53.27           53.27         53.27       53.27
-spiral  cell90_xlcon_l_wheeler_nh                                                             0.3405          0.3405        0.3405      0.3405
+spiral  cell90_xlcon_l_nh                                                                     0.407           0.407         0.407       0.407
+spiral  cell90_xlcon_l_series_nh                                                              0.4027          0.4027        0.4027      0.4027
+spiral  cell90_xlcon_q                                                                        14.04           14.04         14.04       14.04
+spiral  cell90_xlcon_srf_ghz                                                                  67.65           67.65         67.65       67.65
+spiral  cell90_xlcon_d_out_um                                                                 244.5           244.5         244.5       244.5
+spiral  cell90_xlcon_l_wheeler_nh                                                             0.4496          0.4496        0.4496      0.4496
 spiral  cell90_xlcon_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell90_xlsp_l_nh                                                                      0.7456          0.7456        0.7456      0.7456
-spiral  cell90_xlsp_l_series_nh                                                               0.7363          0.7363        0.7363      0.7363
-spiral  cell90_xlsp_q                                                                         14.11           14.11         14.11       14.11
-spiral  cell90_xlsp_q_skin                                                                    4.222           4.222         4.222       4.222
-spiral  cell90_xlsp_srf_ghz                                                                   70.52           70.52         70.52       70.52
-spiral  cell90_xlsp_d_out_um                                                                  96.52           96.52         96.52       96.52
-spiral  cell90_xlsp_l_wheeler_nh                                                              0.7251          0.7251        0.7251      0.7251
+spiral  cell90_xlsp_l_nh                                                                      0.9645          0.9645        0.9645      0.9645
+spiral  cell90_xlsp_l_series_nh                                                               0.9399          0.9399        0.9399      0.9399
+spiral  cell90_xlsp_q                                                                         12.51           12.51         12.51       12.51
+spiral  cell90_xlsp_srf_ghz                                                                   36.64           36.64         36.64       36.64
+spiral  cell90_xlsp_d_out_um                                                                  451.7           451.7         451.7       451.7
+spiral  cell90_xlsp_l_wheeler_nh                                                              1.008           1.008         1.008       1.008
 spiral  cell90_xlsp_pcell_default_nh                                                          0.0333          0.0333        0.0333      0.0333
-spiral  cell90_xlsn_l_nh                                                                      0.7456          0.7456        0.7456      0.7456
-spiral  cell90_xlsn_l_series_nh                                                               0.7363          0.7363        0.7363      0.7363
-spiral  cell90_xlsn_q                                                                         14.11           14.11         14.11       14.11
-spiral  cell90_xlsn_q_skin                                                                    4.222           4.222         4.222       4.222
-spiral  cell90_xlsn_srf_ghz                                                                   70.52           70.52         70.52       70.52
-spiral  cell90_xlsn_d_out_um                                                                  96.52           96.52         96.52       96.52
-spiral  cell90_xlsn_l_wheeler_nh                                                              0.7251          0.7251        0.7251      0.7251
+spiral  cell90_xlsn_l_nh                                                                      0.9645          0.9645        0.9645      0.9645
+spiral  cell90_xlsn_l_series_nh                                                               0.9399          0.9399        0.9399      0.9399
+spiral  cell90_xlsn_q                                                                         12.51           12.51         12.51       12.51
+spiral  cell90_xlsn_srf_ghz                                                                   36.64           36.64         36.64       36.64
+spiral  cell90_xlsn_d_out_um                                                                  451.7           451.7         451.7       451.7
+spiral  cell90_xlsn_l_wheeler_nh                                                              1.008           1.008         1.008       1.008
 spiral  cell90_xlsn_pcell_default_nh                                                          0.0333          0.0333        0.0333      0.0333
-spiral  cell90_xlxp_l_nh                                                                      4.305           4.305         4.305       4.305
-spiral  cell90_xlxp_l_series_nh                                                               3.772           3.772         3.772       3.772
-spiral  cell90_xlxp_q                                                                         8.061           8.061         8.061       8.061
-spiral  cell90_xlxp_q_skin                                                                    6.493           6.493         6.493       6.493
-spiral  cell90_xlxp_srf_ghz                                                                   19.91           19.91         19.91       19.91
-spiral  cell90_xlxp_d_out_um                                                                  184.4           184.4         184.4       184.4
-spiral  cell90_xlxp_l_wheeler_nh                                                              3.204           3.204         3.204       3.204
+spiral  cell90_xlxp_l_nh                                                                      4.422           4.422         4.422       4.422
+spiral  cell90_xlxp_l_series_nh                                                               3.92            3.92          3.92        3.92
+spiral  cell90_xlxp_q                                                                         7.17            7.17          7.17        7.17
+spiral  cell90_xlxp_srf_ghz                                                                   17.24           17.24         17.24       17.24
+spiral  cell90_xlxp_d_out_um                                                                  246.8           246.8         246.8       246.8
+spiral  cell90_xlxp_l_wheeler_nh                                                              3.228           3.228         3.228       3.228
 spiral  cell90_xlxp_pcell_default_nh                                                          0.0333          0.0333        0.0333      0.0333
-spiral  cell90_xlxn_l_nh                                                                      4.305           4.305         4.305       4.305
-spiral  cell90_xlxn_l_series_nh                                                               3.772           3.772         3.772       3.772
-spiral  cell90_xlxn_q                                                                         8.061           8.061         8.061       8.061
-spiral  cell90_xlxn_q_skin                                                                    6.493           6.493         6.493       6.493
-spiral  cell90_xlxn_srf_ghz                                                                   19.91           19.91         19.91       19.91
-spiral  cell90_xlxn_d_out_um                                                                  184.4           184.4         184.4       184.4
-spiral  cell90_xlxn_l_wheeler_nh                                                              3.204           3.204         3.204       3.204
+spiral  cell90_xlxn_l_nh                                                                      4.422           4.422         4.422       4.422
+spiral  cell90_xlxn_l_series_nh                                                               3.92            3.92          3.92        3.92
+spiral  cell90_xlxn_q                                                                         7.17            7.17          7.17        7.17
+spiral  cell90_xlxn_srf_ghz                                                                   17.24           17.24         17.24       17.24
+spiral  cell90_xlxn_d_out_um                                                                  246.8           246.8         246.8       246.8
+spiral  cell90_xlxn_l_wheeler_nh                                                              3.228           3.228         3.228       3.228
 spiral  cell90_xlxn_pcell_default_nh                                                          0.0333          0.0333        0.0333      0.0333
-spiral  cell180_xlcip_l_nh                                                                    0.1906          0.1906        0.1906      0.1906
-spiral  cell180_xlcip_l_series_nh                                                             0.1903          0.1903        0.1903      0.1903
-spiral  cell180_xlcip_q                                                                       14.9            14.9          14.9        14.9
-spiral  cell180_xlcip_q_skin                                                                  2.936           2.936         2.936       2.936
-spiral  cell180_xlcip_srf_ghz                                                                 261.6           261.6         261.6       261.6
-spiral  cell180_xlcip_d_out_um                                                                67.55           67.55         67.55       67.55
-spiral  cell180_xlcip_l_wheeler_nh                                                            0.1672          0.1672        0.1672      0.1672
+spiral  cell180_xlcip_l_nh                                                                    0.2754          0.2754        0.2754      0.2754
+spiral  cell180_xlcip_l_series_nh                                                             0.2735          0.2735        0.2735      0.2735
+spiral  cell180_xlcip_q                                                                       14.43           14.43         14.43       14.43
+spiral  cell180_xlcip_srf_ghz                                                                 100.3           100.3         100.3       100.3
+spiral  cell180_xlcip_d_out_um                                                                188.3           188.3         188.3       188.3
+spiral  cell180_xlcip_l_wheeler_nh                                                            0.306           0.306         0.306       0.306
 spiral  cell180_xlcip_pcell_default_nh                                                        0.0333          0.0333        0.0333      0.0333
-spiral  cell180_xlcin_l_nh                                                                    0.1906          0.1906        0.1906      0.1906
-spiral  cell180_xlcin_l_series_nh                                                             0.1903          0.1903        0.1903      0.1903
-spiral  cell180_xlcin_q                                                                       14.9            14.9          14.9        14.9
-spiral  cell180_xlcin_q_skin                                                                  2.936           2.936         2.936       2.936
-spiral  cell180_xlcin_srf_ghz                                                                 261.6           261.6         261.6       261.6
-spiral  cell180_xlcin_d_out_um                                                                67.55           67.55         67.55       67.55
-spiral  cell180_xlcin_l_wheeler_nh                                                            0.1672          0.1672        0.1672      0.1672
+spiral  cell180_xlcin_l_nh                                                                    0.2754          0.2754        0.2754      0.2754
+spiral  cell180_xlcin_l_series_nh                                                             0.2735          0.2735        0.2735      0.2735
+spiral  cell180_xlcin_q                                                                       14.43           14.43         14.43       14.43
+spiral  cell180_xlcin_srf_ghz                                                                 100.3           100.3         100.3       100.3
+spiral  cell180_xlcin_d_out_um                                                                188.3           188.3         188.3       188.3
+spiral  cell180_xlcin_l_wheeler_nh                                                            0.306           0.306         0.306       0.306
 spiral  cell180_xlcin_pcell_default_nh                                                        0.0333          0.0333        0.0333      0.0333
-spiral  cell180_xlcop_l_nh                                                                    0.09845         0.09845       0.09845     0.09845
-spiral  cell180_xlcop_l_series_nh                                                             0.0984          0.0984        0.0984      0.0984
-spiral  cell180_xlcop_q                                                                       14.96           14.96         14.96       14.96
-spiral  cell180_xlcop_q_skin                                                                  2.576           2.576         2.576       2.576
-spiral  cell180_xlcop_srf_ghz                                                                 428.6           428.6         428.6       428.6
-spiral  cell180_xlcop_d_out_um                                                                40.62           40.62         40.62       40.62
-spiral  cell180_xlcop_l_wheeler_nh                                                            0.09224         0.09224       0.09224     0.09224
+spiral  cell180_xlcop_l_nh                                                                    0.2329          0.2329        0.2329      0.2329
+spiral  cell180_xlcop_l_series_nh                                                             0.2315          0.2315        0.2315      0.2315
+spiral  cell180_xlcop_q                                                                       14.57           14.57         14.57       14.57
+spiral  cell180_xlcop_srf_ghz                                                                 128.4           128.4         128.4       128.4
+spiral  cell180_xlcop_d_out_um                                                                169             169           169         169
+spiral  cell180_xlcop_l_wheeler_nh                                                            0.2582          0.2582        0.2582      0.2582
 spiral  cell180_xlcop_pcell_default_nh                                                        0.0333          0.0333        0.0333      0.0333
-spiral  cell180_xlcon_l_nh                                                                    0.09845         0.09845       0.09845     0.09845
-spiral  cell180_xlcon_l_series_nh                                                             0.0984          0.0984        0.0984      0.0984
-spiral  cell180_xlcon_q                                                                       14.96           14.96         14.96       14.96
-spiral  cell180_xlcon_q_skin                                                                  2.576           2.576         2.576       2.576
-spiral  cell180_xlcon_srf_ghz                                                                 428.6           428.6         428.6       428.6
-spiral  cell180_xlcon_d_out_um                                                                40.62           40.62         40.62       40.62
-spiral  cell180_xlcon_l_wheeler_nh                                                            0.09224         0.09224       0.09224     0.09224
+spiral  cell180_xlcon_l_nh                                                                    0.2329          0.2329        0.2329      0.2329
+spiral  cell180_xlcon_l_series_nh                                                             0.2315          0.2315        0.2315      0.2315
+spiral  cell180_xlcon_q                                                                       14.57           14.57         14.57       14.57
+spiral  cell180_xlcon_srf_ghz                                                                 128.4           128.4         128.4       128.4
+spiral  cell180_xlcon_d_out_um                                                                169             169           169         169
+spiral  cell180_xlcon_l_wheeler_nh                                                            0.2582          0.2582        0.2582      0.2582
 spiral  cell180_xlcon_pcell_default_nh                                                        0.0333          0.0333        0.0333      0.0333
-spiral  cell180_xlsp_l_nh                                                                     1.53            1.53          1.53        1.53
-spiral  cell180_xlsp_l_series_nh                                                              1.478           1.478         1.478       1.478
-spiral  cell180_xlsp_q                                                                        12.63           12.63         12.63       12.63
-spiral  cell180_xlsp_q_skin                                                                   5.259           5.259         5.259       5.259
-spiral  cell180_xlsp_srf_ghz                                                                  38.6            38.6          38.6        38.6
-spiral  cell180_xlsp_d_out_um                                                                 107.6           107.6         107.6       107.6
-spiral  cell180_xlsp_l_wheeler_nh                                                             1.438           1.438         1.438       1.438
+spiral  cell180_xlsp_l_nh                                                                     1.69            1.69          1.69        1.69
+spiral  cell180_xlsp_l_series_nh                                                              1.629           1.629         1.629       1.629
+spiral  cell180_xlsp_q                                                                        11.39           11.39         11.39       11.39
+spiral  cell180_xlsp_srf_ghz                                                                  28              28            28          28
+spiral  cell180_xlsp_d_out_um                                                                 246.8           246.8         246.8       246.8
+spiral  cell180_xlsp_l_wheeler_nh                                                             1.645           1.645         1.645       1.645
 spiral  cell180_xlsp_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell180_xlsn_l_nh                                                                     1.53            1.53          1.53        1.53
-spiral  cell180_xlsn_l_series_nh                                                              1.478           1.478         1.478       1.478
-spiral  cell180_xlsn_q                                                                        12.63           12.63         12.63       12.63
-spiral  cell180_xlsn_q_skin                                                                   5.259           5.259         5.259       5.259
-spiral  cell180_xlsn_srf_ghz                                                                  38.6            38.6          38.6        38.6
-spiral  cell180_xlsn_d_out_um                                                                 107.6           107.6         107.6       107.6
-spiral  cell180_xlsn_l_wheeler_nh                                                             1.438           1.438         1.438       1.438
+spiral  cell180_xlsn_l_nh                                                                     1.69            1.69          1.69        1.69
+spiral  cell180_xlsn_l_series_nh                                                              1.629           1.629         1.629       1.629
+spiral  cell180_xlsn_q                                                                        11.39           11.39         11.39       11.39
+spiral  cell180_xlsn_srf_ghz                                                                  28              28            28          28
+spiral  cell180_xlsn_d_out_um                                                                 246.8           246.8         246.8       246.8
+spiral  cell180_xlsn_l_wheeler_nh                                                             1.645           1.645         1.645       1.645
 spiral  cell180_xlsn_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell180_xlxp_l_nh                                                                     1.53            1.53          1.53        1.53
-spiral  cell180_xlxp_l_series_nh                                                              1.478           1.478         1.478       1.478
-spiral  cell180_xlxp_q                                                                        12.63           12.63         12.63       12.63
-spiral  cell180_xlxp_q_skin                                                                   5.259           5.259         5.259       5.259
-spiral  cell180_xlxp_srf_ghz                                                                  38.6            38.6          38.6        38.6
-spiral  cell180_xlxp_d_out_um                                                                 107.6           107.6         107.6       107.6
-spiral  cell180_xlxp_l_wheeler_nh                                                             1.438           1.438         1.438       1.438
+spiral  cell180_xlxp_l_nh                                                                     1.69            1.69          1.69        1.69
+spiral  cell180_xlxp_l_series_nh                                                              1.629           1.629         1.629       1.629
+spiral  cell180_xlxp_q                                                                        11.39           11.39         11.39       11.39
+spiral  cell180_xlxp_srf_ghz                                                                  28              28            28          28
+spiral  cell180_xlxp_d_out_um                                                                 246.8           246.8         246.8       246.8
+spiral  cell180_xlxp_l_wheeler_nh                                                             1.645           1.645         1.645       1.645
 spiral  cell180_xlxp_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell180_xlxn_l_nh                                                                     1.53            1.53          1.53        1.53
-spiral  cell180_xlxn_l_series_nh                                                              1.478           1.478         1.478       1.478
-spiral  cell180_xlxn_q                                                                        12.63           12.63         12.63       12.63
-spiral  cell180_xlxn_q_skin                                                                   5.259           5.259         5.259       5.259
-spiral  cell180_xlxn_srf_ghz                                                                  38.6            38.6          38.6        38.6
-spiral  cell180_xlxn_d_out_um                                                                 107.6           107.6         107.6       107.6
-spiral  cell180_xlxn_l_wheeler_nh                                                             1.438           1.438         1.438       1.438
+spiral  cell180_xlxn_l_nh                                                                     1.69            1.69          1.69        1.69
+spiral  cell180_xlxn_l_series_nh                                                              1.629           1.629         1.629       1.629
+spiral  cell180_xlxn_q                                                                        11.39           11.39         11.39       11.39
+spiral  cell180_xlxn_srf_ghz                                                                  28              28            28          28
+spiral  cell180_xlxn_d_out_um                                                                 246.8           246.8         246.8       246.8
+spiral  cell180_xlxn_l_wheeler_nh                                                             1.645           1.645         1.645       1.645
 spiral  cell180_xlxn_pcell_default_nh                                                         0.0333          0.0333        0.0333      0.0333
-spiral  cell45_xlsp_arm_ghz                                                                   27.84           27.61         28.04       27.4
-spiral  cell45_xlsp_arm_gate_grounded_ghz                                                     37.39           37.39         37.39       37.39
-spiral  cell45_xlsn_arm_ghz                                                                   27.84           27.61         28.04       27.4
-spiral  cell45_xlsn_arm_gate_grounded_ghz                                                     37.39           37.39         37.39       37.39
-spiral  cell45_xlxp_arm_ghz                                                                   18.31           18.27         18.4        18.18
-spiral  cell45_xlxp_arm_gate_grounded_ghz                                                     20.35           20.35         20.35       20.35
-spiral  cell45_xlxn_arm_ghz                                                                   18.31           18.27         18.4        18.18
-spiral  cell45_xlxn_arm_gate_grounded_ghz                                                     20.35           20.35         20.35       20.35
-spiral  cell90_xlsp_arm_ghz                                                                   31.65           31.11         32.16       30.61
-spiral  cell90_xlsp_arm_gate_grounded_ghz                                                     114.3           114.1         114.4       113.9
-spiral  cell90_xlsn_arm_ghz                                                                   31.65           31.11         32.16       30.61
-spiral  cell90_xlsn_arm_gate_grounded_ghz                                                     114.3           114.1         114.4       113.9
-spiral  cell90_xlxp_arm_ghz                                                                   20.48           20.36         20.65       20.19
-spiral  cell90_xlxp_arm_gate_grounded_ghz                                                     26.65           26.65         26.65       26.65
-spiral  cell90_xlxn_arm_ghz                                                                   20.48           20.36         20.65       20.19
-spiral  cell90_xlxn_arm_gate_grounded_ghz                                                     26.65           26.65         26.65       26.65
-spiral  cell180_xlsp_arm_ghz                                                                  29.76           29.37         30.14       28.99
-spiral  cell180_xlsp_arm_gate_grounded_ghz                                                    54.36           54.36         54.36       54.35
-spiral  cell180_xlsn_arm_ghz                                                                  29.76           29.37         30.14       28.99
-spiral  cell180_xlsn_arm_gate_grounded_ghz                                                    54.36           54.36         54.36       54.35
-spiral  cell180_xlxp_arm_ghz                                                                  29.74           29.36         30.13       28.98
-spiral  cell180_xlxp_arm_gate_grounded_ghz                                                    54.36           54.36         54.36       54.35
-spiral  cell180_xlxn_arm_ghz                                                                  29.74           29.36         30.13       28.98
-spiral  cell180_xlxn_arm_gate_grounded_ghz                                                    54.36           54.36         54.36       54.35
-spiral  arm_resonance_ghz                   arm_resonance          >= 16.5 GHz                18.31           18.27         18.4        18.18       1.68 (fast_wcs)         met
-======  ==================================  =====================  =========================  ==============  ============  ==========  ==========  ======================  =============================================================================================
+spiral  cell45_xlcip_em_l_series_nh                                                           0.2315          0.2315        0.2315      0.2315
+spiral  cell45_xlcip_em_error_pct                                                             0.01348         0.01345       0.01345     0.01348
+spiral  cell45_xlcip_em_bound_pct                                                             7.265           7.265         7.265       7.265
+spiral  cell45_xlcip_q_series_model                                                           26.27           16.05         16.05       26.27
+spiral  cell45_xlcip_em_q                                                                     19.41           19.41         19.41       19.41
+spiral  cell45_xlcin_em_l_series_nh                                                           0.2315          0.2315        0.2315      0.2315
+spiral  cell45_xlcin_em_error_pct                                                             0.01348         0.01345       0.01345     0.01348
+spiral  cell45_xlcin_em_bound_pct                                                             7.265           7.265         7.265       7.265
+spiral  cell45_xlcin_q_series_model                                                           26.27           16.05         16.05       26.27
+spiral  cell45_xlcin_em_q                                                                     19.41           19.41         19.41       19.41
+spiral  cell45_xlcop_em_l_series_nh                                                           0.2315          0.2315        0.2315      0.2315
+spiral  cell45_xlcop_em_error_pct                                                             0.01348         0.01345       0.01345     0.01348
+spiral  cell45_xlcop_em_bound_pct                                                             6.743           6.743         6.743       6.743
+spiral  cell45_xlcop_q_series_model                                                           26.27           16.05         16.05       26.27
+spiral  cell45_xlcop_em_q                                                                     19.41           19.41         19.41       19.41
+spiral  cell45_xlcon_em_l_series_nh                                                           0.2315          0.2315        0.2315      0.2315
+spiral  cell45_xlcon_em_error_pct                                                             0.01348         0.01345       0.01345     0.01348
+spiral  cell45_xlcon_em_bound_pct                                                             6.743           6.743         6.743       6.743
+spiral  cell45_xlcon_q_series_model                                                           26.27           16.05         16.05       26.27
+spiral  cell45_xlcon_em_q                                                                     19.41           19.41         19.41       19.41
+spiral  cell45_xlsp_em_l_series_nh                                                            0.2862          0.2862        0.2862      0.2862
+spiral  cell45_xlsp_em_error_pct                                                              0.01051         0.009706      0.009706    0.01051
+spiral  cell45_xlsp_em_bound_pct                                                              0.6792          0.6792        0.6792      0.6792
+spiral  cell45_xlsp_q_series_model                                                            27.58           16.84         16.84       27.58
+spiral  cell45_xlsp_em_q                                                                      20.36           20.36         20.36       20.36
+spiral  cell45_xlsn_em_l_series_nh                                                            0.2862          0.2862        0.2862      0.2862
+spiral  cell45_xlsn_em_error_pct                                                              0.01051         0.009706      0.009706    0.01051
+spiral  cell45_xlsn_em_bound_pct                                                              0.6792          0.6792        0.6792      0.6792
+spiral  cell45_xlsn_q_series_model                                                            27.58           16.84         16.84       27.58
+spiral  cell45_xlsn_em_q                                                                      20.36           20.36         20.36       20.36
+spiral  cell45_xlxp_em_l_series_nh                                                            3.017           3.017         3.017       3.017
+spiral  cell45_xlxp_em_error_pct                                                              0.05878         -0.02803      -0.02803    0.05878
+spiral  cell45_xlxp_em_bound_pct                                                              0.3608          0.3608        0.3608      0.3608
+spiral  cell45_xlxp_q_series_model                                                            20              12.21         12.21       20
+spiral  cell45_xlxp_em_q                                                                      14.84           14.84         14.84       14.84
+spiral  cell45_xlxn_em_l_series_nh                                                            3.017           3.017         3.017       3.017
+spiral  cell45_xlxn_em_error_pct                                                              0.05878         -0.02803      -0.02803    0.05878
+spiral  cell45_xlxn_em_bound_pct                                                              0.3608          0.3608        0.3608      0.3608
+spiral  cell45_xlxn_q_series_model                                                            20              12.21         12.21       20
+spiral  cell45_xlxn_em_q                                                                      14.84           14.84         14.84       14.84
+spiral  cell90_xlcip_em_l_series_nh                                                           0.2315          0.2315        0.2315      0.2315
+spiral  cell90_xlcip_em_error_pct                                                             0.01348         0.01345       0.01345     0.01348
+spiral  cell90_xlcip_em_bound_pct                                                             14.51           14.51         14.51       14.51
+spiral  cell90_xlcip_q_series_model                                                           26.27           16.05         16.05       26.27
+spiral  cell90_xlcip_em_q                                                                     19.41           19.41         19.41       19.41
+spiral  cell90_xlcin_em_l_series_nh                                                           0.2315          0.2315        0.2315      0.2315
+spiral  cell90_xlcin_em_error_pct                                                             0.01348         0.01345       0.01345     0.01348
+spiral  cell90_xlcin_em_bound_pct                                                             14.51           14.51         14.51       14.51
+spiral  cell90_xlcin_q_series_model                                                           26.27           16.05         16.05       26.27
+spiral  cell90_xlcin_em_q                                                                     19.41           19.41         19.41       19.41
+spiral  cell90_xlcop_em_l_series_nh                                                           0.4027          0.4027        0.4027      0.4027
+spiral  cell90_xlcop_em_error_pct                                                             0.01196         0.009669      0.009669    0.01196
+spiral  cell90_xlcop_em_bound_pct                                                             9.593           9.593         9.593       9.593
+spiral  cell90_xlcop_q_series_model                                                           28.6            17.47         17.47       28.6
+spiral  cell90_xlcop_em_q                                                                     21.11           21.11         21.11       21.11
+spiral  cell90_xlcon_em_l_series_nh                                                           0.4027          0.4027        0.4027      0.4027
+spiral  cell90_xlcon_em_error_pct                                                             0.01196         0.009669      0.009669    0.01196
+spiral  cell90_xlcon_em_bound_pct                                                             9.593           9.593         9.593       9.593
+spiral  cell90_xlcon_q_series_model                                                           28.6            17.47         17.47       28.6
+spiral  cell90_xlcon_em_q                                                                     21.11           21.11         21.11       21.11
+spiral  cell90_xlsp_em_l_series_nh                                                            0.9399          0.9399        0.9399      0.9399
+spiral  cell90_xlsp_em_error_pct                                                              0.01289         -0.001522     -0.001522   0.01289
+spiral  cell90_xlsp_em_bound_pct                                                              0.2768          0.2768        0.2768      0.2768
+spiral  cell90_xlsp_q_series_model                                                            24.01           14.66         14.66       24.01
+spiral  cell90_xlsp_em_q                                                                      17.69           17.69         17.69       17.69
+spiral  cell90_xlsn_em_l_series_nh                                                            0.9399          0.9399        0.9399      0.9399
+spiral  cell90_xlsn_em_error_pct                                                              0.01289         -0.001522     -0.001522   0.01289
+spiral  cell90_xlsn_em_bound_pct                                                              0.2768          0.2768        0.2768      0.2768
+spiral  cell90_xlsn_q_series_model                                                            24.01           14.66         14.66       24.01
+spiral  cell90_xlsn_em_q                                                                      17.69           17.69         17.69       17.69
+spiral  cell90_xlxp_em_l_series_nh                                                            3.923           3.923         3.923       3.923
+spiral  cell90_xlxp_em_error_pct                                                              0.07384         -0.01366      -0.01366    0.07384
+spiral  cell90_xlxp_em_bound_pct                                                              0.3847          0.3847        0.3847      0.3847
+spiral  cell90_xlxp_q_series_model                                                            21.67           13.23         13.23       21.67
+spiral  cell90_xlxp_em_q                                                                      16.12           16.12         16.12       16.12
+spiral  cell90_xlxn_em_l_series_nh                                                            3.923           3.923         3.923       3.923
+spiral  cell90_xlxn_em_error_pct                                                              0.07384         -0.01366      -0.01366    0.07384
+spiral  cell90_xlxn_em_bound_pct                                                              0.3847          0.3847        0.3847      0.3847
+spiral  cell90_xlxn_q_series_model                                                            21.67           13.23         13.23       21.67
+spiral  cell90_xlxn_em_q                                                                      16.12           16.12         16.12       16.12
+spiral  cell180_xlcip_em_l_series_nh                                                          0.2734          0.2734        0.2734      0.2734
+spiral  cell180_xlcip_em_error_pct                                                            0.01043         0.009798      0.009798    0.01043
+spiral  cell180_xlcip_em_bound_pct                                                            60.95           60.95         60.95       60.95
+spiral  cell180_xlcip_q_series_model                                                          27.27           16.66         16.66       27.27
+spiral  cell180_xlcip_em_q                                                                    20.14           20.14         20.14       20.14
+spiral  cell180_xlcin_em_l_series_nh                                                          0.2734          0.2734        0.2734      0.2734
+spiral  cell180_xlcin_em_error_pct                                                            0.01043         0.009798      0.009798    0.01043
+spiral  cell180_xlcin_em_bound_pct                                                            60.95           60.95         60.95       60.95
+spiral  cell180_xlcin_q_series_model                                                          27.27           16.66         16.66       27.27
+spiral  cell180_xlcin_em_q                                                                    20.14           20.14         20.14       20.14
+spiral  cell180_xlcop_em_l_series_nh                                                          0.2315          0.2315        0.2315      0.2315
+spiral  cell180_xlcop_em_error_pct                                                            0.01348         0.01345       0.01345     0.01348
+spiral  cell180_xlcop_em_bound_pct                                                            59.01           59.01         59.01       59.01
+spiral  cell180_xlcop_q_series_model                                                          26.27           16.05         16.05       26.27
+spiral  cell180_xlcop_em_q                                                                    19.41           19.41         19.41       19.41
+spiral  cell180_xlcon_em_l_series_nh                                                          0.2315          0.2315        0.2315      0.2315
+spiral  cell180_xlcon_em_error_pct                                                            0.01348         0.01345       0.01345     0.01348
+spiral  cell180_xlcon_em_bound_pct                                                            59.01           59.01         59.01       59.01
+spiral  cell180_xlcon_q_series_model                                                          26.27           16.05         16.05       26.27
+spiral  cell180_xlcon_em_q                                                                    19.41           19.41         19.41       19.41
+spiral  cell180_xlsp_em_l_series_nh                                                           1.629           1.629         1.629       1.629
+spiral  cell180_xlsp_em_error_pct                                                             0.02613         -0.001134     -0.001134   0.02613
+spiral  cell180_xlsp_em_bound_pct                                                             0.2897          0.2897        0.2897      0.2897
+spiral  cell180_xlsp_q_series_model                                                           24.05           14.69         14.69       24.05
+spiral  cell180_xlsp_em_q                                                                     17.8            17.8          17.8        17.8
+spiral  cell180_xlsn_em_l_series_nh                                                           1.629           1.629         1.629       1.629
+spiral  cell180_xlsn_em_error_pct                                                             0.02613         -0.001134     -0.001134   0.02613
+spiral  cell180_xlsn_em_bound_pct                                                             0.2897          0.2897        0.2897      0.2897
+spiral  cell180_xlsn_q_series_model                                                           24.05           14.69         14.69       24.05
+spiral  cell180_xlsn_em_q                                                                     17.8            17.8          17.8        17.8
+spiral  cell180_xlxp_em_l_series_nh                                                           1.629           1.629         1.629       1.629
+spiral  cell180_xlxp_em_error_pct                                                             0.02613         -0.001134     -0.001134   0.02613
+spiral  cell180_xlxp_em_bound_pct                                                             0.29            0.29          0.29        0.29
+spiral  cell180_xlxp_q_series_model                                                           24.05           14.69         14.69       24.05
+spiral  cell180_xlxp_em_q                                                                     17.8            17.8          17.8        17.8
+spiral  cell180_xlxn_em_l_series_nh                                                           1.629           1.629         1.629       1.629
+spiral  cell180_xlxn_em_error_pct                                                             0.02613         -0.001134     -0.001134   0.02613
+spiral  cell180_xlxn_em_bound_pct                                                             0.29            0.29          0.29        0.29
+spiral  cell180_xlxn_q_series_model                                                           24.05           14.69         14.69       24.05
+spiral  cell180_xlxn_em_q                                                                     17.8            17.8          17.8        17.8
+spiral  em_agreement                        spiral_em_agreement    <= 1 bound                 0.1919          0.0777        0.0777      0.1919      0.808 (fast_wcs)         met
+spiral  cell45_xlcip_r_em_ohm                                                                 0.7426          0.7426        0.7426      0.7426
+spiral  cell45_xlcip_q_physical                                                               26.28           16.05         16.05       26.28
+spiral  cell45_xlcin_r_em_ohm                                                                 0.7426          0.7426        0.7426      0.7426
+spiral  cell45_xlcin_q_physical                                                               26.28           16.05         16.05       26.28
+spiral  cell45_xlcop_r_em_ohm                                                                 0.7426          0.7426        0.7426      0.7426
+spiral  cell45_xlcop_q_physical                                                               26.28           16.05         16.05       26.28
+spiral  cell45_xlcon_r_em_ohm                                                                 0.7426          0.7426        0.7426      0.7426
+spiral  cell45_xlcon_q_physical                                                               26.28           16.05         16.05       26.28
+spiral  cell45_xlsp_r_em_ohm                                                                  0.8686          0.8686        0.8686      0.8686
+spiral  cell45_xlsp_q_physical                                                                27.68           16.9          16.9        27.68
+spiral  cell45_xlsn_r_em_ohm                                                                  0.8686          0.8686        0.8686      0.8686
+spiral  cell45_xlsn_q_physical                                                                27.68           16.9          16.9        27.68
+spiral  cell45_xlxp_r_em_ohm                                                                  8.012           8.012         8.012       8.012
+spiral  cell45_xlxp_q_physical                                                                25.21           15.4          15.4        25.21
+spiral  cell45_xlxn_r_em_ohm                                                                  8.012           8.012         8.012       8.012
+spiral  cell45_xlxn_q_physical                                                                25.21           15.4          15.4        25.21
+spiral  cell90_xlcip_r_em_ohm                                                                 0.7426          0.7426        0.7426      0.7426
+spiral  cell90_xlcip_q_physical                                                               26.28           16.05         16.05       26.28
+spiral  cell90_xlcin_r_em_ohm                                                                 0.7426          0.7426        0.7426      0.7426
+spiral  cell90_xlcin_q_physical                                                               26.28           16.05         16.05       26.28
+spiral  cell90_xlcop_r_em_ohm                                                                 1.161           1.161         1.161       1.161
+spiral  cell90_xlcop_q_physical                                                               28.92           17.66         17.66       28.92
+spiral  cell90_xlcon_r_em_ohm                                                                 1.161           1.161         1.161       1.161
+spiral  cell90_xlcon_q_physical                                                               28.92           17.66         17.66       28.92
+spiral  cell90_xlsp_r_em_ohm                                                                  2.983           2.983         2.983       2.983
+spiral  cell90_xlsp_q_physical                                                                25.26           15.43         15.43       25.26
+spiral  cell90_xlsn_r_em_ohm                                                                  2.983           2.983         2.983       2.983
+spiral  cell90_xlsn_q_physical                                                                25.26           15.43         15.43       25.26
+spiral  cell90_xlxp_r_em_ohm                                                                  8.719           8.719         8.719       8.719
+spiral  cell90_xlxp_q_physical                                                                28.69           17.52         17.52       28.69
+spiral  cell90_xlxn_r_em_ohm                                                                  8.719           8.719         8.719       8.719
+spiral  cell90_xlxn_q_physical                                                                28.69           17.52         17.52       28.69
+spiral  cell180_xlcip_r_em_ohm                                                                0.8404          0.8404        0.8404      0.8404
+spiral  cell180_xlcip_q_physical                                                              27.35           16.71         16.71       27.35
+spiral  cell180_xlcin_r_em_ohm                                                                0.8404          0.8404        0.8404      0.8404
+spiral  cell180_xlcin_q_physical                                                              27.35           16.71         16.71       27.35
+spiral  cell180_xlcop_r_em_ohm                                                                0.7426          0.7426        0.7426      0.7426
+spiral  cell180_xlcop_q_physical                                                              26.28           16.05         16.05       26.28
+spiral  cell180_xlcon_r_em_ohm                                                                0.7426          0.7426        0.7426      0.7426
+spiral  cell180_xlcon_q_physical                                                              26.28           16.05         16.05       26.28
+spiral  cell180_xlsp_r_em_ohm                                                                 4.69            4.69          4.69        4.69
+spiral  cell180_xlsp_q_physical                                                               26.54           16.21         16.21       26.54
+spiral  cell180_xlsn_r_em_ohm                                                                 4.69            4.69          4.69        4.69
+spiral  cell180_xlsn_q_physical                                                               26.54           16.21         16.21       26.54
+spiral  cell180_xlxp_r_em_ohm                                                                 4.69            4.69          4.69        4.69
+spiral  cell180_xlxp_q_physical                                                               26.54           16.21         16.21       26.54
+spiral  cell180_xlxn_r_em_ohm                                                                 4.69            4.69          4.69        4.69
+spiral  cell180_xlxn_q_physical                                                               26.54           16.21         16.21       26.54
+spiral  q_physical_min                      spiral_q_physical      >= 15                      25.21           15.4          15.4        25.21       0.4 (fast_hot_low)       met
+spiral  cell45_xlsp_arm_ghz                                                                   32.3            32.04         32.52       31.81
+spiral  cell45_xlsp_arm_gate_grounded_ghz                                                     42.72           42.72         42.72       42.72
+spiral  cell45_xlsn_arm_ghz                                                                   32.3            32.04         32.52       31.81
+spiral  cell45_xlsn_arm_gate_grounded_ghz                                                     42.72           42.72         42.72       42.72
+spiral  cell45_xlxp_arm_ghz                                                                   17.76           17.72         17.79       17.69
+spiral  cell45_xlxp_arm_gate_grounded_ghz                                                     18.77           18.77         18.77       18.77
+spiral  cell45_xlxn_arm_ghz                                                                   17.76           17.72         17.79       17.69
+spiral  cell45_xlxn_arm_gate_grounded_ghz                                                     18.77           18.77         18.77       18.77
+spiral  cell90_xlsp_arm_ghz                                                                   25.16           24.85         25.44       24.57
+spiral  cell90_xlsp_arm_gate_grounded_ghz                                                     42.03           42.03         42.03       42.02
+spiral  cell90_xlsn_arm_ghz                                                                   25.16           24.85         25.44       24.57
+spiral  cell90_xlsn_arm_gate_grounded_ghz                                                     42.03           42.03         42.03       42.02
+spiral  cell90_xlxp_arm_ghz                                                                   16.71           16.64         16.78       16.57
+spiral  cell90_xlxp_arm_gate_grounded_ghz                                                     19.28           19.28         19.28       19.28
+spiral  cell90_xlxn_arm_ghz                                                                   16.71           16.64         16.78       16.57
+spiral  cell90_xlxn_arm_gate_grounded_ghz                                                     19.28           19.28         19.28       19.28
+spiral  cell180_xlsp_arm_ghz                                                                  23.34           23.15         23.51       22.98
+spiral  cell180_xlsp_arm_gate_grounded_ghz                                                    30.72           30.72         30.72       30.72
+spiral  cell180_xlsn_arm_ghz                                                                  23.34           23.15         23.51       22.98
+spiral  cell180_xlsn_arm_gate_grounded_ghz                                                    30.72           30.72         30.72       30.72
+spiral  cell180_xlxp_arm_ghz                                                                  23.34           23.15         23.51       22.98
+spiral  cell180_xlxp_arm_gate_grounded_ghz                                                    30.72           30.72         30.72       30.72
+spiral  cell180_xlxn_arm_ghz                                                                  23.34           23.15         23.51       22.98
+spiral  cell180_xlxn_arm_gate_grounded_ghz                                                    30.72           30.72         30.72       30.72
+spiral  arm_resonance_ghz                   arm_resonance          >= 16.5 GHz                16.71           16.64         16.78       16.57       0.068 (fast_wcs)         met
+======  ==================================  =====================  =========================  ==============  ============  ==========  ==========  =======================  =============================================================================
 
 No run failed.
 
 .. to here
 
-The runs were made on the design of commit 0e4b3d5, with every spiral on its pi model. Only documents
-and the open list changed while they ran, and none of them is read by a simulation, so every simulated
-file was that of the commit. lattice45 ran from its Magic extraction with capacitance only, as
-``signoff/riblattice.toml`` selects, and lattice90, lattice180, the rail filter and the kit's standard
-cells ran from their schematics. The runs took 25 minutes, and the settle transient alone took 20.
+The runs were made on the design of commit d4438bc, with every spiral on its own EM elements. Only documents,
+the design records and the open list changed while they ran, and none of them is read by a simulation, so every
+simulated file was that of the commit. lattice45 ran from its Magic extraction with capacitance only, as
+``signoff/riblattice.toml`` selects, and lattice90, lattice180, the rail filter and the kit's standard cells ran
+from their schematics. The runs took 26 minutes, and the settle transient alone took about 20.
 
-No simulation failed, and every binding row that holds at every corner is met at every crossing. The
-binding rows that come closest to their limits are the insertion loss at slow_bcs (5.38 dB against
-10 dB), the phase change over supply at slow_cold_high (0.73 deg against 1 deg) and the input match at
-fast_wcs (-15.4 dB against -9 dB). The model agrees with the transistor cascade within 0.008 deg of
-10 GHz rms phase error at every crossing, and every arm resonates at 18.2 GHz or more. The function
-rows count all eight states, so a pass always sits on their limit of 8.
+No simulation failed, and every binding row that holds at every corner is met at every crossing. The binding rows
+that come closest to their limits are the input match at slow_bcs (-9.52 dB against -9 dB), the phase change over
+supply at slow_bcs (0.55 deg against 1 deg) and the insertion loss at slow_bcs (6.07 dB against 10 dB). The model
+agrees with the transistor cascade within 0.017 deg of 10 GHz rms phase error at every crossing. The least physical
+Q of any spiral is 15.4 at the hot crossings, the cascade loses less on the physical R than at the stated Q at every
+crossing, and every arm resonates at 16.57 GHz or more. The function rows count all eight states, so a pass always
+sits on their limit of 8.
 
-Rows that miss at the crossings stay on the open list. The per-cell match of lattice45 misses its
--20 dB budget at every crossing, worst at slow_bcs (Sdd22 at -13.9 dB), and lattice90's Sdd11 misses
-at slow_bcs and fast_wcs (-19.5 dB). lattice180 alone keeps 0.6 dB of margin at slow_bcs.
-trim_gain_own is held at slow_hot, slow_cold and fast_cold only. At slow_cold_high and fast_wcs every
-bit's step at code 2 lies within half a unit of its ideal, so the procedure at the crossing's own
-temperature and supply keeps the default codes and gains nothing. At fast_hot_low it moves lattice45
-to code 1, which brings that bit's step nearer its ideal but raises the 10 GHz error of the eight
-states by 0.02 deg on the transistors (0.04 deg on the model), because the procedure sets each bit
-from word 0 alone. At slow_bcs it gains 0.15 deg. These cases are listed as
-``crossings:spec:trim_gain_own``. trim_lowers_error, held at the same three corners with three
-samples, is not judged at the crossings, since they run the nominal sample only, and the model's
-figures beside it are those of trim_gain_own.
+Rows that miss at the crossings stay on the open list. The per-cell match of lattice45 misses its -20 dB budget at
+every crossing, worst at slow_bcs (Sdd11 at -10.5 dB), lattice90's misses at its input at slow_cold_high, slow_bcs
+and fast_wcs (-18.5 dB worst) and at its output at fast_hot_low and fast_wcs, and lattice180's output reaches
+-19.6 dB at slow_bcs. lattice45's phase change over supply misses 0.3 deg at slow_cold_high (0.68 deg) and slow_bcs.
+trim_gain_own is held at slow_hot, slow_cold and fast_cold only. At fast_hot_low the procedure at the crossing's own
+conditions moves lattice90 to code 3, and at fast_wcs lattice45 to code 1 and lattice90 to code 0, and each raises
+the 10 GHz error (by 0.04 and 0.08 deg),
+because the reflections between the cells move the combined states away from each bit's own step from word 0. These
+cases are listed as ``crossings:spec:trim_gain_own``. trim_lowers_error, held at the same three corners with three
+samples, is not judged at the crossings, since they run the nominal sample only.
 
-The trim made at 27 C and 1.2 V lowers the rms phase error at the hot crossings (0.75 to 0.69 deg at
-fast_hot_low, 0.72 to 0.68 deg at slow_bcs) and raises it at the cold ones (0.57 to 0.91 deg at
-slow_cold_high, 0.53 to 0.86 deg at fast_wcs), well inside the 8 deg limit in every case. The static
-current, held at tt only, stays under 1.8 uA at every crossing with the clock stopped.
+The static current, held at tt only, stays under 1.8 uA at every crossing with the clock stopped.

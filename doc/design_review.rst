@@ -386,8 +386,8 @@ reviewer then read the changed plan.
        0.85 deg a code) and lattice90's to 3.64 um (about 0.75 deg).
      - ``center_trim.py spread`` (``design/sweeps/spread.json``);
        ``trim_binary``, ``trim_gain_own`` and the slope rows. lattice45's
-       27 C spread (1.95 deg, most of it the MIM corners on its 1.6 pF
-       series arm) needs a unit of 0.98 deg, past the slope row's 0.95, so
+       27 C spread (1.7 deg) needs a unit of about 0.95 deg where its unit is
+       smallest, which takes the fast corner past the slope row's 0.95, so
        its bank keeps less than half a unit to spare (``doc/failures.rst``).
    * - DR29
      - medium
@@ -518,8 +518,9 @@ simulated in the review.
        the series L against the record, the least-Q and loss rows read the
        physical branch, and "above the sweep" is a recorded value.
      - ``spice/spiral.lib`` takes the stated R = 2 pi f0 L / 15 at
-       physical=0, on which every row runs, and k_ac R_dc + R_cuts at
-       physical=1. ``spiral_em_agreement`` compares series L on the physical
+       physical=0, on which every row runs, and at physical=1 the spiral's
+       EM series R (r_em) or k_ac R_dc + R_cuts, raised at 3800 ppm/K. ``spiral_em_agreement`` compares series L on the physical
        R, the ``spiral`` bench prints each spiral's physical Q beside its EM
        Q, and the record gives each self-resonance or "above the sweep". The
-       least-Q and loss rows are open with DR25.
+       least-Q and loss rows, ``spiral_q_physical`` and
+       ``loss_physical_excess``, read each spiral's EM series R (DR25).

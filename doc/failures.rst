@@ -453,10 +453,11 @@ across takes a further fifth off the series branch's Q.
 *Fix.* The lines and the small arm spirals take one turn of 24 um, which has
 no cuts: at the PCell's least diameter (121 um) it gives 0.231 nH at Q 19.6.
 Narrower single turns (6 to 16 um) stayed at Q 8.8 to 17.4, and a 12 um turn
-at half the mesh read only 3.6% less R. The 45 and 90 degree L_x take three
-turns of 6 um at 10 um spacing (nine cuts a connection, Q 21.4), and
-lattice180's arms two turns of 10 um (Q 19.8). The least physical Q is 16.1
-at 85 C. The record keeps every candidate (``design/em_spirals.toml``).
+at half the mesh read only 3.6% less R. lattice90's L_x takes three turns of
+6 um at 10 um spacing (nine cuts a connection, Q 21.4), lattice45's two turns
+of 9 um (Q 18.8) and lattice180's arms two turns of 10 um (Q 19.8). The least
+physical Q is 15.4 at 85 C, on lattice45's L_x. The record keeps every
+candidate (``design/em_spirals.toml``).
 
 Spiral drawn at the PCell's least diameter
 ------------------------------------------
@@ -485,7 +486,7 @@ oxide and substrate and the crossing, which the spacing hardly touches, while
 the wider spacing loses mutual inductance between the turns.
 
 *Fix.* None at that spacing. lattice45's L_x went to three 6 um turns at
-10 um spacing first and then, for its arm resonance, to two 8 um turns at
+10 um spacing first and then, for its arm resonance, to two 9 um turns at
 10 um (see the next entry).
 
 Arm resonance of lattice45's L_x with its lead pair
@@ -499,8 +500,11 @@ leads modelled as a drawn pair, lattice45's cross arm resonated at
 at the PCell's least diameter for its width and spacing could not be made
 smaller than 2.97 nH, above the 2.7 to 2.95 nH that the cell needs.
 
-*Fix.* L_x takes two 8 um turns at 10 um spacing, which reach the cell's
-value at less capacitance across.
+*Fix.* L_x takes two 9 um turns at 10 um spacing (2.40 nH with 21.8 fF
+across), whose arm resonates at 16.57 GHz at fast_cold and 16.78 GHz at tt.
+Two 8 um turns at 300 um reached Q 14.96 at 85 C, just under 15, so the track
+went to 9 um. The cell's match is about 1.5 dB worse than on the 3-turn
+spiral.
 
 Trim centring at 1.2 V
 ----------------------
@@ -530,3 +534,54 @@ under 1.7 um.
 
 *Fix.* The layout script passes the kit's least side to the generator, and
 lattice45's C_x is drawn at 1.7 um, the least that passes DRC there.
+
+Trim legs at the larger unit
+----------------------------
+
+*Failed.* With lattice45's trim unit grown from 8.4 to 15.11 um, a code-2 leg
+takes about 17% of the series arm's current in place of 7%. Scaled from the
+switch_current run, that is about 2.5 mA at +10 dBm, twice what the Metal1
+fingers and Metal2 columns of the leg's three 4.7 um fingers carry within the
+kit's current-density rules.
+
+*Cause.* The legs were sized for the 8.4 um unit, and the unit grew with the
+trim range that the 27 C spread asks.
+
+*Fix.* None yet. The legs need about seven fingers, with their gate resistors
+sized again for 1 ns, which also moves the trim centre. The item is on the open
+list.
+
+Trim range of lattice45 at 27 C
+-------------------------------
+
+*Failed.* At 27 C and 1.2 V, lattice45's code-2 step spreads over 1.7 to
+1.9 deg across the process corners. Half a unit to spare at both ends of a
+three-unit bank asks a unit of about 0.95 deg at the corner where the unit is
+smallest, and the unit varies 1.4 times over the corners, so the fast corner's
+slope would leave the -0.95 deg a code of trim_slope_45.
+
+*Cause.* The spread follows the process and passive corners, and the step of
+a cell whose series arm holds 1.6 pF moves by 0.0026 deg for each fF of it
+(``design/center_trim.py``).
+
+*Fix.* The unit went to 15.11 um (0.53 to 0.84 deg a code), and C_s to 29.33
+um so that the ideal step lies between codes 1 and 2 at tt. The bank keeps
+less than half a unit to spare at the slow and fast corners.
+
+Trim procedure against the cells' reflections
+---------------------------------------------
+
+*Failed.* With lattice45's bank centred, the procedure at slow_cold's own
+conditions lowered the 10 GHz rms by only 0.07 deg (trim_lowers_error asks
+0.1), and a bank 0.4 deg lower made it worse at fast_cold (-0.28 deg).
+
+*Cause.* In the cascade's combined states the 45 degree step sits a few
+tenths of a degree above the bit's own step from word 0, because of the
+reflections between the cells (lattice45's own match is -10 to -12 dB). The
+procedure sets each bit on its own step, so the code nearest the ideal is not
+the one of least rms.
+
+*Fix.* lattice45's L_s was set to a single 24 um turn of d = 146 um
+(0.285 nH), between the two cases, which gives 0.75, 0.24 and 0.20 deg at
+slow_hot, slow_cold and fast_cold at the nominal sample and at least 0.18 deg
+over three samples at slow_cold and fast_cold.

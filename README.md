@@ -161,80 +161,106 @@ flops before one further clock of BREAK.
 Each cell's trim bank is split into two equal halves across C_s of both series arms, so the lattice stays
 balanced. A half holds a unit leg and a 2-unit leg, which is two copies of the unit leg, so every part of it
 doubles and each code step is one unit. A leg is a cap_cmim in series with an nfet to the output port node; its
-inner node is biased to vss by a short rhigh, and the nfet's gate sits behind a 20 um rhigh that floats it at RF.
+inner node is biased to vss by a short rhigh, and the nfet's gate sits behind an rhigh sized for R_g C_g of 1 ns,
+which floats it at RF.
 The bank is shorted in state A, so it moves mainly the leading phase (the drawn lattice45's legs also move state A a
-little, which the procedure takes in by measuring word 0 at each code). A higher code gives a smaller step. The typical optimum of each cell sits on the default
-code 2.
+little, which the procedure takes in by measuring word 0 at each code). A higher code gives a smaller step. The default code is 2, and the banks of lattice45 and lattice90 put the
+typical ideal step between codes 1 and 2, so that their range covers the process spread at 27 C (Design).
 
 The production procedure sets each bit in turn from word 0, measures its phase step at 10 GHz at each code, with
 word 0 taken at the same code, and keeps the code nearest the ideal step. In production it runs at 27 C and 1.2 V,
 and the codes are then held over temperature and supply. The trim pins are static inputs, so a system may also run
-the procedure at its own temperature and supply, or store a code set per temperature band. The datasheet gives the
-codes of three bands at each process corner (`make bands`). On this design they gain nothing over the 27 C set: they
-equal it in six of nine bands and raise the 9-11 GHz error by 0.2 to 0.4 deg in the hot band, so the 27 C set is the
-one to use.
+the procedure at its own temperature and supply, or store a code set per temperature band. Each band's set is the one of the 64 with the least 9-11 GHz rms on the model at the worse end of the band, and
+the datasheet gives the sets of three bands at each process corner beside the 27 C set (`make bands`).
 
 ## Design
 
 The cells are sized with junction capacitance in (the kit computes junction areas when as = 0) and every spiral on
-its pi model. Capacitances include the Coff of the switch across them, so the drawn cap_cmim is smaller by that
-Coff. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers, except lattice45's cross switches in 1.25 um
-fingers. The split of each cell is uneven, as the specification requires (in lattice45 the ideal arm equations give
-about 37 deg to state A and 16 deg to state B on the drawn values, and the parasitics bring the sum to 45 deg), and
-lattice180 is exact by symmetry for any split.
+its own EM elements. Capacitances include the Coff of the switch across them, so the drawn cap_cmim is smaller by
+that Coff. Switches are sg13_lv_nmos with L = 0.13 um in 5 um fingers, except lattice45's cross switches in 1.25 um
+fingers. The split of each cell is uneven, as the specification requires, and lattice180 is exact by symmetry for
+any split.
 
-| Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (um square) | deg a code (tt) | Port lines in/out (nH) |
-|---|---|---|---|---|---|---|---|---|
-| lattice45 | 0.234 | 28.34 | 3.32 | 2.00 | 150/150/20/20 | 8.40 | 0.45 | 0.252/0.299 |
-| lattice90 | 0.674 | 15.24 | 3.78 | 6.17 | 150/150/40/40 | 2.83 | 0.63 | 0.196/0.306 |
-| lattice180 | 1.41 | 10.09 | 1.41 | 10.25 | 70/70/70/70 | 1.15 | 0.29 | 0.152/0.081 |
+| Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (um square) | Port lines in/out (nH) |
+|---|---|---|---|---|---|---|---|
+| lattice45 | 0.285 | 29.33 | 2.397 | 1.70 | 150/150/20/20 | 15.11 | 0.231/0.231 |
+| lattice90 | 0.894 | 17.05 | 2.967 | 5.71 | 150/150/40/40 | 3.95 | 0.231/0.398 |
+| lattice180 | 1.477 | 9.66 | 1.477 | 9.83 | 70/70/70/70 | 1.15 | 0.273/0.231 |
 
-The inductances are each spiral's series branch at 10 GHz (-1/Y21, with the capacitance across it) from the field
-solver, and the trim slopes are the model bench's at tt (`signoff sim signoff/riblattice.toml model --corner tt`). Each arm spiral also sees its leads and the core buses at 1 nH/mm of drawn
-length (0.16 nH on L_s and 0.27 nH on L_x), entered in `spice/cell45.spice`, `cell90.spice` and `cell180.spice`
-beside the spirals. lattice45's are measured on its drawing. lattice90's and lattice180's are estimated from the
-same floorplan until those cores are drawn, with lattice180's two arms alike.
+The inductances are each spiral's series element from the field solver, with the capacitance across it as an
+element of its own (see Spirals). lattice90 keeps a balancing C_B of 1.58 um on its cross mid node. lattice45's
+C_B went to the kit's least cap_cmim in the solve and did nothing there (0.02 deg of step, 0.05 to 0.14 dB of
+match), so it was removed.
+
+Leads. Each arm spiral reaches the core's pins through a lead pair in `spice/cellNN.spice`: two 4 um TopMetal2
+tracks, 4 um apart and 40 um long, as `leadpair` of `spice/spiral.lib` (each track's strip self-inductance and R,
+their mutual inductance, the capacitance between them and of each to the substrate). One track of L_x's pair then
+crosses the 115 um core to mxp as a plain 1 nH/mm inductance, and so do both arms' in lattice180, which are drawn
+alike. The core buses stay lumped at the middle of the devices that each feeds (50, 25 and 30 pH). lattice45's
+lengths are from its drawing, and lattice90's and lattice180's are estimated from the same floorplan until those
+cores are drawn.
 
 Each cell was solved again by `design/solve_cells.py`: its arm spirals, port lines and arm capacitors by least
 squares on the step over 9, 10 and 11 GHz, the match of both states and their loss difference, with each arm's
 resonance held above 17 GHz. lattice90 and lattice180 are solved on their schematics and lattice45 on its
-extraction. The last solve ran with every arm spiral on its own EM elements (see Spirals). While the solve moves
-a spiral, the ratio of its EM elements to its expressions at the recorded geometry stands in for the EM at the new
-one, and the new geometry then gets its own Palace run. With `--hold-spirals` it keeps every spiral and solves the
-capacitors alone. Moving the arms onto their EM elements took lattice45's 10 GHz step at tt from 44.84 to 39.1 deg
-and lattice90's to 87.7 deg, so:
-
-- lattice45 was solved twice with a Palace run of its new spirals after each, then its capacitors alone. Its L_x is
-  now a 3-turn spiral at 5 um spacing (2.68 nH with 18.7 fF across, 3.32 nH at 10 GHz), its L_s 0.23 nH, and its
-  C_s rose to about 1.2 pF at code 2, so the trim unit grew from 7.8 to 8.4 um to keep 0.45 deg a code.
-- lattice90 kept its spirals, whose EM runs exist, and its capacitors were solved again (`--hold-spirals`).
-- lattice180 is exact by symmetry and its match stays at -24.7 dB or better on its EM elements, so it kept its
-  spirals and capacitors.
-
-With the capacitance across L_x, lattice45's cross arm resonates at 18.2 GHz (spiral bench) and its effective
-inductance rises by about a fifth from 9 to 11 GHz, so its step falls from 48.0 to 43.2 deg over the band and its
-own match reaches only -12.8 dB at 11 GHz at tt (`doc/failures.rst`). C_x and the balancing C_b
-on its cross mid node sit at the 2 um cap_cmim that the layout script draws. The records are in
+extraction. Each role keeps its spiral's family (turns, width and spacing) and the solve moves its inner diameter.
+While a spiral moves, the ratios of its EM elements to its expressions at the recorded geometry stand in for the EM
+at the new one, and the new geometry then gets its own Palace run. With `--hold-spirals` it keeps every spiral and
+solves the capacitors alone. Every cell was solved with its spirals moving, the new spirals were run through
+Palace, and the capacitors were solved last with the spirals held. lattice45's C_s sits near the 30 um that Magic's
+generator draws and its C_x at 1.7 um, the least that passes DRC beside its strap. The records are in
 `design/sweeps/solve_*.json`.
 
-`design/center_trim.py` then sets each cell's C_s on the cascade at tt so that code 2 sits on its centre, and with
-the argument `spread` prints each bit's steps at every corner's own temperature and supply (`design/sweeps/centre.json`,
-`spread.json`). lattice45 drifts from -0.99 deg (slow_hot) to +0.92 deg (fast_cold) about tt, against a bank that
-reaches two units up and one down from code 2. lattice90 drifts 0.34 deg either way and lattice180 less than
-0.03 deg over the corners. lattice45's unit is 0.49 deg on the cascade and its code 2 sits 0.16 deg low at tt, so
-that the procedure moves a code at slow_cold and fast_cold. Code 2 stays the typical optimum. At slow_hot code 0
-ends 0.16 deg short of the ideal step, so the range no longer covers lattice45's corner spread in full; the
-sparam bench's trim gain there is still 0.84 deg. lattice90's and
-lattice180's units (0.64 and 0.30 deg on the cascade) are kept for the mismatch samples and the trim slope rows. Each enable gate has its own rhigh resistor (R_g C_g under 1 ns at tt), and each port node an rppd
-of about 20 kohm to vss. The rail filter is an rppd of 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF), which holds
-R_f C_g <= 2 ns, C_f >= 20 C_g and R_f C_f >= 40 ns at the worst passive corner.
+Trim range. Production chooses the codes at 27 C and 1.2 V, so the bank's range is set from each step's spread
+over the corners' processes there, and `design/center_trim.py spread` prints the spread at each corner's own
+temperature and supply beside it (`design/sweeps/spread.json`). The bank reaches three units, so half a unit to
+spare at both ends asks a unit of at least half the spread. The spare is how far code 3 lies below and code 0 above
+the ideal step at the worst process corner, in units:
+
+| Cell | Code-2 spread at 27 C, 1.2 V (deg) | At the corners' own conditions (deg) | Unit (deg a code) | Spare below, above (units) |
+|---|---|---|---|---|
+| lattice45 | -1.08 to +0.62 | -1.57 to +0.94 | 0.66 to 0.77 | 0.03 (fast), 0.48 (slow) |
+| lattice90 | -1.01 to +0.42 | -1.21 to +0.42 | 0.70 to 0.83 | 0.43 (fast), 0.62 (slow) |
+| lattice180 | +0.04 (0.003 wide) | +0.02 to +0.07 | 0.35 | 0.87 (all), 2.13 (all) |
+
+lattice45's series arm holds 1.6 pF, on which its step moves 0.0026 deg a fF. Covering its spread with half a unit to spare at both
+ends would need a unit of about 0.95 deg at its smallest corner, which takes the largest past the -0.95 deg a code
+of the slope row, so its unit is 15.11 um (0.66 to 0.77 deg a code at 27 C) and code 2 sits below the ideal step at tt,
+where the ideal step lies between codes 1 and 2 (`design/center_trim.py`, OFFSET). Its L_s was then set so that
+the production procedure at its own conditions lowers the 10 GHz rms at both slow_cold and fast_cold (the row
+trim_lowers_error): the 45 degree step in the cascade's combined states sits a few tenths of a degree above the
+bit's own step, because of the reflections between the cells. lattice90's unit grew from 2.83 to 3.95 um. The
+figures in the table above come from the last `spread` run, which is kept in `design/sweeps/spread.json`.
+
+Gate resistors. Each switch's gate rhigh is sized for R_g C_g of 1.0 ns at tt on its on-state gate capacitance,
+which keeps four time constants inside the settle budget at slow_cold; the figure is in each resistor's note. A
+larger R_g shunts the switch node less, which at tt on the design of the time lowered the cascade's worst loss from
+4.63 to 4.31 dB and lengthened the settling from 9.17 to 9.44 ns. lattice90's and lattice180's trim gates stop at
+44 and 60 um of rhigh (0.68 and 0.39 ns), where the resistor's own capacitance would slow the gate more than the
+time constant says. Each port node has an rppd of about 20 kohm to vss, and each macro pin one more, so a port sees
+10 kohm. The rail filter is an rppd of 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF), which holds R_f C_g <= 2 ns,
+C_f >= 20 C_g and R_f C_f >= 40 ns at the worst passive corner.
+
+Supply. The project rows cell45_supply, cell90_supply and cell180_supply hold each cell's phase change over
+1.08-1.32 V, at the code held from 27 C, at 0.3 deg. `design/supply_widths.py` sweeps the switch widths of each cell
+at slow_hot (`design/sweeps/supply_widths.json`, on the schematics):
+
+| Cell | All switches x0.75 | x1 | x1.25 | x1.5 | Series pair x2 |
+|---|---|---|---|---|---|
+| lattice45 | 1.67 deg, -10.4 dB | 0.98 deg, -11.4 dB | 0.62 deg, -12.9 dB | 0.41 deg, -12.4 dB | 0.73 deg, -10.0 dB |
+| lattice90 | 0.52 deg, -17.1 dB | 0.33 deg, -15.3 dB | 0.22 deg, -12.4 dB | 0.15 deg, -9.3 dB | 0.11 deg, -7.7 dB |
+| lattice180 | 0.13 deg, -22.2 dB | 0.07 deg, -22.5 dB | 0.04 deg, -22.4 dB | 0.02 deg, -18.5 dB | 0.17 deg, -15.8 dB |
+
+The second figure is the cell's worst match at 1.2 V. No width takes lattice45 under 0.3 deg, and every wider set
+costs lattice90 its match, so the switches were kept and cell45_supply stays on the open list.
 
 The schematics in `xschem/` and the SPICE levels in `spice/` are the sources, edited by hand: each lattice cell's
-four arm spirals and port lines sit in one level, which `spice/riblattice_rf.spice` and the per-cell runs of the
-sparam bench both use. The scripts in `design/` print values and keep their records in `design/sweeps/`.
-`size_cells.py`, `junction_check.py` and the records `lattice45.json`, `lattice90.json`, `lattice180.json`,
-`sizes.json` and `junctions.json` are the first sizing on the lumped inductor of `spice/inductor.lib`, kept as the
-record of the split and width sweeps and of the match attempts in `design/sweeps/attempts/`.
+four arm spirals, port lines and lead pairs sit in one level, which `spice/riblattice_rf.spice` and the per-cell
+runs of the sparam bench both use. The scripts in `design/` print values and keep their records in
+`design/sweeps/`. `size_cells.py`, `junction_check.py` and the records `lattice45.json`, `lattice90.json`,
+`lattice180.json`, `sizes.json` and `junctions.json` are the first sizing on the lumped inductor of
+`spice/inductor.lib`, kept as the record of the split and width sweeps and of the match attempts in
+`design/sweeps/attempts/`.
 
 ## Spirals
 
@@ -252,61 +278,63 @@ carry coefficients fitted to the field solver (EM check below):
 - The physical series R is k_ac R_dc + R_cuts. R_dc is that of the TopMetal2 winding (0.011 ohm/sq) and the feed
   (0.018 ohm/sq on TopMetal1). From two turns on, the PCell joins TopMetal2 and TopMetal1 at 2n connections, each of
   floor((w + 0.06) / 1.96)^2 TopVia2 cuts of 1.1 ohm, which gives one cut a connection at w = 2 um, four at 4 um and
-  nine at 6 um. A one-turn spiral has none.
+  nine at 6 um. A one-turn spiral has none. The physical R rises with temperature at TopMetal2's 3800 ppm/K
+  (*SG13G2 Process Specification*, rev. 1.2, section 2.13); the specification gives no coefficient for the
+  TopVia2 cuts, so they take the metal's.
 - The stated series R is 2 pi f0 L / 15, which gives the Q of 15 at 10 GHz that the specification states for the
-  lattice's inductors. The parameter physical selects it at 0, the default, and the physical R at 1. Every row runs
-  at physical=0.
+  lattice's inductors, at every temperature. The parameter physical selects it at 0, the default, and the physical
+  R at 1; `.param spiral_physical = 1` after the library does the same for every spiral of a deck. Every row runs
+  at the stated R except loss_physical_excess.
 - The capacitance across the spiral is k_across times the turn-to-turn and cross-under capacitance, each gap
   weighted by the square of its share of the voltage in a symmetric spiral.
 - At each end, half the oxide capacitance of the tracks to the substrate with fringe (*Simple Formulas for Two- and
   Three-Dimensional Capacitances*, IEEE Transactions on Electron Devices, 1983), times k_oxide, is in series with
   the substrate's spreading resistance (times k_substrate) and its capacitance (times k_relaxation).
 
-The parameters l_em (H) and c_em (F) override the series L and the capacitance across. Every arm spiral carries its
-own values from the EM record on its line in `spice/cell45.spice`, `cell90.spice` and `cell180.spice`, and every
-port line runs on the expressions.
+Every spiral of the cells carries its own EM elements on its line in `spice/cell45.spice`, `cell90.spice` and
+`cell180.spice`, fitted to its three EM points by `design/fit_spiral.py`: l_em and c_em (series L and capacitance
+across), r_em (the physical series R at 27 C) and cox_em, rsub_em and csub_em (both ends). The expressions miss the
+wide spirals' R by up to half and their ends by more, and the cells need their arms within a fraction of a percent,
+so the expressions serve only to choose and move a geometry.
 
-The layer stack is that of the *SG13G2 Process Specification* (rev. 1.2): TopMetal2 3.0 um thick, 2.8 um above
-TopMetal1 and 11.23 um above the substrate (section 2.16), oxide er 4.1 and a 50 ohm cm substrate (sections 1.1 and
-2.13). Sheet and cut resistances are those of the kit's layer stack file. `design/spiral.py` holds the same
-expressions for choosing a geometry, and a test holds the two copies together. The current-sheet expression alone
-gives 33.3 pH for the PCell's default one-turn spiral, the PCell's own default estimate.
+The physical Q. A 2 x 3 um TopMetal2 track at 10 GHz (skin depth 0.91 um) conducts round its whole perimeter, so
+the one-face skin expression, which gave the earlier "skin-effect Q" of 2.6 to 6.5, does not apply to it. What held
+the 2 um spirals to a physical Q of 1.8 to 10 was the PCell's single TopVia2 cut at each connection, their feed
+and, on the large coils, the capacitance across. The geometries were therefore chosen again for a physical Q of at
+least 15 at 85 C, which asks about 18.3 at 27 C. The lines and the small arm spirals take one 24 um turn, which has
+no cuts; narrower single turns of 6 to 16 um stayed at Q 8.8 to 17.4 in the field solver, and a 24 um turn at the
+PCell's least diameter (121 um) gives 0.231 nH at Q 19.6. lattice45's L_x takes two 9 um turns, lattice90's three
+6 um turns at 10 um spacing and lattice180's arms two 10 um turns. A wider spacing does not lower the capacitance
+across a wide spiral (*Design failures*).
 
-Every spiral is drawn at the least width of 2 um, since a wider track adds end and cross capacitance that the arm
-resonance and the port match cannot take. A 2 x 3 um TopMetal2 track at 10 GHz (skin depth 0.91 um) conducts round
-its whole perimeter, so the one-face skin expression does not apply to it, and the field solver puts the AC
-resistance at 1.27 times R_dc (k_ac). The Q of these spirals is limited by the PCell's single TopVia2 cut at each
-connection and by the feed. Their physical Q at 10 GHz from the EM series branch is 1.8 to 5.4 on the port lines
-and the two-turn arm spirals and 5.9 to 8.0 on the three-turn arm spirals, well below the 15 that the specification
-states and the rows carry. The loss rows therefore hold for spirals of Q = 15, and the geometries that reach it are
-still to be chosen. The EM check below gives the physical Q of the candidate geometries.
+The physical Q is wL/R of each spiral's series element at 10 GHz, from the EM record's series branch with the
+capacitance across taken out as its own element, and R taken to the corner's temperature. The spiral bench prints it
+and the project row spiral_q_physical holds the least of them at 15 or more at every corner. The project row
+loss_physical_excess holds the cascade's worst-state loss over 9-11 GHz with every spiral's physical R, less its
+loss at the stated Q, at 0.1 dB or less. The table gives each cell spiral's elements from the record
+(`design/sweeps/em_spirals.json`):
 
-The table is from the CI run on commit e00de24, and every track is 2 um wide. L with one end grounded is the
-model's at the stated Q. The series L and R are those of the series branch at 10 GHz, from
-the EM record and from the model with the physical R, and the error is the model's against the EM. The port lines
-run on the expressions, so their error is that of the expressions. For the arm spirals the last column gives the
-error of the expressions alone, as `design/fit_spiral.py` prints it.
+| Spiral | Turns | w (um) | s (um) | d (um) | Outer (um) | Cuts | L (nH) | C across (fF) | Physical R, 27 C (ohm) | Stated R, Q = 15 (ohm) | Physical Q, 27 C | Physical Q, 85 C |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lattice45 port line in | 1 | 24 | 2.1 | 120.98 | 169.0 | 0 | 0.231 | 0.1 | 0.743 | 0.970 | 19.6 | 16.0 |
+| lattice45 port line out | 1 | 24 | 2.1 | 120.98 | 169.0 | 0 | 0.231 | 0.1 | 0.743 | 0.970 | 19.6 | 16.0 |
+| lattice45 L_s | 1 | 24 | 2.1 | 146 | 194.0 | 0 | 0.285 | 3.2 | 0.869 | 1.195 | 20.6 | 16.9 |
+| lattice45 L_x | 2 | 9 | 10 | 285.48 | 341.5 | 64 | 2.397 | 21.8 | 8.012 | 10.039 | 18.8 | 15.4 |
+| lattice90 port line in | 1 | 24 | 2.1 | 120.98 | 169.0 | 0 | 0.231 | 0.1 | 0.743 | 0.970 | 19.6 | 16.0 |
+| lattice90 port line out | 1 | 24 | 2.1 | 196.47 | 244.5 | 0 | 0.398 | 7.1 | 1.161 | 1.668 | 21.6 | 17.7 |
+| lattice90 L_s | 1 | 24 | 2.1 | 403.67 | 451.7 | 0 | 0.894 | 14.0 | 2.983 | 3.743 | 18.8 | 15.4 |
+| lattice90 L_x | 3 | 6 | 10 | 170.82 | 246.8 | 54 | 2.967 | 20.9 | 8.719 | 12.430 | 21.4 | 17.5 |
+| lattice180 port line in | 1 | 24 | 2.1 | 140.33 | 188.3 | 0 | 0.273 | 2.6 | 0.840 | 1.142 | 20.4 | 16.7 |
+| lattice180 port line out | 1 | 24 | 2.1 | 120.98 | 169.0 | 0 | 0.231 | 0.1 | 0.743 | 0.970 | 19.6 | 16.0 |
+| lattice180 L_s, L_x | 2 | 10 | 10 | 186.84 | 246.8 | 100 | 1.477 | 16.1 | 4.690 | 6.187 | 19.8 | 16.2 |
 
-| Spiral | Turns | s (um) | d (um) | Outer (um) | Cuts | L, one end grounded (nH) | EM series L (nH) | Model series L (nH) | Error (%) | Bound (%) | EM series R (ohm) | EM Q | Model | Expressions alone (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lattice45 port line in | 2 | 2.1 | 33.21 | 45.41 | 4 | 0.259 | 0.2517 | 0.2583 | +2.65 | 6.18 | 7.10 | 2.23 | expressions |  |
-| lattice45 port line out | 2 | 2.1 | 38.57 | 50.77 | 4 | 0.309 | 0.2985 | 0.3077 | +3.07 | 5.53 | 7.37 | 2.55 | expressions |  |
-| lattice45 L_s | 2 | 3 | 30.69 | 44.69 | 4 | 0.235 | 0.2342 | 0.2341 | -0.03 | 0.98 | 6.99 | 2.10 | own EM elements | -1.21 |
-| lattice45 L_x | 3 | 5 | 141.22 | 173.22 | 6 | 3.577 | 3.3220 | 3.3203 | -0.05 | 0.42 | 26.43 | 7.90 | own EM elements | +1.93 |
-| lattice90 port line in | 2 | 2.1 | 26.38 | 38.58 | 4 | 0.199 | 0.1962 | 0.1985 | +1.14 | 55.7 | 6.78 | 1.82 | expressions |  |
-| lattice90 port line out | 2 | 3 | 39.27 | 53.27 | 4 | 0.308 | 0.3055 | 0.3070 | +0.48 | 20.2 | 7.39 | 2.60 | expressions |  |
-| lattice90 L_s | 2 | 5 | 78.52 | 96.52 | 4 | 0.680 | 0.6740 | 0.6739 | -0.01 | 0.56 | 9.34 | 4.53 | own EM elements | -1.08 |
-| lattice90 L_x | 3 | 5 | 152.39 | 184.39 | 6 | 4.130 | 3.7847 | 3.7826 | -0.06 | 0.62 | 29.95 | 7.94 | own EM elements | +2.72 |
-| lattice180 port line in | 1 | 2.1 | 63.55 | 67.55 | 0 | 0.172 | 0.1524 | 0.1720 | +12.88 | 70.0 | 1.78 | 5.38 | expressions |  |
-| lattice180 port line out | 1 | 2.1 | 36.62 | 40.62 | 0 | 0.089 | 0.0807 | 0.0895 | +10.89 | 198 | 1.22 | 4.16 | expressions |  |
-| lattice180 L_s, L_x | 3 | 5 | 75.56 | 107.56 | 6 | 1.441 | 1.4067 | 1.4064 | -0.02 | 0.26 | 14.93 | 5.92 | own EM elements | -2.82 |
+Every spiral's physical R lies under its stated R, so the cascade loses less on the physical R than at Q = 15
+(Results). lattice90's L_s, a single turn of 452 um outside, is the largest; it is a single turn because the
+two-turn 6 um candidate near its value reached only Q 13.5.
 
-With one end grounded, the L_x of lattice45 and lattice90 read 3.58 and 4.13 nH at 10 GHz, above their series
-inductance of 3.33 and 3.79 nH, because the capacitance at their ends resonates with them at 19.7 and 18.3 GHz. In
-the cell each arm spiral sits across its off switch, and the project row `arm_resonance` holds the parallel
-resonance of each arm (spiral and leads, the off switch with its gate behind its own rhigh, and the extracted
-coupling) at 16.5 GHz or more. In the same run the lowest is lattice90's L_x, at 17.6 GHz at tt and 17.5 GHz at
-fast_cold. lattice45's L_x comes next, at 18.2 GHz at fast_cold.
+In the cell each arm spiral sits across its off switch, and the project row `arm_resonance` holds the parallel
+resonance of each arm (spiral and lead pair, the off switch with its gate behind its own rhigh, and the extracted
+coupling) at 16.5 GHz or more.
 
 ### EM check
 
@@ -328,85 +356,91 @@ with the cut count, mesh, tetrahedra, unknowns, wall time, ranks and peak memory
 Touchstone output is committed. `design/em_spirals.py --refresh` rebuilds the entries from the run folders
 without solving.
 
-The flow is checked on three cases, which `design/fit_spiral.py` prints. The octagon is IHP's measured 2-turn test
+The PCell draws its least inner diameter in place of a smaller one and says nothing, so `design/em_spirals.py`
+refuses a geometry under it; three entries first recorded under a smaller diameter were relabelled to the one drawn
+(*Design failures*).
+
+The flow is checked on four cases, which `design/fit_spiral.py` prints. The octagon is IHP's measured 2-turn test
 coil (w 12, s 3, d 200 um), the openEMS test case of the kit's repository. Volume conductors at a 3 um mesh read its
-Q low, so its differential Q has no band. The single TopVia2 cuts are checked on lattice180's arm spiral at
-0.5 GHz, where its series R is set beside R_dc and its six cuts.
+Q low, so its differential Q has no band. The mesh is checked at half its size on a 2 um spiral and on a 12 um
+single turn, where the current crowds into 0.9 um at each face. The single TopVia2 cuts are checked on a 2 um
+three-turn spiral at 0.5 GHz, where its series R is set beside R_dc and its six cuts.
 
 | Check | Palace | Reference | Difference | Band | Result |
 |---|---|---|---|---|---|
 | octagon, differential L at 10 GHz | 2.001 nH | 1.92 nH measured | +4.2% | 10% | pass |
 | octagon, Q with one end grounded | 13.45 | about 15 measured | -10.4% | 20% | pass |
 | octagon, differential Q | 15.1 | 23 measured | -34% | none | |
-| lattice90 input line (n 2, w 2, s 2.1, d 26.38), series L at 10 GHz, 3 um against 1.5 um mesh | 0.1962 nH | 0.1981 nH | -0.95% | 1% | pass |
+| 2 um line (n 2, w 2, s 2.1, d 26.38), series L at 10 GHz, 3 um against 1.5 um mesh | 0.1962 nH | 0.1981 nH | -0.95% | 1% | pass |
 | the same, series R | 6.779 ohm | 6.780 ohm | -0.02% | 5% | pass |
-| lattice180 arm spiral (n 3, w 2, s 5, d 75.56), series R at 0.5 GHz | 12.59 ohm | R_dc 5.85 + six cuts 6.60 = 12.45 ohm | +1.1% | none | |
+| 12 um single turn (d 160), series L at 10 GHz, 3 um against 1.5 um mesh | 0.3579 nH | 0.3595 nH | -0.47% | 1% | pass |
+| the same, series R | 1.383 ohm | 1.334 ohm | +3.6% | 5% | pass |
+| 2 um three-turn spiral (s 5, d 75.56), series R at 0.5 GHz | 12.59 ohm | R_dc 5.85 + six cuts 6.60 = 12.45 ohm | +1.1% | none | |
 
-The mesh and the exact points were chosen on lattice45's L_x. At a 2 um mesh with the adaptive 8-12 GHz sweep it
-took 529 s and 7.6 GB. At 3 um with three exact points its series L at 10 GHz moved by +0.28% (5.177 against
-5.162 nH) and its series R by +1.5% (40.6 against 40.0 ohm). The runs:
+The mesh and the exact points were chosen on a 2 um L_x of lattice45's earlier design. At a 2 um mesh with the
+adaptive 8-12 GHz sweep it took 529 s and 7.6 GB. At 3 um with three exact points its series L at 10 GHz moved by
++0.28% (5.177 against 5.162 nH) and its series R by +1.5% (40.6 against 40.0 ohm). The record now holds 56 runs,
+which took 149 minutes in all, from 26 s (a 2 um single turn) to 369 s (lattice45's L_x), with 7.9 GB at most.
 
-| Run | Mesh (um) | Solves | Unknowns | Wall time | Peak memory (GB) |
-|---|---|---|---|---|---|
-| lattice45 former L_x, trial | 2 | 8, adaptive 8-12 GHz | 548818 | 529 s | 7.6 |
-| lattice45 former L_x | 3 | 6, at 3 points | 363630 | 344 s | 4.9 |
-| octagon | 3 | 6, at 3 points | 461632 | 257 s | 6.5 |
-| lattice180 output line, the smallest | 3 | 6, at 3 points | 45832 | 26 s | 0.8 |
-| lattice90 input line, half mesh | 1.5 | 6, at 3 points | 131662 | 71 s | 2.0 |
-| first batch, 16 geometries | 3 | 6 each | | about 33 min in all | 6.5 at most |
-| the whole record, 25 runs | 3 (one at 1.5) | 6 each | | 45 min in all | 6.5 at most |
-
-`design/fit_spiral.py` (`make spiral-fit`) sets the coefficients by least squares, branch by branch, over the 23
-geometries of the record at its 3 um mesh other than the octagon (the first batch of 15 and the 8 spirals of
-lattice45's two re-solves). The octagon checks the flow and is left out of the
-fit, since its 12 um track lies far from the design space. The series branch is fitted first at 9, 10 and 11 GHz,
-L on its relative error and R at a third of that weight, and then each end's shunt on C and G. k_oxide is held at
-its upper bound of three times the hand value, because the ends see the substrate through an oxide reactance of
-about 300 ohm that the branch hardly shows.
+`design/fit_spiral.py` (`make spiral-fit`) sets the coefficients by least squares, branch by branch, over the 50
+geometries of the record at its 3 um mesh other than the octagon. The series branch is fitted first at 9, 10 and
+11 GHz, L on its relative error and R at a third of that weight, and then each end's shunt on C and G. k_oxide is
+held at its upper bound of three times the hand value, because the ends see the substrate through an oxide
+reactance of about 300 ohm that the branch hardly shows. With the wide tracks in the fit, k_ac rose to 1.87 and
+k_feed went to zero.
 
 | Coefficient | Scales | Value |
 |---|---|---|
-| k_sheet | current-sheet L | 0.8979 |
-| k_feed | L of the feed pair | 0.0631 |
-| k_across | capacitance across | 2.004 |
-| k_ac | R_dc, at 10 GHz | 1.270 |
+| k_sheet | current-sheet L | 0.9019 |
+| k_feed | L of the feed pair | 0 |
+| k_across | capacitance across | 1.850 |
+| k_ac | R_dc, at 10 GHz | 1.870 |
 | k_oxide | oxide capacitance | 3.0 (upper bound) |
-| k_substrate | substrate resistance | 1.895 |
-| k_relaxation | substrate capacitance | 1.038 |
+| k_substrate | substrate resistance | 2.348 |
+| k_relaxation | substrate capacitance | 1.028 |
 
-At 10 GHz the fitted expressions meet the EM series L within -0.7% to +12.9% on the port lines and -9.1% to +2.7%
-on the arm spirals and arm candidates, and miss the one-turn 10 um candidate by -28.3%. The series R is within -37%
-(the 6 um candidate) to +16%, and -52% on the one-turn candidate. The end shunts are met only within -61% to +76%
-in C and -47% to +58% in G (*Design failures*, Shunt branch of the spiral model).
-
-The EM puts about twice the hand capacitance across the large spirals. On lattice45's former L_x (n 3, s 8, d 193.29) it gives
-20.1 fF across and an element L of 3.68 nH, where the hand model had 9.1 fF and 4.12 nH, so its series L at 10 GHz
-is 5.18 nH against the hand model's 4.84 nH. The plot sets the model of lattice45's present L_x against its Palace
-points, both on the fitted expressions and on its own EM elements as the cell carries them, with the physical R.
-
-![lattice45 L_x, model and Palace](doc/spiral_lx.png)
+A single k_ac cannot meet both the 2 um tracks, whose R_ac is about 1.27 R_dc, and the 8 to 24 um tracks, where the
+current crowds to the edges and the EM R is up to twice the expressions' on the one-factor fit, and the end shunts
+are met only roughly (*Design failures*, Shunt branch of the spiral model). This is why every cell spiral carries
+its own EM elements.
 
 Each spiral's bound comes from its cell's sensitivity (`design/spiral_bounds.py`, record
 `design/sweeps/spiral_bounds.json`). A pair's series L is raised 2% and the cell run again at tt, code 2. The bound
 is the error of series L at 10 GHz that moves the cell's 10 GHz step by a quarter of its trim unit, or its worst
 loss over 9-11 GHz by 0.05 dB, whichever is smaller. The trim unit is half the step from code 1 to code 3. The arm
-spirals come out at 0.26 to 0.98% and the port lines at 5.5 to 198%. No expression meets an arm spiral that closely,
-so the arm spirals carry their own EM elements (L and capacitance across, fitted to their three EM points), and the
-port lines run on the expressions.
+spirals come out at 0.28 to 0.68% and the port lines at 6.7 to 61%. The project row spiral_em_agreement on the spiral
+bench holds each cell spiral's series L at 10 GHz on the physical model against the record, in units of its own
+bound, at 1 or less. A geometry without a record fails it, so a changed spiral needs its EM run.
 
-The project row spiral_em_agreement on the spiral bench holds each cell spiral's series L at 10 GHz on the physical
-model against the record, in units of its own bound, at 1 or less. A geometry without a record fails it, so a
-changed spiral needs its EM run.
+The geometries tried for the stated Q, in three rounds, with the element L and the physical Q at 10 GHz from the EM
+series branch (R at 27 C and at 85 C):
 
-The candidate geometries and the octagon, with their physical Q at 10 GHz from the EM series branch:
+| Round | Geometry | L (nH) | C across (fF) | Q, 27 C | Q, 85 C |
+|---|---|---|---|---|---|
+| first | n 1, w 6, d 60 | 0.127 | 0 | 8.8 | 7.2 |
+| first | n 1, w 8, d 80 | 0.169 | 0 | 11.1 | 9.1 |
+| first | n 1, w 10, d 120 | 0.262 | 0 | 14.0 | 11.4 |
+| first | n 1, w 12, d 160 | 0.357 | 2.0 | 16.5 | 13.5 |
+| first | n 2, w 6, s 6, d 100 | 0.789 | 8.1 | 13.5 | 11.1 |
+| first | n 2, w 8, s 8, d 150 | 1.196 | 12.8 | 17.9 | 14.6 |
+| first | n 2, w 8, s 10, d 260 | 2.199 | 19.1 | 18.7 | 15.3 |
+| first | n 3, w 6, s 10, d 170.82 | 2.967 | 20.9 | 21.4 | 17.5 |
+| first | n 3, w 8, s 10, d 196.95 | 3.339 | 27.0 | 23.5 | 19.3 |
+| second | n 1, w 16, d 130 | 0.267 | 0 | 17.4 | 14.3 |
+| second | n 1, w 20, d 102 | 0.196 | 0 | 17.4 | 14.3 |
+| second | n 1, w 24, d 160 | 0.316 | 4.6 | 21.0 | 17.2 |
+| third | n 1, w 24, d 120.98 | 0.231 | 0.1 | 19.6 | 16.0 |
+| third | n 1, w 30, d 150 | 0.284 | 4.8 | 22.1 | 18.1 |
+| for lattice45's L_x | n 2, w 8, s 16, d 316 | 2.678 | 19.7 | 17.2 | 14.1 |
+| for lattice45's L_x | n 2, w 8, s 10, d 300 | 2.575 | 21.7 | 18.3 | 15.0 |
+| for lattice45's L_x | n 2, w 9, s 10, d 295 | 2.486 | 22.4 | 18.7 | 15.3 |
+| earlier candidates | n 2, w 6, s 8, d 220 | 1.912 | 16.1 | 17.2 | 14.1 |
+| earlier candidates | n 3, w 4, s 10, d 160 | 2.859 | 17.1 | 17.4 | 14.3 |
+| check | octagon (n 2, w 12, s 3, d 200) | 1.580 | 31.1 | 21.3 | 17.5 |
 
-| Geometry | Series L at 10 GHz (nH) | Q |
-|---|---|---|
-| n 2, w 6, s 8, d 220 | 2.175 | 15.05 |
-| n 3, w 4, s 10, d 160 | 3.540 | 14.0 |
-| n 1, w 10, d 40 | 0.104 | 9.9 |
-| n 2, w 2, s 12, d 300 | 3.535 | 7.8 |
-| octagon (n 2, w 12, s 3, d 200) | 1.958 | 17.1 |
+The plot sets the model of lattice45's present L_x against its Palace points.
+
+![lattice45 L_x, model and Palace](doc/spiral_lx.png)
 
 ## Layout
 
@@ -440,10 +474,16 @@ currents against the current-density rules of the *SG13G2 Process Specification*
 | S2 | 30 x 5 um | 10.8 (state A) | 0.31 | 0.46 | 0.30 |
 | S3 | 16 x 1.25 um | 4.7 at most (state A) | 0.20 | 0.58 | 0.24 |
 | S4 | 16 x 1.25 um | 2.9 (state B) | 0.12 | 0.36 | 0.15 |
-| trim legs | 3 x 4.7 um | 1.0 at most | 0.31 | 0.36 | 0.25 |
+| trim legs, at the 8.4 um unit | 3 x 4.7 um | 1.0 at most | 0.31 | 0.36 | 0.25 |
+| trim legs, at the present 15.11 um unit (estimate) | 3 x 4.7 um | about 2.5 | about 0.78 | about 0.9 | about 0.63 |
 
 Each figure is the switch's current shared over its fingers, the drain and source stripes and the vias under them
 (55% of each series finger and 60% of each cross finger lies under its vias), and the worst stripe is given.
+The trim unit grew from 8.4 to 15.11 um with the range set from the 27 C spread, and a code-2 leg now takes about
+17% of the series arm's current in place of 7%. That estimate, scaled from the run above, puts the legs' Metal1
+fingers and Metal2 columns about twice over their limits at +10 dBm; the legs need about seven fingers, with their
+gate resistors sized again, and stay on the open list until then. The switch_current bench does not measure the
+legs.
 
 Fix-up. Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so `layout/gds_fixup.py` paints them
 over each resistor's pSD. It fails unless every PolyRes shape then lies under EXTBlock and it painted as many rhigh
@@ -481,9 +521,9 @@ Other targets, each outside CI:
 |---|---|
 | `make flow` | runs the sequencer through the stock OpenROAD flow in `build/flow` |
 | `make crossings` | runs sparam, supply, model, idle and spiral at the four crossings of the specification's ranges, and settle at fast_hot_low (`doc/crossings.rst`) |
-| `make bands` | runs the trim procedure on the model in three temperature bands at each process corner and writes `doc/bands.md` |
+| `make bands` | chooses a trim code set for each of three temperature bands on the model at each process corner and writes `doc/bands.md` |
 | `make em-spirals` | runs the cell spirals and the geometries of `design/em_spirals.toml` that the record lacks through Palace, in `build/em_spirals`, and updates `design/sweeps/em_spirals.json` (half a minute to six minutes a spiral on six ranks) |
-| `make spiral-fit` | fits the spiral model's coefficients to the record and prints the flow checks and the spirals that must keep their own EM elements |
+| `make spiral-fit` | fits the spiral model's coefficients to the record and prints the flow checks and each cell spiral's EM elements for its line in `spice/cellNN.spice` |
 | `make vss-resistance` | the resistance of lattice45's vss from each switch ring to its pins |
 | `make layout-plot` | the layout plot `doc/lattice45_layout.png` |
 
@@ -494,18 +534,18 @@ tt, where that row is not held; `signoff run` holds it at slow_hot, slow_cold an
 
 | Bench | Kind | Prints |
 |---|---|---|
-| sparam | `benches/sparam.py`: production trim at 27 C and 1.2 V on the corner's process and mismatch sample, then a 4-port .sp of the eight states at the corner, mixed-mode in scikit-rf; the same procedure again at the corner's own temperature and supply; each cell alone with its port lines | phase_rms_trim_deg, phase_rms_untrim_deg and seed, phase_rms_trim_wide_deg, il_worst_db, amp_rms_db, s11_worst_db, s22_worst_db, the trim codes of both procedures, trim_departure_units, trim_gain_deg, trim_gain_held_deg, each bit's unit, each cell's Sdd11, Sdd22, loss and step at each code |
+| sparam | `benches/sparam.py`: production trim at 27 C and 1.2 V on the corner's process and mismatch sample, then a 4-port .sp of the eight states at the corner, mixed-mode in scikit-rf, at the stated Q and again with every spiral on its physical R; the same procedure again at the corner's own temperature and supply; each cell alone with its port lines, and at the code held from 27 C at 1.08 and 1.32 V | phase_rms_trim_deg, phase_rms_untrim_deg and seed, phase_rms_trim_wide_deg, il_worst_db, il_physical_db, loss_physical_excess_db, amp_rms_db, s11_worst_db, s22_worst_db, the trim codes of both procedures, trim_departure_units, trim_gain_deg, trim_gain_held_deg, each bit's unit, each cell's Sdd11, Sdd22, loss, step at each code and supply_deg |
 | supply | `benches/supply.py`: .sp of the eight states at 1.08 and 1.32 V, default codes | phase_shift_deg |
 | settle | `benches/settle.sp`: transient of the whole circuit with the sequencer RTL in d_cosim, 10 GHz carrier, the word 0, 1, 3, 2, 6, 7, 5, 4, 0, 7 changed every 40 ns; `benches/settle_post.py` demodulates | settle_ns, states_half_lsb, states_quarter_lsb, flag_margin_ns |
 | idle | `benches/idle.sp`: transient with the synthesised sequencer as kit standard cells, word held, clock running then stopped | supply_ua, supply_clocked_ua |
 | p1db | `benches/p1db.sp`: stepped 10 GHz power in every state; `benches/p1db_post.py` | ip1db_dbm of the worst state |
-| spiral | `benches/spiral.py`: every spiral of the three cell levels alone on its model and against the Palace record, and each arm with its leads and its off switch across it | each spiral's L, Q, self-resonance, outer size, Wheeler estimate and the PCell's lEstim; its series L, R and Q at 10 GHz and shunt C beside the record's, and em_agreement, the worst series-L error in units of its bound; each arm's resonance and arm_resonance_ghz, the least |
+| spiral | `benches/spiral.py`: every spiral of the three cell levels alone on its model and against the Palace record, and each arm with its lead pair and its off switch across it | each spiral's L, Q, self-resonance, outer size, Wheeler estimate and the PCell's lEstim; its series L, R and Q at 10 GHz and shunt C beside the record's, and em_agreement, the worst series-L error in units of its bound; each spiral's EM series elements and physical Q at the corner's temperature, and q_physical_min, the least; each arm's resonance and arm_resonance_ghz, the least |
 | model | `benches/model.py`: tables of each cell in state A, state B and BREAK at every code (`benches/tables.py`), made at the corner's own temperature and supply and at 27 C and 1.2 V; `benches/model_tb.sv` runs the trim procedure and the real-number model in Icarus on both; the transistor cascade at 10 GHz at the codes chosen on the corner's own tables | agreement_deg, trim_gain_deg, trim_gain_held_deg, state_diff_deg, each bit's trim_slope, the codes, the model's and the transistors' rms |
 | logic | `benches/logic.py`: tables at tt, then the self-checking testbench `benches/logic_tb.sv` around the sequencer and the model, and the reset test `benches/reset_tb.sv`, in Icarus | failures, unknown_outputs |
 | flow | `benches/flow.py`: the stock OpenROAD flow on the sequencer, `flow/config.mk` | violations, setup and hold slack at the slow and fast corners |
 | cell45 | `benches/cell45.sp`, in `signoff/lattice45.toml`: lattice45 with its arm spirals and port lines in both states at code 2 | step_error_deg at 10 GHz |
 | switch_current | `benches/switch_current.sp`, in `signoff/lattice45.toml`: cell45 in both states at +10 dBm available, 10 GHz | rms current into the core's buses that feed S1, S2, S3 and S4 |
-| bands | `benches/bands.py`, in `design/bands.toml` outside CI: tables at the centre and both ends of three temperature bands at 1.2 V, the procedure at each centre and at 27 C | each band's codes and its 9-11 GHz rms at both ends with its own codes and with the 27 C codes |
+| bands | `benches/bands.py`, in `design/bands.toml` outside CI: tables at 27 C and at both ends of three temperature bands at 1.2 V; the procedure at 27 C; each band's set is the one of the 64 with the least 9-11 GHz rms at the worse end of the band | each band's codes and its 9-11 GHz rms at both ends with its own codes and with the 27 C codes |
 
 The measurement code is the `measure` package (mixed-mode conversion, phase and amplitude error, worst picks,
 trim code choice, demodulation, compression, the spiral and arm figures) with its tests in `tests/`.
@@ -521,18 +561,19 @@ Four planted faults are [[fault]] entries of the sign-off, each a patch applied 
 | the gate resistors of S3p and S3n on the en_b driver | `tests/faults/gate_res_other_enable.patch` (layout script) | LVS of `signoff/lattice45.toml` |
 | a sequencer that makes on the breaking edge | `tests/faults/make_on_breaking_edge.patch` | logic_bench |
 
-The trim bank fault is placed in lattice90, whose 12 fF unit dominates the parts of its legs that stay when the
+The trim bank fault is placed in lattice90, whose 24 fF unit dominates the parts of its legs that stay when the
 bank moves. With the bank across L_s it loads the series arm in state A and is shorted in state B, so a higher
 code gives a larger step. trim_lowers_error alone could not catch it, since the procedure then still finds a
 better code.
 
 The open list `signoff/pending` holds every row that is measured and missed, with its best figure and reason: the
-per-cell return-loss rows of lattice45 and lattice90, which are the project's own budget and not the
-specification's, and the rows missed at the crossings of the specification's ranges (`doc/crossings.rst`). It also
-holds what is not built yet: lattice90, lattice180 and the rail filter are schematics, so their locked rows
-(`signoff/lattice90.limits.toml`, `lattice180.limits.toml`, `rail_filter.limits.toml`) have no configuration to run
-in, and neither has the assembled macro's row (`signoff/riblattice_macro.limits.toml`). The planted fault on a newly
-drawn block comes with that block.
+per-cell return-loss rows of lattice45 (both ports) and lattice90 (both ports, at fast_cold), which are the
+project's own budget and not the specification's, lattice45's supply row after three recorded attempts, and the
+rows missed at the crossings of the specification's ranges (`doc/crossings.rst`). It also holds what is not built
+yet: lattice90, lattice180 and the rail filter are schematics, so their locked rows (`signoff/lattice90.limits.toml`,
+`lattice180.limits.toml`, `rail_filter.limits.toml`) have no configuration to run in, and neither has the assembled
+macro's row (`signoff/riblattice_macro.limits.toml`). The planted fault on a newly drawn block comes with that block,
+and the core buses are split at their devices once the cores bring out a pin at each device tap.
 
 ## Documents
 

@@ -79,45 +79,51 @@ restarts. The sequencer is described in `doc/sequencer.rst`.
 Each cell's bank is split into two halves, one across the series capacitor C_s of each series arm, so the lattice
 stays balanced. A half holds a unit leg and a 2-unit leg made of two copies of the unit leg, so every part of it
 doubles and the codes are binary. The bank is shorted in state A, so it moves mainly the step of its bit, and a
-higher code gives a smaller step. The typical optimum of every bit is the default code 2. In the sparam bench of the
-CI run on commit e00de24, lattice45's code 2 sits 0.16 deg below its ideal step at tt. At 27 C and 1.2 V its code 2
-step moves by -0.70 deg on the slow process and +0.66 deg on the fast one, so the production procedure picks code 0
-and code 3 there. At the corners' own temperature and supply the same step moves from -1.45 deg (slow_hot) to +1.09
-deg (fast_cold) about tt, and at slow_hot code 0 still leaves it 0.74 deg short of 45 deg.
+higher code gives a smaller step. Code 2 is the untrimmed default.
+
+The range of each bank is set from the spread of its step over the process corners at 27 C and 1.2 V, where
+production chooses the codes (`design/center_trim.py spread`, cascade at 10 GHz, schematic cells with lattice45
+extracted, nominal mismatch sample). The ideal step of lattice45 and lattice90 lies between codes 1 and 2 at tt:
+
+| Cell | Code-2 step about the ideal at 27 C, 1.2 V (deg) | At the corners' own conditions (deg) | Unit (deg a code) |
+|---|---|---|---|
+| lattice45 | -1.08 (slow) to +0.62 (fast) | -1.57 (slow_hot) to +0.94 (fast_cold) | 0.66 to 0.77 |
+| lattice90 | -1.01 (slow) to +0.42 (fast) | -1.21 to +0.42 | 0.70 to 0.83 |
+| lattice180 | +0.04 | +0.02 to +0.07 | 0.35 |
+
+lattice45's bank covers its 27 C spread with less than half a unit to spare, since a unit large enough for that
+would leave the slope row's -0.95 deg a code at the fast corner (*Design failures*). At slow_hot's own temperature
+and supply its step at code 0 falls short of 45 deg, which the production codes, chosen at 27 C, do not take up.
 
 The production procedure sets each bit in turn from word 0. For each code it measures the phase step of that bit at
 10 GHz, then keeps the code whose step is nearest the ideal (45, 90 or 180 deg). A tie goes to code 2, then to the
 lower code. In production the procedure runs at 27 C and 1.2 V and the codes are held over temperature and supply.
-Each code moves the step by about 0.45, 0.63 and 0.29 deg at tt for lattice45, lattice90 and lattice180 (model bench
-of the same run).
 
 ### Temperature bands
 
 The trim pins are static inputs, so a system may also run the procedure at its own temperature and supply, or store
-one code set for each temperature band and apply the set of the band it is in. The table below gives the codes that
-the procedure finds at the centre of three bands at 1.2 V (-20, 22.5 and 65 C) at each process corner, and the
-9-11 GHz rms phase error at both ends of each band with those codes and with the single set found at 27 C. It is
-made by `make bands` (`doc/bands.md`, run on commit 8a03eda) on the real-number model, with tables from extracted
-lattice45 and the other cells as schematics, at the nominal mismatch sample. It was not run again after the spiral
-model was fitted and lattice45 and lattice90 were solved again, so it describes the design of that commit. Codes are
-given as trim45, trim90, trim180.
+one code set for each temperature band and apply the set of the band it is in. Each band's set below is the one,
+of all 64, whose 9-11 GHz rms phase error on the model at 1.2 V is least at the worse end of the band, given beside
+the single set that the production procedure finds at 27 C. It is made by `make bands` (`doc/bands.md`, run on
+commit d4438bc) on the real-number model, with tables from extracted lattice45 and the other cells as schematics,
+at the nominal mismatch sample. Documents changed while it ran; the circuit files did not. Codes are given as
+trim45, trim90, trim180.
 
-| Process | Band (C) | Centre (C) | Band codes | 27 C codes | Low end, band codes (deg) | High end, band codes (deg) | Low end, 27 C codes (deg) | High end, 27 C codes (deg) |
-|---|---|---|---|---|---|---|---|---|
-| tt | -40 to 0 | -20 | 2, 2, 2 | 2, 2, 2 | 0.79 | 0.72 | 0.79 | 0.72 |
-| tt | 0 to 45 | 22.5 | 2, 2, 2 | 2, 2, 2 | 0.72 | 0.61 | 0.72 | 0.61 |
-| tt | 45 to 85 | 65 | 1, 2, 2 | 2, 2, 2 | 0.97 | 0.85 | 0.61 | 0.53 |
-| ss, wcs | -40 to 0 | -20 | 1, 2, 2 | 1, 2, 2 | 0.75 | 0.68 | 0.75 | 0.68 |
-| ss, wcs | 0 to 45 | 22.5 | 1, 2, 2 | 1, 2, 2 | 0.68 | 0.55 | 0.68 | 0.55 |
-| ss, wcs | 45 to 85 | 65 | 0, 2, 2 | 1, 2, 2 | 0.94 | 0.80 | 0.55 | 0.57 |
-| ff, bcs | -40 to 0 | -20 | 3, 2, 2 | 3, 2, 2 | 0.95 | 0.88 | 0.95 | 0.88 |
-| ff, bcs | 0 to 45 | 22.5 | 3, 2, 2 | 3, 2, 2 | 0.88 | 0.77 | 0.88 | 0.77 |
-| ff, bcs | 45 to 85 | 65 | 2, 2, 2 | 3, 2, 2 | 1.10 | 0.99 | 0.77 | 0.67 |
+| Process | Band (C) | Band codes | 27 C codes | Low end, band codes (deg) | High end, band codes (deg) | Low end, 27 C codes (deg) | High end, 27 C codes (deg) |
+|---|---|---|---|---|---|---|---|
+| tt | -40 to 0 | 2, 3, 2 | 2, 1, 2 | 2.28 | 2.23 | 2.71 | 2.63 |
+| tt | 0 to 45 | 2, 2, 3 | 2, 1, 2 | 2.22 | 2.20 | 2.63 | 2.50 |
+| tt | 45 to 85 | 2, 3, 1 | 2, 1, 2 | 2.18 | 2.19 | 2.50 | 2.36 |
+| ss, wcs | -40 to 0 | 2, 2, 0 | 0, 0, 2 | 2.13 | 2.15 | 3.64 | 3.52 |
+| ss, wcs | 0 to 45 | 2, 1, 1 | 0, 0, 2 | 2.11 | 2.18 | 3.52 | 3.31 |
+| ss, wcs | 45 to 85 | 1, 2, 3 | 0, 0, 2 | 2.04 | 2.11 | 3.31 | 3.08 |
+| ff, bcs | -40 to 0 | 3, 3, 2 | 3, 3, 2 | 2.31 | 2.27 | 2.31 | 2.27 |
+| ff, bcs | 0 to 45 | 3, 3, 2 | 3, 3, 2 | 2.27 | 2.31 | 2.27 | 2.31 |
+| ff, bcs | 45 to 85 | 3, 3, 1 | 3, 3, 2 | 2.22 | 2.26 | 2.31 | 2.36 |
 
-On that design the band codes equal the 27 C codes in six of the nine bands. In the hot band at every process the
-procedure moves lattice45 by one code, and that raises the 9-11 GHz error by 0.2 to 0.4 deg, because the procedure
-sets each bit on its own 10 GHz step from word 0 and not on the rms over the band. The single 27 C set is therefore
-the better choice here, and every figure in both columns is well inside the 8 deg limit.
+Every band's set is at least as good as the 27 C set at both ends. On the slow process the band sets lower the
+error by 1.0 to 1.5 deg, because the procedure's 27 C codes, chosen bit by bit at 10 GHz, are far from the least
+rms over the band; at tt they lower it by 0.2 to 0.4 deg, and on the fast process the sets are nearly the same.
 
 ## Electrical characteristics
 
@@ -193,38 +199,31 @@ and raises the phase error and S11 of the cascade.
 
 ## Spirals
 
-Every arm inductor and port line is a symmetric octagonal spiral of the kit's inductor2 PCell on TopMetal2, drawn
-at the least track width of 2 um and simulated on `spice/spiral.lib`. The model is a pi network of a series L (the
-current-sheet expression and the PCell's feed pair), a series resistance, the capacitance across the spiral, and at
-each end the oxide capacitance to a substrate RC. Its coefficients are fitted to Palace field-solver runs of the
-drawn PCell at 9, 10 and 11 GHz (README, EM check). The expressions miss the arm spirals by more than their cells
-allow, so each arm spiral carries its own series L and capacitance across (l_em, c_em) from its EM run, and the port
-lines run on the expressions. Every row runs with the series resistance set for the stated Q of 15 at 10 GHz.
+Every arm inductor and port line is a symmetric octagonal spiral of the kit's inductor2 PCell on TopMetal2,
+simulated on `spice/spiral.lib`, a pi network of a series L and R, the capacitance across the spiral, and at each
+end the oxide capacitance to a substrate RC. Each cell spiral carries its own elements, fitted to Palace
+field-solver runs of the drawn PCell at 9, 10 and 11 GHz (README, EM check). Every row runs with the series
+resistance set for the stated Q of 15 at 10 GHz, except loss_physical_excess, which runs on each spiral's physical
+R. The physical Q is wL/R of the series element at 10 GHz, with R at 27 C and at 85 C (TopMetal2, 3800 ppm/K).
+The lines and small arm spirals are single 24 um turns, which carry no TopVia2 cut; a 2 um track would hold a
+small spiral near Q 2 through its single cuts.
 
-The table is from the spiral bench of the same CI run at tt. L with one end grounded is the model's at the stated
-Q. The series L and R are those of the series branch at 10 GHz, from the EM record and from the model with the
-physical R, and the error is the model's against the EM. The bound is the error that moves the cell's 10 GHz step by
-a quarter of its trim unit or its worst loss over 9-11 GHz by 0.05 dB, whichever is smaller. The EM Q is the
-physical Q of the drawn spiral. For the arm spirals the last column gives the error of the fitted expressions
-alone, as `design/fit_spiral.py` prints it.
+| Spiral | Turns | w (um) | s (um) | d (um) | Outer (um) | Cuts | L (nH) | C across (fF) | Physical R, 27 C (ohm) | Stated R, Q = 15 (ohm) | Physical Q, 27 C | Physical Q, 85 C |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| lattice45 port line in | 1 | 24 | 2.1 | 120.98 | 169.0 | 0 | 0.231 | 0.1 | 0.743 | 0.970 | 19.6 | 16.0 |
+| lattice45 port line out | 1 | 24 | 2.1 | 120.98 | 169.0 | 0 | 0.231 | 0.1 | 0.743 | 0.970 | 19.6 | 16.0 |
+| lattice45 L_s | 1 | 24 | 2.1 | 146 | 194.0 | 0 | 0.285 | 3.2 | 0.869 | 1.195 | 20.6 | 16.9 |
+| lattice45 L_x | 2 | 9 | 10 | 285.48 | 341.5 | 64 | 2.397 | 21.8 | 8.012 | 10.039 | 18.8 | 15.4 |
+| lattice90 port line in | 1 | 24 | 2.1 | 120.98 | 169.0 | 0 | 0.231 | 0.1 | 0.743 | 0.970 | 19.6 | 16.0 |
+| lattice90 port line out | 1 | 24 | 2.1 | 196.47 | 244.5 | 0 | 0.398 | 7.1 | 1.161 | 1.668 | 21.6 | 17.7 |
+| lattice90 L_s | 1 | 24 | 2.1 | 403.67 | 451.7 | 0 | 0.894 | 14.0 | 2.983 | 3.743 | 18.8 | 15.4 |
+| lattice90 L_x | 3 | 6 | 10 | 170.82 | 246.8 | 54 | 2.967 | 20.9 | 8.719 | 12.430 | 21.4 | 17.5 |
+| lattice180 port line in | 1 | 24 | 2.1 | 140.33 | 188.3 | 0 | 0.273 | 2.6 | 0.840 | 1.142 | 20.4 | 16.7 |
+| lattice180 port line out | 1 | 24 | 2.1 | 120.98 | 169.0 | 0 | 0.231 | 0.1 | 0.743 | 0.970 | 19.6 | 16.0 |
+| lattice180 L_s, L_x | 2 | 10 | 10 | 186.84 | 246.8 | 100 | 1.477 | 16.1 | 4.690 | 6.187 | 19.8 | 16.2 |
 
-| Spiral | Turns | s (um) | d (um) | Outer (um) | Cuts | L, one end grounded (nH) | EM series L (nH) | Model series L (nH) | Error (%) | Bound (%) | EM series R (ohm) | EM Q | Model | Expressions alone (%) |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| lattice45 port line in | 2 | 2.1 | 33.21 | 45.41 | 4 | 0.259 | 0.2517 | 0.2583 | +2.65 | 6.18 | 7.10 | 2.23 | expressions |  |
-| lattice45 port line out | 2 | 2.1 | 38.57 | 50.77 | 4 | 0.309 | 0.2985 | 0.3077 | +3.07 | 5.53 | 7.37 | 2.55 | expressions |  |
-| lattice45 L_s | 2 | 3 | 30.69 | 44.69 | 4 | 0.235 | 0.2342 | 0.2341 | -0.03 | 0.98 | 6.99 | 2.10 | own EM elements | -1.21 |
-| lattice45 L_x | 3 | 5 | 141.22 | 173.22 | 6 | 3.577 | 3.3220 | 3.3203 | -0.05 | 0.42 | 26.43 | 7.90 | own EM elements | +1.93 |
-| lattice90 port line in | 2 | 2.1 | 26.38 | 38.58 | 4 | 0.199 | 0.1962 | 0.1985 | +1.14 | 55.7 | 6.78 | 1.82 | expressions |  |
-| lattice90 port line out | 2 | 3 | 39.27 | 53.27 | 4 | 0.308 | 0.3055 | 0.3070 | +0.48 | 20.2 | 7.39 | 2.60 | expressions |  |
-| lattice90 L_s | 2 | 5 | 78.52 | 96.52 | 4 | 0.680 | 0.6740 | 0.6739 | -0.01 | 0.56 | 9.34 | 4.53 | own EM elements | -1.08 |
-| lattice90 L_x | 3 | 5 | 152.39 | 184.39 | 6 | 4.130 | 3.7847 | 3.7826 | -0.06 | 0.62 | 29.95 | 7.94 | own EM elements | +2.72 |
-| lattice180 port line in | 1 | 2.1 | 63.55 | 67.55 | 0 | 0.172 | 0.1524 | 0.1720 | +12.88 | 70.0 | 1.78 | 5.38 | expressions |  |
-| lattice180 port line out | 1 | 2.1 | 36.62 | 40.62 | 0 | 0.089 | 0.0807 | 0.0895 | +10.89 | 198 | 1.22 | 4.16 | expressions |  |
-| lattice180 L_s, L_x | 3 | 5 | 75.56 | 107.56 | 6 | 1.441 | 1.4067 | 1.4064 | -0.02 | 0.26 | 14.93 | 5.92 | own EM elements | -2.82 |
-
-With one end grounded, the L_x spirals of lattice45 and lattice90 read above their series L, because the capacitance
-at their ends resonates with them at 19.7 and 18.3 GHz. In the cell, where each arm spiral sits across its off
-switch, the least arm resonance is that of lattice90's L_x, 17.5 GHz at fast_cold.
+The cascade's worst-state loss with every spiral on its physical R lies below its loss at the stated Q at every
+corner (loss_physical_excess, in the characteristics).
 
 ## Plots
 
@@ -283,15 +282,15 @@ error at slow_hot, slow_cold and fast_cold by at least 0.81, 0.24 and 0.27 deg o
 
 ## Limits of the models
 
-- The spiral model's expressions are fitted to Palace runs of the drawn PCell, and the arm spirals carry their
-  own EM elements for series L and the capacitance across. The end shunts of the expressions miss the EM shunts by
-  -61% to +76% in C. The rows run with the series resistance for the Q of 15 that the specification states, while
-  the physical Q of the drawn spirals at 10 GHz is 1.8 to 8, so a drawn spiral loses more than the loss rows show.
-  The model has no temperature dependence and no coupling between spirals, and its substrate is one spreading
-  resistance and capacitance at each end.
-- The leads from the core pins to the spirals and the buses inside each core are plain inductors at 1 nH/mm of
-  drawn length. lattice45's are measured on its drawing; lattice90's and lattice180's are estimated from the same
-  floorplan until those cores are drawn.
+- Every cell spiral carries its own elements, fitted at 9, 10 and 11 GHz to Palace runs of the drawn PCell at a
+  3 um mesh, with volume conductors. Its series R is the one at 10 GHz and does not rise with frequency as the EM R
+  does. The rows run with the series resistance for the Q of 15 that the specification states; the drawn spirals'
+  physical Q at 10 GHz is 15.4 to 17.7 at 85 C and 18.8 to 21.6 at 27 C, so the loss rows hold more than the drawn
+  loss. Only the physical R depends on temperature (3800 ppm/K), and the model has no coupling between spirals.
+- Each arm spiral's leads are a pair of TopMetal2 tracks with their self and mutual inductance and capacitance, and
+  the buses inside each core are plain inductors at 1 nH/mm of drawn length, lumped at one point each. lattice45's
+  are measured on its drawing; lattice90's and lattice180's are estimated from the same floorplan until those cores
+  are drawn.
 - lattice45 is extracted for capacitance only. Resistance of the wiring is not in the runs, and the inductance of
   its routing enters only as the bus estimates above.
 - lattice90, lattice180, the rail filter and the sequencer's cells are simulated as schematics with estimated wire
@@ -312,5 +311,6 @@ mirrored about the cell's axis, the two cross-overs of the cross arms are drawn 
 run on TopMetal1 and TopMetal2. The eight RF nodes are pins on the core edge, where the spirals outside the core
 attach. A Metal1 to Metal3 vss stack runs along the axis, with vss pins on Metal3 at both edges, and every switch's
 substrate ring is tied to it on two sides (0.6 ohm from each series switch's ring to the pins). The switches' straps
-and columns are sized for their current at +10 dBm against the kit's current-density rules. The cell is
+and columns are sized for their current at +10 dBm against the kit's current-density rules, except the trim legs,
+whose current about doubled when the trim unit grew to 15.11 um (open list). The cell is
 131.2 x 83.5 um, 10955 um2, in the CI run on commit e00de24.
