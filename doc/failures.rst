@@ -585,3 +585,19 @@ the one of least rms.
 (0.285 nH), between the two cases, which gives 0.75, 0.24 and 0.20 deg at
 slow_hot, slow_cold and fast_cold at the nominal sample and at least 0.18 deg
 over three samples at slow_cold and fast_cold.
+
+Trim at tt on a centred bank
+----------------------------
+
+*Failed.* With lattice90's ideal step set midway between codes 1 and 2 at
+tt, the production procedure at tt took code 1 (0.375 deg from the ideal,
+against 0.399 deg at code 2), and the cascade's 10 GHz rms error rose from
+0.270 to 0.314 deg. The logic bench fails a trim that raises the error, and
+CI on commit 587de9d failed on it.
+
+*Cause.* As for lattice45 at slow_cold, the combined states see the bits'
+steps moved by the reflections between the cells, so the code nearest the
+ideal from word 0 is not always the one of least rms.
+
+*Fix.* lattice90's C_s went from 17.05 to 17.02 um, which moves its steps
+about 0.05 deg up, so the procedure keeps code 2 at tt.

@@ -62,7 +62,7 @@ N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=17.050e-6 l=17.050e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=17.020e-6 l=17.020e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
@@ -127,7 +127,7 @@ N 2000 680 2090 680 {lab=vss}
 C {lab_pin.sym} 2090 680 0 1 {name=p68 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=17.050e-6 l=17.050e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=17.020e-6 l=17.020e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=msn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=msn}
 N 2400 710 2400 740 {lab=outn}

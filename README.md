@@ -184,7 +184,7 @@ any split.
 | Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (um square) | Port lines in/out (nH) |
 |---|---|---|---|---|---|---|---|
 | lattice45 | 0.285 | 29.33 | 2.397 | 1.70 | 150/150/20/20 | 15.11 | 0.231/0.231 |
-| lattice90 | 0.894 | 17.05 | 2.967 | 5.71 | 150/150/40/40 | 3.95 | 0.231/0.398 |
+| lattice90 | 0.894 | 17.02 | 2.967 | 5.71 | 150/150/40/40 | 3.95 | 0.231/0.398 |
 | lattice180 | 1.477 | 9.66 | 1.477 | 9.83 | 70/70/70/70 | 1.15 | 0.273/0.231 |
 
 The inductances are each spiral's series element from the field solver, with the capacitance across it as an
@@ -230,7 +230,10 @@ where the ideal step lies between codes 1 and 2 (`design/center_trim.py`, OFFSET
 the production procedure at its own conditions lowers the 10 GHz rms at both slow_cold and fast_cold (the row
 trim_lowers_error): the 45 degree step in the cascade's combined states sits a few tenths of a degree above the
 bit's own step, because of the reflections between the cells. lattice90's unit grew from 2.83 to 3.95 um. The
-figures in the table above come from the last `spread` run, which is kept in `design/sweeps/spread.json`.
+figures in the table above come from the last `spread` run, which is kept in `design/sweeps/spread.json`. After
+it, lattice90's C_s went from 17.05 to 17.02 um, about 0.05 deg up, so that the procedure keeps code 2 at tt: with
+the ideal step midway between codes 1 and 2 it had taken code 1, which raised the cascade's 10 GHz rms error by
+0.04 deg, and the logic bench, which fails a trim that raises the error, caught it.
 
 Gate resistors. Each switch's gate rhigh is sized for R_g C_g of 1.0 ns at tt on its on-state gate capacitance,
 which keeps four time constants inside the settle budget at slow_cold; the figure is in each resistor's note. A
