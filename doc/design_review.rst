@@ -238,10 +238,11 @@ part belongs to a block not drawn yet is marked open.
        and its cross switches are 20 um in 1.25 um fingers.
      - ``spiral`` bench (L, Q, physical Q, self-resonance, outer size) and
        the project row ``arm_resonance`` at 16.5 GHz or more at every corner:
-       the least is lattice45's L_x at 18.2 GHz at fast_cold. The EM record
+       the least is lattice90's L_x with its lead pair at 16.6 GHz at
+       fast_cold (CI run on commit 0c23f5a). The EM record
        ``design/sweeps/em_spirals.json`` checks the model's branches against
-       Palace runs of the drawn PCell, and the arm spirals carry their own EM
-       elements (DR34 to DR38).
+       Palace runs of the drawn PCell, and every cell spiral carries its own
+       EM elements (DR25, DR34 to DR38).
    * - DR19
      - high
      - Drawn, lattice180 loses its symmetry. Its step moves about 0.42 deg per
@@ -408,9 +409,10 @@ reviewer then read the changed plan.
      - Each R_g is sized for R_g C_g of 1.0 ns at tt from its switch's
        on-state C_g, with its figure in its note. lattice45's trim gates
        had 65.1 kohm (1.57 ns) and now have 41.3 kohm.
-     - A sparam run at tt against the same benches with the old
-       resistors: worst cascade loss 4.63 to 4.31 dB, settling 9.17 to
-       9.44 ns. ``settling`` at every corner.
+     - A sparam and settle run at tt, on the design of that time, against
+       the same run with the old resistors: worst cascade loss 4.63 to
+       4.31 dB, settling 9.17 to 9.44 ns. ``settling`` at every corner
+       (11.0 ns at slow_cold in the CI run on commit 0c23f5a).
    * - DR31
      - medium
      - lattice90's C_B (1.38 um) and lattice180's trim unit (1.15 um) are

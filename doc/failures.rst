@@ -501,7 +501,8 @@ at the PCell's least diameter for its width and spacing could not be made
 smaller than 2.97 nH, above the 2.7 to 2.95 nH that the cell needs.
 
 *Fix.* L_x takes two 9 um turns at 10 um spacing (2.40 nH with 21.8 fF
-across), whose arm resonates at 16.57 GHz at fast_cold and 16.78 GHz at tt.
+across), whose arm resonates at 17.7 GHz at tt and fast_cold; the least arm
+resonance is now lattice90's L_x, 16.6 GHz at fast_cold.
 Two 8 um turns at 300 um reached Q 14.96 at 85 C, just under 15, so the track
 went to 9 um. The cell's match is about 1.5 dB worse than on the 3-turn
 spiral.

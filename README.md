@@ -21,41 +21,42 @@ so each cell sees a 100 ohm low-pass section at its ports.
 
 ## Results
 
-Every figure below is from the CI run on commit e00de24: `bash .ci/run` on a clean clone of that commit with an
-empty HOME, on 2026-12-21 on 8 cores. The documents commit that follows it changes documents only. In that run the
-pytest suite passed (552 tests), `signoff run signoff/lattice45.toml` ended SIGNOFF PASS and
-`signoff run signoff/riblattice.toml` ended SIGNOFF OPEN, with only the three per-cell match rows of the open list
-failing (cell45_sdd11, cell45_sdd22 and cell90_sdd11) and every planted fault caught. The riblattice run took 23
-minutes 40 seconds. Its benches took 1225 s, most of it the settle transient, which ran for about 20 minutes at each
-corner with the four corners side by side. The runs that sit outside CI (`make crossings`, `make bands`,
-`make em-spirals`, `make vss-resistance` and the switch_current bench) were not run again for this commit, and the
-figures taken from them name their own runs.
+Every figure below is from the CI run on commit 0c23f5a: `bash .ci/run` on a clean clone of that commit with an
+empty HOME, on 2026-12-21 on 8 cores. The documents commit that follows it changes documents, plots and the open
+list's text only. In that run the pytest suite passed (609 tests), `signoff run signoff/lattice45.toml` ended
+SIGNOFF PASS and `signoff run signoff/riblattice.toml` ended SIGNOFF OPEN, with only rows of the open list failing
+(cell45_sdd11, cell45_sdd22, cell90_sdd11, cell90_sdd22 and cell45_supply) and every planted fault caught. The whole
+`.ci/run` took 25 minutes 48 seconds, of which the riblattice benches took 1314 s, most of it the settle transient
+at the four corners side by side. `make crossings` and `make bands` ran on commit d4438bc, which differs from
+0c23f5a by lattice90's C_s (17.05 against 17.02 um) and the documents; `make em-spirals` made the record that the
+cells carry. `make vss-resistance` and the switch_current bench were not run again, and the figures taken from them
+name their own runs.
 
-Every arm spiral runs on its own EM elements and every port line on the fitted expressions, at the stated Q of 15.
-The cascade rows simulate lattice45 extracted from its layout (capacitance only) and lattice90, lattice180, the rail
-filter and the sequencer's kit cells as schematics, which signoff labels "schematic". The model rows come from the
-real-number model on cell tables made in the same run, the logic rows from the RTL in Icarus and the flow rows from
-the stock flow's routed netlist. The corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V,
-85 C, passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs).
-phase_error_rms_mismatch is the worst of eight fixed-seed mismatch samples at tt, and trim_lowers_error the worst of
-three samples at each of its corners. The table was made from that run by `doc/results.py`. The logic and flow rows
-are printed once and stand in the tt column; the flow's own slow and fast corners are in the row names.
+Every cell spiral runs on its own EM elements at the stated Q of 15, except in loss_physical_excess. The cascade rows
+simulate lattice45 extracted from its layout (capacitance only) and lattice90, lattice180, the rail filter and the
+sequencer's kit cells as schematics, which signoff labels "schematic". The model rows come from the real-number
+model on cell tables made in the same run, the logic rows from the RTL in Icarus and the flow rows from the stock
+flow's routed netlist. The corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C,
+passives wcs), slow_cold (ss, 1.08 V, -40 C, wcs) and fast_cold (ff, 1.32 V, -40 C, bcs). phase_error_rms_mismatch
+is the worst of eight fixed-seed mismatch samples at tt, and trim_lowers_error the worst of three samples at each of
+its corners. The table was made from that run by `doc/results.py`. The logic and flow rows are printed once and
+stand in the tt column; the flow's own slow and fast corners are in the row names.
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| phase_error_rms | <= 8 deg | 1.96 | 1.94 | 1.96 | 2.26 | met |
-| phase_error_rms_mismatch | <= 8 deg | 2.02 (8 samples) |  |  |  | met |
-| insertion_loss_worst | <= 10 dB | 4.73 | 5.36 | 4.83 | 4.44 | met |
-| amplitude_error_rms | <= 1.2 dB | 0.283 | 0.295 | 0.295 | 0.27 | met |
-| s11_worst | <= -9 dB | -12.5 | -12.2 | -11.8 | -13 | met |
-| s22_worst | <= -9 dB | -18.1 | -18.9 | -17.8 | -17.2 | met |
-| supply_phase_shift | <= 1 deg | 0.555 | 0.808 | 0.723 | 0.397 | met |
-| settling | <= 20 ns | 9.15 | 9.72 | 9.95 | 8.82 | met |
-| static_current | <= 5 uA | 0.992 |  |  |  | met |
+| phase_error_rms | <= 8 deg | 2.25 | 2.18 | 2.79 | 2.39 | met |
+| phase_error_rms_mismatch | <= 8 deg | 2.56 (8 samples) |  |  |  | met |
+| insertion_loss_worst | <= 10 dB | 5.15 | 5.63 | 5.15 | 4.86 | met |
+| amplitude_error_rms | <= 1.2 dB | 0.361 | 0.329 | 0.317 | 0.342 | met |
+| s11_worst | <= -9 dB | -10.3 | -10.7 | -10.7 | -9.9 | met |
+| s22_worst | <= -9 dB | -13.5 | -13.9 | -13.9 | -13.1 | met |
+| supply_phase_shift | <= 1 deg | 0.431 | 0.606 | 0.548 | 0.327 | met |
+| settling | <= 20 ns | 9.61 | 10.4 | 11 | 9.11 | met |
+| static_current | <= 5 uA | 1.01 |  |  |  | met |
 | function_typical | >= 8 | 8 |  |  |  | met |
 | function | >= 8 | 8 | 8 | 8 | 8 | met |
-| model_agreement | <= 2 deg | 0.0212 | 0.0144 | 0.0193 | 0.00568 | met |
-| trim_lowers_error | >= 0.1 deg |  | 0.807 (3 samples) | 0.239 (3 samples) | 0.272 (3 samples) | met |
+| model_agreement | <= 2 deg | 0.00588 | 0.000199 | 0.00935 | 0.00534 | met |
+| trim_lowers_error | >= 0.1 deg |  | 0.639 (3 samples) | 0.121 (3 samples) | 0.229 (3 samples) | met |
 | logic_bench | <= 0 | 0 |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  | met |
 | flow_violations | <= 0 | 0 |  |  |  | met |
@@ -63,69 +64,78 @@ are printed once and stand in the tt column; the flow's own slow and fast corner
 | flow_hold_slow | >= 0 ns | 0.182 |  |  |  | met |
 | flow_setup_fast | >= 0 ns | 1.6 |  |  |  | met |
 | flow_hold_fast | >= 0 ns | 0.0669 |  |  |  | met |
-| input_p1db | >= 0 dBm | 10.2 |  |  |  | stretch, met |
-| phase_error_rms_wide | <= 10 deg | 4.65 | 3.77 | 4.4 | 5.15 | stretch, met |
-| cell45_sdd11 | <= -20 dB | -12.8 | -11.4 | -12.2 | -14.3 | missed, pending |
-| cell45_sdd22 | <= -20 dB | -14 | -12.7 | -13.5 | -15.5 | missed, pending |
-| cell90_sdd11 | <= -20 dB | -20.2 | -16.7 | -17.6 | -19.8 | missed, pending |
-| cell90_sdd22 | <= -20 dB | -22.2 | -20 | -20.7 | -23.6 | met |
-| cell180_sdd11 | <= -20 dB | -24.7 | -20.4 | -20.6 | -31.7 | met |
-| cell180_sdd22 | <= -20 dB | -28.7 | -26.2 | -25.3 | -25.4 | met |
-| flag_margin | >= 0 ns | 10.9 | 10.3 | 10.1 | 11.2 | met |
-| trim_binary | <= 0.5 unit | 0.124 | 0.122 | 0.122 | 0.133 | met |
-| trim_gain_own | >= 0.1 deg |  | 0.838 | 0.355 | 0.267 | met |
-| model_state_agreement | <= 0.5 deg | 0.0331 | 0.0375 | 0.0384 | 0.0422 | met |
-| trim_slope_45 | >= -0.95 and <= -0.35 deg | -0.454 | -0.412 | -0.421 | -0.473 | met |
-| trim_slope_90 | >= -0.95 and <= -0.35 deg | -0.632 | -0.575 | -0.594 | -0.655 | met |
-| trim_slope_180 | >= -0.5 and <= -0.15 deg | -0.295 | -0.281 | -0.285 | -0.303 | met |
-| arm_resonance | >= 16.5 GHz | 17.6 | 17.7 | 17.6 | 17.5 | met |
-| spiral_em_agreement | <= 1 bound | 0.554 | 0.554 | 0.554 | 0.554 | met |
+| input_p1db | >= 0 dBm | 10.3 |  |  |  | stretch, met |
+| phase_error_rms_wide | <= 10 deg | 4.91 | 4.78 | 5.5 | 4.99 | stretch, met |
+| cell45_sdd11 | <= -20 dB | -11.3 | -10.2 | -10.9 | -12.4 | missed, pending |
+| cell45_sdd22 | <= -20 dB | -11.7 | -10.9 | -11.4 | -12.6 | missed, pending |
+| cell90_sdd11 | <= -20 dB | -20 | -21.3 | -20.3 | -19.3 | missed, pending |
+| cell90_sdd22 | <= -20 dB | -21.8 | -22.7 | -22.6 | -18.7 | missed, pending |
+| cell180_sdd11 | <= -20 dB | -26.2 | -22.3 | -22.5 | -25.6 | met |
+| cell180_sdd22 | <= -20 dB | -24.3 | -24.1 | -25.4 | -22.2 | met |
+| flag_margin | >= 0 ns | 10.4 | 9.61 | 9.09 | 10.9 | met |
+| trim_binary | <= 0.5 unit | 0.156 | 0.133 | 0.133 | 0.218 | met |
+| trim_gain_own | >= 0.1 deg |  | 0.696 | 0.189 | 0.228 | met |
+| model_state_agreement | <= 0.5 deg | 0.0234 | 0.0269 | 0.0216 | 0.0335 | met |
+| trim_slope_45 | >= -0.95 and <= -0.35 deg | -0.734 | -0.526 | -0.613 | -0.836 | met |
+| trim_slope_90 | >= -0.95 and <= -0.35 deg | -0.745 | -0.573 | -0.633 | -0.844 | met |
+| trim_slope_180 | >= -0.5 and <= -0.15 deg | -0.304 | -0.296 | -0.293 | -0.309 | met |
+| arm_resonance | >= 16.5 GHz | 16.7 | 16.8 | 16.7 | 16.6 | met |
+| spiral_em_agreement | <= 1 bound | 0.0837 | 0.0777 | 0.192 | 0.192 | met |
+| spiral_q_physical | >= 15 | 18.8 | 15.4 | 25.2 | 25.2 | met |
+| loss_physical_excess | <= 0.1 dB | -0.399 | -0.101 | -0.702 | -0.7 | met |
+| cell45_supply | <= 0.3 deg | 0.282 | 0.723 | 0.675 | 0.19 | missed, pending |
+| cell90_supply | <= 0.3 deg | 0.122 | 0.196 | 0.168 | 0.0827 | met |
+| cell180_supply | <= 0.3 deg | 0.0295 | 0.0691 | 0.0633 | 0.0229 | met |
 
 The cascade meets every binding row of the specification at every corner and over the eight mismatch samples. The
-match has the least margin in dB, with S11 at -11.8 dB at slow_cold against -9 dB, and the row closest to its limit
-is still the phase change over supply, 0.81 deg at slow_hot against 1 deg. Against the previous documented run
-(commit 54f0a9a), the rms phase error after trim rose from 0.51-1.05 deg to 1.94-2.26 deg over the corners, the
-worst S11 from -16.4 to -11.8 dB and the worst loss from 4.98 to 5.36 dB. The phase error and the match come from
-lattice45's cross arm, whose effective inductance rises over the band with the capacitance that the field solver
-puts across L_x (Design). In the sparam bench at tt (read from its Touchstone output), lattice45 alone steps by 48.0 deg at 9 GHz
-and 43.2 deg at 11 GHz and its Sdd11 reaches -12.8 dB at 11 GHz, and in the cascade the 45 degree state runs from
-+2.4 to -2.0 deg of phase error over the band. No trim code takes out a slope. At tt the procedure keeps the default
-codes, so the trimmed and untrimmed errors are equal.
+match has the least margin, with S11 at -9.9 dB at fast_cold against -9 dB, and trim_lowers_error's least sample is
+0.12 deg at slow_cold against 0.1 deg. Against the previous documented run (commit e00de24), the rms phase error
+after trim went from 1.94-2.26 to 2.18-2.79 deg over the corners, the worst loss from 5.36 to 5.63 dB and the worst
+S11 from -11.8 to -9.9 dB, while the phase change over supply fell from 0.81 to 0.61 deg. The loss and match moved
+with the wide spirals that the stated Q asks: their ends carry 50 to 75 fF to the substrate where the 2 um spirals
+carried about 5 to 11 fF, and lattice45's one-turn port lines cannot go under 0.231 nH at that width. lattice45's own match
+is -10.2 to -12.4 dB, and the reflections between the cells move the combined states away from the bits' own steps,
+which the bit-by-bit trim cannot take out.
 
-The model's rms phase error at 10 GHz agrees with the transistor cascade's within 0.021 deg at the nominal seed,
-and no state differs by more than 0.042 deg. On the model, the trim procedure at each corner's own conditions lowers
-the 10 GHz error by at least 0.81, 0.24 and 0.27 deg over the samples at slow_hot, slow_cold and fast_cold. The logic
+Every spiral's physical Q at 10 GHz is 15.4 or more at 85 C (lattice45's L_x is the least) and 18.8 or more at
+27 C. With every spiral on its physical R the cascade loses 4.76 dB at tt in its worst state against 5.15 dB at the
+stated Q, and 0.10 to 0.70 dB less than at the stated Q at every corner (loss_physical_excess). The least arm
+resonance is 16.6 GHz at fast_cold, on lattice90's L_x with its lead pair. The worst series-L error of a cell spiral
+against the EM record is 0.19 of its own bound, since every cell spiral carries its own elements.
+
+The model's rms phase error at 10 GHz agrees with the transistor cascade's within 0.01 deg at the nominal seed, and
+no state differs by more than 0.034 deg. On the model, the trim procedure at each corner's own conditions lowers the
+10 GHz error by at least 0.64, 0.12 and 0.23 deg over the samples at slow_hot, slow_cold and fast_cold. The logic
 bench finds no failed check, the reset test no unknown output, and the stock flow routes the sequencer with no
 violation and a worst slack of 0.07 ns (hold at the fast corner).
 
-The figures of the sparam bench at tt on three inductor models are set side by side below. The first model is a
+The figures of the sparam bench at tt on four inductor models are set side by side below. The first model is a
 lumped L with a series resistance for Q = 15 and 3 fF between its leads, run on commit 76a8932 with the per-cell loss
 print added. The hand spiral model is the pi model before its expressions were fitted to the field solver, from the
-run on commit 54f0a9a. The fitted spiral model, with the arm spirals on their own EM elements, is from the CI run on
-commit e00de24, after lattice45 and lattice90 were solved again.
+run on commit 54f0a9a. The fitted spiral model with EM arms is from the CI run on commit e00de24, with 2 um spirals.
+The last column is this run, with the spirals drawn for the stated Q, every spiral on its own EM elements and the
+arms' leads as pairs.
 
-| Figure at tt | First model (76a8932) | Hand spiral model (54f0a9a) | Fitted spiral model, EM arms (e00de24) |
-|---|---|---|---|
-| loss of lattice45 alone, worst state, 9-11 GHz | 1.42 dB | 1.40 dB | 1.71 dB |
-| loss of lattice90 alone | 1.48 dB | 1.46 dB | 1.46 dB |
-| loss of lattice180 alone | 1.55 dB | 1.58 dB | 1.58 dB |
-| worst-state loss of the cascade | 4.31 dB | 4.38 dB | 4.73 dB |
-| rms phase error after trim, 9-11 GHz | 0.84 deg | 0.64 deg | 1.96 deg |
-| rms phase error at the default codes | 0.84 deg | 0.64 deg | 1.96 deg |
-| S11, worst state | -19.2 dB | -18.2 dB | -12.5 dB |
+| Figure at tt | First model (76a8932) | Hand spiral model (54f0a9a) | Fitted spiral model, EM arms (e00de24) | Spirals for Q 15 (0c23f5a) |
+|---|---|---|---|---|
+| loss of lattice45 alone, worst state, 9-11 GHz | 1.42 dB | 1.40 dB | 1.71 dB | 1.94 dB |
+| loss of lattice90 alone | 1.48 dB | 1.46 dB | 1.46 dB | 1.57 dB |
+| loss of lattice180 alone | 1.55 dB | 1.58 dB | 1.58 dB | 1.63 dB |
+| worst-state loss of the cascade | 4.31 dB | 4.38 dB | 4.73 dB | 5.15 dB |
+| the same, every spiral on its physical R |  |  |  | 4.76 dB |
+| rms phase error after trim, 9-11 GHz | 0.84 deg | 0.64 deg | 1.96 deg | 2.25 deg |
+| rms phase error at the default codes | 0.84 deg | 0.64 deg | 1.96 deg | 2.25 deg |
+| S11, worst state | -19.2 dB | -18.2 dB | -12.5 dB | -10.3 dB |
 
 The per-cell return-loss rows are the project's own budget of -20 dB for each cell alone. lattice45 misses it at
-both ports at every corner, and lattice90 at its input at slow_hot, slow_cold and fast_cold (-20.2 dB at tt). These
-rows stay on the open list (`doc/failures.rst`). arm_resonance and spiral_em_agreement are project rows on the
-spiral bench. The least arm resonance is that of lattice90's L_x, 17.6 GHz at tt and 17.5 GHz at fast_cold. The
-worst series-L error of a cell spiral against the EM record is 0.554 of its own bound at every corner, on
-lattice45's output port line (+3.07% against 5.53%). trim_binary and trim_gain_own are project rows on the trim
-bank, from the transistors: each code step is one unit within 0.14 unit, and the production procedure at the
-corner's own temperature and supply lowers the 10 GHz rms phase error of the cascade by 0.84, 0.36 and 0.27 deg at
-slow_hot, slow_cold and fast_cold. The trim slope rows hold each bit's step per code, both words at that code,
-between bounds around its design value. Input P1dB is 10.2 dBm in the worst state (word 4). The static current is
-0.99 uA with the clock stopped; with the clock running at 250 MHz and the word settled the supply draws 25.9 uA, a
-project figure with no limit. Both come from the idle bench of the same run.
+both ports at every corner, and lattice90 at both ports at fast_cold (-19.3 and -18.7 dB). cell45_supply misses its
+0.3 deg at slow_hot (0.72 deg) and slow_cold after three recorded attempts on the switch widths. These rows stay on
+the open list (`doc/failures.rst`). trim_binary and trim_gain_own are project rows on the trim bank, from the
+transistors: each code step is one unit within 0.22 unit, and the production procedure at the corner's own
+temperature and supply lowers the 10 GHz rms phase error of the cascade by 0.70, 0.19 and 0.23 deg at slow_hot,
+slow_cold and fast_cold. The trim slope rows hold each bit's step per code, both words at that code, between bounds
+around its design value. Input P1dB is 10.3 dBm in the worst state. The static current is 1.01 uA with the clock
+stopped, from the idle bench of the same run.
 
 ![Phase error and loss of the eight states at tt](doc/states_tt.png)
 
@@ -493,12 +503,12 @@ over each resistor's pSD. It fails unless every PolyRes shape then lies under EX
 cells as the schematic netlist holds (20 in lattice45, with 4 rppd). The kit's density deck is not run on the cell
 alone; it is run once on the assembled macro.
 
-The cell is 131.2 x 83.5 um, 10955 um2, in the CI run on commit e00de24 (it was 8091 um2 before the spirals, with a
-21.4 um C_s and 30 um cross switches).
+The cell is 147.4 x 85.5 um, 12593 um2, in the CI run on commit 0c23f5a (10955 um2 with the 8.4 um trim unit, and
+8091 um2 before the spirals).
 `signoff run signoff/lattice45.toml` holds it to zero DRC errors in the kit's KLayout deck, an
 LVS match, and the row lattice45_function on the capacitance-only extraction with its spirals on their model
-(step error 0.53 deg at tt, 0.66 deg at slow_hot, 0.01 deg at slow_cold and 1.26 deg at fast_cold, against
-11.25 deg, in the CI run on commit e00de24). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
+(step error 0.23 deg at tt, 0.70 deg at slow_hot, 0.20 deg at slow_cold and 0.84 deg at fast_cold, against
+11.25 deg, in the CI run on commit 0c23f5a). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
 schematics.
 
 ![lattice45 as drawn](doc/lattice45_layout.png)

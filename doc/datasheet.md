@@ -127,30 +127,30 @@ rms over the band; at tt they lower it by 0.2 to 0.4 deg, and on the fast proces
 
 ## Electrical characteristics
 
-The figures below are from the CI run on commit e00de24 (`bash .ci/run` on a clean clone, 2026-12-21), in which
-`signoff run signoff/riblattice.toml` ended SIGNOFF OPEN with only three per-cell match rows of the open list
-failing. Every arm spiral runs on its own EM elements and every port line on the fitted expressions, at the stated Q
-of 15. The corners are those of the specification: tt (1.2 V, 27 C), slow_hot (ss, 1.08 V, 85 C), slow_cold (ss,
-1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), with the passives at wcs at the slow corners and bcs at the fast
-one. Typ is tt at the nominal seed. "Extracted lattice45 and schematic" means the transistor cascade with lattice45
-from its capacitance-only extraction and lattice90, lattice180, the rail filter and the sequencer's cells as
-schematics. Rows of mismatch samples (eight at tt, three at each corner of trim_lowers_error) give no typical value.
+The figures below are from the CI run on commit 0c23f5a (`bash .ci/run` on a clean clone, 2026-12-21), in which
+`signoff run signoff/riblattice.toml` ended SIGNOFF OPEN with only rows of the open list failing. Every cell spiral
+runs on its own EM elements at the stated Q of 15. The corners are those of the specification: tt (1.2 V, 27 C),
+slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), with the passives at
+wcs at the slow corners and bcs at the fast one. Typ is tt at the nominal seed. "Extracted lattice45 and schematic"
+means the transistor cascade with lattice45 from its capacitance-only extraction and lattice90, lattice180, the rail
+filter and the sequencer's cells as schematics. Rows of mismatch samples (eight at tt, three at each corner of
+trim_lowers_error) give no typical value.
 
 | Parameter | Limit | Min | Typ | Max | Corners | Source |
 |---|---|---|---|---|---|---|
-| rms phase error of the seven non-reference states after trim, worst frequency in 9-11 GHz | <= 8 deg | 1.94 | 1.96 | 2.26 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| as phase_error_rms, over mismatch samples | <= 8 deg | 1.95 |  | 2.02 | tt | extracted lattice45 and schematic |
-| largest insertion loss of any of the eight states, 9-11 GHz | <= 10 dB | 4.44 | 4.73 | 5.36 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| rms of the eight states' gain about their mean, worst frequency in 9-11 GHz | <= 1.2 dB | 0.27 | 0.283 | 0.295 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| differential input return, worst state and frequency in 9-11 GHz | <= -9 dB | -13 | -12.5 | -11.8 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| differential output return, worst state and frequency in 9-11 GHz | <= -9 dB | -18.9 | -18.1 | -17.2 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| largest phase change of any state, 9-11 GHz, as the driver supply moves over 1.08-1.32 V | <= 1 deg | 0.397 | 0.555 | 0.808 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| time from a word change at the pins until the output phase at 10 GHz stays within 2 deg of its final value, worst transition | <= 20 ns | 8.82 | 9.15 | 9.95 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| mean driver-supply current with the word and trim held and the clock stopped, from a transient | <= 5 uA | 0.992 | 0.992 | 0.992 | tt | extracted lattice45 and schematic |
+| rms phase error of the seven non-reference states after trim, worst frequency in 9-11 GHz | <= 8 deg | 2.18 | 2.25 | 2.79 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| as phase_error_rms, over mismatch samples | <= 8 deg | 2.24 |  | 2.56 | tt | extracted lattice45 and schematic |
+| largest insertion loss of any of the eight states, 9-11 GHz | <= 10 dB | 4.86 | 5.15 | 5.63 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| rms of the eight states' gain about their mean, worst frequency in 9-11 GHz | <= 1.2 dB | 0.317 | 0.361 | 0.361 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| differential input return, worst state and frequency in 9-11 GHz | <= -9 dB | -10.7 | -10.3 | -9.9 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| differential output return, worst state and frequency in 9-11 GHz | <= -9 dB | -13.9 | -13.5 | -13.1 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| largest phase change of any state, 9-11 GHz, as the driver supply moves over 1.08-1.32 V | <= 1 deg | 0.327 | 0.431 | 0.606 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| time from a word change at the pins until the output phase at 10 GHz stays within 2 deg of its final value, worst transition | <= 20 ns | 9.11 | 9.61 | 11 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| mean driver-supply current with the word and trim held and the clock stopped, from a transient | <= 5 uA | 1.01 | 1.01 | 1.01 | tt | extracted lattice45 and schematic |
 | states whose transient phase at 10 GHz, at the default trim code, lies within 11.25 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt | extracted lattice45 and schematic |
 | states whose transient phase at 10 GHz, at the default trim code, lies within 22.5 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| model cascade rms phase error at 10 GHz against the transistor cascade's, same corner and trim codes | <= 2 deg | 0.00568 | 0.0212 | 0.0212 | tt, slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
-| untrimmed minus trimmed rms phase error at 10 GHz, from the trim procedure of the self-checking bench, same seed | >= 0.1 deg | 0.239 |  | 0.836 | slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
+| model cascade rms phase error at 10 GHz against the transistor cascade's, same corner and trim codes | <= 2 deg | 0.000199 | 0.00588 | 0.00935 | tt, slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
+| untrimmed minus trimmed rms phase error at 10 GHz, from the trim procedure of the self-checking bench, same seed | >= 0.1 deg | 0.121 |  | 0.721 | slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
 | failed checks of the self-checking bench around the model | <= 0 | 0 | 0 | 0 | none (RTL) | RTL in Icarus |
 | outputs that are unknown after reset | <= 0 | 0 | 0 | 0 | none (RTL) | RTL in Icarus |
 | routing and DRC violations left by the stock flow | <= 0 | 0 | 0 | 0 | the flow's own | routed layout (stock flow) |
@@ -158,25 +158,27 @@ schematics. Rows of mismatch samples (eight at tt, three at each corner of trim_
 | worst hold slack at the slow corner with a 5% derate | >= 0 ns | 0.182 | 0.182 | 0.182 | the flow's own | routed layout (stock flow) |
 | worst setup slack at the fast corner with a 5% derate | >= 0 ns | 1.6 | 1.6 | 1.6 | the flow's own | routed layout (stock flow) |
 | worst hold slack at the fast corner with a 5% derate | >= 0 ns | 0.0669 | 0.0669 | 0.0669 | the flow's own | routed layout (stock flow) |
-| input 1 dB compression point, worst state, 10 GHz, from a transistor transient | >= 0 dBm | 10.2 | 10.2 | 10.2 | tt | extracted lattice45 and schematic |
-| rms phase error after trim, worst frequency in 8-12 GHz | <= 10 deg | 3.77 | 4.65 | 5.15 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| input 1 dB compression point, worst state, 10 GHz, from a transistor transient | >= 0 dBm | 10.3 | 10.3 | 10.3 | tt | extracted lattice45 and schematic |
+| rms phase error after trim, worst frequency in 8-12 GHz | <= 10 deg | 4.78 | 4.91 | 5.5 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
 
 Further figures of the same run, with no limit in the specification. The arm resonance and the spiral agreement
 are held by project rows of the spiral bench, whose bounds are given in the parameter.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| parallel resonance of each arm spiral with its leads and its off switch across it, least of the twelve arms (project bound 16.5 GHz or more) | 17.5 | 17.6 | 17.7 | GHz | schematic and extracted lattice45, spirals on their model |
-| worst series-L error of a cell spiral at 10 GHz against its EM record, in units of its own bound (project bound 1) | 0.554 | 0.554 | 0.554 | | spirals on their model against the Palace record |
-| supply current, clock running at 250 MHz, word settled | | 25.9 | | uA | extracted lattice45 and schematic, sequencer as kit cells |
-| time from the phase settling to `delayed` falling | 10.1 | 10.9 | 11.2 | ns | extracted lattice45 and schematic |
-| loss of each cell alone at code 2, worst state, 9-11 GHz (lattice45, lattice90, lattice180) | | 1.71, 1.46, 1.58 | | dB | extracted lattice45 and schematic |
-| step change per trim code, lattice45 | -0.47 | -0.45 | -0.41 | deg | model (tables from extracted lattice45 and schematic) |
-| step change per trim code, lattice90 | -0.65 | -0.63 | -0.58 | deg | model (tables from extracted lattice45 and schematic) |
-| step change per trim code, lattice180 | -0.30 | -0.29 | -0.28 | deg | model (tables from extracted lattice45 and schematic) |
-| 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.29 | | 0.62 | deg | model (tables from extracted lattice45 and schematic) |
-| largest single-state phase difference, model against transistors, 10 GHz | 0.033 | 0.033 | 0.042 | deg | model against extracted lattice45 and schematic |
-| lattice45 core area (131.2 x 83.5 um) | | 10955 | | um2 | layout, `signoff run signoff/lattice45.toml` of the same CI run |
+| parallel resonance of each arm spiral with its lead pair and its off switch across it, least of the twelve arms (project bound 16.5 GHz or more) | 16.6 | 16.7 | 16.8 | GHz | spiral bench, extracted lattice45 and schematic |
+| least physical Q of any cell spiral at 10 GHz, at the corner's temperature (project bound 15 or more) | 15.4 | 18.8 | 25.2 | | EM record |
+| worst-state loss with every spiral on its physical R, less that at the stated Q (project bound 0.1 dB or less) | -0.70 | -0.40 | -0.10 | dB | extracted lattice45 and schematic |
+| worst series-L error of a cell spiral at 10 GHz against its EM record, in units of its own bound (project bound 1) | 0.078 | 0.084 | 0.19 | | spiral bench against the EM record |
+| phase change of each cell alone over 1.08-1.32 V at the code held from 27 C (lattice45, lattice90, lattice180; project bound 0.3 deg) | | 0.28, 0.12, 0.03 | 0.72, 0.20, 0.07 | deg | extracted lattice45 and schematic |
+| supply current, clock running at 250 MHz, word settled | | 26.1 | | uA | extracted lattice45 and schematic, sequencer as kit cells |
+| time from the phase settling to `delayed` falling | 9.09 | 10.4 | 10.9 | ns | extracted lattice45 and schematic |
+| loss of each cell alone at code 2, worst state, 9-11 GHz (lattice45, lattice90, lattice180) | | 1.94, 1.57, 1.63 | | dB | extracted lattice45 and schematic |
+| step change per trim code, lattice45 | -0.84 | -0.73 | -0.53 | deg | model (tables from extracted lattice45 and schematic) |
+| step change per trim code, lattice90 | -0.84 | -0.75 | -0.57 | deg | model (tables from extracted lattice45 and schematic) |
+| step change per trim code, lattice180 | -0.31 | -0.30 | -0.29 | deg | model (tables from extracted lattice45 and schematic) |
+| 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.25 | | 0.88 | deg | model (tables from extracted lattice45 and schematic) |
+| largest single-state phase difference, model against transistors, 10 GHz | 0.022 | 0.023 | 0.034 | deg | model against extracted lattice45 and schematic |
 
 ### Against the first inductor model
 
@@ -184,18 +186,19 @@ The figures below set the sparam bench at tt on three inductor models side by si
 with a series resistance for Q = 15 and 3 fF between its leads, on commit 76a8932 with the per-cell loss print
 added. The hand spiral model is the pi model before its expressions were fitted to the field solver, from the run on
 commit 54f0a9a, after the cells were solved on it. The fitted spiral model, with the arm spirals on their own EM
-elements, is from the CI run above, after lattice45 and lattice90 were solved again. lattice45's cross arm now
-carries the capacitance that the field solver puts across L_x, which tilts its step over the band
-and raises the phase error and S11 of the cascade.
+elements, is from the CI run on commit e00de24, with 2 um spirals. The last column is the CI run above, with the
+spirals drawn for the stated Q and every cell spiral on its own EM elements. The wide spirals' ends load the cell
+ports more, which costs loss and match, while every spiral's physical loss is below the stated Q's.
 
-| Figure at tt | First model (76a8932) | Hand spiral model (54f0a9a) | Fitted spiral model, EM arms (e00de24) |
-|---|---|---|---|
-| loss of lattice45 alone, worst state, 9-11 GHz | 1.42 dB | 1.40 dB | 1.71 dB |
-| loss of lattice90 alone | 1.48 dB | 1.46 dB | 1.46 dB |
-| loss of lattice180 alone | 1.55 dB | 1.58 dB | 1.58 dB |
-| worst-state loss of the cascade | 4.31 dB | 4.38 dB | 4.73 dB |
-| rms phase error after trim, 9-11 GHz | 0.84 deg | 0.64 deg | 1.96 deg |
-| S11, worst state | -19.2 dB | -18.2 dB | -12.5 dB |
+| Figure at tt | First model (76a8932) | Hand spiral model (54f0a9a) | Fitted spiral model, EM arms (e00de24) | Spirals for Q 15 (0c23f5a) |
+|---|---|---|---|---|
+| loss of lattice45 alone, worst state, 9-11 GHz | 1.42 dB | 1.40 dB | 1.71 dB | 1.94 dB |
+| loss of lattice90 alone | 1.48 dB | 1.46 dB | 1.46 dB | 1.57 dB |
+| loss of lattice180 alone | 1.55 dB | 1.58 dB | 1.58 dB | 1.63 dB |
+| worst-state loss of the cascade | 4.31 dB | 4.38 dB | 4.73 dB | 5.15 dB |
+| the same, every spiral on its physical R |  |  |  | 4.76 dB |
+| rms phase error after trim, 9-11 GHz | 0.84 deg | 0.64 deg | 1.96 deg | 2.25 deg |
+| S11, worst state | -19.2 dB | -18.2 dB | -12.5 dB | -10.3 dB |
 
 ## Spirals
 
@@ -237,7 +240,7 @@ corner (loss_physical_excess, in the characteristics).
 
 ![lattice45 as drawn](lattice45_layout.png)
 
-Every plot but the layout is made by `doc/plots.py` from the CI run on commit e00de24: the eight states, the match
+Every plot but the layout is made by `doc/plots.py` from the CI run on commit 0c23f5a: the eight states, the match
 and the settling transient at tt, and each bit's step against its code at the corner's own temperature and supply at
 every corner, all on the transistor cascade with lattice45 extracted and the other cells as schematics. The layout
 plot is made by `doc/layout.py` from `build/layout/lattice45.gds`.
@@ -274,11 +277,11 @@ state B and BREAK at every code, and keeps a Touchstone file of each. The table 
 `riblattice_tables POINTS` and then one line a bit, state (0 = A, 1 = B, 2 = BREAK), code and frequency:
 `bit state code frequency_hz` and the real and imaginary parts of S11, S21, S12 and S22.
 
-In the CI run on commit e00de24 the model's 10 GHz rms phase error agrees with the transistor cascade's within 0.021
-deg at the nominal seed of every corner (limit 2 deg), and within 0.058 deg over the mismatch samples, whose cell
-decks draw their own mismatch for a seed. The model is used by the self-checking logic testbench
-(`benches/logic_tb.sv`) and by the trim procedure (`benches/trim_procedure.svh`), whose codes lower the model's
-error at slow_hot, slow_cold and fast_cold by at least 0.81, 0.24 and 0.27 deg over three samples.
+In the CI run on commit 0c23f5a the model's 10 GHz rms phase error agrees with the transistor cascade's within 0.01
+deg at the nominal seed of every corner (limit 2 deg); on mismatch samples the cell decks draw their own mismatch for
+a seed. The model is used by the self-checking logic testbench (`benches/logic_tb.sv`) and by the trim procedure
+(`benches/trim_procedure.svh`), whose codes lower the model's error at slow_hot, slow_cold and fast_cold by at least
+0.64, 0.12 and 0.23 deg over three samples.
 
 ## Limits of the models
 
@@ -313,4 +316,4 @@ attach. A Metal1 to Metal3 vss stack runs along the axis, with vss pins on Metal
 substrate ring is tied to it on two sides (0.6 ohm from each series switch's ring to the pins). The switches' straps
 and columns are sized for their current at +10 dBm against the kit's current-density rules, except the trim legs,
 whose current about doubled when the trim unit grew to 15.11 um (open list). The cell is
-131.2 x 83.5 um, 10955 um2, in the CI run on commit e00de24.
+147.4 x 85.5 um, 12593 um2, in the CI run on commit 0c23f5a (lattice45's trim caps grew to 15.11 um).
