@@ -100,8 +100,7 @@ def plot(record, name="cell45_xlxp", path=ROOT / "doc/spiral_lx.png"):
                  if name in entry["names"] and entry["mesh_um"] == record["mesh_um"])
     level, _, instance = name.partition("_")
     item = next(item for item in parse.read_level(ROOT / "spice" / f"{level}.spice").spirals if item.name == instance)
-    overrides = {key: value for key, value in item.parameters
-                 if key in ("l_em", "c_em", "r_em", "cox_em", "rsub_em", "csub_em")}
+    overrides = {key: value for key, value in item.parameters if key in parse.EM_KEYS}
     frequency = np.linspace(8e9, 12e9, 81)
     points = entry["branches"]
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2))

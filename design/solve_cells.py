@@ -113,8 +113,7 @@ def with_spirals(level, geometry):
             if name in names and role in geometry:
                 shape = geometry[role]
                 params = f"n={shape['n']:g} w={shape['w']:g} s={shape['s']:g} d={shape['d']:.2f}"
-                params += "".join(f" {key}={shape[key]:.5g}" for key in ("l_em", "c_em", "r_em", "cox_em", "rsub_em",
-                                                                          "csub_em") if shape.get(key))
+                params += "".join(f" {key}={shape[key]:.5g}" for key in parse.EM_KEYS if shape.get(key))
                 return f"{found.group(1)} {found.group(2)} {found.group(3)} {found.group(4)} spiral {params}"
         return found.group(0)
     return SPIRAL.sub(replace, level)
@@ -198,7 +197,7 @@ def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False
                                     ["ls", "lx", "line_in", "line_out"]))
     caps = list(plan.get("caps", ["cs"] if plan.get("symmetric") else ["cs", "cx", "cb"]))
     held = {role: {**shapes[names[0]], **{key: value for key, value in dict(item.parameters).items()
-                                          if key in ("r_em", *EM_ELEMENTS)}}
+                                          if key in parse.EM_KEYS}}
             for role, names in ROLES.items() for item in parsed.spirals if item.name == names[0]}
 
     # each role moves within the family of its present spiral: turns, width and spacing stay, d moves
@@ -267,12 +266,16 @@ def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False
     return record
 
 
-def inputs(cell):
-    """(SPICE level, netlist without its .end) of a cell, as the solve reads them."""
-    path = CELLS[cell]["netlist"]
+def netlist_text(path):
+    """A cell's subcircuit netlist without its .end, to include in a deck."""
     if not path.exists():
         raise SystemExit(f"{path} is missing: run make netlists, and signoff extract for lattice45")
-    netlist = "\n".join(line for line in path.read_text().splitlines() if line.strip().lower() != ".end")
+    return "\n".join(line for line in path.read_text().splitlines() if line.strip().lower() != ".end")
+
+
+def inputs(cell):
+    """(SPICE level, netlist without its .end) of a cell, as the solve reads them."""
+    netlist = netlist_text(CELLS[cell]["netlist"])
     return (ROOT / "spice" / f"cell{cell.removeprefix('lattice')}.spice").read_text(), netlist
 
 
@@ -286,7 +289,7 @@ def main(chosen, hold_spirals=False):
         (HERE / "sweeps" / f"solve_{cell}.json").write_text(json.dumps(record, indent=1, default=float) + "\n")
         print(f"\n{cell}")
         for role, shape in record["spirals"].items():
-            predicted = "".join(f" {key}={shape[key]:.4g}" for key in ("l_em", "c_em", "r_em", "cox_em", "rsub_em", "csub_em") if shape.get(key))
+            predicted = "".join(f" {key}={shape[key]:.4g}" for key in parse.EM_KEYS if shape.get(key))
             print(f"  {role:<9} n={shape['n']:g} w={shape['w']:g} s={shape['s']:g} d={shape['d']:.2f}{predicted}  "
                   f"{record['inductance_nh'][role]:.3f} nH")
         for cap, farads in record["caps_f"].items():

@@ -28,8 +28,7 @@ def supply_change(cell, level, netlist):
     """Largest phase change of either state over 9-11 GHz between the ends of the supply range, deg, with the
     cell's match and loss at 1.2 V beside it."""
     low, high = (solve_cells.evaluate(cell, level, netlist, CORNER, vdd=volts) for volts in SUPPLIES)
-    change = max(float(np.max(np.abs(np.degrees(np.angle(high["sdd21"][state] / low["sdd21"][state])))))
-                 for state in "AB")
+    change = max(solve_cells.sparams.phase_change(low["sdd21"][state], high["sdd21"][state]) for state in "AB")
     middle = solve_cells.evaluate(cell, level, netlist, CORNER, vdd=1.2)
     return change, float(np.max(middle["match"])), float(np.max([middle["loss_a"], middle["loss_b"]]))
 
@@ -39,8 +38,7 @@ def main(cells):
     for cell in cells:
         level, netlist = solve_cells.inputs(cell)
         if cell == "lattice45":
-            netlist = (solve_cells.ROOT / "build/xschem/lattice45.subckt.spice").read_text()
-            netlist = "\n".join(line for line in netlist.splitlines() if line.strip().lower() != ".end")
+            netlist = solve_cells.netlist_text(solve_cells.ROOT / "build/xschem/lattice45.subckt.spice")
         for which, scale in VARIANTS:
             change, match, loss = supply_change(cell, level, scaled(netlist, which, scale))
             found[f"{cell} {which} {scale:g}"] = {"change_deg": change, "match_db": match, "loss_db": loss}

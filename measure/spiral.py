@@ -13,7 +13,9 @@ SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1
          "a": 1e-18}
 NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*", re.I)
 GEOMETRY = ("n", "w", "s", "d")
-SPIRAL_KEYS = set(GEOMETRY) | {"q", "f0", "l_em", "c_em", "r_em", "cox_em", "rsub_em", "csub_em"}
+# the EM elements that a spiral line may carry in place of its expressions
+EM_KEYS = ("l_em", "c_em", "r_em", "cox_em", "rsub_em", "csub_em")
+SPIRAL_KEYS = set(GEOMETRY) | {"q", "f0"} | set(EM_KEYS)
 LEAD_KEYS = ("length", "w", "gap")
 SWITCH_MODEL = "sg13_lv_nmos"
 WIRE_LOAD = "cparasitic"
