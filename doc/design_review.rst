@@ -374,7 +374,7 @@ reviewer then read the changed plan.
        at one point each.
      - ``arm_resonance`` on the spiral bench with the lead pairs; the cells
        solved again. Open: splitting the buses at the devices needs a core
-       pin at each device (``signoff/pending``).
+       pin at each device (README, open items).
    * - DR28
      - medium
      - ``design/center_trim.py`` ran every corner at 1.2 V, while its

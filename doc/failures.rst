@@ -602,3 +602,20 @@ ideal from word 0 is not always the one of least rms.
 
 *Fix.* lattice90's C_s went from 17.05 to 17.02 um, which moves its steps
 about 0.05 deg up, so the procedure keeps code 2 at tt.
+
+Per-cell match on the wide spirals
+----------------------------------
+
+*Failed.* With the spirals drawn for Q 15, lattice90's output match at
+fast_cold fell from -23.6 to -18.7 dB and its input to -19.3 dB, under the
+-20 dB budget that both met before at that corner; lattice45's stays at -10.2
+to -12.4 dB, and lattice180's output reaches -19.6 dB at the crossing
+slow_bcs.
+
+*Cause.* A 24 um single turn carries 48 to 75 fF from its ends to the
+substrate, where the 2 um spirals carried about 5 to 11 fF, and the port
+lines cannot go under 0.231 nH at that width. The solve meets the match at tt
+only.
+
+*Fix.* None yet. The rows stay on the open list; the cells are solved again
+when lattice90 and lattice180 are drawn.

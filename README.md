@@ -585,8 +585,10 @@ project's own budget and not the specification's, lattice45's supply row after t
 rows missed at the crossings of the specification's ranges (`doc/crossings.rst`). It also holds what is not built
 yet: lattice90, lattice180 and the rail filter are schematics, so their locked rows (`signoff/lattice90.limits.toml`,
 `lattice180.limits.toml`, `rail_filter.limits.toml`) have no configuration to run in, and neither has the assembled
-macro's row (`signoff/riblattice_macro.limits.toml`). The planted fault on a newly drawn block comes with that block,
-and the core buses are split at their devices once the cores bring out a pin at each device tap.
+macro's row (`signoff/riblattice_macro.limits.toml`). The planted fault on a newly drawn block comes with that block.
+Two design items are not rows and stand here rather than on the open list: the core buses are split at their
+devices once the cores bring out a pin at each device tap, and lattice45's trim legs need about seven fingers for
+their current at +10 dBm at the present unit (Layout).
 
 ## Documents
 
