@@ -549,8 +549,8 @@ kit's current-density rules.
 trim range that the 27 C spread asks.
 
 *Fix.* None yet. The legs need about seven fingers, with their gate resistors
-sized again for 1 ns, which also moves the trim centre. The item is on the open
-list.
+sized again for 1 ns, which also moves the trim centre. The item is among the README's open
+items.
 
 Trim range of lattice45 at 27 C
 -------------------------------

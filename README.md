@@ -495,7 +495,7 @@ Each figure is the switch's current shared over its fingers, the drain and sourc
 The trim unit grew from 8.4 to 15.11 um with the range set from the 27 C spread, and a code-2 leg now takes about
 17% of the series arm's current in place of 7%. That estimate, scaled from the run above, puts the legs' Metal1
 fingers and Metal2 columns about twice over their limits at +10 dBm; the legs need about seven fingers, with their
-gate resistors sized again, and stay on the open list until then. The switch_current bench does not measure the
+gate resistors sized again, and are listed among the open items until then. The switch_current bench does not measure the
 legs.
 
 Fix-up. Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so `layout/gds_fixup.py` paints them

@@ -315,5 +315,5 @@ run on TopMetal1 and TopMetal2. The eight RF nodes are pins on the core edge, wh
 attach. A Metal1 to Metal3 vss stack runs along the axis, with vss pins on Metal3 at both edges, and every switch's
 substrate ring is tied to it on two sides (0.6 ohm from each series switch's ring to the pins). The switches' straps
 and columns are sized for their current at +10 dBm against the kit's current-density rules, except the trim legs,
-whose current about doubled when the trim unit grew to 15.11 um (open list). The cell is
+whose current about doubled when the trim unit grew to 15.11 um (README, open items). The cell is
 147.4 x 85.5 um, 12593 um2, in the CI run on commit 0c23f5a (lattice45's trim caps grew to 15.11 um).
