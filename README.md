@@ -240,7 +240,8 @@ where the ideal step lies between codes 1 and 2 (`design/center_trim.py`, OFFSET
 the production procedure at its own conditions lowers the 10 GHz rms at both slow_cold and fast_cold (the row
 trim_lowers_error): the 45 degree step in the cascade's combined states sits a few tenths of a degree above the
 bit's own step, because of the reflections between the cells. lattice90's unit grew from 2.83 to 3.95 um. The
-figures in the table above come from the last `spread` run, which is kept in `design/sweeps/spread.json`. After
+figures in the table above come from the last `spread` run on commit d4438bc (the cascade at 10 GHz with lattice45
+extracted and the other cells as schematics, nominal sample), which is kept in `design/sweeps/spread.json`. After
 it, lattice90's C_s went from 17.05 to 17.02 um, about 0.05 deg up, so that the procedure keeps code 2 at tt: with
 the ideal step midway between codes 1 and 2 it had taken code 1, which raised the cascade's 10 GHz rms error by
 0.04 deg, and the logic bench, which fails a trim that raises the error, caught it.
@@ -256,7 +257,8 @@ C_f >= 20 C_g and R_f C_f >= 40 ns at the worst passive corner.
 
 Supply. The project rows cell45_supply, cell90_supply and cell180_supply hold each cell's phase change over
 1.08-1.32 V, at the code held from 27 C, at 0.3 deg. `design/supply_widths.py` sweeps the switch widths of each cell
-at slow_hot (`design/sweeps/supply_widths.json`, on the schematics):
+at slow_hot (`design/sweeps/supply_widths.json`, on the schematics, run before lattice45's last capacitor and L_s
+changes, so its x1 figures differ from the CI run's):
 
 | Cell | All switches x0.75 | x1 | x1.25 | x1.5 | Series pair x2 |
 |---|---|---|---|---|---|
