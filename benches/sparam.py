@@ -79,10 +79,10 @@ def states(where, folder, name, codes, grid=WIDE, physical=False):
     return sparams.read_states(paths)
 
 
-def cell_alone(where, folder, cell, held):
+def cell_alone(where, folder, cell):
     """One cell with its arm inductors and port lines: worst Sdd11, Sdd22 and insertion loss of state A and state B
-    at code 2 over 9-11 GHz, its 10 GHz step at each trim code, both states at that code, and the largest phase
-    change of either state over the supply range at the code held from 27 C."""
+    at code 2 over 9-11 GHz, its 10 GHz step at each trim code, both states at that code, and the largest change
+    of its step (state B relative to state A) over 9-11 GHz and the supply range, worst of the four codes."""
     start, stop, points = 9e9, 11e9, 21
     level = f"cell{cell.removeprefix('lattice')}"
     volts = where["vdd"]
@@ -92,7 +92,8 @@ def cell_alone(where, folder, cell, held):
              "va en_a 0 0", "vb en_b 0 0", "vt0 trim0 0 0", "vt1 trim1 0 0",
              f"x1 p1 p2 p3 p4 en_a en_b trim0 trim1 vdd 0 {level}", ".control"]
     runs = [(f"{state.lower()}{code}", state, code, volts) for state in "AB" for code in trim.CODES]
-    runs += [(f"{state.lower()}_v{supply * 100:.0f}", state, held, supply) for state in "AB" for supply in SUPPLIES]
+    runs += [(f"{state.lower()}{code}_v{supply * 100:.0f}", state, code, supply)
+             for state in "AB" for code in trim.CODES for supply in SUPPLIES]
     for run, state, code, supply in runs:
         lines += [f"alter vvdd dc={supply:g}", f"alter va dc={supply if state == 'A' else 0:g}",
                   f"alter vb dc={supply if state == 'B' else 0:g}", f"alter vt0 dc={supply if code & 1 else 0:g}",
@@ -110,9 +111,11 @@ def cell_alone(where, folder, cell, held):
     worst["loss"] = max(float(np.max(-20 * np.log10(np.abs(found[run]["sdd21"])))) for run in ("a2", "b2"))
     steps = {code: float(trim.phase_step(found[f"a{code}"]["sdd21"][at_trim], found[f"b{code}"]["sdd21"][at_trim]))
              for code in trim.CODES}
-    low, high = (f"v{supply * 100:.0f}" for supply in SUPPLIES)
-    worst["supply"] = max(sparams.phase_change(found[f"{state}_{low}"]["sdd21"], found[f"{state}_{high}"]["sdd21"])
-                          for state in "ab")
+    worst["supply"] = max(
+        sparams.relative_phase_change({supply: {state: found[f"{state}{code}_v{supply * 100:.0f}"]["sdd21"]
+                                                for state in "ab"} for supply in SUPPLIES},
+                                      frequency, *BAND, "a").value
+        for code in trim.CODES)
     return worst, steps
 
 
@@ -165,9 +168,9 @@ def main():
     figures["trim_gain_deg"] = rms_plain - rms_own
     figures["trim_gain_held_deg"] = rms_plain - rms_held
 
-    for cell, code in zip(CELLS, held):
+    for cell in CELLS:
         short = cell.removeprefix("lattice")
-        worst, steps = cell_alone(where, folder, cell, code)
+        worst, steps = cell_alone(where, folder, cell)
         figures[f"cell{short}_supply_deg"] = worst.pop("supply")
         for name, value in worst.items():
             figures[f"cell{short}_{name}_db"] = value

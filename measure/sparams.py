@@ -131,8 +131,8 @@ def band(frequency, low, high):
     return mask
 
 
-def _stack(values_by_state, name, nonzero, frequency=None):
-    rows = by_state(values_by_state, name, STATES)
+def _stack(values_by_state, name, nonzero, frequency=None, states=STATES):
+    rows = by_state(values_by_state, name, tuple(states))
     stack = finite_array(rows, name, ndim=2, dtype=complex)
     if frequency is not None and stack.shape[1] != frequency.size:
         raise MeasureError(f"{name}: {stack.shape[1]} points against {frequency.size} frequencies")
@@ -214,3 +214,35 @@ def phase_change(before, after):
     if np.any(before == 0) or np.any(after == 0):
         raise MeasureError("a response passes nothing, so its phase is undefined")
     return float(np.max(np.abs(np.degrees(np.angle(after / before)))))
+
+
+def relative_phase_change(by_supply, frequency, low, high, reference):
+    """Largest spread over the supplies of any response's phase relative to the reference response (deg), with
+    that response and the frequency where it falls. by_supply maps each supply to {name: complex response on
+    frequency}, every supply holding the same names, the reference among them: the eight states of a word with
+    word 0 as reference, or a cell's two states with state A, whose spread is that of the cell's step."""
+    if not isinstance(by_supply, dict) or len(by_supply) < 2:
+        raise MeasureError("relative_phase_change: expected a mapping of two or more supplies to responses")
+    frequency = finite_array(frequency, "frequency", ndim=1)
+    mask = band(frequency, low, high)
+    names = None
+    relative = []
+    for supply, responses in by_supply.items():
+        if not isinstance(responses, dict):
+            raise MeasureError(f"supply {supply!r}: expected a mapping of names to responses")
+        if names is None:
+            names = sorted(responses, key=repr)
+            if reference not in responses or len(names) < 2:
+                raise MeasureError(f"supply {supply!r}: the reference {reference!r} and another response are needed")
+        elif set(responses) != set(names):
+            raise MeasureError(f"supply {supply!r} holds {sorted(responses, key=repr)}, not {names}")
+        stack = _stack([responses[name] for name in names], f"supply {supply!r}", nonzero=True, frequency=frequency,
+                       states=range(len(names)))
+        base = stack[names.index(reference)]
+        relative.append(np.degrees(np.angle(stack * np.conj(base)))[:, mask])
+
+    # each supply is taken against the first, so a phase near +-180 deg does not wrap into the spread
+    moves = np.array([wrap_deg(angle - relative[0]) for angle in relative])
+    spread = moves.max(axis=0) - moves.min(axis=0)
+    found = _largest(spread, frequency[mask])
+    return Worst(found.value, names[found.state], found.frequency)

@@ -289,3 +289,73 @@ def test_phase_change_wraps():
 def test_phase_change_bad_input(before, after):
     with pytest.raises(MeasureError):
         sparams.phase_change(np.array(before, dtype=complex), np.array(after, dtype=complex))
+
+
+# phase relative to a reference response, over the supplies
+
+def word_states(moves_deg=None, common_deg=0.0, gain=0.7):
+    """Eight states at k x 45 deg on GRID, each moved by moves_deg[state] (deg, one per point or a number)."""
+    moves_deg = moves_deg or {}
+    return {state: gain * np.exp(1j * np.radians(45.0 * state - 70.0 + common_deg + np.asarray(moves_deg.get(state, 0.0))
+                                                + np.zeros(GRID.size)))
+            for state in range(8)}
+
+
+@pytest.mark.parametrize("order", ("low first", "high first"))
+def test_relative_phase_change_known_answer(order):
+    low = word_states({3: [0, 0.2, 0.1, 0, 0], 5: [0, 0, -0.3, 0, 0]})
+    high = word_states({3: [0, 0.9, 0.5, 0, 0], 5: [0, 0, 0.4, 0, 0]}, common_deg=25.0)
+    by_supply = {1.08: low, 1.2: word_states(common_deg=10.0), 1.32: high}
+    if order == "high first":
+        by_supply = dict(reversed(list(by_supply.items())))
+    worst = sparams.relative_phase_change(by_supply, GRID, 9e9, 11e9, 0)
+    assert worst.value == pytest.approx(0.9, rel=1e-9)
+    assert worst.state == 3 and worst.frequency == 9e9
+
+
+def test_relative_phase_change_takes_the_spread_not_the_ends():
+    by_supply = {1.08: word_states(), 1.2: word_states({6: 0.6}), 1.32: word_states({6: -0.2})}
+    worst = sparams.relative_phase_change(by_supply, GRID, 9e9, 11e9, 0)
+    assert worst.value == pytest.approx(0.8, rel=1e-9) and worst.state == 6
+
+
+def test_relative_phase_change_reference_moves_every_state():
+    # the reference moving by +0.3 deg moves every other state by -0.3 deg relative to it; a common move is none
+    by_supply = {1.08: word_states(common_deg=-40.0), 1.32: word_states({0: 0.3}, common_deg=5.0)}
+    worst = sparams.relative_phase_change(by_supply, GRID, 9e9, 11e9, 0)
+    assert worst.value == pytest.approx(0.3, rel=1e-9)
+    common = {1.08: word_states(), 1.32: word_states(common_deg=12.0)}
+    assert sparams.relative_phase_change(common, GRID, 9e9, 11e9, 0).value == pytest.approx(0.0, abs=1e-9)
+
+
+def test_relative_phase_change_near_half_turn_and_named_states():
+    # a step near 180 deg read at both supplies must not wrap into a 360 deg spread
+    a = np.ones(GRID.size, dtype=complex)
+    low = {"A": a, "B": np.exp(1j * np.radians(179.9)) * a}
+    high = {"A": a, "B": np.exp(1j * np.radians(-179.8)) * a}
+    worst = sparams.relative_phase_change({1.08: low, 1.32: high}, GRID, 8e9, 12e9, "A")
+    assert worst.value == pytest.approx(0.3, rel=1e-6) and worst.state == "B"
+
+
+@pytest.mark.parametrize("case", ["one supply", "no reference", "missing state", "zero", "nan", "short", "not a map"])
+def test_relative_phase_change_bad_input(case):
+    good = word_states()
+    other = word_states()
+    if case == "one supply":
+        by_supply = {1.2: good}
+    else:
+        by_supply = {1.08: good, 1.32: other}
+    if case == "no reference":
+        del good[0], other[0]
+    if case == "missing state":
+        del other[4]
+    if case == "zero":
+        other[2] = np.zeros(GRID.size, dtype=complex)
+    if case == "nan":
+        other[2] = other[2] * np.nan
+    if case == "short":
+        other[2] = other[2][:3]
+    if case == "not a map":
+        by_supply[1.32] = list(other.values())
+    with pytest.raises(MeasureError):
+        sparams.relative_phase_change(by_supply, GRID, 9e9, 11e9, 0)
