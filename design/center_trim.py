@@ -28,8 +28,8 @@ RF = ROOT / "spice/riblattice_rf.spice"
 CELLS = ("lattice45", "lattice90", "lattice180")
 TARGET = {"lattice45": 45.0, "lattice90": 90.0, "lattice180": 180.0}
 # code 2 is set off the ideal step so that the bank covers each cell's process spread at 27 C and 1.2 V
-# (spread.json) as evenly as it can: lattice45's -0.88 to +0.95 deg about tt puts the ideal step near code 1.5 on
-# its 0.8 deg unit, and lattice90's -0.65 to +0.84 deg does the same on its 0.7 deg unit
+# (spread.json) as evenly as it can: lattice45's -0.90 to +1.00 deg about tt puts the ideal step near code 1.5 on
+# its 0.85 deg unit, and lattice90's -0.51 to +0.74 deg does the same on its 0.75 deg unit
 OFFSET = {"lattice45": -0.40, "lattice90": -0.45}
 NUDGE = 1.01
 PASSES = 3

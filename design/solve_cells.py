@@ -36,10 +36,10 @@ BAND = (9e9, 10e9, 11e9)
 CELLS = {
     # an unbounded C_s of lattice45 went to 2.6 pF, where a trim unit of 0.6 deg would need about 220 fF; it is
     # held at a 30 um cap_cmim, the largest that Magic's generator draws. Its C_B went to the kit's least
-    # cap_cmim and did nothing there (0.02 deg of step, 0.05 to 0.14 dB of match), so it was removed. Its layout
-    # draws C_x no smaller than 1.7 um
+    # cap_cmim and did nothing there (0.02 deg of step, 0.05 to 0.14 dB of match), so it was removed. Its C_x is
+    # S4's Coff alone, since the least cap_cmim that the layout draws there cost 0.6 dB of match
     "lattice45": {"target": 45.0, "netlist": ROOT / "build/extracted/lattice45.spice", "cs_max": 1.355e-12,
-                  "caps": ["cs", "cx"], "least_cap": 4.61e-15},
+                  "caps": ["cs"]},
     "lattice90": {"target": 90.0, "netlist": ROOT / "build/xschem/lattice90.subckt.spice"},
     "lattice180": {"target": 180.0, "netlist": ROOT / "build/xschem/lattice180.subckt.spice", "symmetric": True},
 }
@@ -202,7 +202,7 @@ def solve(cell, level, netlist, evaluations=20, verbose=True, hold_spirals=False
 
     # each role moves within the family of its present spiral: turns, width and spacing stay, d moves
     families = {role: (shape["n"], shape["w"], shape["s"]) for role, shape in held.items()}
-    offset = center_trim.drawn_cs(netlist, "cx") - center_trim.drawn_cs(netlist, "cs")
+    offset = center_trim.drawn_cs(netlist, "cx") - center_trim.drawn_cs(netlist, "cs") if plan.get("symmetric") else 0.0
     scales = corrections(parsed)
     inductance = {role: spiral.values(**{key: shapes[ROLES[role][0]][key] for key in "nwsd"})["l"] * scales[role]["l_em"]
                   for role in roles}

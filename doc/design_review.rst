@@ -395,13 +395,13 @@ reviewer then read the changed plan.
      - The supply row read 0.81 deg at slow_hot against 1 deg, and
        lattice45's step alone moved 0.4 deg from 1.2 to 1.08 V. The trim
        cannot take this up, since the binding rows hold the 27 C codes.
-     - A project row per cell at 0.3 deg, and a sweep of the switch widths
-       at slow_hot (``design/supply_widths.py``).
+     - A project row per cell at 0.3 deg on the cell's step at every code,
+       and a sweep of lattice45's supply legs at slow_hot
+       (``design/supply_legs.py``, DR39).
      - ``cell45_supply``, ``cell90_supply`` and ``cell180_supply`` on the
-       sparam bench. lattice45 reaches 0.41 deg at slow_hot with all four
-       switches 1.5 times wider and lattice90 0.22 deg at 1.25 times, both
-       at a cost in match; those rows stay open with their figures
-       (``design/sweeps/supply_widths.json``).
+       sparam bench. lattice45 reaches 0.55 deg at slow_hot with its supply
+       leg, and its row stays open with that figure
+       (``design/sweeps/supply_legs.json``).
    * - DR30
      - medium
      - The 2.9 kohm rhigh on every gate shunts the switch node; the 150 um
@@ -526,3 +526,10 @@ simulated in the review.
        Q, and the record gives each self-resonance or "above the sweep". The
        least-Q and loss rows, ``spiral_q_physical`` and
        ``loss_physical_excess``, read each spiral's EM series R (DR25).
+   * - DR39
+     - high
+     - The supply row read each state's own phase at default codes. At
+       slow_hot, production codes, word 3 moved 1.29 deg against word 0.
+     - The row reads the phase shift at production codes; supply legs on
+       en_b hold the steps.
+     - ``supply``; the cell supply rows.

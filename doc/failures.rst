@@ -619,3 +619,44 @@ only.
 
 *Fix.* None yet. The rows stay on the open list; the cells are solved again
 when lattice90 and lattice180 are drawn.
+
+Phase shift over supply at the production codes
+-----------------------------------------------
+
+*Failed.* At slow_hot, with the codes that production chooses on that die
+(0, 1 and 2), word 3's phase relative to word 0 moved 1.29 deg over
+1.08-1.32 V against the 1 deg limit. The supply bench read each state's own
+insertion phase at the default codes (0.61 deg), in which lattice45's two
+states move in opposite directions and do not add, and cell45_supply read
+each state alone as well.
+
+*Cause.* A closed switch leaves a reactance of about Ron^2/X across the
+element that it shorts: S2 a capacitive one in state A, S1 an inductive one
+in state B, and S4's Ron sits in the cross arm of state B. As vdd_drv rises,
+Ron falls and the two states move apart, so the step grows. lattice45 alone
+moved 1.09 deg at code 0 at slow_hot and lattice90 0.31 deg. Code 0 moved
+most, because a closed trim leg works the other way: its share of the series
+capacitance grows as its Ron falls.
+
+*Attempts.* Figures are the step change of lattice45 extracted, alone, at
+slow_hot, worst code and frequency, and the cascade's S11 at fast_cold.
+
+- S1, S2 and S4 twice as wide: 0.27 deg, but the cell's match fell from
+  -11.3 to -7.4 dB, and was still -8.1 dB after its spirals and caps were
+  solved again (a run on the extraction of the time, not kept).
+- Two supply legs a half beside C_x, each a 25 x 14 um cap_cmim behind a
+  9.34 um switch on en_b, drawn and extracted: 0.40 deg, but S11 reached
+  -8.67 dB. The legs' plates and wiring put about 15 fF on nodes that a
+  closed S2 joins to the output port in state A.
+- One supply leg a half, a 28 x 11 um cap_cmim behind the trim unit's
+  14 um switch, with the trim unit cut from 15.11 to 11 um and C_x left to
+  S4's Coff (the least cap_cmim that the layout draws there cost 0.6 dB of
+  match): 0.55 deg, and S11 -10.2 dB. A leg with 1.4 times the cap and 1.5
+  times the switch reaches 0.45 deg, with the trim unit at 0.92 deg a code
+  against trim_slope_45's 0.95, and its cap no longer fits the trim row
+  (``design/supply_legs.py``, ``design/sweeps/supply_legs.json``).
+
+*Fix.* The third attempt is drawn, and lattice90 takes two copies of its trim
+unit's leg on en_b. The supply row now holds the phase shift at the
+production codes and reads 0.37 to 0.49 deg over the corners. cell45_supply
+stays open at 0.55 deg against its 0.3 deg budget.

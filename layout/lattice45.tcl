@@ -4,9 +4,12 @@ array set size {
     series_w 150   series_nf 30
     cross_w 20     cross_nf 16
     trim_w 14      trim_nf 3
-    cs 29.33
-    cx 1.7
-    ct 15.11
+    cs 22.64
+    cx 0
+    ct 11
+    supply_w 14    supply_nf 3
+    supply_cap 28
+    supply_gate_l 12.66
     res_w 0.5
     series_gate_l 1.18
     gate_l 9.38
@@ -168,8 +171,11 @@ proc branch {x y net} {
 }
 
 # the generator's own least side is 2 um; the kit's rules allow 1.14 um (MIM.a)
-proc cap {x y side} {
-    device cap_cmim $x $y 0 w $side l $side wmin 1.14 lmin 1.14
+proc cap {x y side {height ""}} {
+    if {$height eq ""} {
+        set height $side
+    }
+    device cap_cmim $x $y 0 w $side l $height wmin 1.14 lmin 1.14
 }
 
 # rows of the arm: outp bus, crossout strap, lower and upper switch centres
@@ -199,16 +205,33 @@ set left_rail [expr {$rg1 - 0.55}]
 set series_x [expr {$rg2 + 1.4 + $series_span + 0.66}]
 set series_rail [expr {$series_x + $series_span + 0.43 + $rail_w}]
 set cs_x [expr {$series_rail + 0.8 + $size(cs) / 2.0}]
-set trim_span [expr {$size(trim_nf) * $pitch / 2.0}]
-set leg_left [expr {$size(ct) / 2.0 + 3.05}]
-set leg_rail [expr {max($size(ct) / 2.0 + 0.6, $trim_span + 2.66) + 0.5}]
-set legs {}
-set x [expr {max($cs_x + $size(cs) / 2.0 + 1.2, $in_bias_x + $size(port_bias_l) / 2.0 + 1.8) + $leg_left}]
-foreach name {0 1a 1b} {
-    lappend legs $name $x
-    set x [expr {$x + $leg_left + $leg_rail + 1.1}]
+
+# legs of the series cap, left to right: the trim bank on its trim buses, then the two
+# supply legs on en_b_d. Each is cap width, switch width, fingers, gate resistor, bus.
+array set leg_kind [list \
+    trim0 [list $size(ct) $size(trim_w) $size(trim_nf) $size(trim_gate_l) trim0_d] \
+    trim1 [list $size(ct) $size(trim_w) $size(trim_nf) $size(trim_gate_l) trim1_d] \
+    supply [list $size(supply_cap) $size(supply_w) $size(supply_nf) $size(supply_gate_l) en_b_d]]
+
+proc leg_left {kind} {
+    global leg_kind
+    return [expr {[lindex $leg_kind($kind) 0] / 2.0 + 3.05}]
 }
-set rg3 [expr {[lindex $legs end] + $leg_rail + 1.3}]
+
+proc leg_rail {kind} {
+    global leg_kind pitch
+    lassign $leg_kind($kind) cap_w w nf
+    return [expr {max($cap_w / 2.0 + 0.6, $nf * $pitch / 2.0 + 2.66) + 0.5}]
+}
+
+set legs {}
+set x [expr {max($cs_x + $size(cs) / 2.0 + 1.2, $in_bias_x + $size(port_bias_l) / 2.0 + 1.8)}]
+foreach kind {trim0 trim1 trim1 supply} {
+    set x [expr {$x + [leg_left $kind]}]
+    lappend legs $kind $x
+    set x [expr {$x + [leg_rail $kind] + 1.1}]
+}
+set rg3 [expr {[lindex $legs end] + [leg_rail [lindex $legs end-1]] + 1.3}]
 set rg4 [expr {$rg3 + 1.5}]
 set cross_x [expr {$rg4 + 1.4 + $cross_span + 0.66}]
 set cross_rail [expr {$cross_x + $cross_span + 0.43 + $rail_w}]
@@ -218,13 +241,17 @@ array set crossover [list 1 $cross_x -1 [expr {$cross_x + 5.5}]]
 set width [expr {$cx_x + $size(cx) / 2.0 + 3.0}]
 set out_bias_x [expr {$width - 1.6 - $size(port_bias_l) / 2.0 - 0.24}]
 
-# one trim leg: cap on top, switch, bias resistor, gate resistor; the switch gate faces down
-proc trim_leg {x net} {
-    global size cover y_low trim_strap trim_span ct_bottom outp_bus strap leg_rail vss_half
-    set finger [expr {double($size(trim_w)) / $size(trim_nf)}]
-    set gate [arm_switch $x $y_low $size(trim_w) $size(trim_nf) $cover(trim) 1 5 6 $finger]
+# one leg of the series cap: cap on top, switch, bias resistor, gate resistor; the switch
+# gate faces down. Every leg has the trim bank's finger and cap height, so the rows line up.
+proc trim_leg {x kind} {
+    global size cover y_low trim_strap pitch ct_bottom outp_bus strap vss_half leg_kind
+    lassign $leg_kind($kind) cap_w w nf gate_l net
+    set trim_span [expr {$nf * $pitch / 2.0}]
+    set leg_rail [leg_rail $kind]
+    set finger [expr {double($w) / $nf}]
+    set gate [arm_switch $x $y_low $w $nf $cover(trim) 1 5 6 $finger]
     lassign $trim_strap strap_low strap_high
-    cap $x [expr {$ct_bottom + $size(ct) / 2.0}] $size(ct)
+    cap $x [expr {$ct_bottom + $size(ct) / 2.0}] $cap_w $size(ct)
     rect m5 [expr {$x - 1.2}] $strap_high [expr {$x + 1.2}] [expr {$ct_bottom - 0.5}]
     set source_bottom [expr {$y_low - $finger / 2.0 - 1.14 - $strap}]
     rect m6 [expr {$x - 1.2}] [lindex $outp_bus 1] [expr {$x + 1.2}] [expr {$source_bottom + 0.5}]
@@ -245,8 +272,8 @@ proc trim_leg {x net} {
     rect m2 [expr {$rx - 0.2}] $middle [expr {$rx + 0.2}] $head
 
     # gate resistor up the left side, its driver branch back down beside it
-    set rg [expr {$x - $size(ct) / 2.0 - 1.4}]
-    set far [gate_res [expr {$x - 0.7}] $gate $rg $size(trim_gate_l) 1]
+    set rg [expr {$x - $cap_w / 2.0 - 1.4}]
+    set far [gate_res [expr {$x - min(0.7, $trim_span - 0.06)}] $gate $rg $gate_l 1]
     rect m2 [expr {$rg - 1.15}] [expr {$far - 0.15}] $rg [expr {$far + 0.15}]
     branch [expr {$rg - 1.0}] $far $net
 }
@@ -256,7 +283,7 @@ proc half {} {
     global size cover mirror band strap outp_bus low_strap y_low y_high mid_strap top_strap top
     global inp_bus in_bias_x rg1 rg2 series_x cs_x cs_bottom legs rg3 rg4 cross_x cx_x
     global cap_bottom crossover width out_bias_x series_span cross_span ct_bottom vss_half
-    global left_rail tie_top row_finger
+    global left_rail tie_top row_finger leg_kind
 
     # series column: S1 over S2, their rings tied through to the left rail
     set finger [expr {double($size(series_w)) / $size(series_nf)}]
@@ -286,10 +313,11 @@ proc half {} {
     set middle [expr {$ct_bottom + $size(ct) / 2.0}]
     set previous [expr {$cs_x + $size(cs) / 2.0 - 1.5}]
     set low [expr {min($middle - $reach, $cs_bottom + $size(cs) - 1.9)}]
-    foreach {name x} $legs {
-        trim_leg $x [expr {$name eq "0" ? "trim0_d" : "trim1_d"}]
-        rect m6 $previous $low [expr {$x - $size(ct) / 2.0 + 0.7}] [expr {$middle + $reach}]
-        set previous [expr {$x + $size(ct) / 2.0 - 0.7}]
+    foreach {kind x} $legs {
+        trim_leg $x $kind
+        set cap_w [lindex $leg_kind($kind) 0]
+        rect m6 $previous $low [expr {$x - $cap_w / 2.0 + 0.7}] [expr {$middle + $reach}]
+        set previous [expr {$x + $cap_w / 2.0 - 0.7}]
         set low [expr {$middle - $reach}]
     }
 
@@ -309,6 +337,9 @@ proc half {} {
     # the cross cap hangs from the mx strap. A cap whose top would end less than
     # 0.6 um under the strap (MIM.e) is raised to reach 0.3 um into it instead.
     foreach name {cx} x [list $cx_x] {
+        if {$size($name) == 0} {
+            continue
+        }
         set bottom($name) $cap_bottom
         if {$cap_bottom + $size($name) > $strap_low - 0.7} {
             set bottom($name) [expr {max($cap_bottom, $strap_low + 0.3 - $size($name))}]
@@ -317,8 +348,10 @@ proc half {} {
         set riser [expr {max($size($name) / 2.0 - 0.2, 0.82)}]
         rect m6 [expr {$x - $riser}] [expr {$bottom($name) + $size($name) - 1}] [expr {$x + $riser}] $strap_low
     }
-    rect m5 [expr {$cx_x - $cx_plate}] $low_strap [expr {$cx_x + $cx_plate}] [expr {$bottom(cx) - 0.5}]
-    rect via5 [expr {$cx_x - $cx_plate + 0.35}] [expr {$low_strap + 0.35}] [expr {$cx_x + $cx_plate - 0.35}] [expr {$low_strap + $strap - 0.35}]
+    if {$size(cx) > 0} {
+        rect m5 [expr {$cx_x - $cx_plate}] $low_strap [expr {$cx_x + $cx_plate}] [expr {$bottom(cx) - 0.5}]
+        rect via5 [expr {$cx_x - $cx_plate + 0.35}] [expr {$low_strap + 0.35}] [expr {$cx_x + $cx_plate - 0.35}] [expr {$low_strap + $strap - 0.35}]
+    }
 
     # the cross arm leaves on metal7 for the other half's out bus
     set x $crossover($mirror)

@@ -60,23 +60,18 @@ N 1580 30 1580 60 {lab=outn}
 C {lab_pin.sym} 1580 60 0 1 {name=p29 sig_type=std_logic lab=outn}
 N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
-T {shorts C_x in state B; Coff under C_x, which
-absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=29.330e-6 l=29.330e-6 m=1 spiceprefix=X}
+T {shorts the cross arm's mid node to the
+output in state B; its Coff is C_x of state A,
+as the least cap_cmim beside it cost 0.6 dB of
+match} 1500 90 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=22.640e-6 l=22.640e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
 C {lab_pin.sym} 1980 60 0 0 {name=p32 sig_type=std_logic lab=outp}
-T {near the 30 um that Magic's generator draws;
-with the bank it puts the ideal step between
-codes 1 and 2 at typical} 1920 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
-N 2400 -30 2400 -60 {lab=mxp}
-C {lab_pin.sym} 2400 -60 0 0 {name=p33 sig_type=std_logic lab=mxp}
-N 2400 30 2400 60 {lab=outn}
-C {lab_pin.sym} 2400 60 0 0 {name=p34 sig_type=std_logic lab=outn}
-T {the least cap_cmim drawn beside the mx
-strap; S4's Coff is most of C_x} 2340 90 0 0 0.25 0.25 {layer=8}
+T {with the supply leg and the bank it puts
+the ideal step between codes 1 and 2 at
+typical} 1920 90 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 680 0 0 {name=S1n model=sg13_lv_nmos w=150u l=0.13u ng=30 m=1 spiceprefix=X}
 N 740 650 740 620 {lab=inn}
 C {lab_pin.sym} 740 620 0 1 {name=p53 sig_type=std_logic lab=inn}
@@ -119,23 +114,18 @@ N 2000 710 2000 740 {lab=outp}
 C {lab_pin.sym} 2000 740 0 1 {name=p67 sig_type=std_logic lab=outp}
 N 2000 680 2090 680 {lab=vss}
 C {lab_pin.sym} 2090 680 0 1 {name=p68 sig_type=std_logic lab=vss}
-T {shorts C_x in state B; Coff under C_x, which
-absorbs it} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=29.330e-6 l=29.330e-6 m=1 spiceprefix=X}
+T {shorts the cross arm's mid node to the
+output in state B; its Coff is C_x of state A,
+as the least cap_cmim beside it cost 0.6 dB of
+match} 1920 770 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=22.640e-6 l=22.640e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=msn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=msn}
 N 2400 710 2400 740 {lab=outn}
 C {lab_pin.sym} 2400 740 0 0 {name=p70 sig_type=std_logic lab=outn}
-T {near the 30 um that Magic's generator draws;
-with the bank it puts the ideal step between
-codes 1 and 2 at typical} 2340 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=1.7e-6 l=1.7e-6 m=1 spiceprefix=X}
-N 300 990 300 960 {lab=mxn}
-C {lab_pin.sym} 300 960 0 0 {name=p71 sig_type=std_logic lab=mxn}
-N 300 1050 300 1080 {lab=outp}
-C {lab_pin.sym} 300 1080 0 0 {name=p72 sig_type=std_logic lab=outp}
-T {the least cap_cmim drawn beside the mx
-strap; S4's Coff is most of C_x} 240 1110 0 0 0.25 0.25 {layer=8}
+T {with the supply leg and the bank it puts
+the ideal step between codes 1 and 2 at
+typical} 2340 770 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rhigh.sym} 1140 1360 0 0 {name=RG2p model=rhigh w=0.5e-6 l=1.18e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 1330 1140 1300 {lab=en_a_d}
 C {lab_pin.sym} 1140 1300 0 0 {name=p91 sig_type=std_logic lab=en_a_d}
@@ -376,13 +366,13 @@ C {lab_pin.sym} 300 3340 0 0 {name=p191 sig_type=std_logic lab=outn}
 N 300 3430 300 3460 {lab=vss}
 C {lab_pin.sym} 300 3460 0 0 {name=p192 sig_type=std_logic lab=vss}
 T {DC path to vss, >= 10 kohm} 240 3490 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 3740 0 0 {name=CT0p model=cap_cmim w=11.000e-6 l=11.000e-6 m=1 spiceprefix=X}
 N 300 3710 300 3680 {lab=msp}
 C {lab_pin.sym} 300 3680 0 0 {name=p901 sig_type=std_logic lab=msp}
 N 300 3770 300 3800 {lab=t0p}
 C {lab_pin.sym} 300 3800 0 0 {name=p902 sig_type=std_logic lab=t0p}
-T {one trim unit, about 345 fF: on the 1.6 pF series
-arm it moves the step 0.53 to 0.84 deg a code} 240 3830 0 0 0.25 0.25 {layer=8}
+T {one trim unit, about 183 fF: it moves the
+step 0.84 to 0.86 deg a code} 240 3830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 3740 0 0 {name=ST0p model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 3710 740 3680 {lab=t0p}
 C {lab_pin.sym} 740 3680 0 1 {name=p903 sig_type=std_logic lab=t0p}
@@ -392,7 +382,7 @@ N 740 3770 740 3800 {lab=outp}
 C {lab_pin.sym} 740 3800 0 1 {name=p905 sig_type=std_logic lab=outp}
 N 740 3740 830 3740 {lab=vss}
 C {lab_pin.sym} 830 3740 0 1 {name=p906 sig_type=std_logic lab=vss}
-T {Ron of 4.7 um fingers near the 46 ohm
+T {Ron of 4.7 um fingers about half the 87 ohm
 reactance of the unit at 10 GHz} 660 3830 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rhigh.sym} 1140 3740 0 0 {name=RT0p model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 3710 1140 3680 {lab=t0p}
@@ -409,7 +399,7 @@ C {lab_pin.sym} 1560 3800 0 0 {name=p910 sig_type=std_logic lab=gt0p}
 T {floats the trim gate at RF; C_g 24.2 fF on,
 R_g 41.3 kohm, R_g C_g 1.00 ns at typical: the
 largest R_g within the settle budget} 1500 3830 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4080 0 0 {name=CT1ap model=cap_cmim w=11.000e-6 l=11.000e-6 m=1 spiceprefix=X}
 N 300 4050 300 4020 {lab=msp}
 C {lab_pin.sym} 300 4020 0 0 {name=p911 sig_type=std_logic lab=msp}
 N 300 4110 300 4140 {lab=t1ap}
@@ -441,7 +431,7 @@ N 1560 4110 1560 4140 {lab=gt1ap}
 C {lab_pin.sym} 1560 4140 0 0 {name=p920 sig_type=std_logic lab=gt1ap}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4170 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4420 0 0 {name=CT1bp model=cap_cmim w=11.000e-6 l=11.000e-6 m=1 spiceprefix=X}
 N 300 4390 300 4360 {lab=msp}
 C {lab_pin.sym} 300 4360 0 0 {name=p921 sig_type=std_logic lab=msp}
 N 300 4450 300 4480 {lab=t1bp}
@@ -473,13 +463,13 @@ N 1560 4450 1560 4480 {lab=gt1bp}
 C {lab_pin.sym} 1560 4480 0 0 {name=p930 sig_type=std_logic lab=gt1bp}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 4510 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 4760 0 0 {name=CT0n model=cap_cmim w=11.000e-6 l=11.000e-6 m=1 spiceprefix=X}
 N 300 4730 300 4700 {lab=msn}
 C {lab_pin.sym} 300 4700 0 0 {name=p931 sig_type=std_logic lab=msn}
 N 300 4790 300 4820 {lab=t0n}
 C {lab_pin.sym} 300 4820 0 0 {name=p932 sig_type=std_logic lab=t0n}
-T {one trim unit, about 345 fF: on the 1.6 pF series
-arm it moves the step 0.53 to 0.84 deg a code} 240 4850 0 0 0.25 0.25 {layer=8}
+T {one trim unit, about 183 fF: it moves the
+step 0.84 to 0.86 deg a code} 240 4850 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 720 4760 0 0 {name=ST0n model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
 N 740 4730 740 4700 {lab=t0n}
 C {lab_pin.sym} 740 4700 0 1 {name=p933 sig_type=std_logic lab=t0n}
@@ -489,7 +479,7 @@ N 740 4790 740 4820 {lab=outn}
 C {lab_pin.sym} 740 4820 0 1 {name=p935 sig_type=std_logic lab=outn}
 N 740 4760 830 4760 {lab=vss}
 C {lab_pin.sym} 830 4760 0 1 {name=p936 sig_type=std_logic lab=vss}
-T {Ron of 4.7 um fingers near the 46 ohm
+T {Ron of 4.7 um fingers about half the 87 ohm
 reactance of the unit at 10 GHz} 660 4850 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/rhigh.sym} 1140 4760 0 0 {name=RT0n model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
 N 1140 4730 1140 4700 {lab=t0n}
@@ -506,7 +496,7 @@ C {lab_pin.sym} 1560 4820 0 0 {name=p940 sig_type=std_logic lab=gt0n}
 T {floats the trim gate at RF; C_g 24.2 fF on,
 R_g 41.3 kohm, R_g C_g 1.00 ns at typical: the
 largest R_g within the settle budget} 1500 4850 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 5100 0 0 {name=CT1an model=cap_cmim w=11.000e-6 l=11.000e-6 m=1 spiceprefix=X}
 N 300 5070 300 5040 {lab=msn}
 C {lab_pin.sym} 300 5040 0 0 {name=p941 sig_type=std_logic lab=msn}
 N 300 5130 300 5160 {lab=t1an}
@@ -538,7 +528,7 @@ N 1560 5130 1560 5160 {lab=gt1an}
 C {lab_pin.sym} 1560 5160 0 0 {name=p950 sig_type=std_logic lab=gt1an}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 5190 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=15.110e-6 l=15.110e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 300 5440 0 0 {name=CT1bn model=cap_cmim w=11.000e-6 l=11.000e-6 m=1 spiceprefix=X}
 N 300 5410 300 5380 {lab=msn}
 C {lab_pin.sym} 300 5380 0 0 {name=p951 sig_type=std_logic lab=msn}
 N 300 5470 300 5500 {lab=t1bn}
@@ -570,3 +560,63 @@ N 1560 5470 1560 5500 {lab=gt1bn}
 C {lab_pin.sym} 1560 5500 0 0 {name=p960 sig_type=std_logic lab=gt1bn}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 5530 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 300 5780 0 0 {name=CC0p model=cap_cmim w=28e-6 l=11e-6 m=1 spiceprefix=X}
+N 300 5750 300 5720 {lab=msp}
+C {lab_pin.sym} 300 5720 0 0 {name=p961 sig_type=std_logic lab=msp}
+N 300 5810 300 5840 {lab=c0p}
+C {lab_pin.sym} 300 5840 0 0 {name=p962 sig_type=std_logic lab=c0p}
+T {supply leg, on in state B: part of the series
+capacitance behind its own switch. As vdd_drv
+rises its Ron falls and the leg's share grows,
+which holds the step where the Ron of S1, S2
+and S4 would raise it} 240 5870 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 5780 0 0 {name=SC0p model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
+N 740 5750 740 5720 {lab=c0p}
+C {lab_pin.sym} 740 5720 0 1 {name=p963 sig_type=std_logic lab=c0p}
+N 700 5780 670 5780 {lab=gc0p}
+C {lab_pin.sym} 670 5780 0 0 {name=p964 sig_type=std_logic lab=gc0p}
+N 740 5810 740 5840 {lab=outp}
+C {lab_pin.sym} 740 5840 0 1 {name=p965 sig_type=std_logic lab=outp}
+N 740 5780 830 5780 {lab=vss}
+C {lab_pin.sym} 830 5780 0 1 {name=p966 sig_type=std_logic lab=vss}
+T {the trim unit's switch: Ron about 1.3 times
+the leg's 34 ohm reactance at 10 GHz, near
+where its share moves most with Ron} 660 5870 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1140 5780 0 0 {name=RC0p model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1140 5750 1140 5720 {lab=c0p}
+C {lab_pin.sym} 1140 5720 0 0 {name=p967 sig_type=std_logic lab=c0p}
+N 1140 5810 1140 5840 {lab=vss}
+C {lab_pin.sym} 1140 5840 0 0 {name=p968 sig_type=std_logic lab=vss}
+T {DC bias of the inner node} 1080 5870 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/rhigh.sym} 1560 5780 0 0 {name=RGc0p model=rhigh w=0.5e-6 l=12.66e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1560 5750 1560 5720 {lab=en_b_d}
+C {lab_pin.sym} 1560 5720 0 0 {name=p969 sig_type=std_logic lab=en_b_d}
+N 1560 5810 1560 5840 {lab=gc0p}
+C {lab_pin.sym} 1560 5840 0 0 {name=p970 sig_type=std_logic lab=gc0p}
+T {as the trim gates: R_g C_g 1.00 ns
+at typical} 1500 5870 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 300 6460 0 0 {name=CC0n model=cap_cmim w=28e-6 l=11e-6 m=1 spiceprefix=X}
+N 300 6430 300 6400 {lab=msn}
+C {lab_pin.sym} 300 6400 0 0 {name=p981 sig_type=std_logic lab=msn}
+N 300 6490 300 6520 {lab=c0n}
+C {lab_pin.sym} 300 6520 0 0 {name=p982 sig_type=std_logic lab=c0n}
+T {supply leg of the n half} 240 6550 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 6460 0 0 {name=SC0n model=sg13_lv_nmos w=14u l=0.13u ng=3 m=1 spiceprefix=X}
+N 740 6430 740 6400 {lab=c0n}
+C {lab_pin.sym} 740 6400 0 1 {name=p983 sig_type=std_logic lab=c0n}
+N 700 6460 670 6460 {lab=gc0n}
+C {lab_pin.sym} 670 6460 0 0 {name=p984 sig_type=std_logic lab=gc0n}
+N 740 6490 740 6520 {lab=outn}
+C {lab_pin.sym} 740 6520 0 1 {name=p985 sig_type=std_logic lab=outn}
+N 740 6460 830 6460 {lab=vss}
+C {lab_pin.sym} 830 6460 0 1 {name=p986 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1140 6460 0 0 {name=RC0n model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1140 6430 1140 6400 {lab=c0n}
+C {lab_pin.sym} 1140 6400 0 0 {name=p987 sig_type=std_logic lab=c0n}
+N 1140 6490 1140 6520 {lab=vss}
+C {lab_pin.sym} 1140 6520 0 0 {name=p988 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1560 6460 0 0 {name=RGc0n model=rhigh w=0.5e-6 l=12.66e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1560 6430 1560 6400 {lab=en_b_d}
+C {lab_pin.sym} 1560 6400 0 0 {name=p989 sig_type=std_logic lab=en_b_d}
+N 1560 6490 1560 6520 {lab=gc0n}
+C {lab_pin.sym} 1560 6520 0 0 {name=p990 sig_type=std_logic lab=gc0n}

@@ -62,12 +62,12 @@ N 1580 0 1670 0 {lab=vss}
 C {lab_pin.sym} 1670 0 0 1 {name=p30 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1500 90 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=17.020e-6 l=17.020e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1980 0 0 0 {name=CSp model=cap_cmim w=16.500e-6 l=16.500e-6 m=1 spiceprefix=X}
 N 1980 -30 1980 -60 {lab=msp}
 C {lab_pin.sym} 1980 -60 0 0 {name=p31 sig_type=std_logic lab=msp}
 N 1980 30 1980 60 {lab=outp}
 C {lab_pin.sym} 1980 60 0 0 {name=p32 sig_type=std_logic lab=outp}
-T {C_s less the Coff of S2; with the bank it puts
+T {C_s less the Coff of S2; with the supply legs and the bank it puts
 the ideal step between codes 1 and 2 at typical} 1920 90 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 2400 0 0 0 {name=CXp model=cap_cmim w=5.710e-6 l=5.710e-6 m=1 spiceprefix=X}
 N 2400 -30 2400 -60 {lab=mxp}
@@ -127,12 +127,12 @@ N 2000 680 2090 680 {lab=vss}
 C {lab_pin.sym} 2090 680 0 1 {name=p68 sig_type=std_logic lab=vss}
 T {shorts C_x in state B; Coff under C_x, which
 absorbs it} 1920 770 0 0 0.25 0.25 {layer=8}
-C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=17.020e-6 l=17.020e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 2400 680 0 0 {name=CSn model=cap_cmim w=16.500e-6 l=16.500e-6 m=1 spiceprefix=X}
 N 2400 650 2400 620 {lab=msn}
 C {lab_pin.sym} 2400 620 0 0 {name=p69 sig_type=std_logic lab=msn}
 N 2400 710 2400 740 {lab=outn}
 C {lab_pin.sym} 2400 740 0 0 {name=p70 sig_type=std_logic lab=outn}
-T {C_s less the Coff of S2; with the bank it puts
+T {C_s less the Coff of S2; with the supply legs and the bank it puts
 the ideal step between codes 1 and 2 at typical} 2340 770 0 0 0.25 0.25 {layer=8}
 C {sg13g2_pr/cap_cmim.sym} 300 1020 0 0 {name=CXn model=cap_cmim w=5.710e-6 l=5.710e-6 m=1 spiceprefix=X}
 N 300 990 300 960 {lab=mxn}
@@ -628,3 +628,105 @@ N 1560 5470 1560 5500 {lab=gt1bn}
 C {lab_pin.sym} 1560 5500 0 0 {name=p1020 sig_type=std_logic lab=gt1bn}
 T {copy of the unit, so every part of the
 2-unit leg doubles} 1500 5530 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/cap_cmim.sym} 300 5780 0 0 {name=CC0p model=cap_cmim w=3.950e-6 l=3.950e-6 m=1 spiceprefix=X}
+N 300 5750 300 5720 {lab=msp}
+C {lab_pin.sym} 300 5720 0 0 {name=p1021 sig_type=std_logic lab=msp}
+N 300 5810 300 5840 {lab=c0p}
+C {lab_pin.sym} 300 5840 0 0 {name=p1022 sig_type=std_logic lab=c0p}
+T {supply legs, on in state B: two copies of the
+trim unit's leg on en_b. As vdd_drv rises their
+Ron falls and their share of the series
+capacitance grows, which holds the step where
+the Ron of S1, S2 and S4 would raise it} 240 5870 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 5780 0 0 {name=SC0p model=sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1 spiceprefix=X}
+N 740 5750 740 5720 {lab=c0p}
+C {lab_pin.sym} 740 5720 0 1 {name=p1023 sig_type=std_logic lab=c0p}
+N 700 5780 670 5780 {lab=gc0p}
+C {lab_pin.sym} 670 5780 0 0 {name=p1024 sig_type=std_logic lab=gc0p}
+N 740 5810 740 5840 {lab=outp}
+C {lab_pin.sym} 740 5840 0 1 {name=p1025 sig_type=std_logic lab=outp}
+N 740 5780 830 5780 {lab=vss}
+C {lab_pin.sym} 830 5780 0 1 {name=p1026 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1140 5780 0 0 {name=RC0p model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1140 5750 1140 5720 {lab=c0p}
+C {lab_pin.sym} 1140 5720 0 0 {name=p1027 sig_type=std_logic lab=c0p}
+N 1140 5810 1140 5840 {lab=vss}
+C {lab_pin.sym} 1140 5840 0 0 {name=p1028 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1560 5780 0 0 {name=RGc0p model=rhigh w=0.5e-6 l=44e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1560 5750 1560 5720 {lab=en_b_d}
+C {lab_pin.sym} 1560 5720 0 0 {name=p1029 sig_type=std_logic lab=en_b_d}
+N 1560 5810 1560 5840 {lab=gc0p}
+C {lab_pin.sym} 1560 5840 0 0 {name=p1030 sig_type=std_logic lab=gc0p}
+C {sg13g2_pr/cap_cmim.sym} 300 6120 0 0 {name=CC1p model=cap_cmim w=3.950e-6 l=3.950e-6 m=1 spiceprefix=X}
+N 300 6090 300 6060 {lab=msp}
+C {lab_pin.sym} 300 6060 0 0 {name=p1031 sig_type=std_logic lab=msp}
+N 300 6150 300 6180 {lab=c1p}
+C {lab_pin.sym} 300 6180 0 0 {name=p1032 sig_type=std_logic lab=c1p}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 6120 0 0 {name=SC1p model=sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1 spiceprefix=X}
+N 740 6090 740 6060 {lab=c1p}
+C {lab_pin.sym} 740 6060 0 1 {name=p1033 sig_type=std_logic lab=c1p}
+N 700 6120 670 6120 {lab=gc1p}
+C {lab_pin.sym} 670 6120 0 0 {name=p1034 sig_type=std_logic lab=gc1p}
+N 740 6150 740 6180 {lab=outp}
+C {lab_pin.sym} 740 6180 0 1 {name=p1035 sig_type=std_logic lab=outp}
+N 740 6120 830 6120 {lab=vss}
+C {lab_pin.sym} 830 6120 0 1 {name=p1036 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1140 6120 0 0 {name=RC1p model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1140 6090 1140 6060 {lab=c1p}
+C {lab_pin.sym} 1140 6060 0 0 {name=p1037 sig_type=std_logic lab=c1p}
+N 1140 6150 1140 6180 {lab=vss}
+C {lab_pin.sym} 1140 6180 0 0 {name=p1038 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1560 6120 0 0 {name=RGc1p model=rhigh w=0.5e-6 l=44e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1560 6090 1560 6060 {lab=en_b_d}
+C {lab_pin.sym} 1560 6060 0 0 {name=p1039 sig_type=std_logic lab=en_b_d}
+N 1560 6150 1560 6180 {lab=gc1p}
+C {lab_pin.sym} 1560 6180 0 0 {name=p1040 sig_type=std_logic lab=gc1p}
+C {sg13g2_pr/cap_cmim.sym} 300 6460 0 0 {name=CC0n model=cap_cmim w=3.950e-6 l=3.950e-6 m=1 spiceprefix=X}
+N 300 6430 300 6400 {lab=msn}
+C {lab_pin.sym} 300 6400 0 0 {name=p1041 sig_type=std_logic lab=msn}
+N 300 6490 300 6520 {lab=c0n}
+C {lab_pin.sym} 300 6520 0 0 {name=p1042 sig_type=std_logic lab=c0n}
+T {supply legs of the n half} 240 6550 0 0 0.25 0.25 {layer=8}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 6460 0 0 {name=SC0n model=sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1 spiceprefix=X}
+N 740 6430 740 6400 {lab=c0n}
+C {lab_pin.sym} 740 6400 0 1 {name=p1043 sig_type=std_logic lab=c0n}
+N 700 6460 670 6460 {lab=gc0n}
+C {lab_pin.sym} 670 6460 0 0 {name=p1044 sig_type=std_logic lab=gc0n}
+N 740 6490 740 6520 {lab=outn}
+C {lab_pin.sym} 740 6520 0 1 {name=p1045 sig_type=std_logic lab=outn}
+N 740 6460 830 6460 {lab=vss}
+C {lab_pin.sym} 830 6460 0 1 {name=p1046 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1140 6460 0 0 {name=RC0n model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1140 6430 1140 6400 {lab=c0n}
+C {lab_pin.sym} 1140 6400 0 0 {name=p1047 sig_type=std_logic lab=c0n}
+N 1140 6490 1140 6520 {lab=vss}
+C {lab_pin.sym} 1140 6520 0 0 {name=p1048 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1560 6460 0 0 {name=RGc0n model=rhigh w=0.5e-6 l=44e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1560 6430 1560 6400 {lab=en_b_d}
+C {lab_pin.sym} 1560 6400 0 0 {name=p1049 sig_type=std_logic lab=en_b_d}
+N 1560 6490 1560 6520 {lab=gc0n}
+C {lab_pin.sym} 1560 6520 0 0 {name=p1050 sig_type=std_logic lab=gc0n}
+C {sg13g2_pr/cap_cmim.sym} 300 6800 0 0 {name=CC1n model=cap_cmim w=3.950e-6 l=3.950e-6 m=1 spiceprefix=X}
+N 300 6770 300 6740 {lab=msn}
+C {lab_pin.sym} 300 6740 0 0 {name=p1051 sig_type=std_logic lab=msn}
+N 300 6830 300 6860 {lab=c1n}
+C {lab_pin.sym} 300 6860 0 0 {name=p1052 sig_type=std_logic lab=c1n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 720 6800 0 0 {name=SC1n model=sg13_lv_nmos w=2.4u l=0.13u ng=1 m=1 spiceprefix=X}
+N 740 6770 740 6740 {lab=c1n}
+C {lab_pin.sym} 740 6740 0 1 {name=p1053 sig_type=std_logic lab=c1n}
+N 700 6800 670 6800 {lab=gc1n}
+C {lab_pin.sym} 670 6800 0 0 {name=p1054 sig_type=std_logic lab=gc1n}
+N 740 6830 740 6860 {lab=outn}
+C {lab_pin.sym} 740 6860 0 1 {name=p1055 sig_type=std_logic lab=outn}
+N 740 6800 830 6800 {lab=vss}
+C {lab_pin.sym} 830 6800 0 1 {name=p1056 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1140 6800 0 0 {name=RC1n model=rhigh w=0.5e-6 l=4e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1140 6770 1140 6740 {lab=c1n}
+C {lab_pin.sym} 1140 6740 0 0 {name=p1057 sig_type=std_logic lab=c1n}
+N 1140 6830 1140 6860 {lab=vss}
+C {lab_pin.sym} 1140 6860 0 0 {name=p1058 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rhigh.sym} 1560 6800 0 0 {name=RGc1n model=rhigh w=0.5e-6 l=44e-6 b=0 m=1 body=vss spiceprefix=X}
+N 1560 6770 1560 6740 {lab=en_b_d}
+C {lab_pin.sym} 1560 6740 0 0 {name=p1059 sig_type=std_logic lab=en_b_d}
+N 1560 6830 1560 6860 {lab=gc1n}
+C {lab_pin.sym} 1560 6860 0 0 {name=p1060 sig_type=std_logic lab=gc1n}
