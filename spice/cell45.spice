@@ -20,13 +20,13 @@ xlxp lxpa lxpb vss spiral n=2 w=9 s=10 d=285.48 l_em=2.3966e-09 c_em=2.1836e-14 
 xlxn lxna lxnb vss spiral n=2 w=9 s=10 d=285.48 l_em=2.3966e-09 c_em=2.1836e-14 r_em=8.012 cox_em=6.2515e-14 rsub_em=6193.5 csub_em=6.9924e-15
 
 * spiral leads: each arm spiral's pins reach the core's left edge through a pair of 4 um TopMetal2 tracks
-* 4 um apart and 40 um long; L_x's second track then crosses the 115 um core to mxp on the right edge
+* 4 um apart and 40 um long; L_x's second track then crosses the 127 um core to mxp on the right edge
 xlpsp ip msp lspa lspb vss leadpair length=40 w=4 gap=4
 xlpsn in msn lsna lsnb vss leadpair length=40 w=4 gap=4
 xlpxp ip mxc lxpa lxpb vss leadpair length=40 w=4 gap=4
 xlpxn in mxd lxna lxnb vss leadpair length=40 w=4 gap=4
-llxp mxc mxp 115p
-llxn mxd mxn 115p
+llxp mxc mxp 127p
+llxn mxd mxn 127p
 
 * core buses from each pin to the middle of the devices it feeds, from the drawing
 lbip ip cip 50p

@@ -174,7 +174,11 @@ doubles and each code step is one unit. A leg is a cap_cmim in series with an nf
 inner node is biased to vss by a short rhigh, and the nfet's gate sits behind an rhigh sized for R_g C_g of 1 ns,
 which floats it at RF.
 The bank is shorted in state A, so it moves mainly the leading phase (the drawn lattice45's legs also move state A a
-little, which the procedure takes in by measuring word 0 at each code). A higher code gives a smaller step. The default code is 2, and the banks of lattice45 and lattice90 put the
+little, which the procedure takes in by measuring word 0 at each code). A higher code gives a smaller step.
+Beside the bank, each half carries a supply leg of the same form whose gate is on en_b, so it is closed in state B
+(lattice45: a 28 x 11 um cap_cmim behind the trim unit's switch; lattice90: two copies of its trim unit's leg). Its
+share of the series capacitance grows as vdd_drv raises its gate drive, which holds the step where the falling Ron
+of the closed switches would raise it (Design, Supply). The default code is 2, and the banks of lattice45 and lattice90 put the
 typical ideal step between codes 1 and 2, so that their range covers the process spread at 27 C (Design).
 
 The production procedure sets each bit in turn from word 0, measures its phase step at 10 GHz at each code, with
@@ -193,8 +197,8 @@ any split.
 
 | Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (um square) | Port lines in/out (nH) |
 |---|---|---|---|---|---|---|---|
-| lattice45 | 0.285 | 29.33 | 2.397 | 1.70 | 150/150/20/20 | 15.11 | 0.231/0.231 |
-| lattice90 | 0.894 | 17.02 | 2.967 | 5.71 | 150/150/40/40 | 3.95 | 0.231/0.398 |
+| lattice45 | 0.285 | 22.64 | 2.397 | none (S4's Coff) | 150/150/20/20 | 11.00 | 0.231/0.231 |
+| lattice90 | 0.894 | 16.50 | 2.967 | 5.71 | 150/150/40/40 | 3.95 | 0.231/0.398 |
 | lattice180 | 1.477 | 9.66 | 1.477 | 9.83 | 70/70/70/70 | 1.15 | 0.273/0.231 |
 
 The inductances are each spiral's series element from the field solver, with the capacitance across it as an
@@ -205,10 +209,11 @@ match), so it was removed.
 Leads. Each arm spiral reaches the core's pins through a lead pair in `spice/cellNN.spice`: two 4 um TopMetal2
 tracks, 4 um apart and 40 um long, as `leadpair` of `spice/spiral.lib` (each track's strip self-inductance and R,
 their mutual inductance, the capacitance between them and of each to the substrate). One track of L_x's pair then
-crosses the 115 um core to mxp as a plain 1 nH/mm inductance, and so do both arms' in lattice180, which are drawn
-alike. The core buses stay lumped at the middle of the devices that each feeds (50, 25 and 30 pH). lattice45's
-lengths are from its drawing, and lattice90's and lattice180's are estimated from the same floorplan until those
-cores are drawn.
+crosses the core to mxp as a plain 1 nH/mm inductance (127 um in lattice45, 114 um in lattice90), and so do both
+arms' in lattice180, which are drawn alike. The core buses stay lumped at the middle of the devices that each feeds
+(50, 25 and 30 pH). lattice45's lengths are from its drawing, and lattice90's and lattice180's are estimated from the
+same floorplan until those cores are drawn; lattice45's buses were not measured again when the supply leg widened
+its core by 12.5 um.
 
 Each cell was solved again by `design/solve_cells.py`: its arm spirals, port lines and arm capacitors by least
 squares on the step over 9, 10 and 11 GHz, the match of both states and their loss difference, with each arm's
@@ -217,9 +222,11 @@ extraction. Each role keeps its spiral's family (turns, width and spacing) and t
 While a spiral moves, the ratios of its EM elements to its expressions at the recorded geometry stand in for the EM
 at the new one, and the new geometry then gets its own Palace run. With `--hold-spirals` it keeps every spiral and
 solves the capacitors alone. Every cell was solved with its spirals moving, the new spirals were run through
-Palace, and the capacitors were solved last with the spirals held. lattice45's C_s sits near the 30 um that Magic's
-generator draws and its C_x at 1.7 um, the least that passes DRC beside its strap. The records are in
-`design/sweeps/solve_*.json`.
+Palace, and the capacitors were solved last with the spirals held. The records are in `design/sweeps/solve_*.json`.
+Since then the supply legs were added (Supply) and C_s of lattice45 and lattice90 was centred again by
+`design/center_trim.py` with the spirals held; lattice45's code-2 step lies 0.07 deg under its centre since its
+L_x track was measured again on the wider core, which the bank's 0.85 deg unit takes up. lattice45's C_x is the Coff of S4 alone, since the least cap_cmim
+that passes DRC beside its strap (1.7 um) cost 0.6 dB of the cell's match.
 
 Trim range. Production chooses the codes at 27 C and 1.2 V, so the bank's range is set from each step's spread
 over the corners' processes there, and `design/center_trim.py spread` prints the spread at each corner's own
@@ -229,22 +236,19 @@ the ideal step at the worst process corner, in units:
 
 | Cell | Code-2 spread at 27 C, 1.2 V (deg) | At the corners' own conditions (deg) | Unit (deg a code) | Spare below, above (units) |
 |---|---|---|---|---|
-| lattice45 | -1.08 to +0.62 | -1.57 to +0.94 | 0.66 to 0.77 | 0.03 (fast), 0.48 (slow) |
-| lattice90 | -1.01 to +0.42 | -1.21 to +0.42 | 0.70 to 0.83 | 0.43 (fast), 0.62 (slow) |
-| lattice180 | +0.04 (0.003 wide) | +0.02 to +0.07 | 0.35 | 0.87 (all), 2.13 (all) |
+| lattice45 | -1.28 to +0.62 | -1.56 to +0.81 | 0.84 to 0.86 | 0.08 (fast), 0.70 (slow) |
+| lattice90 | -0.96 to +0.29 | -1.12 to +0.19 | 0.69 to 0.80 | 0.57 (fast), 0.67 (slow) |
+| lattice180 | +0.04 (0.002 wide) | +0.03 to +0.08 | 0.35 | 0.85 (all), 2.14 (all) |
 
-lattice45's series arm holds 1.6 pF, on which its step moves 0.0026 deg a fF. Covering its spread with half a unit to spare at both
-ends would need a unit of about 0.95 deg at its smallest corner, which takes the largest past the -0.95 deg a code
-of the slope row, so its unit is 15.11 um (0.66 to 0.77 deg a code at 27 C) and code 2 sits below the ideal step at tt,
-where the ideal step lies between codes 1 and 2 (`design/center_trim.py`, OFFSET). Its L_s was then set so that
-the production procedure at its own conditions lowers the 10 GHz rms at both slow_cold and fast_cold (the row
-trim_lowers_error): the 45 degree step in the cascade's combined states sits a few tenths of a degree above the
-bit's own step, because of the reflections between the cells. lattice90's unit grew from 2.83 to 3.95 um. The
-figures in the table above come from the last `spread` run on commit d4438bc (the cascade at 10 GHz with lattice45
-extracted and the other cells as schematics, nominal sample), which is kept in `design/sweeps/spread.json`. After
-it, lattice90's C_s went from 17.05 to 17.02 um, about 0.05 deg up, so that the procedure keeps code 2 at tt: with
-the ideal step midway between codes 1 and 2 it had taken code 1, which raised the cascade's 10 GHz rms error by
-0.04 deg, and the logic bench, which fails a trim that raises the error, caught it.
+Covering lattice45's spread with half a unit to spare at both ends would need a unit of about 1.1 deg, past the
+-0.95 deg a code of the slope row, so its unit is 11 um (0.84 to 0.86 deg a code at 27 C) and code 2 sits below the
+ideal step at tt, where the ideal step lies between codes 1 and 2 (`design/center_trim.py`, OFFSET). Its L_s was
+set earlier so that the production procedure at its own conditions lowers the 10 GHz rms at both slow_cold and
+fast_cold (the row trim_lowers_error): the 45 degree step in the cascade's combined states sits a few tenths of a
+degree above the bit's own step, because of the reflections between the cells. The figures in the table come from
+the `spread` run on commit e2ca31f (the cascade at 10 GHz with lattice45 extracted and the other cells as
+schematics, nominal sample), kept in `design/sweeps/spread.json`. Before the supply legs, lattice45's unit was
+0.66 to 0.77 deg a code over the corners.
 
 Gate resistors. Each switch's gate rhigh is sized for R_g C_g of 1.0 ns at tt on its on-state gate capacitance,
 which keeps four time constants inside the settle budget at slow_cold; the figure is in each resistor's note. A
@@ -255,19 +259,27 @@ time constant says. Each port node has an rppd of about 20 kohm to vss, and each
 10 kohm. The rail filter is an rppd of 730 ohm and ten 70 x 70 um cap_cmim (73.6 pF), which holds R_f C_g <= 2 ns,
 C_f >= 20 C_g and R_f C_f >= 40 ns at the worst passive corner.
 
-Supply. The project rows cell45_supply, cell90_supply and cell180_supply hold each cell's phase change over
-1.08-1.32 V, at the code held from 27 C, at 0.3 deg. `design/supply_widths.py` sweeps the switch widths of each cell
-at slow_hot (`design/sweeps/supply_widths.json`, on the schematics, run before lattice45's last capacitor and L_s
-changes, so its x1 figures differ from the CI run's):
+Supply. A closed switch leaves a reactance of about Ron^2/X across the element that it shorts, capacitive in state
+A (S2 across C_s) and inductive in state B (S1 across L_s), and S4's Ron sits in the cross arm of state B. As the
+driver supply rises, Ron falls and the two states move apart, so each cell's step grows with vdd_drv: lattice45 alone
+by 1.04 deg at code 0 at slow_hot without its supply leg. A closed trim leg works the other way, since its share of
+the series capacitance grows as its Ron falls, and the supply leg is such a leg closed in every state B. The project
+rows cell45_supply, cell90_supply and cell180_supply hold the change of each cell's step over 1.08-1.32 V and
+9-11 GHz at every code at 0.3 deg. `design/supply_legs.py` sweeps lattice45's leg on its extraction at slow_hot,
+with C_s centred again for each (`design/sweeps/supply_legs.json`, run on commit e2ca31f):
 
-| Cell | All switches x0.75 | x1 | x1.25 | x1.5 | Series pair x2 |
-|---|---|---|---|---|---|
-| lattice45 | 1.67 deg, -10.4 dB | 0.98 deg, -11.4 dB | 0.62 deg, -12.9 dB | 0.41 deg, -12.4 dB | 0.73 deg, -10.0 dB |
-| lattice90 | 0.52 deg, -17.1 dB | 0.33 deg, -15.3 dB | 0.22 deg, -12.4 dB | 0.15 deg, -9.3 dB | 0.11 deg, -7.7 dB |
-| lattice180 | 0.13 deg, -22.2 dB | 0.07 deg, -22.5 dB | 0.04 deg, -22.4 dB | 0.02 deg, -18.5 dB | 0.17 deg, -15.8 dB |
+| lattice45's supply leg | Step change at codes 0 to 3 (deg) | Match at tt (dB) | Unit (deg a code) |
+|---|---|---|---|
+| none (the drawn cell without its legs) | 1.04, 0.92, 0.86, 0.83 | -12.3 | 0.79 |
+| drawn, 28 x 11 um behind 14 um | 0.42, 0.45, 0.50, 0.55 | -11.6 | 0.90 |
+| cap x1.4 | 0.32, 0.38, 0.45, 0.51 | -11.6 | 0.91 |
+| switch x0.67 | 0.61, 0.58, 0.59, 0.62 | -11.7 | 0.89 |
+| cap x1.4, switch x1.5 | 0.11, 0.24, 0.36, 0.45 | -11.5 | 0.92 |
 
-The second figure is the cell's worst match at 1.2 V. No width takes lattice45 under 0.3 deg, and every wider set
-costs lattice90 its match, so the switches were kept and cell45_supply stays on the open list.
+A larger leg no longer fits the trim row and brings the unit near the slope row's 0.95 deg a code, and two legs a
+half beside the 1.7 um C_x took the cascade's S11 at fast_cold to -8.7 dB (`doc/failures.rst`). So lattice45's
+step still moves 0.55 deg at slow_hot against its 0.3 deg budget, and cell45_supply stays on the open list, while
+the specification's supply row holds the cascade's phase shift within 0.5 deg.
 
 The schematics in `xschem/` and the SPICE levels in `spice/` are the sources, edited by hand: each lattice cell's
 four arm spirals, port lines and lead pairs sit in one level, which `spice/riblattice_rf.spice` and the per-cell
@@ -490,19 +502,20 @@ currents against the current-density rules of the *SG13G2 Process Specification*
 | S3 | 16 x 1.25 um | 4.7 at most (state A) | 0.20 | 0.58 | 0.24 |
 | S4 | 16 x 1.25 um | 2.9 (state B) | 0.12 | 0.36 | 0.15 |
 | trim legs, at the 8.4 um unit | 3 x 4.7 um | 1.0 at most | 0.31 | 0.36 | 0.25 |
-| trim legs, at the present 15.11 um unit (estimate) | 3 x 4.7 um | about 2.5 | about 0.78 | about 0.9 | about 0.63 |
+| trim legs, at the present 11 um unit (estimate) | 3 x 4.7 um | about 1.3 | about 0.4 | about 0.47 | about 0.33 |
+| supply leg, 28 x 11 um (estimate) | 3 x 4.7 um | about 2.2 | about 0.69 | about 0.8 | about 0.55 |
 
 Each figure is the switch's current shared over its fingers, the drain and source stripes and the vias under them
 (55% of each series finger and 60% of each cross finger lies under its vias), and the worst stripe is given.
-The trim unit grew from 8.4 to 15.11 um with the range set from the 27 C spread, and a code-2 leg now takes about
-17% of the series arm's current in place of 7%. That estimate, scaled from the run above, puts the legs' Metal1
-fingers and Metal2 columns about twice over their limits at +10 dBm; the legs need about seven fingers, with their
-gate resistors sized again, and are listed among the open items until then. The switch_current bench does not measure the
-legs.
+The leg estimates scale S1's current in state B by each leg's share of the series arm's admittance at 10 GHz at
+tt (about 12% for a trim unit and 21% for the supply leg, against 7% for the 8.4 um unit of the run above). They
+put a trim leg's Metal1 fingers a little over their limit and the supply leg's about twice over at +10 dBm, so the
+legs need more fingers, with their gate resistors sized again, and are listed among the open items until then. The
+switch_current bench does not measure the legs.
 
 Fix-up. Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, so `layout/gds_fixup.py` paints them
 over each resistor's pSD. It fails unless every PolyRes shape then lies under EXTBlock and it painted as many rhigh
-cells as the schematic netlist holds (20 in lattice45, with 4 rppd). The kit's density deck is not run on the cell
+cells as the schematic netlist holds (24 in lattice45, with 4 rppd). The kit's density deck is not run on the cell
 alone; it is run once on the assembled macro.
 
 The cell is 147.4 x 85.5 um, 12593 um2, in the CI run on commit 0c23f5a (10955 um2 with the 8.4 um trim unit, and
@@ -549,8 +562,8 @@ tt, where that row is not held; `signoff run` holds it at slow_hot, slow_cold an
 
 | Bench | Kind | Prints |
 |---|---|---|
-| sparam | `benches/sparam.py`: production trim at 27 C and 1.2 V on the corner's process and mismatch sample, then a 4-port .sp of the eight states at the corner, mixed-mode in scikit-rf, at the stated Q and again with every spiral on its physical R; the same procedure again at the corner's own temperature and supply; each cell alone with its port lines, and at the code held from 27 C at 1.08 and 1.32 V | phase_rms_trim_deg, phase_rms_untrim_deg and seed, phase_rms_trim_wide_deg, il_worst_db, il_physical_db, loss_physical_excess_db, amp_rms_db, s11_worst_db, s22_worst_db, the trim codes of both procedures, trim_departure_units, trim_gain_deg, trim_gain_held_deg, each bit's unit, each cell's Sdd11, Sdd22, loss, step at each code and supply_deg |
-| supply | `benches/supply.py`: .sp of the eight states at 1.08 and 1.32 V, default codes | phase_shift_deg |
+| sparam | `benches/sparam.py`: production trim at 27 C and 1.2 V on the corner's process and mismatch sample, then a 4-port .sp of the eight states at the corner, mixed-mode in scikit-rf, at the stated Q and again with every spiral on its physical R; the same procedure again at the corner's own temperature and supply; each cell alone with its port lines, and at every code at 1.08 and 1.32 V | phase_rms_trim_deg, phase_rms_untrim_deg and seed, phase_rms_trim_wide_deg, il_worst_db, il_physical_db, loss_physical_excess_db, amp_rms_db, s11_worst_db, s22_worst_db, the trim codes of both procedures, trim_departure_units, trim_gain_deg, trim_gain_held_deg, each bit's unit, each cell's Sdd11, Sdd22, loss, step at each code and supply_deg, the largest change of its step over the supply at any code |
+| supply | `benches/supply.py`: production trim at 27 C and 1.2 V on the corner's process, then .sp of the eight states at 1.08, 1.2 and 1.32 V at those codes | phase_shift_deg, the largest spread of any state's phase relative to word 0 over the supplies, with its state; insertion_phase_change_deg, each state's own; the codes |
 | settle | `benches/settle.sp`: transient of the whole circuit with the sequencer RTL in d_cosim, 10 GHz carrier, the word 0, 1, 3, 2, 6, 7, 5, 4, 0, 7 changed every 40 ns; `benches/settle_post.py` demodulates | settle_ns, states_half_lsb, states_quarter_lsb, flag_margin_ns |
 | idle | `benches/idle.sp`: transient with the synthesised sequencer as kit standard cells, word held, clock running then stopped | supply_ua, supply_clocked_ua |
 | p1db | `benches/p1db.sp`: stepped 10 GHz power in every state; `benches/p1db_post.py` | ip1db_dbm of the worst state |
@@ -582,15 +595,15 @@ code gives a larger step. trim_lowers_error alone could not catch it, since the 
 better code.
 
 The open list `signoff/pending` holds every row that is measured and missed, with its best figure and reason: the
-per-cell return-loss rows of lattice45 (both ports) and lattice90 (both ports, at fast_cold), which are the
+per-cell return-loss rows of lattice45 (both ports) and lattice90 (its output, at fast_cold), which are the
 project's own budget and not the specification's, lattice45's supply row after three recorded attempts, and the
 rows missed at the crossings of the specification's ranges (`doc/crossings.rst`). It also holds what is not built
 yet: lattice90, lattice180 and the rail filter are schematics, so their locked rows (`signoff/lattice90.limits.toml`,
 `lattice180.limits.toml`, `rail_filter.limits.toml`) have no configuration to run in, and neither has the assembled
 macro's row (`signoff/riblattice_macro.limits.toml`). The planted fault on a newly drawn block comes with that block.
 Two design items are not rows and stand here rather than on the open list: the core buses are split at their
-devices once the cores bring out a pin at each device tap, and lattice45's trim legs need about seven fingers for
-their current at +10 dBm at the present unit (Layout).
+devices once the cores bring out a pin at each device tap, and lattice45's trim legs and supply leg need more
+fingers for their current at +10 dBm (Layout).
 
 ## Documents
 

@@ -79,17 +79,19 @@ restarts. The sequencer is described in `doc/sequencer.rst`.
 Each cell's bank is split into two halves, one across the series capacitor C_s of each series arm, so the lattice
 stays balanced. A half holds a unit leg and a 2-unit leg made of two copies of the unit leg, so every part of it
 doubles and the codes are binary. The bank is shorted in state A, so it moves mainly the step of its bit, and a
-higher code gives a smaller step. Code 2 is the untrimmed default.
+higher code gives a smaller step. Code 2 is the untrimmed default. Beside the bank, each half holds a supply leg of
+the same form that closes with state B; it holds the step over the driver supply and is not a trim code.
 
 The range of each bank is set from the spread of its step over the process corners at 27 C and 1.2 V, where
 production chooses the codes (`design/center_trim.py spread`, cascade at 10 GHz, schematic cells with lattice45
-extracted, nominal mismatch sample). The ideal step of lattice45 and lattice90 lies between codes 1 and 2 at tt:
+extracted, nominal mismatch sample, run on commit e2ca31f). The ideal step of lattice45 and lattice90 lies between
+codes 1 and 2 at tt:
 
 | Cell | Code-2 step about the ideal at 27 C, 1.2 V (deg) | At the corners' own conditions (deg) | Unit (deg a code) |
 |---|---|---|---|
-| lattice45 | -1.08 (slow) to +0.62 (fast) | -1.57 (slow_hot) to +0.94 (fast_cold) | 0.66 to 0.77 |
-| lattice90 | -1.01 (slow) to +0.42 (fast) | -1.21 to +0.42 | 0.70 to 0.83 |
-| lattice180 | +0.04 | +0.02 to +0.07 | 0.35 |
+| lattice45 | -1.28 (slow) to +0.62 (fast) | -1.56 (slow_hot) to +0.81 (fast_cold) | 0.84 to 0.86 |
+| lattice90 | -0.96 (slow) to +0.29 (fast) | -1.12 to +0.19 | 0.69 to 0.80 |
+| lattice180 | +0.04 | +0.03 to +0.08 | 0.35 |
 
 lattice45's bank covers its 27 C spread with less than half a unit to spare, since a unit large enough for that
 would leave the slope row's -0.95 deg a code at the fast corner (*Design failures*). At slow_hot's own temperature
@@ -106,8 +108,9 @@ one code set for each temperature band and apply the set of the band it is in. E
 of all 64, whose 9-11 GHz rms phase error on the model at 1.2 V is least at the worse end of the band, given beside
 the single set that the production procedure finds at 27 C. It is made by `make bands` (`doc/bands.md`, run on
 commit d4438bc) on the real-number model, with tables from extracted lattice45 and the other cells as schematics,
-at the nominal mismatch sample. Documents changed while it ran; the circuit files did not. Codes are given as
-trim45, trim90, trim180.
+at the nominal mismatch sample. Documents changed while it ran; the circuit files did not. It predates the supply
+legs and the 11 um trim unit of lattice45 and was not run again on them. Codes are given as trim45, trim90,
+trim180.
 
 | Process | Band (C) | Band codes | 27 C codes | Low end, band codes (deg) | High end, band codes (deg) | Low end, 27 C codes (deg) | High end, 27 C codes (deg) |
 |---|---|---|---|---|---|---|---|
