@@ -528,8 +528,8 @@ simulated in the review.
        ``loss_physical_excess``, read each spiral's EM series R (DR25).
    * - DR39
      - high
-     - The supply row read each state's own phase at default codes. At
-       slow_hot, production codes, word 3 moved 1.29 deg against word 0.
-     - The row reads the phase shift at production codes; supply legs on
-       en_b hold the steps.
-     - ``supply``; the cell supply rows.
+     - The supply row read each state's own phase at default codes; at
+       slow_hot, production codes, word 3 moved 1.29 deg.
+     - Row reads phase shift at production codes; supply legs hold the
+       steps.
+     - ``supply``

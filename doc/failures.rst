@@ -660,3 +660,10 @@ slow_hot, worst code and frequency, and the cascade's S11 at fast_cold.
 unit's leg on en_b. The supply row now holds the phase shift at the
 production codes and reads 0.37 to 0.49 deg over the corners. cell45_supply
 stays open at 0.55 deg against its 0.3 deg budget.
+
+*Then.* The first CI run of the legs failed logic_bench: with L_x's track
+across the wider core measured again (115 to 127 pH), lattice45's C_s of
+22.64 um left its code-2 step 0.07 deg under the centre, the procedure took
+code 1 at tt on the model, and the trim raised the 10 GHz rms from 0.49 to
+0.56 deg. C_s went to the centred 22.37 um, where the procedure keeps code 2
+and lowers the rms from 0.44 to 0.25 deg.

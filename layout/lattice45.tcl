@@ -4,7 +4,7 @@ array set size {
     series_w 150   series_nf 30
     cross_w 20     cross_nf 16
     trim_w 14      trim_nf 3
-    cs 22.64
+    cs 22.37
     cx 0
     ct 11
     supply_w 14    supply_nf 3

@@ -55,7 +55,7 @@ if {[catch {
     }
 
     # names: per half, the series column is the first in x, the cross column the last,
-    # and the three trim legs lie between in the order 0, 1a, 1b
+    # and the three trim legs and the supply leg lie between in the order 0, 1a, 1b, supply
     set named {}
     foreach suffix {p n} sign {1 -1} {
         set columns {}
@@ -65,18 +65,18 @@ if {[catch {
             dict lappend columns $x $ring
         }
         set counts [lmap x [dict keys $columns] {llength [dict get $columns $x]}]
-        if {$counts ne "2 1 1 1 2"} {
-            error "expected rings in columns of 2 1 1 1 2 in the $suffix half, found $counts"
+        if {$counts ne "2 1 1 1 1 2"} {
+            error "expected rings in columns of 2 1 1 1 1 2 in the $suffix half, found $counts"
         }
         set xs [dict keys $columns]
-        foreach x [list [lindex $xs 0] [lindex $xs 4]] pair {{S1 S2} {S3 S4}} {
+        foreach x [list [lindex $xs 0] [lindex $xs 5]] pair {{S1 S2} {S3 S4}} {
             set column [lsort -real -decreasing -index 0 [lmap r [dict get $columns $x] {
                 linsert $r 0 [expr {abs([lindex $r 1])}]}]]
             foreach ring $column name $pair {
                 lappend named $name$suffix [lrange $ring 3 end]
             }
         }
-        foreach x [lrange $xs 1 3] name {ST0 ST1a ST1b} {
+        foreach x [lrange $xs 1 4] name {ST0 ST1a ST1b SC0} {
             lappend named $name$suffix [lrange [lindex [dict get $columns $x] 0] 2 end]
         }
     }

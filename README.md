@@ -197,7 +197,7 @@ any split.
 
 | Cell | L_s (nH) | C_s drawn (um square) | L_x (nH) | C_x drawn (um square) | S1/S2/S3/S4 (um) | Trim unit (um square) | Port lines in/out (nH) |
 |---|---|---|---|---|---|---|---|
-| lattice45 | 0.285 | 22.64 | 2.397 | none (S4's Coff) | 150/150/20/20 | 11.00 | 0.231/0.231 |
+| lattice45 | 0.285 | 22.37 | 2.397 | none (S4's Coff) | 150/150/20/20 | 11.00 | 0.231/0.231 |
 | lattice90 | 0.894 | 16.50 | 2.967 | 5.71 | 150/150/40/40 | 3.95 | 0.231/0.398 |
 | lattice180 | 1.477 | 9.66 | 1.477 | 9.83 | 70/70/70/70 | 1.15 | 0.273/0.231 |
 
@@ -224,8 +224,7 @@ at the new one, and the new geometry then gets its own Palace run. With `--hold-
 solves the capacitors alone. Every cell was solved with its spirals moving, the new spirals were run through
 Palace, and the capacitors were solved last with the spirals held. The records are in `design/sweeps/solve_*.json`.
 Since then the supply legs were added (Supply) and C_s of lattice45 and lattice90 was centred again by
-`design/center_trim.py` with the spirals held; lattice45's code-2 step lies 0.07 deg under its centre since its
-L_x track was measured again on the wider core, which the bank's 0.85 deg unit takes up. lattice45's C_x is the Coff of S4 alone, since the least cap_cmim
+`design/center_trim.py` with the spirals held, after lattice45's L_x track was measured again on the wider core. lattice45's C_x is the Coff of S4 alone, since the least cap_cmim
 that passes DRC beside its strap (1.7 um) cost 0.6 dB of the cell's match.
 
 Trim range. Production chooses the codes at 27 C and 1.2 V, so the bank's range is set from each step's spread
@@ -485,9 +484,10 @@ resistance to both pins. The figures below are from that run on the present draw
 |---|---|
 | S1p, S1n | 0.62 |
 | S2p, S2n | 0.60 |
-| S3p, S3n | 1.05 |
-| S4p, S4n | 1.03 |
-| trim legs ST0, ST1a, ST1b (both halves) | 1.13 to 1.15 |
+| S3p, S3n | 1.02 |
+| S4p, S4n | 1.00 |
+| trim legs ST0, ST1a, ST1b (both halves) | 1.14 to 1.15 |
+| supply legs SC0p, SC0n | 1.06 |
 
 Straps. At +10 dBm available in 100 ohm differential, the bench `switch_current` of `signoff/lattice45.toml`
 (a 10 GHz AC run of cell45 on the extracted core, at tt on commit b5d66b0) gives 10.4 mA rms through S1 in
