@@ -399,7 +399,7 @@ reviewer then read the changed plan.
        and a sweep of lattice45's supply legs at slow_hot
        (``design/supply_legs.py``, DR39).
      - ``cell45_supply``, ``cell90_supply`` and ``cell180_supply`` on the
-       sparam bench. lattice45 reaches 0.55 deg at slow_hot with its supply
+       sparam bench. lattice45 reaches 0.53 deg at slow_hot with its supply
        leg, and its row stays open with that figure
        (``design/sweeps/supply_legs.json``).
    * - DR30

@@ -658,8 +658,9 @@ slow_hot, worst code and frequency, and the cascade's S11 at fast_cold.
 
 *Fix.* The third attempt is drawn, and lattice90 takes two copies of its trim
 unit's leg on en_b. The supply row now holds the phase shift at the
-production codes and reads 0.37 to 0.49 deg over the corners. cell45_supply
-stays open at 0.55 deg against its 0.3 deg budget.
+production codes and reads 0.36 to 0.46 deg over the corners in the CI run
+on commit 7978008. cell45_supply stays open at 0.53 deg there against its
+0.3 deg budget.
 
 *Then.* The first CI run of the legs failed logic_bench: with L_x's track
 across the wider core measured again (115 to 127 pH), lattice45's C_s of

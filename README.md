@@ -21,16 +21,15 @@ so each cell sees a 100 ohm low-pass section at its ports.
 
 ## Results
 
-Every figure below is from the CI run on commit 0c23f5a: `bash .ci/run` on a clean clone of that commit with an
-empty HOME, on 2026-12-21 on 8 cores. The documents commit that follows it changes documents, plots and the open
-list's text only. In that run the pytest suite passed (609 tests), `signoff run signoff/lattice45.toml` ended
+Every figure below is from the CI run on commit 7978008: `bash .ci/run` on a clean clone of that commit with an
+empty HOME, on 2026-12-22 on 8 cores. The documents commit that follows it changes documents, plots and the open
+list's text only. In that run the pytest suite passed (621 tests), `signoff run signoff/lattice45.toml` ended
 SIGNOFF PASS and `signoff run signoff/riblattice.toml` ended SIGNOFF OPEN, with only rows of the open list failing
-(cell45_sdd11, cell45_sdd22, cell90_sdd11, cell90_sdd22 and cell45_supply) and every planted fault caught. The whole
-`.ci/run` took 25 minutes 48 seconds, of which the riblattice benches took 1314 s, most of it the settle transient
-at the four corners side by side. `make crossings` and `make bands` ran on commit d4438bc, which differs from
-0c23f5a by lattice90's C_s (17.05 against 17.02 um) and the documents; `make em-spirals` made the record that the
-cells carry. `make vss-resistance` and the switch_current bench were not run again, and the figures taken from them
-name their own runs.
+(cell45_sdd11, cell45_sdd22, cell90_sdd22 and cell45_supply) and every planted fault caught. The whole `.ci/run`
+took 12 minutes 4 seconds, of which the riblattice benches took 573 s. `make crossings` and `make bands` ran on
+commit d4438bc, before the supply legs, and were not run again; `make em-spirals` made the record that the cells
+carry. `make vss-resistance` ran on the present drawing; the switch_current bench, which no row uses, was not run
+again, and the figures taken from it name their own run.
 
 Every cell spiral runs on its own EM elements at the stated Q of 15, except in loss_physical_excess. The cascade rows
 simulate lattice45 extracted from its layout (capacitance only) and lattice90, lattice180, the rail filter and the
@@ -44,19 +43,19 @@ stand in the tt column; the flow's own slow and fast corners are in the row name
 
 | Row | Limit | tt | slow_hot | slow_cold | fast_cold | Status |
 |---|---|---|---|---|---|---|
-| phase_error_rms | <= 8 deg | 2.25 | 2.18 | 2.79 | 2.39 | met |
+| phase_error_rms | <= 8 deg | 2.54 | 2.23 | 2.48 | 2.62 | met |
 | phase_error_rms_mismatch | <= 8 deg | 2.56 (8 samples) |  |  |  | met |
-| insertion_loss_worst | <= 10 dB | 5.15 | 5.63 | 5.15 | 4.86 | met |
-| amplitude_error_rms | <= 1.2 dB | 0.361 | 0.329 | 0.317 | 0.342 | met |
-| s11_worst | <= -9 dB | -10.3 | -10.7 | -10.7 | -9.9 | met |
-| s22_worst | <= -9 dB | -13.5 | -13.9 | -13.9 | -13.1 | met |
-| supply_phase_shift | <= 1 deg | 0.431 | 0.606 | 0.548 | 0.327 | met |
-| settling | <= 20 ns | 9.61 | 10.4 | 11 | 9.11 | met |
-| static_current | <= 5 uA | 1.01 |  |  |  | met |
+| insertion_loss_worst | <= 10 dB | 5.32 | 6.06 | 5.55 | 4.96 | met |
+| amplitude_error_rms | <= 1.2 dB | 0.4 | 0.464 | 0.443 | 0.352 | met |
+| s11_worst | <= -9 dB | -10.6 | -11.1 | -11.3 | -10.2 | met |
+| s22_worst | <= -9 dB | -13.9 | -14.3 | -14.3 | -13.5 | met |
+| supply_phase_shift | <= 1 deg | 0.389 | 0.461 | 0.355 | 0.36 | met |
+| settling | <= 20 ns | 9.49 | 10.3 | 10.8 | 9.03 | met |
+| static_current | <= 5 uA | 1.04 |  |  |  | met |
 | function_typical | >= 8 | 8 |  |  |  | met |
 | function | >= 8 | 8 | 8 | 8 | 8 | met |
-| model_agreement | <= 2 deg | 0.00588 | 0.000199 | 0.00935 | 0.00534 | met |
-| trim_lowers_error | >= 0.1 deg |  | 0.639 (3 samples) | 0.121 (3 samples) | 0.229 (3 samples) | met |
+| model_agreement | <= 2 deg | 0.00885 | 0.00394 | 0.00195 | 0.00348 | met |
+| trim_lowers_error | >= 0.1 deg |  | 0.245 (3 samples) | 0.625 (3 samples) | 0.211 (3 samples) | met |
 | logic_bench | <= 0 | 0 |  |  |  | met |
 | logic_reset | <= 0 | 0 |  |  |  | met |
 | flow_violations | <= 0 | 0 |  |  |  | met |
@@ -64,48 +63,47 @@ stand in the tt column; the flow's own slow and fast corners are in the row name
 | flow_hold_slow | >= 0 ns | 0.182 |  |  |  | met |
 | flow_setup_fast | >= 0 ns | 1.6 |  |  |  | met |
 | flow_hold_fast | >= 0 ns | 0.0669 |  |  |  | met |
-| input_p1db | >= 0 dBm | 10.3 |  |  |  | stretch, met |
-| phase_error_rms_wide | <= 10 deg | 4.91 | 4.78 | 5.5 | 4.99 | stretch, met |
-| cell45_sdd11 | <= -20 dB | -11.3 | -10.2 | -10.9 | -12.4 | missed, pending |
-| cell45_sdd22 | <= -20 dB | -11.7 | -10.9 | -11.4 | -12.6 | missed, pending |
-| cell90_sdd11 | <= -20 dB | -20 | -21.3 | -20.3 | -19.3 | missed, pending |
-| cell90_sdd22 | <= -20 dB | -21.8 | -22.7 | -22.6 | -18.7 | missed, pending |
+| input_p1db | >= 0 dBm | 10.5 |  |  |  | stretch, met |
+| phase_error_rms_wide | <= 10 deg | 5.53 | 5.02 | 5.36 | 5.57 | stretch, met |
+| cell45_sdd11 | <= -20 dB | -11.7 | -10.6 | -11.2 | -12.7 | missed, pending |
+| cell45_sdd22 | <= -20 dB | -11.8 | -11 | -11.6 | -12.8 | missed, pending |
+| cell90_sdd11 | <= -20 dB | -21.1 | -21.1 | -21.6 | -20.2 | met |
+| cell90_sdd22 | <= -20 dB | -23.2 | -22.1 | -22.8 | -19.7 | missed, pending |
 | cell180_sdd11 | <= -20 dB | -26.2 | -22.3 | -22.5 | -25.6 | met |
 | cell180_sdd22 | <= -20 dB | -24.3 | -24.1 | -25.4 | -22.2 | met |
-| flag_margin | >= 0 ns | 10.4 | 9.61 | 9.09 | 10.9 | met |
-| trim_binary | <= 0.5 unit | 0.156 | 0.133 | 0.133 | 0.218 | met |
-| trim_gain_own | >= 0.1 deg |  | 0.696 | 0.189 | 0.228 | met |
-| model_state_agreement | <= 0.5 deg | 0.0234 | 0.0269 | 0.0216 | 0.0335 | met |
-| trim_slope_45 | >= -0.95 and <= -0.35 deg | -0.734 | -0.526 | -0.613 | -0.836 | met |
-| trim_slope_90 | >= -0.95 and <= -0.35 deg | -0.745 | -0.573 | -0.633 | -0.844 | met |
-| trim_slope_180 | >= -0.5 and <= -0.15 deg | -0.304 | -0.296 | -0.293 | -0.309 | met |
+| flag_margin | >= 0 ns | 10.5 | 9.75 | 9.27 | 11 | met |
+| trim_binary | <= 0.5 unit | 0.236 | 0.236 | 0.236 | 0.236 | met |
+| trim_gain_own | >= 0.1 deg |  | 0.541 | 0.703 | 0.205 | met |
+| model_state_agreement | <= 0.5 deg | 0.0152 | 0.0262 | 0.0209 | 0.0279 | met |
+| trim_slope_45 | >= -0.95 and <= -0.35 deg | -0.894 | -0.946 | -0.914 | -0.831 | met |
+| trim_slope_90 | >= -0.95 and <= -0.35 deg | -0.716 | -0.584 | -0.628 | -0.792 | met |
+| trim_slope_180 | >= -0.5 and <= -0.15 deg | -0.308 | -0.299 | -0.297 | -0.313 | met |
 | arm_resonance | >= 16.5 GHz | 16.7 | 16.8 | 16.7 | 16.6 | met |
 | spiral_em_agreement | <= 1 bound | 0.0837 | 0.0777 | 0.192 | 0.192 | met |
 | spiral_q_physical | >= 15 | 18.8 | 15.4 | 25.2 | 25.2 | met |
-| loss_physical_excess | <= 0.1 dB | -0.399 | -0.101 | -0.702 | -0.7 | met |
-| cell45_supply | <= 0.3 deg | 0.282 | 0.723 | 0.675 | 0.19 | missed, pending |
-| cell90_supply | <= 0.3 deg | 0.122 | 0.196 | 0.168 | 0.0827 | met |
-| cell180_supply | <= 0.3 deg | 0.0295 | 0.0691 | 0.0633 | 0.0229 | met |
+| loss_physical_excess | <= 0.1 dB | -0.405 | -0.14 | -0.716 | -0.709 | met |
+| cell45_supply | <= 0.3 deg | 0.373 | 0.534 | 0.474 | 0.272 | missed, pending |
+| cell90_supply | <= 0.3 deg | 0.066 | 0.144 | 0.0904 | 0.058 | met |
+| cell180_supply | <= 0.3 deg | 0.0284 | 0.0388 | 0.034 | 0.0221 | met |
 
 The cascade meets every binding row of the specification at every corner and over the eight mismatch samples. The
-match has the least margin, with S11 at -9.9 dB at fast_cold against -9 dB, and trim_lowers_error's least sample is
-0.12 deg at slow_cold against 0.1 deg. Against the previous documented run (commit e00de24), the rms phase error
-after trim went from 1.94-2.26 to 2.18-2.79 deg over the corners, the worst loss from 5.36 to 5.63 dB and the worst
-S11 from -11.8 to -9.9 dB, while the phase change over supply fell from 0.81 to 0.61 deg. The loss and match moved
-with the wide spirals that the stated Q asks: their ends carry 50 to 75 fF to the substrate where the 2 um spirals
-carried about 5 to 11 fF, and lattice45's one-turn port lines cannot go under 0.231 nH at that width. lattice45's own match
-is -10.2 to -12.4 dB, and the reflections between the cells move the combined states away from the bits' own steps,
-which the bit-by-bit trim cannot take out.
+phase shift of any state over the driver supply, taken relative to word 0 with the codes that production chooses at
+27 C and 1.2 V held, is 0.36 to 0.46 deg (1.29 deg at slow_hot before lattice45 and lattice90 took their supply
+legs). S11 has the least margin among the binding rows, -10.2 dB at fast_cold against -9 dB (-9.9 dB before), and
+trim_slope_45 reads -0.946 deg a code at slow_hot against its -0.95 bound. Against the previous documented run
+(commit 0c23f5a), the rms phase error after trim went from 2.18-2.79 to 2.23-2.62 deg over the corners, the worst
+loss from 5.63 to 6.06 dB and the amplitude error from 0.36 to 0.46 dB. lattice45's own match is -10.6 to -12.8 dB, and the reflections between the
+cells move the combined states away from the bits' own steps, which the bit-by-bit trim cannot take out.
 
 Every spiral's physical Q at 10 GHz is 15.4 or more at 85 C (lattice45's L_x is the least) and 18.8 or more at
-27 C. With every spiral on its physical R the cascade loses 4.76 dB at tt in its worst state against 5.15 dB at the
-stated Q, and 0.10 to 0.70 dB less than at the stated Q at every corner (loss_physical_excess). The least arm
-resonance is 16.6 GHz at fast_cold, on lattice90's L_x with its lead pair. The worst series-L error of a cell spiral
-against the EM record is 0.19 of its own bound, since every cell spiral carries its own elements.
+27 C. With every spiral on its physical R the cascade loses 4.92 dB at tt in its worst state against 5.32 dB at the
+stated Q, and 0.14 to 0.72 dB less than at the stated Q at every corner (loss_physical_excess). The least arm
+resonance is 16.57 GHz at fast_cold. The worst series-L error of a cell spiral against the EM record is 0.19 of its
+own bound, since every cell spiral carries its own elements.
 
 The model's rms phase error at 10 GHz agrees with the transistor cascade's within 0.01 deg at the nominal seed, and
-no state differs by more than 0.034 deg. On the model, the trim procedure at each corner's own conditions lowers the
-10 GHz error by at least 0.64, 0.12 and 0.23 deg over the samples at slow_hot, slow_cold and fast_cold. The logic
+no state differs by more than 0.028 deg. On the model, the trim procedure at each corner's own conditions lowers the
+10 GHz error by at least 0.25, 0.63 and 0.21 deg over the samples at slow_hot, slow_cold and fast_cold. The logic
 bench finds no failed check, the reset test no unknown output, and the stock flow routes the sequencer with no
 violation and a worst slack of 0.07 ns (hold at the fast corner).
 
@@ -113,7 +111,7 @@ The figures of the sparam bench at tt on four inductor models are set side by si
 lumped L with a series resistance for Q = 15 and 3 fF between its leads, run on commit 76a8932 with the per-cell loss
 print added. The hand spiral model is the pi model before its expressions were fitted to the field solver, from the
 run on commit 54f0a9a. The fitted spiral model with EM arms is from the CI run on commit e00de24, with 2 um spirals.
-The last column is this run, with the spirals drawn for the stated Q, every spiral on its own EM elements and the
+The last column is the CI run on commit 0c23f5a, before the supply legs, with the spirals drawn for the stated Q, every spiral on its own EM elements and the
 arms' leads as pairs.
 
 | Figure at tt | First model (76a8932) | Hand spiral model (54f0a9a) | Fitted spiral model, EM arms (e00de24) | Spirals for Q 15 (0c23f5a) |
@@ -128,14 +126,14 @@ arms' leads as pairs.
 | S11, worst state | -19.2 dB | -18.2 dB | -12.5 dB | -10.3 dB |
 
 The per-cell return-loss rows are the project's own budget of -20 dB for each cell alone. lattice45 misses it at
-both ports at every corner, and lattice90 at both ports at fast_cold (-19.3 and -18.7 dB). cell45_supply misses its
-0.3 deg at slow_hot (0.72 deg) and slow_cold after three recorded attempts on the switch widths. These rows stay on
-the open list (`doc/failures.rst`). trim_binary and trim_gain_own are project rows on the trim bank, from the
-transistors: each code step is one unit within 0.22 unit, and the production procedure at the corner's own
-temperature and supply lowers the 10 GHz rms phase error of the cascade by 0.70, 0.19 and 0.23 deg at slow_hot,
-slow_cold and fast_cold. The trim slope rows hold each bit's step per code, both words at that code, between bounds
-around its design value. Input P1dB is 10.3 dBm in the worst state. The static current is 1.01 uA with the clock
-stopped, from the idle bench of the same run.
+both ports at every corner, and lattice90 at its output at fast_cold (-19.7 dB). cell45_supply misses its 0.3 deg at
+tt, slow_hot (0.53 deg) and slow_cold after three recorded attempts (Supply). These rows stay on the open list
+(`doc/failures.rst`). trim_binary and trim_gain_own are project rows on the trim bank, from the transistors: each
+code step is one unit within 0.24 unit, and the production procedure at the corner's own temperature and supply
+lowers the 10 GHz rms phase error of the cascade by 0.54, 0.70 and 0.21 deg at slow_hot, slow_cold and fast_cold.
+The trim slope rows hold each bit's step per code, both words at that code, between bounds around its design
+value. Input P1dB is 10.5 dBm in the worst state. The static current is 1.04 uA with the clock stopped, from the
+idle bench of the same run.
 
 ![Phase error and loss of the eight states at tt](doc/states_tt.png)
 
@@ -277,7 +275,7 @@ with C_s centred again for each (`design/sweeps/supply_legs.json`, run on commit
 
 A larger leg no longer fits the trim row and brings the unit near the slope row's 0.95 deg a code, and two legs a
 half beside the 1.7 um C_x took the cascade's S11 at fast_cold to -8.7 dB (`doc/failures.rst`). So lattice45's
-step still moves 0.55 deg at slow_hot against its 0.3 deg budget, and cell45_supply stays on the open list, while
+step still moves 0.53 deg at slow_hot in the CI run against its 0.3 deg budget, and cell45_supply stays on the open list, while
 the specification's supply row holds the cascade's phase shift within 0.5 deg.
 
 The schematics in `xschem/` and the SPICE levels in `spice/` are the sources, edited by hand: each lattice cell's
@@ -484,8 +482,8 @@ resistance to both pins. The figures below are from that run on the present draw
 |---|---|
 | S1p, S1n | 0.62 |
 | S2p, S2n | 0.60 |
-| S3p, S3n | 1.02 |
-| S4p, S4n | 1.00 |
+| S3p, S3n | 1.03 |
+| S4p, S4n | 1.01 |
 | trim legs ST0, ST1a, ST1b (both halves) | 1.14 to 1.15 |
 | supply legs SC0p, SC0n | 1.06 |
 
@@ -518,12 +516,12 @@ over each resistor's pSD. It fails unless every PolyRes shape then lies under EX
 cells as the schematic netlist holds (24 in lattice45, with 4 rppd). The kit's density deck is not run on the cell
 alone; it is run once on the assembled macro.
 
-The cell is 147.4 x 85.5 um, 12593 um2, in the CI run on commit 0c23f5a (10955 um2 with the 8.4 um trim unit, and
-8091 um2 before the spirals).
+The cell is 159.6 x 71.5 um, 11418 um2, in the CI run on commit 7978008 (12593 um2 before the supply leg, 10955 um2
+with the 8.4 um trim unit, and 8091 um2 before the spirals).
 `signoff run signoff/lattice45.toml` holds it to zero DRC errors in the kit's KLayout deck, an
 LVS match, and the row lattice45_function on the capacitance-only extraction with its spirals on their model
-(step error 0.23 deg at tt, 0.70 deg at slow_hot, 0.20 deg at slow_cold and 0.84 deg at fast_cold, against
-11.25 deg, in the CI run on commit 0c23f5a). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
+(step error 0.04 deg at tt, 0.92 deg at slow_hot, 0.58 deg at slow_cold and 0.65 deg at fast_cold, against
+11.25 deg, in the CI run on commit 7978008). Every row of `signoff/riblattice.toml` runs with lattice45 extracted and the other cells as
 schematics.
 
 ![lattice45 as drawn](doc/lattice45_layout.png)

@@ -130,7 +130,7 @@ rms over the band; at tt they lower it by 0.2 to 0.4 deg, and on the fast proces
 
 ## Electrical characteristics
 
-The figures below are from the CI run on commit 0c23f5a (`bash .ci/run` on a clean clone, 2026-12-21), in which
+The figures below are from the CI run on commit 7978008 (`bash .ci/run` on a clean clone, 2026-12-22), in which
 `signoff run signoff/riblattice.toml` ended SIGNOFF OPEN with only rows of the open list failing. Every cell spiral
 runs on its own EM elements at the stated Q of 15. The corners are those of the specification: tt (1.2 V, 27 C),
 slow_hot (ss, 1.08 V, 85 C), slow_cold (ss, 1.08 V, -40 C) and fast_cold (ff, 1.32 V, -40 C), with the passives at
@@ -141,19 +141,19 @@ trim_lowers_error) give no typical value.
 
 | Parameter | Limit | Min | Typ | Max | Corners | Source |
 |---|---|---|---|---|---|---|
-| rms phase error of the seven non-reference states after trim, worst frequency in 9-11 GHz | <= 8 deg | 2.18 | 2.25 | 2.79 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| as phase_error_rms, over mismatch samples | <= 8 deg | 2.24 |  | 2.56 | tt | extracted lattice45 and schematic |
-| largest insertion loss of any of the eight states, 9-11 GHz | <= 10 dB | 4.86 | 5.15 | 5.63 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| rms of the eight states' gain about their mean, worst frequency in 9-11 GHz | <= 1.2 dB | 0.317 | 0.361 | 0.361 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| differential input return, worst state and frequency in 9-11 GHz | <= -9 dB | -10.7 | -10.3 | -9.9 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| differential output return, worst state and frequency in 9-11 GHz | <= -9 dB | -13.9 | -13.5 | -13.1 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| largest phase change of any state, 9-11 GHz, as the driver supply moves over 1.08-1.32 V | <= 1 deg | 0.327 | 0.431 | 0.606 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| time from a word change at the pins until the output phase at 10 GHz stays within 2 deg of its final value, worst transition | <= 20 ns | 9.11 | 9.61 | 11 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| mean driver-supply current with the word and trim held and the clock stopped, from a transient | <= 5 uA | 1.01 | 1.01 | 1.01 | tt | extracted lattice45 and schematic |
+| rms phase error of the seven non-reference states after trim, worst frequency in 9-11 GHz | <= 8 deg | 2.23 | 2.54 | 2.62 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| as phase_error_rms, over mismatch samples | <= 8 deg | 2.51 |  | 2.56 | tt | extracted lattice45 and schematic |
+| largest insertion loss of any of the eight states, 9-11 GHz | <= 10 dB | 4.96 | 5.32 | 6.06 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| rms of the eight states' gain about their mean, worst frequency in 9-11 GHz | <= 1.2 dB | 0.352 | 0.4 | 0.464 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| differential input return, worst state and frequency in 9-11 GHz | <= -9 dB | -11.3 | -10.6 | -10.2 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| differential output return, worst state and frequency in 9-11 GHz | <= -9 dB | -14.3 | -13.9 | -13.5 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| largest change of any state's phase shift (its insertion phase relative to word 0), 9-11 GHz, as the driver supply moves over 1.08-1.32 V | <= 1 deg | 0.355 | 0.389 | 0.461 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| time from a word change at the pins until the output phase at 10 GHz stays within 2 deg of its final value, worst transition | <= 20 ns | 9.03 | 9.49 | 10.8 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| mean driver-supply current with the word and trim held and the clock stopped, from a transient | <= 5 uA | 1.04 | 1.04 | 1.04 | tt | extracted lattice45 and schematic |
 | states whose transient phase at 10 GHz, at the default trim code, lies within 11.25 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt | extracted lattice45 and schematic |
 | states whose transient phase at 10 GHz, at the default trim code, lies within 22.5 deg of k x 45 deg | >= 8 | 8 | 8 | 8 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
-| model cascade rms phase error at 10 GHz against the transistor cascade's, same corner and trim codes | <= 2 deg | 0.000199 | 0.00588 | 0.00935 | tt, slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
-| untrimmed minus trimmed rms phase error at 10 GHz, from the trim procedure of the self-checking bench, same seed | >= 0.1 deg | 0.121 |  | 0.721 | slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
+| model cascade rms phase error at 10 GHz against the transistor cascade's, same corner and trim codes | <= 2 deg | 0.00195 | 0.00885 | 0.00885 | tt, slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
+| untrimmed minus trimmed rms phase error at 10 GHz, from the trim procedure of the self-checking bench, same seed | >= 0.1 deg | 0.211 |  | 0.738 | slow_hot, slow_cold, fast_cold | model (tables from extracted lattice45 and schematic) |
 | failed checks of the self-checking bench around the model | <= 0 | 0 | 0 | 0 | none (RTL) | RTL in Icarus |
 | outputs that are unknown after reset | <= 0 | 0 | 0 | 0 | none (RTL) | RTL in Icarus |
 | routing and DRC violations left by the stock flow | <= 0 | 0 | 0 | 0 | the flow's own | routed layout (stock flow) |
@@ -161,27 +161,27 @@ trim_lowers_error) give no typical value.
 | worst hold slack at the slow corner with a 5% derate | >= 0 ns | 0.182 | 0.182 | 0.182 | the flow's own | routed layout (stock flow) |
 | worst setup slack at the fast corner with a 5% derate | >= 0 ns | 1.6 | 1.6 | 1.6 | the flow's own | routed layout (stock flow) |
 | worst hold slack at the fast corner with a 5% derate | >= 0 ns | 0.0669 | 0.0669 | 0.0669 | the flow's own | routed layout (stock flow) |
-| input 1 dB compression point, worst state, 10 GHz, from a transistor transient | >= 0 dBm | 10.3 | 10.3 | 10.3 | tt | extracted lattice45 and schematic |
-| rms phase error after trim, worst frequency in 8-12 GHz | <= 10 deg | 4.78 | 4.91 | 5.5 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
+| input 1 dB compression point, worst state, 10 GHz, from a transistor transient | >= 0 dBm | 10.5 | 10.5 | 10.5 | tt | extracted lattice45 and schematic |
+| rms phase error after trim, worst frequency in 8-12 GHz | <= 10 deg | 5.02 | 5.53 | 5.57 | tt, slow_hot, slow_cold, fast_cold | extracted lattice45 and schematic |
 
 Further figures of the same run, with no limit in the specification. The arm resonance and the spiral agreement
 are held by project rows of the spiral bench, whose bounds are given in the parameter.
 
 | Parameter | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|
-| parallel resonance of each arm spiral with its lead pair and its off switch across it, least of the twelve arms (project bound 16.5 GHz or more) | 16.6 | 16.7 | 16.8 | GHz | spiral bench, extracted lattice45 and schematic |
+| parallel resonance of each arm spiral with its lead pair and its off switch across it, least of the twelve arms (project bound 16.5 GHz or more) | 16.57 | 16.7 | 16.8 | GHz | spiral bench, extracted lattice45 and schematic |
 | least physical Q of any cell spiral at 10 GHz, at the corner's temperature (project bound 15 or more) | 15.4 | 18.8 | 25.2 | | EM record |
-| worst-state loss with every spiral on its physical R, less that at the stated Q (project bound 0.1 dB or less) | -0.70 | -0.40 | -0.10 | dB | extracted lattice45 and schematic |
+| worst-state loss with every spiral on its physical R, less that at the stated Q (project bound 0.1 dB or less) | -0.72 | -0.41 | -0.14 | dB | extracted lattice45 and schematic |
 | worst series-L error of a cell spiral at 10 GHz against its EM record, in units of its own bound (project bound 1) | 0.078 | 0.084 | 0.19 | | spiral bench against the EM record |
-| phase change of each cell alone over 1.08-1.32 V at the code held from 27 C (lattice45, lattice90, lattice180; project bound 0.3 deg) | | 0.28, 0.12, 0.03 | 0.72, 0.20, 0.07 | deg | extracted lattice45 and schematic |
-| supply current, clock running at 250 MHz, word settled | | 26.1 | | uA | extracted lattice45 and schematic, sequencer as kit cells |
-| time from the phase settling to `delayed` falling | 9.09 | 10.4 | 10.9 | ns | extracted lattice45 and schematic |
-| loss of each cell alone at code 2, worst state, 9-11 GHz (lattice45, lattice90, lattice180) | | 1.94, 1.57, 1.63 | | dB | extracted lattice45 and schematic |
-| step change per trim code, lattice45 | -0.84 | -0.73 | -0.53 | deg | model (tables from extracted lattice45 and schematic) |
-| step change per trim code, lattice90 | -0.84 | -0.75 | -0.57 | deg | model (tables from extracted lattice45 and schematic) |
-| step change per trim code, lattice180 | -0.31 | -0.30 | -0.29 | deg | model (tables from extracted lattice45 and schematic) |
-| 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.25 | | 0.88 | deg | model (tables from extracted lattice45 and schematic) |
-| largest single-state phase difference, model against transistors, 10 GHz | 0.022 | 0.023 | 0.034 | deg | model against extracted lattice45 and schematic |
+| change of each cell's step alone over 1.08-1.32 V, worst of the four codes (lattice45, lattice90, lattice180; project bound 0.3 deg) | 0.27, 0.06, 0.02 | 0.37, 0.07, 0.03 | 0.53, 0.14, 0.04 | deg | extracted lattice45 and schematic |
+| supply current, clock running at 250 MHz, word settled | | 26.6 | | uA | extracted lattice45 and schematic, sequencer as kit cells |
+| time from the phase settling to `delayed` falling | 9.27 | 10.5 | 11.0 | ns | extracted lattice45 and schematic |
+| loss of each cell alone at code 2, worst state, 9-11 GHz (lattice45, lattice90, lattice180) | 1.91, 1.56, 1.49 | 2.06, 1.64, 1.63 | 2.35, 1.81, 1.93 | dB | extracted lattice45 and schematic |
+| step change per trim code, lattice45 | -0.946 | -0.89 | -0.83 | deg | model (tables from extracted lattice45 and schematic) |
+| step change per trim code, lattice90 | -0.79 | -0.72 | -0.58 | deg | model (tables from extracted lattice45 and schematic) |
+| step change per trim code, lattice180 | -0.31 | -0.31 | -0.30 | deg | model (tables from extracted lattice45 and schematic) |
+| 10 GHz error gain of the 27 C codes held (nominal seed, slow and fast corners) | 0.22 | | 0.90 | deg | model (tables from extracted lattice45 and schematic) |
+| largest single-state phase difference, model against transistors, 10 GHz | 0.015 | 0.015 | 0.028 | deg | model against extracted lattice45 and schematic |
 
 ### Against the first inductor model
 
@@ -189,8 +189,8 @@ The figures below set the sparam bench at tt on three inductor models side by si
 with a series resistance for Q = 15 and 3 fF between its leads, on commit 76a8932 with the per-cell loss print
 added. The hand spiral model is the pi model before its expressions were fitted to the field solver, from the run on
 commit 54f0a9a, after the cells were solved on it. The fitted spiral model, with the arm spirals on their own EM
-elements, is from the CI run on commit e00de24, with 2 um spirals. The last column is the CI run above, with the
-spirals drawn for the stated Q and every cell spiral on its own EM elements. The wide spirals' ends load the cell
+elements, is from the CI run on commit e00de24, with 2 um spirals. The last column is the CI run on commit 0c23f5a,
+before the supply legs, with the spirals drawn for the stated Q and every cell spiral on its own EM elements. The wide spirals' ends load the cell
 ports more, which costs loss and match, while every spiral's physical loss is below the stated Q's.
 
 | Figure at tt | First model (76a8932) | Hand spiral model (54f0a9a) | Fitted spiral model, EM arms (e00de24) | Spirals for Q 15 (0c23f5a) |
@@ -243,7 +243,7 @@ corner (loss_physical_excess, in the characteristics).
 
 ![lattice45 as drawn](lattice45_layout.png)
 
-Every plot but the layout is made by `doc/plots.py` from the CI run on commit 0c23f5a: the eight states, the match
+Every plot but the layout is made by `doc/plots.py` from the CI run on commit 7978008: the eight states, the match
 and the settling transient at tt, and each bit's step against its code at the corner's own temperature and supply at
 every corner, all on the transistor cascade with lattice45 extracted and the other cells as schematics. The layout
 plot is made by `doc/layout.py` from `build/layout/lattice45.gds`.
@@ -280,11 +280,11 @@ state B and BREAK at every code, and keeps a Touchstone file of each. The table 
 `riblattice_tables POINTS` and then one line a bit, state (0 = A, 1 = B, 2 = BREAK), code and frequency:
 `bit state code frequency_hz` and the real and imaginary parts of S11, S21, S12 and S22.
 
-In the CI run on commit 0c23f5a the model's 10 GHz rms phase error agrees with the transistor cascade's within 0.01
+In the CI run on commit 7978008 the model's 10 GHz rms phase error agrees with the transistor cascade's within 0.01
 deg at the nominal seed of every corner (limit 2 deg); on mismatch samples the cell decks draw their own mismatch for
 a seed. The model is used by the self-checking logic testbench (`benches/logic_tb.sv`) and by the trim procedure
 (`benches/trim_procedure.svh`), whose codes lower the model's error at slow_hot, slow_cold and fast_cold by at least
-0.64, 0.12 and 0.23 deg over three samples.
+0.25, 0.63 and 0.21 deg over three samples.
 
 ## Limits of the models
 
@@ -317,6 +317,6 @@ mirrored about the cell's axis, the two cross-overs of the cross arms are drawn 
 run on TopMetal1 and TopMetal2. The eight RF nodes are pins on the core edge, where the spirals outside the core
 attach. A Metal1 to Metal3 vss stack runs along the axis, with vss pins on Metal3 at both edges, and every switch's
 substrate ring is tied to it on two sides (0.6 ohm from each series switch's ring to the pins). The switches' straps
-and columns are sized for their current at +10 dBm against the kit's current-density rules, except the trim legs,
-whose current about doubled when the trim unit grew to 15.11 um (README, open items). The cell is
-147.4 x 85.5 um, 12593 um2, in the CI run on commit 0c23f5a (lattice45's trim caps grew to 15.11 um).
+and columns are sized for their current at +10 dBm against the kit's current-density rules, except the trim legs
+and the supply leg, whose fingers an estimate puts a little and about twice over their limit (README, open items).
+The cell is 159.6 x 71.5 um, 11418 um2, in the CI run on commit 7978008.
