@@ -91,30 +91,31 @@ def cell_alone(where, folder, cell):
              *[f"vp{n} p{n} 0 dc 0 ac 1 portnum {n} z0 50" for n in range(1, 5)],
              "va en_a 0 0", "vb en_b 0 0", "vt0 trim0 0 0", "vt1 trim1 0 0",
              f"x1 p1 p2 p3 p4 en_a en_b trim0 trim1 vdd 0 {level}", ".control"]
-    runs = [(f"{state.lower()}{code}", state, code, volts) for state in "AB" for code in trim.CODES]
-    runs += [(f"{state.lower()}{code}_v{supply * 100:.0f}", state, code, supply)
-             for state in "AB" for code in trim.CODES for supply in SUPPLIES]
-    for run, state, code, supply in runs:
-        lines += [f"alter vvdd dc={supply:g}", f"alter va dc={supply if state == 'A' else 0:g}",
-                  f"alter vb dc={supply if state == 'B' else 0:g}", f"alter vt0 dc={supply if code & 1 else 0:g}",
-                  f"alter vt1 dc={supply if code & 2 else 0:g}", *common.sp_lines(f"{cell}_{run}", points, start, stop)]
+    # the corner's own supply is one of the supply ends at the slow and fast corners, so each point runs once
+    runs = [(state, code, supply) for state in "ab" for code in trim.CODES for supply in sorted({volts, *SUPPLIES})]
+    for state, code, supply in runs:
+        lines += [f"alter vvdd dc={supply:g}", f"alter va dc={supply if state == 'a' else 0:g}",
+                  f"alter vb dc={supply if state == 'b' else 0:g}", f"alter vt0 dc={supply if code & 1 else 0:g}",
+                  f"alter vt1 dc={supply if code & 2 else 0:g}",
+                  *common.sp_lines(f"{cell}_{state}{code}_v{supply * 100:.0f}", points, start, stop)]
     lines.append(".endc")
     common.run(folder, cell, "\n".join(lines))
 
     found = {}
-    for run, *_ in runs:
-        frequency, s = common.read_sparameters(folder / f"{cell}_{run}.txt", points)
-        found[run] = sparams.mixed_mode(s)
+    for state, code, supply in runs:
+        frequency, s = common.read_sparameters(folder / f"{cell}_{state}{code}_v{supply * 100:.0f}.txt", points)
+        found[state, code, supply] = sparams.mixed_mode(s)
     at_trim = int(np.argmin(np.abs(frequency - TRIM_HZ)))
-    worst = {name: max(float(np.max(20 * np.log10(np.abs(found[run][name])))) for run in ("a2", "b2"))
+    nominal = [found[state, 2, volts] for state in "ab"]
+    worst = {name: max(float(np.max(20 * np.log10(np.abs(modes[name])))) for modes in nominal)
              for name in ("sdd11", "sdd22")}
-    worst["loss"] = max(float(np.max(-20 * np.log10(np.abs(found[run]["sdd21"])))) for run in ("a2", "b2"))
-    steps = {code: float(trim.phase_step(found[f"a{code}"]["sdd21"][at_trim], found[f"b{code}"]["sdd21"][at_trim]))
+    worst["loss"] = max(float(np.max(-20 * np.log10(np.abs(modes["sdd21"])))) for modes in nominal)
+    steps = {code: float(trim.phase_step(found["a", code, volts]["sdd21"][at_trim],
+                                         found["b", code, volts]["sdd21"][at_trim]))
              for code in trim.CODES}
     worst["supply"] = max(
-        sparams.relative_phase_change({supply: {state: found[f"{state}{code}_v{supply * 100:.0f}"]["sdd21"]
-                                                for state in "ab"} for supply in SUPPLIES},
-                                      frequency, *BAND, "a").value
+        sparams.relative_phase_change({supply: {state: found[state, code, supply]["sdd21"] for state in "ab"}
+                                       for supply in SUPPLIES}, frequency, *BAND, "a").value
         for code in trim.CODES)
     return worst, steps
 

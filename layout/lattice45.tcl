@@ -206,8 +206,8 @@ set series_x [expr {$rg2 + 1.4 + $series_span + 0.66}]
 set series_rail [expr {$series_x + $series_span + 0.43 + $rail_w}]
 set cs_x [expr {$series_rail + 0.8 + $size(cs) / 2.0}]
 
-# legs of the series cap, left to right: the trim bank on its trim buses, then the two
-# supply legs on en_b_d. Each is cap width, switch width, fingers, gate resistor, bus.
+# legs of the series cap, left to right: the trim bank on its trim buses, then the supply
+# leg on en_b_d. Each is cap width, switch width, fingers, gate resistor, bus.
 array set leg_kind [list \
     trim0 [list $size(ct) $size(trim_w) $size(trim_nf) $size(trim_gate_l) trim0_d] \
     trim1 [list $size(ct) $size(trim_w) $size(trim_nf) $size(trim_gate_l) trim1_d] \
